@@ -1,0 +1,157 @@
+// Control register block
+
+module control_registers (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_write,
+    output logic [15:0] reg_rdata,
+    input  logic [11:0] count,
+    input  logic [5:0]  q,
+    input  logic        sign,
+    input  logic [3:0]  state,
+    input  logic        locked,
+    input  logic        lol_event,
+    input  logic [9:0]  fine,
+    input  logic [15:0] integrator_word,
+    output logic        enable,
+    output logic        hold,
+    output logic        start_request,
+    output logic        start_warm,
+    output logic        stop_request,
+    output logic        n_valid,
+    output logic        fine_write,
+    output logic        integrator_write,
+    output logic [6:0]  band,
+    output logic [5:0]  trim,
+    output logic [7:0]  period,
+    output logic [7:0]  target,
+    output logic [15:0] gain,
+    output logic [3:0]  loop_select
+);
+
+    localparam logic [3:0] CTRL       = 4'd0;
+    localparam logic [3:0] STATUS     = 4'd1;
+    localparam logic [3:0] BAND       = 4'd2;
+    localparam logic [3:0] FINE       = 4'd3;
+    localparam logic [3:0] INTEGRATOR = 4'd4;
+    localparam logic [3:0] TRIM       = 4'd5;
+    localparam logic [3:0] PERIOD     = 4'd6;
+    localparam logic [3:0] TARGET     = 4'd7;
+    localparam logic [3:0] GAIN       = 4'd8;
+    localparam logic [3:0] LOOP       = 4'd9;
+    localparam logic [3:0] COUNT      = 4'd10;
+
+    logic        warm;
+    logic [4:0]  n;
+    logic        lol;
+    logic        n_error;
+    logic [5:0]  q_sample;
+    logic        sign_sample;
+    logic [11:0] count_sample;
+
+    // Decode a control write
+    logic       ctrl_write;
+    logic       new_enable;
+    logic       new_restart;
+    logic [4:0] new_n;
+    logic       idle;
+    logic       code_write;
+
+    assign ctrl_write  = reg_write && reg_addr == CTRL;
+    assign new_enable  = reg_wdata[0];
+    assign new_restart = reg_wdata[1];
+    assign new_n       = reg_wdata[8:4];
+    assign start_warm  = reg_wdata[2];
+    assign n_valid     = new_n >= 5'd12 && new_n <= 5'd24;
+    assign idle        = state == 4'd0;
+
+    // Restart on a restart bit, a new N or a rising enable
+    assign start_request = ctrl_write && new_enable && (new_restart || new_n != n || !enable);
+    assign stop_request  = ctrl_write && !new_enable;
+
+    // Accept code writes only while the sequencer is idle
+    assign code_write       = reg_write && idle;
+    assign fine_write       = code_write && reg_addr == FINE;
+    assign integrator_write = code_write && reg_addr == INTEGRATOR;
+
+    // Hold the control fields and the codes
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable <= 1'b0;
+            warm <= 1'b0;
+            hold <= 1'b0;
+            n <= 5'd0;
+            n_error <= 1'b0;
+            band <= 7'd64;
+            trim <= 6'd0;
+            period <= 8'd0;
+            target <= 8'd0;
+            gain <= 16'd0;
+            loop_select <= 4'd0;
+        end else begin
+            if (ctrl_write) begin
+                enable <= new_enable;
+                warm <= reg_wdata[2];
+                hold <= reg_wdata[3];
+                n <= new_n;
+                n_error <= !n_valid;
+            end
+            if (code_write) begin
+                case (reg_addr)
+                    BAND:    band <= reg_wdata[6:0];
+                    TRIM:    trim <= reg_wdata[5:0];
+                    PERIOD:  period <= reg_wdata[7:0];
+                    TARGET:  target <= reg_wdata[7:0];
+                    GAIN:    gain <= reg_wdata;
+                    LOOP:    loop_select <= reg_wdata[3:0];
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // Keep the sticky loss-of-lock flag, cleared by writing one
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            lol <= 1'b0;
+        else if (lol_event)
+            lol <= 1'b1;
+        else if (reg_write && reg_addr == STATUS && reg_wdata[2])
+            lol <= 1'b0;
+    end
+
+    // Sample the phase and the counter
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            q_sample <= '0;
+            sign_sample <= 1'b0;
+            count_sample <= '0;
+        end else begin
+            q_sample <= q;
+            sign_sample <= sign;
+            count_sample <= count;
+        end
+    end
+
+    // Read back the registers
+    // cal_fail reads zero because calibration is not built yet.
+    always_comb begin
+        case (reg_addr)
+            CTRL:       reg_rdata = {7'd0, n, hold, warm, 1'b0, enable};
+            STATUS:     reg_rdata = {1'b0, q_sample, sign_sample, state, n_error, lol, 1'b0, locked};
+            BAND:       reg_rdata = {9'd0, band};
+            FINE:       reg_rdata = {6'd0, fine};
+            INTEGRATOR: reg_rdata = integrator_word;
+            TRIM:       reg_rdata = {10'd0, trim};
+            PERIOD:     reg_rdata = {8'd0, period};
+            TARGET:     reg_rdata = {8'd0, target};
+            GAIN:       reg_rdata = gain;
+            LOOP:       reg_rdata = {12'd0, loop_select};
+            COUNT:      reg_rdata = {4'd0, count_sample};
+            default:    reg_rdata = 16'd0;
+        endcase
+    end
+
+endmodule

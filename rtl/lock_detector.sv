@@ -1,0 +1,69 @@
+// Lock and loss-of-lock detector
+
+module lock_detector (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              acquiring,
+    input  logic              locked,
+    input  logic              hold,
+    input  logic signed [9:0] phase_error,
+    input  logic [7:0]        period,
+    input  logic [9:0]        fine,
+    output logic              lock_found,
+    output logic              lock_lost,
+    output logic              timed_out
+);
+
+    localparam int LOCK_CYCLES = 32;
+    localparam int LOSS_CYCLES = 4;
+    localparam int TIMEOUT_CYCLES = 512;
+    localparam int RAIL_MARGIN = 16;
+
+    logic [9:0] magnitude;
+    logic       inside_window;
+    logic       outside_quarter;
+    logic       near_rail;
+
+    logic [5:0] good_count;
+    logic [2:0] bad_count;
+    logic [9:0] acquire_count;
+
+    // Compare the error in quarter codes
+    assign magnitude = phase_error < 0 ? 10'(-phase_error) : 10'(phase_error);
+    assign inside_window = magnitude <= 10'd8;
+    assign outside_quarter = {magnitude, 2'b00} > {4'd0, period};
+    assign near_rail = fine < 10'(RAIL_MARGIN) || fine > 10'(1023 - RAIL_MARGIN);
+
+    // Decode the events for this edge
+    assign lock_found = acquiring && !hold && inside_window && good_count == 6'(LOCK_CYCLES - 1);
+    assign lock_lost  = locked && (near_rail || (outside_quarter && bad_count == 3'(LOSS_CYCLES - 1)));
+    assign timed_out  = acquiring && !hold && !lock_found &&
+                        acquire_count == 10'(TIMEOUT_CYCLES - 1);
+
+    // Count consecutive samples and acquisition time
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            good_count <= '0;
+            bad_count <= '0;
+            acquire_count <= '0;
+        end else begin
+            if (acquiring && !hold && inside_window && !lock_found)
+                good_count <= good_count + 6'd1;
+            else
+                good_count <= '0;
+
+            if (locked && outside_quarter && !lock_lost)
+                bad_count <= bad_count + 3'd1;
+            else
+                bad_count <= '0;
+
+            if (acquiring && !timed_out) begin
+                if (!hold)
+                    acquire_count <= acquire_count + 10'd1;
+            end else begin
+                acquire_count <= '0;
+            end
+        end
+    end
+
+endmodule
