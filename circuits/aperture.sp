@@ -1,0 +1,78 @@
+* Trimmed aperture delay
+.subckt aperture ref_clk trim0 trim1 trim2 trim3 trim4 trim5 win ctl_clk vdd vss
+
+* control clock
+Nnc ctl_clk ref_clk vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drives the 5 fF control clock tree
+Npc ctl_clk ref_clk vdd vdd pmos_lvt l=20n nfin=4
+
+* delay chain
+Nn1 a1 ref_clk vss vss nmos_lvt l=20n nfin=1 $ 1 fin: a weak driver makes the trim loads count
+Np1 a1 ref_clk vdd vdd pmos_lvt l=40n nfin=1 $ 40 nm: a slow rise on the odd nodes holds win open past ctl_clk
+Nn2 a2 a1 vss vss nmos_lvt l=20n nfin=1
+Np2 a2 a1 vdd vdd pmos_lvt l=20n nfin=1
+Nn3 a3 a2 vss vss nmos_lvt l=20n nfin=1
+Np3 a3 a2 vdd vdd pmos_lvt l=40n nfin=1
+Nn4 a4 a3 vss vss nmos_lvt l=20n nfin=1
+Np4 a4 a3 vdd vdd pmos_lvt l=20n nfin=1
+Nn5 a5 a4 vss vss nmos_lvt l=20n nfin=1
+Np5 a5 a4 vdd vdd pmos_lvt l=40n nfin=1
+Nn6 a6 a5 vss vss nmos_lvt l=20n nfin=1
+Np6 a6 a5 vdd vdd pmos_lvt l=20n nfin=1
+Nn7 a7 a6 vss vss nmos_lvt l=20n nfin=1
+Np7 a7 a6 vdd vdd pmos_lvt l=40n nfin=1
+Nn8 a8 a7 vss vss nmos_lvt l=20n nfin=1
+Np8 a8 a7 vdd vdd pmos_lvt l=20n nfin=1
+Nn9 a9 a8 vss vss nmos_lvt l=20n nfin=1
+Np9 a9 a8 vdd vdd pmos_lvt l=40n nfin=1
+Nn10 a10 a9 vss vss nmos_lvt l=20n nfin=1
+Np10 a10 a9 vdd vdd pmos_lvt l=20n nfin=1
+Nn11 a11 a10 vss vss nmos_lvt l=20n nfin=1
+Np11 a11 a10 vdd vdd pmos_lvt l=40n nfin=1
+Nn12 a12 a11 vss vss nmos_lvt l=20n nfin=1
+Np12 a12 a11 vdd vdd pmos_lvt l=20n nfin=1
+Nn13 a13 a12 vss vss nmos_lvt l=20n nfin=1
+Np13 a13 a12 vdd vdd pmos_lvt l=40n nfin=1
+Nn14 a14 a13 vss vss nmos_lvt l=20n nfin=1
+Np14 a14 a13 vdd vdd pmos_lvt l=20n nfin=1
+Nn15 a15 a14 vss vss nmos_lvt l=20n nfin=1
+Np15 a15 a14 vdd vdd pmos_lvt l=40n nfin=1
+Nn16 a16 a15 vss vss nmos_lvt l=20n nfin=1
+Np16 a16 a15 vdd vdd pmos_lvt l=20n nfin=1
+Nn17 a17 a16 vss vss nmos_lvt l=20n nfin=1
+Np17 a17 a16 vdd vdd pmos_lvt l=40n nfin=1
+Nn18 win a17 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the line head and the retiming flop
+Np18 win a17 vdd vdd pmos_lvt l=20n nfin=2
+
+* trim loads on the rising nodes
+* A set bit ties the capacitor's channel to vdd, so it inverts through most of the rising edge.
+Nt2b3 a2 trim3 a2 vss nmos_lvt l=20n nfin=168 $ 21 fins a unit: about 8 ps at tt
+Nt4b2 a4 trim2 a4 vss nmos_lvt l=20n nfin=84
+Nt4b1 a4 trim1 a4 vss nmos_lvt l=20n nfin=42
+Nt4b0 a4 trim0 a4 vss nmos_lvt l=20n nfin=21
+Nt6b5 a6 trim5 a6 vss nmos_lvt l=20n nfin=168
+Nt8b5 a8 trim5 a8 vss nmos_lvt l=20n nfin=168
+Nt10b5 a10 trim5 a10 vss nmos_lvt l=20n nfin=168
+Nt12b5 a12 trim5 a12 vss nmos_lvt l=20n nfin=168
+Nt14b4 a14 trim4 a14 vss nmos_lvt l=20n nfin=168
+Nt16b4 a16 trim4 a16 vss nmos_lvt l=20n nfin=168
+
+Cw_ctl_clk ctl_clk vss {cwire}
+Cw_win win vss {cwire}
+Cw_a1 a1 vss {cwire}
+Cw_a2 a2 vss {cwire}
+Cw_a3 a3 vss {cwire}
+Cw_a4 a4 vss {cwire}
+Cw_a5 a5 vss {cwire}
+Cw_a6 a6 vss {cwire}
+Cw_a7 a7 vss {cwire}
+Cw_a8 a8 vss {cwire}
+Cw_a9 a9 vss {cwire}
+Cw_a10 a10 vss {cwire}
+Cw_a11 a11 vss {cwire}
+Cw_a12 a12 vss {cwire}
+Cw_a13 a13 vss {cwire}
+Cw_a14 a14 vss {cwire}
+Cw_a15 a15 vss {cwire}
+Cw_a16 a16 vss {cwire}
+Cw_a17 a17 vss {cwire}
+.ends aperture
