@@ -22,7 +22,9 @@ wrap_hold_read=$((wrap_read + hold))
 stop=$((wrap_hold_read + 500))
 
 # Pick the count checkpoints, as pulses counted
-checkpoints=(1 7 8 85 170 1365 2047 2048 2730 4094)
+# Each is read just before the next pulse, so none follows a long carry. At ss the carry
+# into bit 11 takes longer than one period, and 2049 is read rather than 2048.
+checkpoints=(1 7 8 85 170 1365 2047 2049 2730 4094)
 
 # Start the clock
 started=$(date +%s)
@@ -35,7 +37,8 @@ elapsed() { echo $(( $(date +%s) - started )); }
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $ROOT/circuits/counter.sp"
     echo "* Tighten the charge tolerance, which by default is far above the charge of a sub-fF node."
-    echo "* Without it ngspice stalls on the static flops once the step grows past about 10 ps."
+    echo "* Without it ngspice stalls on the gate-only inputs of the static flops once the step"
+    echo "* grows past about 10 ps."
     echo ".options method=trap chgtol=1e-16 trtol=1"
     echo
     echo "* supply and controls"

@@ -118,3 +118,44 @@ test is not built yet, the row says so, and the matching item stands in ``signof
      - minor
      - P carries two fractional bits, and the jitter budget uses 1.0 ps (total 2.7 ps).
      - Model bandwidth over corners and N. Not built yet.
+   * - S1
+     - A TDC step of 14 ps against 2.7 ps of budgeted jitter makes the detector nonlinear. With q* on a
+       code edge the locked gain is about 2.1 times nominal (near 10 MHz of bandwidth), and with q* mid
+       code it is near 0.14. A bandwidth measured with a 20 ps modulation averages over codes and reads
+       about 4.8 MHz, so the row could pass while the locked loop misses it.
+     - serious
+     - None yet. The model's bandwidth run must keep device noise on, modulate below τ/4 and place q*
+       both on a whole and on a half code. Dithering the window delay by known sub-code steps is the
+       candidate fix.
+     - Not built yet (model). Listed as review_S1 in the pending list.
+   * - S2
+     - The first K estimate comes from a difference of a few counts. A one-count error halves K and
+       doubles Δ, so one slip sweep aliases and the two sweeps look equal, which gives K = 0.
+     - serious
+     - None yet. K is to be measured from 64-cycle counts at fine codes of 1/4 and 3/4 scale before the
+       frequency step, aiming at KΔ = 0.2.
+     - Not built yet (cold start). Listed as review_S2.
+   * - S3
+     - At N = 12 and ff one count of a 16-cycle search is 2.1 % while slow bands are 0.8 % apart, so the
+       search can end over two bands away and the −Δ sweep then clips at the fine rail.
+     - serious
+     - None yet. Every search step within one count of 4N is to be recounted over 64 cycles, and K and
+       s0 are to be computed from the clamped fine codes actually applied.
+     - Not built yet (cold start). Listed as review_S3.
+   * - S4
+     - The TDC outputs were guaranteed only until the window closed, as little as 50 ps after ctl_clk
+       rises at the aperture, while the control's flops see ctl_clk only after its clock tree.
+     - serious
+     - Fixed in the aperture. The window now closes d after ctl_clk, at least 300 ps, because d0 is
+       about 450 ps at tt. The SDC's input delays must take the measured earliest change and latest
+       arrival once the flow exists.
+     - TDC bench figure hold_after_ctl_ps, held to at least 300 ps by a row of the project's own
+       configuration. The SDC part is not built yet (logic_flow in the pending list).
+   * - S5
+     - No bench gave the blocks a supply impedance, so the supply coupling of the window into the ring,
+       estimated at −30 dBc, could not appear in any spur figure.
+     - serious
+     - The loop deck feeds the DCO, the detector and the output buffer from separate domains, each
+       through 0.5 Ω and 100 pH from the supply with 50 pF of decoupling. The datasheet states these
+       values.
+     - Transistor loop at tt (built). The spur bench, which must use the same network, is not built yet.

@@ -1,0 +1,9 @@
+# Co-simulation ports wider than 32 bits
+
+The first control harness had one 66-bit input vector and one 36-bit output vector. Under ngspice's
+Icarus connector an input on bit 65 arrived as bit 1, and every output read 0.
+
+Cause: the connector carries at most 32 bits a port.
+
+Fix: the harness splits each vector into ports of at most 32 bits, and the deck lists the nodes most
+significant bit first in port declaration order. The bit map is unchanged.
