@@ -1,15 +1,16 @@
 # Rinwin build and runs
 
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 BUILD := build
 CORNER ?= tt
 SIGNOFF_CONFIG := signoff/rinwin.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all build meas rtl unit-test rtl-test test signoff blocks loop table lock clean
+.PHONY: all build meas rtl unit-test rtl-test test signoff blocks loop loop-full counter-full table lock clean
 
-# Run the main job: tt block benches and the transistor loop
-all: build blocks loop table
+# Run the main job: tt block benches and the whole transistor loop
+all: build blocks loop-full table
 
 build: meas rtl
 
@@ -35,17 +36,28 @@ rtl-test:
 # Run the block benches at one corner
 blocks: build
 	mkdir -p $(BUILD)/runs
-	for bench in dco tdc counter; do \
+	for bench in dco tdc; do \
 	    signoff sim $(SIGNOFF_CONFIG) $$bench --corner $(CORNER) | tee $(BUILD)/runs/$$bench.$(CORNER).txt || exit 1; \
 	done
 
-# Run the whole transistor loop at one corner
+# Run ten cycles of the transistor loop, as CI does
 loop: build
 	mkdir -p $(BUILD)/runs
-	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) | tee $(BUILD)/runs/loop.$(CORNER).txt
+	signoff sim $(SIGNOFF_CONFIG) loop --corner tt | tee $(BUILD)/runs/loop.tt.txt
 
+# Run the whole 100-cycle transistor loop, about 90 minutes
+loop-full: build
+	mkdir -p $(BUILD)/runs
+	LOOP_CYCLES=100 signoff sim $(SIGNOFF_CONFIG) loop --corner tt | tee $(BUILD)/runs/loop-full.tt.txt
+
+# Run the full 12-bit count and hold at ss, about 50 minutes
+counter-full: build
+	mkdir -p $(BUILD)/runs
+	signoff sim $(SIGNOFF_CONFIG) counter --corner ss | tee $(BUILD)/runs/counter.ss.txt
+
+# Print what the runs measured
 table:
-	@cat $(BUILD)/signoff/rinwin.sim.*/spec/table.md 2>/dev/null || echo "no table yet" >&2
+	@for file in $(BUILD)/runs/*.txt; do echo "== $$file"; cat "$$file"; done
 
 # Compare the locked limits
 lock:

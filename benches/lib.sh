@@ -29,7 +29,7 @@ run_deck() {
         echo "error: ngspice failed on $deck, see $SIGNOFF_DIR/$log" >&2
         exit 1
     fi
-    if grep -q -i -E "^error|simulation interrupted|timestep too small|doAnalyses: .*abort" "$log"; then
+    if grep -q -i -E "^error|simulation interrupted|timestep too small|simulation\(s\) aborted|doAnalyses: .*abort" "$log"; then
         echo "error: ngspice reported a failure in $deck, see $SIGNOFF_DIR/$log" >&2
         exit 1
     fi

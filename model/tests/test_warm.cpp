@@ -106,6 +106,15 @@ int main(int argc, char** argv)
     while (words >> text) all += text + " ";
     expect(all == "0010 0028 0200 8000 000d 0064 003a 0066 0000 ", "warm.hex words: " + all);
 
+    // Shift the fine code by a frequency measured in the loop deck
+    std::printf("\n-- measured correction\n");
+    Result shifted = run("codes --dco " + file("dco_gain.txt") + " --delays " + file("delays.txt") + common +
+                         " --measured-hz 3.95e9 --measured-fine 512");
+    near(shifted, "fine", 640, 0);
+    Result faster = run("codes --dco " + file("dco_gain.txt") + " --delays " + file("delays.txt") + common +
+                        " --measured-hz 4.05e9 --measured-fine 512");
+    near(faster, "fine", 384, 0);
+
     // Refuse broken inputs
     std::printf("\n-- broken inputs\n");
     expect(run("codes --dco " + file("dco_falling.txt") + " --delays " + file("delays.txt") + common).status == 1,

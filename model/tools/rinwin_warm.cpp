@@ -235,6 +235,13 @@ int warm_codes(const Options& options)
     double intercept, slope;
     fit_band(points, band, intercept, slope);
     if (slope <= 0) fail("frequency does not rise with the fine code");
+    // Move the line through a frequency measured in the loop deck itself
+    if (options.values.count("measured-hz")) {
+        double measured = options.number("measured-hz");
+        double at_fine = options.number("measured-fine");
+        if (measured <= 0) fail("--measured-hz must be positive");
+        intercept = measured - slope * at_fine;
+    }
     double fine_exact = (target - intercept) / slope;
     if (fine_exact < 0 || fine_exact > 1023) fail("4N f_ref lies outside the band's fine range");
     int fine = static_cast<int>(std::lround(fine_exact));

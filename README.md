@@ -25,7 +25,61 @@ the charge pump replaced by a TDC and a digital filter.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from transistor-level schematics (no extraction) of the first-cut blocks,
+measured by the named bench through `signoff run signoff/rinwin.toml` on 2026-12-20 unless the row says
+otherwise. Limits are the specification's.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| Lowest frequency (range_low) | ≤ 3.0 GHz | 2.80 GHz (worst, ff −40 °C) | dco bench, every corner at −40 and 105 °C |
+| Highest frequency (range_high) | ≥ 6.0 GHz | 6.95 GHz (worst, ss 105 °C) | dco bench, every corner at −40 and 105 °C |
+| Band overlap (band_overlap) | ≥ 5 % | 9.75 % (worst, tt −40 °C) | dco bench, every corner at −40 and 105 °C |
+| TDC range (tdc_range) | ≥ 333.4 ps | 561 ps tt, 869 ps ss, 352 ps ff | tdc bench |
+| Window open after ctl_clk (own row) | ≥ 300 ps | 459 ps tt, 621 ps ss, 335 ps ff | tdc bench |
+| Control reset (logic_reset) | 0 unknown outputs | 0 | logic bench, Icarus |
+| Lock at tt (lock_typical) | locked by cycle 40, held to 100 | not shown in CI, see below | loop bench, tt, transistors |
+| Static phase error at tt | ≤ 20 ps | not shown in CI, see below | loop bench, tt, transistors |
+| Everything else | | not built yet, see `signoff/pending` | |
+
+Block figures against the plan's first-cut budgets, at tt 25 °C unless named:
+
+| Figure | Budget | Result | Run |
+|---|---|---|---|
+| DCO band step | ≤ 4 % | 2.59 % worst (ss 105 °C) | dco bench |
+| DCO fine range, least | ≥ step + 5.5 % | 10.9 % (tt −40 °C) | dco bench |
+| DCO fine LSB near 6 GHz | ≤ 2 MHz | 1.69 MHz worst (ff 105 °C) | dco bench |
+| DCO power near 6 GHz | ≤ 4 mW | 1.23 mW (tt −40 °C) | dco bench |
+| Output buffer edge at the far end of the spine | ≤ 25 ps | 22.8 ps worst (ss 105 °C) | dco bench |
+| Output buffer duty | 45–55 % | 47.1–49.0 % | dco bench |
+| Output buffer power | ≤ 2 mW | 0.81 mW | dco bench |
+| TDC τ | 8–14 ps | 11.3 ps tt, 17.5 ps ss and 7.2 ps ff (both miss) | tdc bench |
+| TDC DNL | ≤ 0.5 LSB | 0.69 LSB tt, 0.72 ss, 0.62 ff (all miss) | tdc bench |
+| TDC stop offset | ≤ 40 ps | 32.4 ps tt, 45.6 ps ss (misses) | tdc bench |
+| Aperture d0 and trim LSB | LSB ≤ 16 ps, range ≥ 380 ps | d0 448 ps, LSB 12.0 ps, range 527 ps, monotonic | tdc bench |
+| Reference buffer edge, duty error | ≤ 15 ps, ≤ 2 % | 5.4 ps, 0.03 % | tdc bench |
+| Counter full count and 10 µs hold | no error | COUNTER_RESULT | counter bench (make counter-full), ss 105 °C |
+
+## The transistor loop
+
+The loop bench measures the blocks itself at its corner, computes the warm-start registers for N = 16
+from those measurements, corrects the fine code with the DCO's frequency in the loop deck, and starts the
+whole loop on transistors with the DCO edge 20 ps late. Every analog block is a transistor subcircuit,
+the control is co-simulated in Icarus through ngspice's d_cosim, and the divider and counter are present
+and gated off. The three supply domains each connect through 0.5 Ω and 100 pH with 50 pF of decoupling.
+
+The loop deck needs a largest time step of 3 ps to converge, and at that step one reference cycle costs
+about a minute of CPU on an unloaded core (90 s a cycle was measured in the sign-off run of 2026-12-20,
+with the other benches sharing the machine). The whole 100-cycle run therefore takes about an hour and a
+half and runs outside CI as `make loop-full`. CI runs ten cycles on transistors, which show the first
+code and the sign of the first correction but cannot show LOCKED, so the lock rows stand in
+`signoff/pending`.
+
+LOOP_FULL_RESULT
+
+The ten-cycle run in the sign-off run of 2026-12-20 used a warm fine code taken from the DCO sweep, which
+loads the DCO taps with capacitors. In the loop deck the DCO then ran about 0.5 % slow, the phase error
+grew from 5 ps to 86 ps over ten cycles, and the first correction had the right sign. The bench now
+measures the DCO's frequency in the loop deck and moves the fine code before the run.
 
 ## Commands
 

@@ -95,6 +95,25 @@ TDC, divider and counter) and the output buffer. Each domain connects through 0.
 carries 50 pF of decoupling. Your floorplan must give each domain at least this decoupling and no more
 shared impedance.
 
-## Results
+## Characterisation
 
-RESULTS_TABLE
+The figures come from the block benches on transistor-level schematics, without extraction, through the
+sign-off run of 2026-12-20. The DCO bench runs at each corner at −40 and 105 °C.
+
+| Figure | tt 25 °C | ss 105 °C | ff −40 °C |
+|---|---|---|---|
+| DCO range, fine at its ends | 1.69–10.34 GHz | 1.01–6.95 GHz | 2.80–15.41 GHz |
+| Least band overlap | 10.1 % | 10.9 % | 10.3 % |
+| Largest band step | 1.98 % | 2.59 % | 1.27 % |
+| Fine LSB near 6 GHz | 1.55 MHz | 1.47 MHz | 1.58 MHz |
+| DCO power near 6 GHz | 1.16 mW | 0.73 mW | 1.81 mW |
+| Output buffer edge, far end of the spine | 14.0 ps | 22.8 ps | 8.8 ps |
+| TDC τ | 11.3 ps | 17.5 ps | 7.2 ps |
+| TDC range, stop offset excluded | 561 ps | 869 ps | 352 ps |
+| TDC stop offset | 32.4 ps | 45.6 ps | 26.3 ps |
+| Aperture d0 at trim 0 | 448 ps | 634 ps | 314 ps |
+| Trim LSB, largest | 12.0 ps | 16.3 ps | 10.1 ps |
+| Window open after ctl_clk | 459 ps | 621 ps | 335 ps |
+
+The tt column of the DCO is taken at 25 °C from the development runs, and the sign-off runs at −40 and
+105 °C bracket it. How each margin moves when the wire loads double is not reported yet.

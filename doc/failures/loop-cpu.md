@@ -1,0 +1,14 @@
+# Transistor loop CPU time
+
+The loop deck holds about 1,000 BSIM-CMG devices (TDC 622, counter 213, DCO 67, divider 48, aperture 48,
+output buffer 8, reference buffer 4). Each OSDI device evaluation costs about 11 µs, and the loop takes
+about 3.5 Newton iterations at about 400 time points a nanosecond at its 3 ps step. One reference cycle
+therefore costs close to a minute of CPU, and the 100-cycle run about an hour and a half.
+
+Cause: device count times time points. The divider and counter are idle in lock but are evaluated at
+every iteration, and the 52 line latches are evaluated between windows too. ngspice has no bypass for
+OSDI devices.
+
+Fix: none yet inside the run. CI runs ten reference cycles on transistors, and the whole run is the make
+target loop-full, whose result the README records. The every-corner rows wait for the specification's
+two-run form.
