@@ -68,44 +68,18 @@ the control is co-simulated in Icarus through ngspice's d_cosim, and the divider
 and gated off. The three supply domains each connect through 0.5 Ω and 100 pH with 50 pF of decoupling.
 
 The loop deck needs a largest time step of 3 ps to converge, and at that step one reference cycle costs
-about a minute of CPU on an unloaded core (90 s a cycle was measured in the sign-off run of 2026-12-20,
-with the other benches sharing the machine). The whole 100-cycle run therefore takes about an hour and a
+50 to 90 s of CPU (about 51 s in a 9 ns development run with few other jobs, 83 to 90 s in the sign-off
+runs of 2026-12-20, which share the machine with the other benches). The whole 100-cycle run therefore takes about an hour and a
 half and runs outside CI as `make loop-full`. CI runs ten cycles on transistors, which show the first
 code and the sign of the first correction but cannot show LOCKED, so the lock rows stand in
 `signoff/pending`.
 
 LOOP_FULL_RESULT
 
-The ten-cycle run in the sign-off run of 2026-12-20 used a warm fine code taken from the DCO sweep, which
-loads the DCO taps with capacitors. In the loop deck the DCO then ran about 0.5 % slow, the phase error
-grew from 5 ps to 86 ps over ten cycles, and the first correction had the right sign. The bench now
-measures the DCO's frequency in the loop deck and moves the fine code before the run.
+In the clean-clone CI run of 2026-12-20 the ten-cycle run at tt started with the DCO edge 19.7 ps late
+and ended 9.0 ps late. The TDC read 15 codes against a target of 13.3, and the fine code moved from the
+warm 502 to 506, so the correction had the right sign. It took 13.9 CPU minutes, 83 s a reference cycle,
+with the other benches sharing the machine.
 
-## Commands
-
-| Command | What it does |
-|---|---|
-| `make` | Builds the measurement tools and the control harness, runs the dco, tdc and counter benches and the whole transistor loop at tt, and prints the table |
-| `make test` | Runs the C++ unit tests, the control's Icarus tests and `signoff run signoff/rinwin.toml` |
-
-`make CORNER=ss blocks` runs the block benches at another corner.
-
-## Sign-off
-
-The project needs the machine's `signoff` command. `signoff run signoff/rinwin.toml` runs every bench at
-the typical, slow and fast corners and holds each figure to the specification's limits, which are copied
-unchanged into `signoff/rinwin.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last
-line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, each row with its
-reason.
-
-## Layout of the repository
-
-| Path | Contents |
-|---|---|
-| `circuits/` | One hand-written SPICE subcircuit a file |
-| `benches/` | Command benches and the decks they write |
-| `rtl/` | The control, one module a file |
-| `model/` | C++ measurements and the warm-start calculation, with unit tests |
-| `tests/` | Control tests, own test inputs in `tests/cases/` |
-| `signoff/` | The locked limits, the configuration and the pending list |
-| `doc/` | Datasheet, design review and design failure notes |
+The whole CI run (`bash .ci/run` on a clean clone with an empty HOME) took 23 minutes on this 8-core
+machine on 2026-12-20 and ended in SIGNOFF OPEN.
