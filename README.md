@@ -11,6 +11,10 @@ calibrated target q*, where the DCO edge lines up with the reference edge. The t
 "Low-Power Dividerless Frequency Synthesis Using Aperture Phase Detection" (sections II-A to II-D), with
 the charge pump replaced by a TDC and a digital filter.
 
+This first version closes the loop from a warm start. The cold start (band search, frequency step and
+calibration), the loop model, the spur, mismatch and power benches and the control's layout flow are not
+built yet, and every row that waits for them stands in `signoff/pending` with its reason.
+
 ```
  ref_in ─► ref_buffer ─ref_clk─┬─► aperture ─win────────────► tdc ─q[51:0], sign─┐
                                │      ▲ trim[5:0]  ctl_clk   ▲ ▲                 ▼
@@ -57,7 +61,9 @@ Block figures against the plan's first-cut budgets, at tt 25 °C unless named:
 | TDC stop offset | ≤ 40 ps | 32.4 ps tt, 45.6 ps ss (misses) | tdc bench |
 | Aperture d0 and trim LSB | LSB ≤ 16 ps, range ≥ 380 ps | d0 448 ps, LSB 12.0 ps, range 527 ps, monotonic | tdc bench |
 | Reference buffer edge, duty error | ≤ 15 ps, ≤ 2 % | 5.4 ps, 0.03 % | tdc bench |
-| Counter full count and 10 µs hold | no error | COUNTER_RESULT | counter bench (make counter-full), ss 105 °C |
+| Counter full count and 10 µs hold | no error | 0 count errors over 4,096 states at 1.7 GHz, 0 hold errors, divider right at 6.5 GHz, 0.21 µW held | counter bench (make counter-full, about an hour), ss 105 °C |
+
+![DCO band tuning at every corner, dco bench](doc/plots/dco_tuning.png)
 
 ## The transistor loop
 

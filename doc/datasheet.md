@@ -86,7 +86,9 @@ because the cold start is not built yet.
 
 The filter computes fine = I + Kp e and I ← I + Ki e once a reference cycle, with e in DCO periods,
 Kp = α/K and Ki = ρ/K. The default selects give α = 0.09 and ρ = 0.00167, so the damping α/(2√ρ) is 1.1
-and the natural frequency √ρ f_ref is about 10 MHz, which puts the −3 dB bandwidth near 4.8 MHz.
+and the natural frequency √ρ f_ref is about 10 MHz. By the loop equations this puts the −3 dB bandwidth
+near 4.8 MHz with about 1.1 dB of peaking. These are design values, because the model that will measure
+bandwidth and peaking is not built yet.
 
 ## Supply network
 
