@@ -80,7 +80,7 @@ half and runs outside CI as `make loop-full`. CI runs ten cycles on transistors,
 code and the sign of the first correction but cannot show LOCKED, so the lock rows stand in
 `signoff/pending`.
 
-LOOP_FULL_RESULT
+No whole 100-cycle run of this version has finished yet.
 
 In the clean-clone CI run of 2026-12-20 the ten-cycle run at tt started with the DCO edge 19.7 ps late
 and ended 9.0 ps late. The TDC read 15 codes against a target of 13.3, and the fine code moved from the
