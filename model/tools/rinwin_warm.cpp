@@ -235,6 +235,7 @@ int warm_codes(const Options& options)
     double intercept, slope;
     fit_band(points, band, intercept, slope);
     if (slope <= 0) fail("frequency does not rise with the fine code");
+
     // Move the line through a frequency measured in the loop deck itself
     if (options.values.count("measured-hz")) {
         double measured = options.number("measured-hz");
