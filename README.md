@@ -80,7 +80,14 @@ half and runs outside CI as `make loop-full`. CI runs ten cycles on transistors,
 code and the sign of the first correction but cannot show LOCKED, so the lock rows stand in
 `signoff/pending`.
 
-No whole 100-cycle run of this version has finished yet.
+The last whole run, `make loop-full` at tt on 2026-12-20 outside CI, reached its stop time after 100
+reference cycles, but it is not a result. From cycle 16 on, ngspice's Icarus connector printed 128
+"time reversal" errors, where ngspice stepped back in time after the control had moved on, so the bench
+voided the run as it voids any run with an ngspice error. Read from its waveform by hand with
+`rinwin-meas edges`, LOCKED rose at 129.1 ns, during reference cycle 32, and never fell, with fine
+settled near 504 and q near 14 against q* = 13.3. The phase measurement stopped at reference edge 60
+with no DCO edge found within one DCO period, although the waveform shows DCO edges there, which is not
+explained yet. The run took about 100 minutes.
 
 In the clean-clone CI run of 2026-12-20 the ten-cycle run at tt started with the DCO edge 19.7 ps late
 and ended 9.0 ps late. The TDC read 15 codes against a target of 13.3, and the fine code moved from the
