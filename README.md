@@ -86,8 +86,8 @@ reference cycles, but it is not a result. From cycle 16 on, ngspice's Icarus con
 voided the run as it voids any run with an ngspice error. Read from its waveform by hand with
 `rinwin-meas edges`, LOCKED rose at 129.1 ns, during reference cycle 32, and never fell, with fine
 settled near 504 and q near 14 against q* = 13.3. The phase measurement stopped at reference edge 60
-with no DCO edge found within one DCO period, although the waveform shows DCO edges there, which is not
-explained yet. The run took about 100 minutes.
+with no DCO edge found within one DCO period, although the waveform shows the DCO edge there within
+about a picosecond of the reference edge, which is not explained yet. The run took about 100 minutes.
 
 In the clean-clone CI run of 2026-12-20 the ten-cycle run at tt started with the DCO edge 19.7 ps late
 and ended 9.0 ps late. The TDC read 15 codes against a target of 13.3, and the fine code moved from the
