@@ -9,8 +9,8 @@ JOBS ?= $(shell nproc)
 
 .PHONY: all build meas rtl unit-test rtl-test test signoff blocks loop loop-full counter-full table lock clean
 
-# Run the main job: tt block benches and the whole transistor loop
-all: build blocks loop-full table
+# Run the main job: tt block benches and the transistor loop
+all: build blocks loop table
 
 build: meas rtl
 
@@ -24,8 +24,7 @@ meas:
 
 # Build the control harness for co-simulation
 rtl:
-	@echo "building the control harness" >&2
-	bash tests/rtl/run.sh --harness-only $(BUILD)/rtl
+	bash benches/harness.sh $(BUILD)/rtl
 
 unit-test: meas
 	ctest --test-dir $(BUILD)/model --output-on-failure
@@ -40,12 +39,12 @@ blocks: build
 	    signoff sim $(SIGNOFF_CONFIG) $$bench --corner $(CORNER) | tee $(BUILD)/runs/$$bench.$(CORNER).txt || exit 1; \
 	done
 
-# Run ten cycles of the transistor loop, as CI does
+# Run the 28-cycle transistor loop at tt, as CI does
 loop: build
 	mkdir -p $(BUILD)/runs
 	signoff sim $(SIGNOFF_CONFIG) loop --corner tt | tee $(BUILD)/runs/loop.tt.txt
 
-# Run the whole 100-cycle transistor loop, about 90 minutes
+# Run the 100-cycle transistor loop at tt, about 100 minutes
 loop-full: build
 	mkdir -p $(BUILD)/runs
 	LOOP_CYCLES=100 signoff sim $(SIGNOFF_CONFIG) loop --corner tt | tee $(BUILD)/runs/loop-full.tt.txt

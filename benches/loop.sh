@@ -6,25 +6,33 @@ start_seconds=$SECONDS
 N=16
 FREF=250e6
 REF_PERIOD=4e-9
-CYCLES=${LOOP_CYCLES:-10}
-FULL_CYCLES=100
-STEP_LATE=20e-12
+CYCLES=${LOOP_CYCLES:-28}
+LOCK_BY=24
+JUDGE_FROM=19
+JUDGE_TO=28
+STEP_PS=20
+GAIN_SPAN=16
+TSTEP=3p
+START_STOP=3.6e-9
+MEASURE_FROM=1.6e-9
+FIRST_EDGE=4.0e-9
 WARM=$ROOT/build/bin/rinwin-warm
-HARNESS=$ROOT/build/rtl/loop_harness.vvp
+HARNESS=$ROOT/build/rtl/loop_harness.so
 [ -x "$WARM" ] || { echo "error: $WARM is missing, run make first" >&2; exit 2; }
 [ -f "$HARNESS" ] || { echo "error: $HARNESS is missing, run make first" >&2; exit 2; }
+[ "$CYCLES" -ge 28 ] || { echo "error: the loop is judged over 28 cycles, LOOP_CYCLES is $CYCLES" >&2; exit 2; }
 
-# Run only at tt until the two-run form exists for the other corners
+# Run only at tt until ss and ff are mended
 if [ "$SIGNOFF_CORNER" != tt ]; then
-    echo "error: the transistor loop is not run at $SIGNOFF_CORNER; at a 3 ps step one reference cycle costs about a minute, so this corner waits for the two-run form" >&2
+    echo "error: the transistor loop is not run at $SIGNOFF_CORNER yet; at ss the bench's TDC delay measurement fails above trim 0 and at ff the deck stops with timestep too small at 3 ps" >&2
     exit 1
 fi
 
-# Wait for background measurements and fail if any failed
+# Wait for background runs and fail if any failed
 wait_all() {
     local job status=0
     for job in "$@"; do wait "$job" || status=1; done
-    [ "$status" -eq 0 ] || { echo "error: a block measurement failed" >&2; exit 1; }
+    [ "$status" -eq 0 ] || { echo "error: a background run failed" >&2; exit 1; }
 }
 
 # Measure the window delay at both trim ends and the coarse band map together
@@ -58,165 +66,117 @@ echo "loop: measuring fine gain on band $band" >&2
 bash "$ROOT/benches/dco_sweep.sh" dco_gain.txt "$band 384" "$band 512" "$band 640" > dco_gain.log 2>&1
 wait_all "$transfer_job"
 
-# Compute the warm-start registers
-"$WARM" codes --dco dco_gain.txt --tdc tdc_transfer.txt --delays tdc_transfer.txt.delays \
-    --n $N --fref $FREF --band "$band" --trim "$trim" --out warm.hex | tee warm.txt >&2
-cp "$HARNESS" loop_harness.vvp
+# Compute the warm-start registers from the block benches
+warm_codes() {
+    "$WARM" codes --dco dco_gain.txt --tdc tdc_transfer.txt --delays tdc_transfer.txt.delays \
+        --n $N --fref $FREF --band "$band" --trim "$trim" "$@"
+}
+warm_codes --out warm_blocks.hex > warm_blocks.txt
+fine_blocks=$(awk '/^fine =/ {print $3}' warm_blocks.txt)
+echo "loop: warm fine $fine_blocks from the block benches" >&2
 
 VDD=$SIGNOFF_VDD
 HALF=$(awk -v v="$VDD" 'BEGIN {printf "%.4f", v / 2}')
 
-# Prefix every name in a list
-prefix() {
-    local tag=$1 name out=""
-    shift
-    for name in $*; do out+=" $tag$name"; done
-    echo "${out# }"
-}
-
-# Name the control's inputs and outputs, most significant bit first
-ctl_inputs="$(for k in $(seq 11 -1 0); do echo -n "count$k "; done)sign $(for k in $(seq 51 -1 0); do echo -n "q$k "; done)ctl_clk"
-ctl_driven="locked count_clr count_en div_ratio1 div_ratio0 div_en dco_en $(for k in $(seq 5 -1 0); do echo -n "trim$k "; done)$(for k in $(seq 9 -1 0); do echo -n "fine$k "; done)$(for k in $(seq 6 -1 0); do echo -n "band$k "; done)"
-ctl_driven=${ctl_driven% }
-ctl_outputs="debug5 debug4 debug3 debug2 debug1 debug0 $ctl_driven"
-
-# Write the loop deck with a given reference delay and stop time
+# Write the loop deck into a run folder of its own
+#   write_deck FOLDER WARM_HEX REF_DELAY STOP
 write_deck() {
-    local deck=$1 ref_delay=$2 stop=$3
-    local q_nodes="" count_nodes="" band_nodes="" fine_nodes="" trim_nodes=""
-    local k
-    for k in $(seq 0 51); do q_nodes+=" q$k"; done
-    for k in $(seq 0 11); do count_nodes+=" count$k"; done
-    for k in $(seq 0 6); do band_nodes+=" band$k"; done
-    for k in $(seq 0 9); do fine_nodes+=" fine$k"; done
-    for k in $(seq 0 5); do trim_nodes+=" trim$k"; done
-    {
-        echo "* Rinwin transistor loop"
-        echo ".include $SIGNOFF_HEADER"
-        echo ".include $SIGNOFF_NETLIST"
-        echo ".include $ROOT/circuits/tdc.sp"
-        echo ".include $ROOT/circuits/divider.sp"
-        echo ".include $ROOT/circuits/counter.sp"
-        echo
-        echo "* Supply domains through package and grid"
-        echo "Vsupply vsupply 0 {vdd}"
-        for domain in dco det out; do
-            echo "R$domain vsupply v${domain}_l 0.5"
-            echo "L$domain v${domain}_l vdd_$domain 100p"
-            echo "C$domain vdd_$domain 0 {50p*cfac}"
-        done
-        echo
-        echo "* Reference through 100 ohm"
-        echo "Vref ref_source 0 PULSE(0 {vdd} $ref_delay 30p 30p 1.97n 4n)"
-        echo "Rref ref_source ref_in 100"
-        echo
-        echo "* Analog blocks"
-        echo "Xref ref_in ref_clk vdd_det 0 ref_buffer"
-        echo "Xaperture ref_clk$trim_nodes win ctl_clk vdd_det 0 aperture"
-        echo "Xtdc win dco_tdc ref_clk$q_nodes sign vdd_det 0 tdc"
-        echo "Xdco dco_en$band_nodes$fine_nodes dco_out dco_tdc dco_div vdd_dco 0 dco"
-        echo "Xout dco_out clk_out vdd_out 0 output_buffer"
-        echo "Xdivider dco_div div_en div_ratio0 div_ratio1 div_out vdd_det 0 divider"
-        echo "Xcounter div_out count_en count_clr$count_nodes vdd_det 0 counter"
-        echo
-        echo "* Clock spine load"
-        echo "Cspine_near clk_out 0 {100f*cfac}"
-        echo "Rspine clk_out clk_far {50*rfac}"
-        echo "Cspine_far clk_far 0 {100f*cfac}"
-        echo
-        echo "* Control input loads"
-        for k in $(seq 0 51); do echo "Cq$k q$k 0 0.5f"; done
-        echo "Csign sign 0 0.5f"
-        for k in $(seq 0 11); do echo "Ccount$k count$k 0 0.5f"; done
-        echo "Cctl ctl_clk 0 5f"
-        echo
-        echo "* Control co-simulated, vectors listed most significant bit first"
-        echo "Aadc [$ctl_inputs] [$(prefix d_ $ctl_inputs)] adc"
-        echo ".model adc adc_bridge(in_low=$HALF in_high=$HALF rise_delay=1e-12 fall_delay=1e-12)"
-        echo "Actl [$(prefix d_ $ctl_inputs)] [$(prefix o_ $ctl_outputs)] ctl"
-        echo ".model ctl d_cosim simulation=\"ivlng\" sim_args=[\"loop_harness.vvp\"] delay=1e-12"
-        echo "Adac [$(prefix o_ $ctl_driven)] [$ctl_driven] dac"
-        echo "Adebug [$(prefix o_ debug5 debug4 debug3 debug2 debug1 debug0)] [debug5 debug4 debug3 debug2 debug1 debug0] dac"
-        echo ".model dac dac_bridge(out_low=0 out_high=$VDD out_undef=$HALF t_rise=20p t_fall=20p)"
-        echo
-        echo "* Fine code observer"
-        printf "Bfine fine_code 0 V = ("
-        for k in $(seq 0 9); do printf "%s%d*v(fine%d)" "$([ $k -gt 0 ] && echo +)" $((1 << k)) $k; done
-        echo ")/$VDD"
-        echo
-        printf "Bq q_code 0 V = ("
-        for k in $(seq 0 5); do printf "%s%d*v(debug%d)" "$([ $k -gt 0 ] && echo +)" $((1 << k)) $k; done
-        echo ")/$VDD"
-        echo
-        echo "* Ring start state"
-        echo ".ic $RING_IC"
-        echo ".options method=trap"
-        echo ".tran 3p $stop"
-        echo ".control"
-        echo "run"
-        echo "set wr_singlescale"
-        echo "set wr_vecnames"
-        echo "wrdata $deck.dat v(ref_clk) v(dco_tdc) v(locked) v(fine_code) v(q_code) v(ctl_clk)"
-        echo "let last = time[length(time) - 1]"
-        echo "if last >= $stop * 0.999999"
-        echo "  echo \"reached = 1\""
-        echo "end"
-        echo "rusage all"
-        echo ".endc"
-        echo ".end"
-    } > "$deck"
+    local folder=$1 warm_hex=$2 ref_delay=$3 stop=$4
+    mkdir -p "$folder"
+    cp .spiceinit "$folder/.spiceinit"
+    cp "$warm_hex" "$folder/warm.hex"
+    ln -sf "$HARNESS" "$folder/loop_harness.so"
+    sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$ROOT|g" \
+        -e "s|@REF_DELAY@|$ref_delay|" -e "s|@STOP@|$stop|g" -e "s|@STEP@|$TSTEP|" \
+        -e "s|@VDD@|$VDD|g" -e "s|@HALF@|$HALF|g" -e "s|@DATA@|loop.dat|" \
+        "$ROOT/benches/loop.sp" > "$folder/loop.sp"
 }
 
-# Ring state at time zero
-RING_IC="v(xdco.n1)=0 v(xdco.n2)=$VDD v(xdco.n3)=$VDD"
+# Run one deck in its folder and check the harness took the warm start
+#   run_loop FOLDER
+run_loop() {
+    (cd "$1" && run_deck loop.sp loop.log)
+    grep -a -q "loop_harness: warm start at the outputs" "$1/loop.log" || {
+        echo "error: the harness did not load the warm start in $1, see $SIGNOFF_DIR/$1/loop.log" >&2; return 1; }
+    awk -v level="$HALF" 'NR == 1 {for (i = 1; i <= NF; i++) if ($i == "v(refused)") column = i; next}
+                          !column || $column > level {exit 1}' "$1/loop.dat" || {
+        echo "error: the harness refused its warm start in $1, see $SIGNOFF_DIR/$1/loop.log" >&2; return 1; }
+}
 
-# Correct the fine code with the DCO's frequency in this deck
-#   The sweep loads the taps with capacitors, so the loop's own frequency at the
-#   warm code is measured here and the code moved along the sweep's slope.
-echo "loop: free-running DCO in the loop deck" >&2
-write_deck start.sp 1 2.6n
-run_deck start.sp start.log
-start_hz=$("$MEAS" freq --file start.sp.dat --signal 'v(dco_tdc)' --level "$HALF" --from 0.6e-9 | awk '/^freq_hz =/ {print $3}')
-[ -n "$start_hz" ] || { echo "error: no DCO frequency in the start run" >&2; exit 1; }
-start_fine=$(awk '/^fine =/ {print $3}' warm.txt)
-"$WARM" codes --dco dco_gain.txt --tdc tdc_transfer.txt --delays tdc_transfer.txt.delays \
-    --n $N --fref $FREF --band "$band" --trim "$trim" --out warm.hex \
-    --measured-hz "$start_hz" --measured-fine "$start_fine" | tee warm.txt >&2
-echo "loop: $start_hz Hz at fine $start_fine, warm fine now $(awk '/^fine =/ {print $3}' warm.txt)" >&2
+# Set the fine code and integrator of a warm start
+#   retune WARM_HEX FINE > HEX
+retune() {
+    awk -v fine="$2" 'NR == 3 {printf "%04x\n", fine; next}
+                      NR == 4 {printf "%04x\n", fine * 64; next}
+                      {print}' "$1"
+}
 
-# Find the free-running DCO edges before the first reference edge
-write_deck start.sp 1 2.6n
-run_deck start.sp start.log
-"$MEAS" edges --file start.sp.dat --signal 'v(dco_tdc)' --level "$HALF" --from 0.6e-9 > start_edges.txt
+# Run the free DCO in the whole deck at the warm code and either side of it
+#   The reference stays low, so ctl_clk never falls and the control holds its codes.
+echo "loop: free-running DCO in the loop deck at fine $fine_blocks and $GAIN_SPAN codes either side" >&2
+jobs_started=()
+for offset in -$GAIN_SPAN 0 $GAIN_SPAN; do
+    code=$((fine_blocks + offset))
+    retune warm_blocks.hex "$code" > "warm_$code.hex"
+    write_deck "free_$code" "warm_$code.hex" 1 "$START_STOP"
+    run_loop "free_$code" &
+    jobs_started+=($!)
+done
+wait_all "${jobs_started[@]}"
+echo "# fine freq_hz, free DCO in the loop deck" > deck_line.txt
+for offset in -$GAIN_SPAN 0 $GAIN_SPAN; do
+    code=$((fine_blocks + offset))
+    hz=$("$MEAS" freq --file "free_$code/loop.dat" --signal 'v(dco_tdc)' --level "$HALF" --from "$MEASURE_FROM" | awk '/^freq_hz =/ {print $3}')
+    [ -n "$hz" ] || { echo "error: no DCO frequency at fine $code" >&2; exit 1; }
+    echo "$code $hz" >> deck_line.txt
+done
+cat deck_line.txt >&2
+
+# Recompute the warm start from the deck's own line
+warm_codes --deck deck_line.txt --out warm.hex | tee warm.txt >&2
+fine=$(awk '/^fine =/ {print $3}' warm.txt)
+tau_ps=$(awk '/^tau_ps =/ {print $3}' warm.txt)
+deck_gain=$(awk 'NR > 1 {n++; x[n] = $1; y[n] = $2} END {printf "%.6g", (y[n] - y[1]) / (x[n] - x[1])}' deck_line.txt)
+
+# Find the DCO edges and the drift at the warm code itself
+write_deck start warm.hex 1 "$START_STOP"
+run_loop start
+"$MEAS" edges --file start/loop.dat --signal 'v(dco_tdc)' --level "$HALF" --from "$MEASURE_FROM" > start_edges.txt
 [ "$(wc -l < start_edges.txt)" -ge 3 ] || { echo "error: the DCO did not start" >&2; exit 1; }
+read -r deck_hz drift_ps < <(awk -v n=$N -v tref=$REF_PERIOD '
+    {edge[NR] = $1}
+    END {period = (edge[NR] - edge[1]) / (NR - 1); printf "%.6e %.4f\n", 1 / period, (n * period - tref) * 1e12}' start_edges.txt)
 
-# Place the first reference edge at the detector 20 ps before a DCO edge
+# Start on the side towards which the held code drifts, so a loop whose fine
+# code stays still moves away from lock
+side=$(awk -v d="$drift_ps" 'BEGIN {print (d >= 0) ? 1 : -1}')
+echo "loop: deck runs at $deck_hz Hz at fine $fine, drift $drift_ps ps a cycle, start $((side * STEP_PS)) ps" >&2
+
+# Place the first reference edge at the detector STEP_PS from a DCO edge
 #   The source edge takes 30 ps, so its half-way point is 15 ps after its delay.
 ref_to_refclk=$(awk '$1 == "ref_to_refclk" {print $2}' tdc_transfer.txt.delays)
 [ -n "$ref_to_refclk" ] || { echo "error: no ref_to_refclk delay" >&2; exit 1; }
-ref_delay=$(awk -v late="$STEP_LATE" -v refclk="$ref_to_refclk" '
+ref_delay=$(awk -v step="$STEP_PS" -v side="$side" -v refclk="$ref_to_refclk" -v target="$FIRST_EDGE" '
     {edge[NR] = $1}
     END {
         period = (edge[NR] - edge[1]) / (NR - 1)
-        target = 3.0e-9
         k = int((target - edge[NR]) / period) + 1
         dco = edge[NR] + k * period
-        printf "%.6e", dco - late - refclk - 15e-12
+        printf "%.6e", dco - side * step * 1e-12 - refclk - 15e-12
     }' start_edges.txt)
-echo "loop: reference delay $ref_delay s" >&2
 
 # Run the loop for the requested reference cycles
 stop=$(awk -v d="$ref_delay" -v c="$CYCLES" -v t="$REF_PERIOD" 'BEGIN {printf "%.6e", d + (c + 0.5) * t}')
-echo "loop: running $CYCLES reference cycles to $stop s" >&2
-write_deck loop.sp "$ref_delay" "$stop"
-run_deck loop.sp loop.log
+echo "loop: reference delay $ref_delay s, running $CYCLES reference cycles to $stop s" >&2
+write_deck loop warm.hex "$ref_delay" "$stop"
+run_loop loop
 
 # Measure the phase at the detector each reference cycle
-"$MEAS" phase --file loop.sp.dat --ref 'v(ref_clk)' --dco 'v(dco_tdc)' --level "$HALF" --from "$(awk -v d="$ref_delay" 'BEGIN {printf "%.6e", d - 0.5e-9}')" > phase.txt
-"$MEAS" edges --file loop.sp.dat --signal 'v(ref_clk)' --level "$HALF" --from "$(awk -v d="$ref_delay" 'BEGIN {printf "%.6e", d - 0.5e-9}')" > ref_edges.txt
-"$MEAS" edges --file loop.sp.dat --signal 'v(locked)' --level "$HALF" > locked_rise.txt
-"$MEAS" edges --file loop.sp.dat --signal 'v(locked)' --level "$HALF" --fall > locked_fall.txt
-awk '/^cycle/ && ($2 <= 3 || $2 % 10 == 0) {print "loop: " $0 " ps" > "/dev/stderr"}' phase.txt
+from=$(awk -v d="$ref_delay" 'BEGIN {printf "%.6e", d - 0.5e-9}')
+"$MEAS" phase --file loop/loop.dat --ref 'v(ref_clk)' --dco 'v(dco_tdc)' --level "$HALF" --from "$from" > phase.txt
+"$MEAS" edges --file loop/loop.dat --signal 'v(ref_clk)' --level "$HALF" --from "$from" > ref_edges.txt
+"$MEAS" edges --file loop/loop.dat --signal 'v(locked)' --level "$HALF" > locked_rise.txt
+"$MEAS" edges --file loop/loop.dat --signal 'v(locked)' --level "$HALF" --fall > locked_fall.txt
 
 # Sample the control's q and fine code at the end of each reference cycle
 awk 'NR == FNR {edge[++edges] = $1; next}
@@ -227,55 +187,69 @@ awk 'NR == FNR {edge[++edges] = $1; next}
              next_edge++
          }
      }
-     BEGIN {next_edge = 1}' ref_edges.txt loop.sp.dat > codes.txt
+     BEGIN {next_edge = 1}' ref_edges.txt loop/loop.dat > codes.txt
 [ "$(wc -l < codes.txt)" -ge $((CYCLES - 1)) ] || { echo "error: codes were not sampled each cycle" >&2; exit 1; }
-target=$(awk '/^target_codes =/ {print $3}' warm.txt)
-fine_warm=$(awk '/^fine =/ {print $3}' warm.txt)
-awk '{printf "loop: cycle %d q %s fine %s\n", $1, $2, $3 > "/dev/stderr"}' codes.txt
+awk 'NR == FNR {phase[$2] = $3; next} {printf "loop: cycle %d phase %s ps q %s fine %s\n", $1, phase[$1], $2, $3 > "/dev/stderr"}' \
+    <(grep '^cycle' phase.txt) codes.txt
 
 # Report the run
-cpu_seconds=$(awk -F= '/Total analysis time/ {print $2}' loop.log | tail -n 1)
-[ -n "$cpu_seconds" ] || { echo "error: loop.log has no analysis time" >&2; exit 1; }
-awk -v cycles="$CYCLES" -v full="$FULL_CYCLES" -v cpu="$cpu_seconds" -v wall="$(( SECONDS - start_seconds ))" \
-    -v target="$target" -v fine_warm="$fine_warm" '
+cpu_seconds=$(awk -F= '/Total analysis time/ {print $2}' loop/loop.log | tail -n 1)
+[ -n "$cpu_seconds" ] || { echo "error: the loop log has no analysis time" >&2; exit 1; }
+awk -v cycles="$CYCLES" -v lock_by=$LOCK_BY -v judge_from=$JUDGE_FROM -v judge_to=$JUDGE_TO -v tau="$tau_ps" \
+    -v cpu="$cpu_seconds" -v wall="$(( SECONDS - start_seconds ))" -v tstep="$TSTEP" -v side="$side" \
+    -v drift="$drift_ps" -v deck_hz="$deck_hz" -v deck_gain="$deck_gain" '
     FILENAME == "ref_edges.txt" {ref[++refs] = $1; next}
     FILENAME == "locked_rise.txt" {rise[++rises] = $1; next}
     FILENAME == "locked_fall.txt" {fall[++falls] = $1; next}
-    FILENAME == "codes.txt" {q[$1] = $2; fine[$1] = $3; next}
-    $1 == "cycle" {phase[$2] = $3}
+    $1 == "cycle" {phase[$2] = $3; measured = $2}
     END {
-        # Check the first correction against the first code
-        first_error = q[1] - target
-        first_step = fine[1] - fine_warm
-        sign_ok = (first_error > 0.5 && first_step > 0) || (first_error < -0.5 && first_step < 0) || (first_error >= -0.5 && first_error <= 0.5)
-        printf "cycles_run = %d\n", cycles
+        if (measured < cycles) {printf "error: phase measured for %d of %d cycles\n", measured, cycles > "/dev/stderr"; exit 1}
+
+        # Cycle in which LOCKED last rose, and whether it fell after
+        locked_cycle = -1
+        if (rises > 0)
+            for (k = 1; k <= refs; k++) if (ref[k] <= rise[rises]) locked_cycle = k
+        held = rises > 0 && (falls == 0 || fall[falls] < rise[rises])
+
+        # Mean phase and its stray over the judged cycles
+        mean = 0
+        for (k = judge_from; k <= judge_to; k++) mean += phase[k]
+        mean /= judge_to - judge_from + 1
+        stray = 0
+        for (k = judge_from; k <= judge_to; k++) {
+            d = phase[k] - mean
+            if (d < 0) d = -d
+            if (d > stray) stray = d
+        }
+        start = phase[1] < 0 ? -phase[1] : phase[1]
+        size = mean < 0 ? -mean : mean
+        settled = stray <= tau
+        moved = size <= start - tau / 4
+        locked = held && locked_cycle >= 1 && locked_cycle <= lock_by && settled && moved
+
+        printf "locked = %d\n", locked ? 1 : 0
+        printf "locked_cycle = %d\n", locked_cycle
+        printf "locked_held = %d\n", held ? 1 : 0
+        printf "static_phase_error_ps = %.3f\n", size
+        printf "static_phase_error_signed_ps = %.3f\n", mean
+        printf "phase_stray_ps = %.3f\n", stray
+        printf "phase_settled = %d\n", settled ? 1 : 0
+        printf "phase_moved = %d\n", moved ? 1 : 0
+        printf "tau_ps = %.3f\n", tau
+        if (cycles > judge_to) {
+            tail = 0
+            for (k = cycles - 9; k <= cycles; k++) tail += phase[k]
+            printf "phase_mean_last10_ps = %.3f\n", tail / 10
+        }
         printf "phase_start_ps = %.3f\n", phase[1]
-        printf "phase_last_ps = %.3f\n", phase[cycles]
-        printf "first_code_error = %.3f\n", first_error
-        printf "first_fine_step = %.3f\n", first_step
-        printf "correction_sign_ok = %d\n", sign_ok ? 1 : 0
+        for (k = 1; k <= cycles; k++) printf "phase_cycle%02d_ps = %.3f\n", k, phase[k]
+        printf "start_side = %d\n", side
+        printf "deck_freq_hz = %s\n", deck_hz
+        printf "deck_gain_hz_per_code = %s\n", deck_gain
+        printf "deck_drift_ps_per_cycle = %s\n", drift
+        printf "cycles_run = %d\n", cycles
+        printf "time_step_ps = %g\n", tstep + 0
         printf "cpu_minutes = %.2f\n", cpu / 60.0
         printf "cpu_seconds_per_cycle = %.1f\n", cpu / cycles
         printf "bench_minutes = %.2f\n", wall / 60.0
-
-        # Judge lock only on the whole run
-        if (cycles < full) exit
-        locked_cycle = -1
-        if (rises > 0) {
-            locked_cycle = 0
-            for (k = 1; k <= refs; k++) if (ref[k] <= rise[rises]) locked_cycle = k
-        }
-        held = (rises > 0) && (falls == 0 || fall[falls] < rise[rises])
-        locked = (held && locked_cycle >= 0 && locked_cycle <= 40) ? 1 : 0
-        mean = 0
-        for (k = cycles - 9; k <= cycles; k++) mean += phase[k]
-        mean /= 10
-        printf "locked = %d\n", locked
-        printf "locked_cycle = %d\n", locked_cycle
-        printf "phase_cycle40_ps = %.3f\n", phase[40]
-        printf "phase_cycle70_ps = %.3f\n", phase[70]
-        printf "phase_cycle100_ps = %.3f\n", phase[100]
-        printf "static_phase_error_ps = %.3f\n", (mean < 0 ? -mean : mean)
-        printf "static_phase_error_signed_ps = %.3f\n", mean
-        printf "drift_last10_ps = %.3f\n", phase[cycles] - phase[cycles - 9]
-    }' ref_edges.txt locked_rise.txt locked_fall.txt codes.txt phase.txt
+    }' ref_edges.txt locked_rise.txt locked_fall.txt phase.txt

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by readers who had no part in it and who received
 only the requirements and the plan. They worked concrete cases through it by hand and reported only
 faults they could show. The plan was then changed. No requirement was eased. A second reading of the
-plan, also without simulation, added cases S1 to S5.
+plan, also without simulation, added cases S1 to S5. After the first transistor loop a further review,
+with the first version's files, logs and short runs of its blocks and loop bench at ss and ff, added
+R15 to R33.
 
 The table keeps each finding, its severity, the change and the test or run that covers it. Where that
 test is not built yet, the row says so, and the matching item stands in ``signoff/pending``.
@@ -159,3 +161,123 @@ test is not built yet, the row says so, and the matching item stands in ``signof
        through 0.5 Ω and 100 pH from the supply with 50 pF of decoupling. The datasheet states these
        values.
      - Transistor loop at tt (built). The spur bench, which must use the same network, is not built yet.
+   * - R15
+     - The loop run could not fail a broken loop. At tt the 20 ps start is 1.76 codes, inside the
+       ±2-code lock window, so LOCKED rose whatever the loop did, and a fine code that never moved held
+       19.7 ps and passed the 20 ps row. Replaying the first log in a model also needed the DCO gain of
+       the whole deck, not of the dco bench.
+     - serious
+     - loop.locked also needs the phase from the waveform to stay within one TDC code of its own mean
+       over cycles 19 to 28. The bench measures the free DCO's frequency and gain in the whole deck at
+       the warm code and 16 codes either side and takes the warm start from that line.
+     - Loop bench at tt (built). The model run with the fine code held is not built yet.
+   * - R16
+     - The two-run form could pass a loop that fails on transistors, since its behavioural DCO can't
+       see the deck's 0.5 % offset and a ten-cycle check passes ±1 ps a cycle of drift.
+     - serious
+     - The two-run form is dropped. Every corner runs the whole loop on transistors.
+     - Loop bench at tt (built). ss and ff are not run yet (R23, R24).
+   * - R17
+     - The phase tool failed at lock, where the DCO edge sits within a picosecond of the reference edge,
+       and an edge 1 ps early read against the next DCO edge gives 249 ps.
+     - serious
+     - The phase is the signed offset of the nearest DCO edge, wrapped into ±T/2, and a crossing that
+       rings back within a quarter period is dropped.
+     - rinwin-meas unit tests at −1, 0, +1 ps and either side of ±T/2 (built).
+   * - R18
+     - The TDC code is far coarser than the loop's noise, so the locked loop is a bang-bang loop whose
+       gain depends on where q* falls in a code, with 4.7 to 5.6 dB of peaking or over 8 MHz of
+       bandwidth at ss, N = 24.
+     - serious
+     - A subtractive dither of the window delay in steps of about τ/4, drawn from a seeded LFSR and
+       added back to q as k·s.
+     - Not built yet (aperture dither ports, control and model). Listed in the pending list.
+   * - R19
+     - The loop benches took about twice their stated CPU, and CI would reach 73 to 91 minutes.
+     - serious
+     - A light characterisation and a 28-cycle run, with CI held under 100 minutes and the loop bench's
+       own limit below that.
+     - The clean-clone CI time and the loop's CPU minutes in the README (tt built).
+   * - R20
+     - Band-search recounts can fall on every late step at N = 12, ff, taking lock time near 5 µs.
+     - minor
+     - 32-cycle steps, a walk of at most four 64-cycle counts, LOCKED only after the handover count.
+     - Not built yet (cold start, model).
+   * - R21
+     - The residual slip s0 is biased when the −Δ sweep clamps at a rail.
+     - minor
+     - s0 is the +Δ sweep's slip less K times the +Δ actually applied.
+     - Not built yet (calibration, logic bench).
+   * - R22
+     - The long window delay moves about 1 ps per mV of detector supply, so supply noise there becomes
+       phase noise.
+     - minor
+     - The tdc bench reports d's supply sensitivity, and the datasheet states it with the decoupling.
+     - Not built yet (tdc bench figure, noise bench).
+   * - R23
+     - At ss the first loop bench's TDC delay measurement found stop already high for every trim above
+       0, because the window glitched at the start and the bench's clearing pulse was too short for the
+       retiming flop.
+     - serious
+     - Mend the flop (R26) and clear with a DCO cycle at the rate under test.
+     - Not built yet. The loop bench refuses to run at ss.
+   * - R24
+     - At ff the whole deck stopped with "timestep too small" at a 3 ps step, and at 2 ps it cost about
+       107 s a reference cycle.
+     - serious
+     - Make the start consistent so that the step can stay at tt's, and print the step.
+     - Not built yet. The loop bench refuses to run at ff and prints its step at tt.
+   * - R25
+     - A 44-cycle run at ff breaks the CI budget.
+     - serious
+     - LOCKED after 16 good cycles, and a 28-cycle run judged over cycles 19 to 28.
+     - Lock detector and loop bench (built); the CPU minutes at tt are in the README.
+   * - R26
+     - The retiming flop's low decision rests on an input device biased at mid-rail, and at ss and
+       105 °C it never clears with the 85 ps clock-high phase of a 6.0 GHz DCO.
+     - serious
+     - Make the retiming decision full-swing on both sides and prove it at 6.0 GHz.
+     - Not built yet (tdc bench case at 6.0 GHz).
+   * - R27
+     - Each fine bit steps its varactors by the full supply, so the 511/512 carry kicks the ring by
+       1.33 ps at tt.
+     - minor
+     - Keep the kick below a quarter code at 6.0 GHz, by segmenting the upper bits or balancing the
+       drivers.
+     - Not built yet (dco bench phase-step figure).
+   * - R28
+     - The phase-sign flop balances 16 to 35 ps late, which the cold start's bang-bang step would carry
+       into the static phase error.
+     - serious
+     - A sign decision that treats both edges alike (R32).
+     - Not built yet (tdc bench sweep). The warm start takes q* from block measurements, so the loop
+       run does not use the sign decision.
+   * - R29
+     - The dither step can't be measured in a slip sweep, because the fit's errors correlate.
+     - serious
+     - The dither is off during the sweeps and s is refined while locked from 4,096 cycles.
+     - Not built yet (control, model, logic bench).
+   * - R30
+     - The 28-cycle run passed a frozen loop whose held code drifted towards lock.
+     - serious
+     - The start is on the side towards which the held code drifts in the deck, and the mean phase over
+       cycles 19 to 28 must be smaller than the start by at least a quarter code.
+     - Loop bench at tt (built), printing the start side and the deck's drift.
+   * - R31
+     - The warm start went through the gain division and one more cycle after the first reference edge,
+       so the 16th good sample could not come before cycle 25.
+     - serious
+     - The harness loads the warm start, gain division included, on a bench clock before the first
+       reference edge, and the first ctl_clk edge runs the filter.
+     - Harness test in Verilator (built), which checks that the first ctl_clk edge moves fine. Loop
+       bench at tt (built).
+   * - R32
+     - A mutual-exclusion arbiter on the clock levels loses its decision before ctl_clk reads it.
+     - serious
+     - Two set-only latches feed the arbiter, whose grant is latched.
+     - Not built yet (tdc sign decision).
+   * - R33
+     - A read-modify-write of CTRL at a new N kept the warm bit and raised LOCKED at the old frequency.
+     - serious
+     - A write that changes N clears the warm bit.
+     - Not built yet (control, logic bench).

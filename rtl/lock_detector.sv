@@ -14,7 +14,7 @@ module lock_detector (
     output logic              timed_out
 );
 
-    localparam int LOCK_CYCLES = 32;
+    localparam int LOCK_CYCLES = 16;
     localparam int LOSS_CYCLES = 4;
     localparam int TIMEOUT_CYCLES = 512;
     localparam int RAIL_MARGIN = 16;

@@ -11,7 +11,11 @@ struct Phase {
     double drift_last10_s = 0.0;
 };
 
-// Positive phase means the DCO edge comes after the reference edge
+// Drop rising crossings closer than a quarter of the median interval to the last kept one
+std::vector<double> drop_glitches(const std::vector<double>& edges);
+
+// Signed offset of the nearest DCO edge from each reference edge, in [-T/2, T/2);
+// positive means the DCO edge comes after the reference edge
 Phase phase(const std::vector<double>& reference_edges, const std::vector<double>& dco_edges);
 
 } // namespace meas

@@ -5,6 +5,8 @@
 #include "meas/edges.hpp"
 #include "meas/phase.hpp"
 
+#include <cmath>
+#include <cstdio>
 #include <string>
 
 namespace {
@@ -53,6 +55,29 @@ int main()
     near(drifting.phase_s[5] / ps, 20 + 4 * 5 * 0.05, 1e-6, "cycle 6 at +21 ps");
     near(drifting.drift_last10_s / ps, 9 * 4 * 0.05, 1e-6, "drift over last ten +1.8 ps");
     near(drifting.mean_last10_s / ps, 20 + 4 * 0.05 * 14.5, 1e-6, "mean of last ten +22.9 ps");
+
+    check::section("edges at -1, 0 and +1 ps and half a period either way");
+    const struct {
+        double skew_ps;
+        double want_ps;
+    } wrap_cases[] = {{-1, -1}, {0, 0}, {1, 1}, {124.99, 124.99}, {125.01, -124.99}, {-124.99, -124.99},
+                      {-125.01, 124.99}};
+    for (const auto& wrap : wrap_cases) {
+        const auto measured = meas::phase(reference, dco_edges(20, wrap.skew_ps * ps));
+        char what[96];
+        std::snprintf(what, sizeof what, "DCO edge %+g ps from the reference reads %+g ps", wrap.skew_ps,
+                      wrap.want_ps);
+        near(measured.phase_s[7] / ps, wrap.want_ps, 1e-6, what);
+    }
+    const auto halfway = meas::phase(reference, dco_edges(20, 125 * ps));
+    near(std::fabs(halfway.phase_s[7]) / ps, 125, 1e-6, "edges 125 ps either side read half a period");
+
+    check::section("a crossing that rings back is not an edge");
+    auto ringing = dco_edges(20, -1 * ps);
+    ringing.insert(ringing.begin() + 2 + 4 * 7, ringing[1 + 4 * 7] + 0.4 * ps);
+    const auto rung = meas::phase(reference, ringing);
+    near(rung.phase_s[7] / ps, -1, 1e-6, "cycle 8 still reads -1 ps");
+    expect(meas::drop_glitches(ringing).size() == ringing.size() - 1, "one crossing dropped");
 
     check::section("phase from sampled waveforms");
     const synth::Pulse ref_wave{1e-9, 0.2e-9, 0.7e-9, 20e-12, 0.0, 0.7};

@@ -106,14 +106,24 @@ int main(int argc, char** argv)
     while (words >> text) all += text + " ";
     expect(all == "0010 0028 0200 8000 000d 0064 003a 0066 0000 ", "warm.hex words: " + all);
 
-    // Shift the fine code by a frequency measured in the loop deck
-    std::printf("\n-- measured correction\n");
-    Result shifted = run("codes --dco " + file("dco_gain.txt") + " --delays " + file("delays.txt") + common +
-                         " --measured-hz 3.95e9 --measured-fine 512");
-    near(shifted, "fine", 640, 0);
-    Result faster = run("codes --dco " + file("dco_gain.txt") + " --delays " + file("delays.txt") + common +
-                        " --measured-hz 4.05e9 --measured-fine 512");
-    near(faster, "fine", 384, 0);
+    // Take frequency and gain from the loop deck's own runs
+    std::printf("\n-- loop deck line\n");
+    std::string deck_hex = work + "/warm_deck.hex";
+    std::string deck_common = " --tdc " + file("tdc_transfer.txt") + " --n 16 --fref 250e6 --band 40 --trim 13 --out '" +
+                              deck_hex + "' --dco " + file("dco_gain.txt") + " --delays " + file("delays.txt");
+    Result deck = run("codes" + deck_common + " --deck " + file("deck_line.txt"));
+    near(deck, "fine", 517, 0);
+    near(deck, "fine_exact", 517.4, 1e-3);
+    near(deck, "gain_periods_per_code", 0.002, 1e-9);
+    near(deck, "frequency_error_hz", -0.2e6, 1.0);
+    near(deck, "drift_ps_per_cycle", 0.2, 1e-3);
+    std::ifstream deck_words(deck_hex);
+    all.clear();
+    while (deck_words >> text) all += text + " ";
+    expect(all == "0010 0028 0205 815a 000d 0064 003a 0083 0000 ", "warm.hex words from the deck: " + all);
+    Result reversed = run("codes" + deck_common + " --deck " + file("deck_reversed.txt"));
+    near(reversed, "fine_exact", 517.4, 1e-3);
+    near(reversed, "gain_periods_per_code", 0.002, 1e-9);
 
     // Refuse broken inputs
     std::printf("\n-- broken inputs\n");
@@ -126,6 +136,9 @@ int main(int argc, char** argv)
     expect(run("codes --dco " + file("no_such_file.txt") + " --delays " + file("delays.txt") + common).status == 1,
            "a missing file fails");
     expect(run("band --n 16 --fref 250e6").status == 1, "a missing option fails");
+    expect(run("codes" + deck_common + " --deck " + file("deck_flat.txt")).status == 1, "a deck line with no gain fails");
+    expect(run("codes" + deck_common + " --deck " + file("deck_single.txt")).status == 1, "a one-point deck line fails");
+    expect(run("codes" + deck_common + " --deck " + file("deck_garbled.txt")).status == 1, "a garbled deck line fails");
 
     std::printf("\nwarm: %d checks, %d failed\n", checks, failures);
     return failures == 0 ? 0 : 1;

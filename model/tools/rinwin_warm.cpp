@@ -234,19 +234,25 @@ int warm_codes(const Options& options)
     // Fine code and gain on the chosen band
     double intercept, slope;
     fit_band(points, band, intercept, slope);
-    if (slope <= 0) fail("frequency does not rise with the fine code");
 
-    // Move the line through a frequency measured in the loop deck itself
-    if (options.values.count("measured-hz")) {
-        double measured = options.number("measured-hz");
-        double at_fine = options.number("measured-fine");
-        if (measured <= 0) fail("--measured-hz must be positive");
-        intercept = measured - slope * at_fine;
+    // Take the line measured in the loop deck itself where there is one
+    if (options.values.count("deck")) {
+        std::vector<DcoPoint> deck;
+        for (const auto& row : read_rows(options.get("deck"), 2)) {
+            DcoPoint point{band, to_code(row[0], options.get("deck")), to_number(row[1], options.get("deck"))};
+            if (point.fine < 0 || point.fine > 1023 || point.freq <= 0)
+                fail(options.get("deck") + ": code or frequency out of range");
+            deck.push_back(point);
+        }
+        fit_band(deck, band, intercept, slope);
     }
+    if (slope <= 0) fail("frequency does not rise with the fine code");
     double fine_exact = (target - intercept) / slope;
     if (fine_exact < 0 || fine_exact > 1023) fail("4N f_ref lies outside the band's fine range");
     int fine = static_cast<int>(std::lround(fine_exact));
+    int integrator = static_cast<int>(std::lround(fine_exact * 64.0));
     double gain = slope / fref;
+    double held_freq = intercept + slope * fine;
 
     // Code of the reference-aligned DCO edge
     double period = 1.0 / target;
@@ -282,7 +288,7 @@ int warm_codes(const Options& options)
     // Write the harness's warm-start words
     std::ofstream out(options.get("out"));
     if (!out) fail("cannot write " + options.get("out"));
-    int words[] = {static_cast<int>(n), band, fine, fine << 6, trim, period_reg, target_reg, gain_reg, 0};
+    int words[] = {static_cast<int>(n), band, fine, integrator, trim, period_reg, target_reg, gain_reg, 0};
     for (int word : words) {
         char text[8];
         std::snprintf(text, sizeof text, "%04x", word & 0xffff);
@@ -291,6 +297,7 @@ int warm_codes(const Options& options)
 
     std::printf("band = %d\n", band);
     std::printf("fine = %d\n", fine);
+    std::printf("fine_exact = %.4f\n", fine_exact);
     std::printf("trim = %d\n", trim);
     std::printf("fine_lsb_hz = %.6g\n", slope);
     std::printf("gain_periods_per_code = %.6g\n", gain);
@@ -298,7 +305,8 @@ int warm_codes(const Options& options)
     std::printf("period_codes = %.4f\n", period_codes);
     std::printf("aligned_delay_ps = %.4f\n", delay * 1e12);
     std::printf("target_codes = %.4f\n", target_code);
-    std::printf("frequency_error_hz = %.6g\n", intercept + slope * fine - target);
+    std::printf("frequency_error_hz = %.6g\n", held_freq - target);
+    std::printf("drift_ps_per_cycle = %.4f\n", (n / held_freq - n / target) * 1e12);
     return 0;
 }
 

@@ -244,7 +244,7 @@ module filter_test;
             check(first_fine < fine_code, "first update lowers fine for an early edge");
         check(lock_cycle >= 0 && lock_cycle < 200, $sformatf("locked by cycle 200 (at %0d)", lock_cycle));
         check(lock_drops == 0, "lock held to the end");
-        check($abs(phase_sum / 64.0 * period_codes) < 1.0,
+        check(phase_sum / 64.0 * period_codes < 1.0 && phase_sum / 64.0 * period_codes > -1.0,
               $sformatf("mean phase within one code (%0.3f codes)", phase_sum / 64.0 * period_codes));
         check(model_errors == 0, $sformatf("%0d disagreements with the model", model_errors));
         $fdisplay(STDERR, "filter_test:   locked at cycle %0d, mean phase %0.3f codes", lock_cycle,
@@ -330,10 +330,10 @@ module filter_test;
         start_case("phase step while locked", 8'd91, 8'd45, 16'd524, 4'h0, 1.0, 0.0, 500, 500.0, 5'd16, 1'b1);
         while (state_now != ACQUIRE)
             idle_cycles(1);
-        idle_cycles(31);
-        check(locked == 1'b0, "not locked after 31 good samples");
+        idle_cycles(15);
+        check(locked == 1'b0, "not locked after 15 good samples");
         idle_cycles(1);
-        check(locked == 1'b1, "locked on the 32nd good sample");
+        check(locked == 1'b1, "locked on the 16th good sample");
         idle_cycles(20);
         check(locked == 1'b1, "locked before the step");
         phase = phase + 0.45;

@@ -5,32 +5,41 @@
 module harness_test;
 
     localparam realtime REFERENCE_PERIOD = 4000.0;
+    localparam realtime BOOT_PERIOD = 20.0;
+    localparam int      BOOT_PULSES = 40;
     localparam int      STDERR = 32'h8000_0002;
 
-    logic [65:0] din = '0;
-    logic [35:0] dout;
+    logic        boot_clk = 1'b0;
+    logic        ctl_clk = 1'b1;
+    logic        sign = 1'b0;
+    logic [51:0] tdc_q = '0;
+    logic [11:0] count = 12'd1234;
+    logic [7:0]  dout_debug;
+    logic [28:0] dout_codes;
     logic [15:0] warm [0:8];
     int          failures = 0;
 
     loop_harness harness (
-        .din_top    (din[65:64]),
-        .din_upper  (din[63:32]),
-        .din_lower  (din[31:0]),
-        .dout_upper (dout[35:32]),
-        .dout_lower (dout[31:0])
+        .din_clock  ({boot_clk, ctl_clk, sign}),
+        .din_q      (tdc_q[31:0]),
+        .din_upper  ({count, tdc_q[51:32]}),
+        .dout_debug (dout_debug),
+        .dout_codes (dout_codes)
     );
 
-    wire [6:0] band   = dout[6:0];
-    wire [9:0] fine   = dout[16:7];
-    wire [5:0] trim   = dout[22:17];
-    wire       locked = dout[29];
-    wire [5:0] q_out  = dout[35:30];
+    wire [6:0] band   = dout_codes[6:0];
+    wire [9:0] fine   = dout_codes[16:7];
+    wire [5:0] trim   = dout_codes[22:17];
+    wire       dco_en = dout_codes[23];
+    wire       locked = dout_debug[6];
+    wire [5:0] q_out  = dout_debug[5:0];
 
     // Record a failed check
     task automatic check(input logic ok, input string what);
         if (ok !== 1'b1) begin
             failures++;
-            $fdisplay(STDERR, "harness_test: FAIL %s (fine %0d, locked %b, dout %h)", what, fine, locked, dout);
+            $fdisplay(STDERR, "harness_test: FAIL %s (fine %0d, locked %b, codes %h)", what, fine, locked,
+                      dout_codes);
         end
     endtask
 
@@ -44,58 +53,77 @@ module harness_test;
             thermometer[q - 2] = 1'b0;
             thermometer[q] = 1'b1;
         end
-        din[52:1] = thermometer;
+        tdc_q = thermometer;
     endtask
 
-    // Run whole reference cycles and return at the falling ctl_clk edge
-    task automatic cycles(input int count);
-        repeat (count) begin
-            #(REFERENCE_PERIOD / 2) din[0] = 1'b1;
-            #(REFERENCE_PERIOD / 2) din[0] = 1'b0;
+    // Run the bench clock as the loop deck does
+    task automatic boot();
+        repeat (BOOT_PULSES) begin
+            #(BOOT_PERIOD / 2) boot_clk = 1'b1;
+            #(BOOT_PERIOD / 2) boot_clk = 1'b0;
+        end
+    endtask
+
+    // Run whole reference cycles, from a falling ctl_clk to the next
+    task automatic cycles(input int count_cycles);
+        repeat (count_cycles) begin
+            #(REFERENCE_PERIOD / 2) ctl_clk = 1'b1;
+            #(REFERENCE_PERIOD / 2) ctl_clk = 1'b0;
         end
     endtask
 
     int fine_before;
     int target_code;
+    int changes;
 
     initial begin
         $readmemh("warm.hex", warm);
         target_code = warm[6] / 4;
-        din[53] = 1'b0;
-        din[65:54] = 12'd1234;
         set_code(target_code);
 
-        // Warm codes at the outputs by 3 ps
-        $fdisplay(STDERR, "harness_test: checking the warm start");
-        #3;
-        check(!$isunknown(dout), "outputs known at 3 ps");
+        // Outputs stay at zero until the whole warm start is in
+        $fdisplay(STDERR, "harness_test: loading the warm start on the bench clock");
+        #1;
+        check(dout_codes == '0 && dout_debug == '0, "outputs zero before the bench clock");
+        changes = 0;
+        fork
+            boot();
+            forever @(dout_codes) changes++;
+        join_any
+        disable fork;
+        check(changes == 1, $sformatf("warm codes reach the outputs as one change (%0d)", changes));
         check(band == warm[1][6:0], "band equals warm.hex");
         check(fine == warm[2][9:0], "fine equals warm.hex");
         check(trim == warm[4][5:0], "trim equals warm.hex");
-        check(dout[23] == 1'b1, "dco_en set");
-        check(dout[28:24] == 5'b00010, "divider and counter gated off, ratio 1");
+        check(dco_en == 1'b1, "dco_en set");
+        check(dout_codes[28:24] == 5'b00010, "divider and counter gated off, ratio 1");
         check(locked == 1'b0, "locked low before the loop runs");
+        check(harness.control.state == 4'd2 && !harness.control.hold, "loop closed before the first reference edge");
+        check(dout_debug[7] == 1'b0, "warm start accepted");
+
+        // The first ctl_clk edge already runs the filter
+        $fdisplay(STDERR, "harness_test: first reference cycle five codes late");
+        #(REFERENCE_PERIOD / 2) ctl_clk = 1'b0;
+        set_code(target_code + 5);
+        fine_before = fine;
+        cycles(1);
+        check(fine > fine_before, "fine rises on the first ctl_clk edge");
+        check(q_out == 6'(target_code + 5), "decoded q follows the bubbled code");
 
         // Hold phase at q* and wait for lock
         $fdisplay(STDERR, "harness_test: holding q at q* = %0d", target_code);
-        #(REFERENCE_PERIOD / 2 - 3);
-        din[0] = 1'b0;
-        cycles(31);
-        check(fine == warm[2][9:0], "fine still at warm code with zero error");
-        check(locked == 1'b0, "locked low after 31 good cycles");
+        set_code(target_code);
+        cycles(15);
+        check(locked == 1'b0, "locked low after 15 good cycles");
         cycles(1);
-        check(locked == 1'b1, "locked after 32 good cycles");
-        check(q_out == 6'(target_code), "decoded q on dout");
+        check(locked == 1'b1, "locked after 16 good cycles");
 
         // Late DCO edge moves fine up
         $fdisplay(STDERR, "harness_test: q five codes above q*");
         fine_before = fine;
         set_code(target_code + 5);
-        cycles(1);
-        check(fine > fine_before, "fine rises on the first late sample");
         cycles(20);
         check(fine > fine_before + 1, "fine keeps rising for a late edge");
-        check(q_out == 6'(target_code + 5), "decoded q follows the bubbled code");
         check(locked == 1'b1, "lock held inside a quarter period");
 
         // Early DCO edge moves fine down
@@ -117,7 +145,7 @@ module harness_test;
         fine_before = fine;
         cycles(5);
         check(fine == fine_before, "fine held after loss of lock");
-        check(harness.reg_rdata[2] == 1'b1, "sticky lol set");
+        check(harness.control.registers.lol == 1'b1, "sticky lol set");
 
         $fdisplay(STDERR, "harness_test: %0d failures", failures);
         $display("harness_test_failures = %0d", failures);

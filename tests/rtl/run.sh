@@ -1,13 +1,14 @@
 #!/usr/bin/env bash
-# Logic tests under Icarus Verilog
+# Logic tests: reset in Icarus, the rest in Verilator
 
 set -uo pipefail
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 RTL=("$ROOT"/rtl/*.sv)
-HARNESS=$ROOT/tests/rtl/loop_harness.sv
+HARNESS=$ROOT/benches/loop_harness.sv
 WARM=$ROOT/tests/cases/rtl/warm.hex
 IVERILOG_FLAGS=(-g2012 -Wall -Wno-timescale)
+VERILATOR_FLAGS=(--binary --timing -j 0 -Wno-fatal -Wno-lint -Wno-style)
 TIME_LIMIT=120
 
 failed=0
@@ -17,25 +18,42 @@ fail() {
     failed=1
 }
 
-# Build one simulation image
+# Build one Icarus image
 #   build TOP OUTPUT SOURCES...
 build() {
     local top=$1 output=$2
     shift 2
-    echo "building $top" >&2
+    echo "building $top in Icarus" >&2
     if ! iverilog "${IVERILOG_FLAGS[@]}" -s "$top" -o "$output" "$@" >&2; then
         fail "iverilog could not build $top"
         return 1
     fi
 }
 
+# Build one Verilator binary, which ends up as OUTPUT
+#   build_verilator TOP OUTPUT SOURCES...
+build_verilator() {
+    local top=$1 output=$2
+    shift 2
+    echo "building $top in Verilator" >&2
+    rm -rf "$output.obj" "$output"
+    verilator "${VERILATOR_FLAGS[@]}" --top-module "$top" -Mdir "$output.obj" -o "$output" "$@" \
+        > "$output.build.log" 2>&1
+    if [ $? -ne 0 ] || [ ! -x "$output" ]; then
+        cat "$output.build.log" >&2
+        fail "verilator could not build $top"
+        return 1
+    fi
+}
+
 # Run one image in its own folder and keep its log
-#   run NAME IMAGE FOLDER
+#   run NAME FOLDER COMMAND...
 run() {
-    local name=$1 image=$2 folder=$3
+    local name=$1 folder=$2
+    shift 2
     echo "running $name" >&2
     mkdir -p "$folder"
-    (cd "$folder" && timeout "$TIME_LIMIT" vvp -n "$image" > "$name.out" 2> "$name.err")
+    (cd "$folder" && timeout "$TIME_LIMIT" "$@" > "$name.out" 2> "$name.err")
     local status=$?
     cat "$folder/$name.err" >&2
     grep -v -E '^[a-z_]+ = -?[0-9]+$' "$folder/$name.out" >&2
@@ -63,22 +81,12 @@ report() {
 }
 
 # Check the tools
-for tool in iverilog vvp timeout; do
+for tool in iverilog vvp verilator timeout; do
     if ! command -v "$tool" > /dev/null; then
         echo "error: $tool is not installed" >&2
         exit 2
     fi
 done
-
-# Build the harness image alone on request
-if [ "${1:-}" = "--harness-only" ]; then
-    out=${2:?usage: run.sh --harness-only OUTDIR}
-    mkdir -p "$out"
-    out=$(cd "$out" && pwd)
-    build loop_harness "$out/loop_harness.vvp" "$HARNESS" "${RTL[@]}" || exit 1
-    echo "wrote $out/loop_harness.vvp" >&2
-    exit 0
-fi
 
 out=${1:-build/rtl}
 mkdir -p "$out"
@@ -86,37 +94,47 @@ out=$(cd "$out" && pwd)
 
 # Reset test
 if build reset_test "$out/reset_test.vvp" "$ROOT/tests/rtl/reset_test.sv" "${RTL[@]}"; then
-    run reset_test "$out/reset_test.vvp" "$out/reset"
+    run reset_test "$out/reset" vvp -n "$out/reset_test.vvp"
 fi
 
 # Decoder and filter against the phase model
-if build filter_test "$out/filter_test.vvp" "$ROOT/tests/rtl/filter_test.sv" "${RTL[@]}"; then
-    run filter_test "$out/filter_test.vvp" "$out/filter"
+if build_verilator filter_test "$out/filter_test" "$ROOT/tests/rtl/filter_test.sv" "${RTL[@]}"; then
+    run filter_test "$out/filter" "$out/filter_test"
 fi
 
 # Harness with the warm start of the test case
 harness_extra=0
-if build harness_test "$out/harness_test.vvp" "$ROOT/tests/rtl/harness_test.sv" "$HARNESS" "${RTL[@]}" &&
-   build loop_harness "$out/loop_harness.vvp" "$HARNESS" "${RTL[@]}"; then
+if build_verilator harness_test "$out/harness_test" "$ROOT/tests/rtl/harness_test.sv" "$HARNESS" "${RTL[@]}" &&
+   build_verilator harness_refusal "$out/harness_refusal" "$ROOT/tests/rtl/harness_refusal.sv" "$HARNESS" "${RTL[@]}"; then
     mkdir -p "$out/harness"
     cp "$WARM" "$out/harness/warm.hex"
-    run harness_test "$out/harness_test.vvp" "$out/harness"
+    run harness_test "$out/harness" "$out/harness_test"
 
-    # Refuse a missing, short, long or garbled warm start
-    for bad in missing short long garbled; do
-        folder=$out/harness_$bad
+    # Accept the good warm start, refuse a late reference edge and a missing,
+    # short, long or garbled warm.hex
+    for case_name in good early missing short long garbled; do
+        folder=$out/harness_$case_name
         rm -rf "$folder"
         mkdir -p "$folder"
-        case $bad in
-            short)   head -n 8 "$WARM" > "$folder/warm.hex" ;;
-            long)    { cat "$WARM"; echo 0; } > "$folder/warm.hex" ;;
-            garbled) sed '3s/.*/fine/' "$WARM" > "$folder/warm.hex" ;;
+        case $case_name in
+            good|early) cp "$WARM" "$folder/warm.hex" ;;
+            short)      head -n 8 "$WARM" > "$folder/warm.hex" ;;
+            long)       { cat "$WARM"; echo 0; } > "$folder/warm.hex" ;;
+            garbled)    sed '3s/.*/fine/' "$WARM" > "$folder/warm.hex" ;;
         esac
-        echo "running loop_harness with a $bad warm.hex" >&2
-        (cd "$folder" && timeout 20 vvp -n "$out/loop_harness.vvp" > harness.out 2>&1)
+        echo "running harness_refusal with the $case_name case" >&2
+        plusargs=()
+        [ "$case_name" != early ] || plusargs=(+early)
+        (cd "$folder" && timeout 20 "$out/harness_refusal" "${plusargs[@]}" > harness.out 2>&1)
         status=$?
-        if [ "$status" -eq 0 ] || [ "$status" -eq 124 ] || ! grep -q "FATAL" "$folder/harness.out"; then
-            echo "error: loop_harness accepted a $bad warm.hex (status $status)" >&2
+        refused=$(figure refused "$folder/harness.out")
+        if [ "$case_name" = good ]; then
+            if [ "$status" -ne 0 ] || [ "$refused" != 0 ]; then
+                echo "error: loop_harness refused the good warm start (status $status)" >&2
+                harness_extra=$((harness_extra + 1))
+            fi
+        elif [ "$status" -eq 124 ] || { [ "$status" -eq 0 ] && [ "$refused" != 1 ]; }; then
+            echo "error: loop_harness accepted the $case_name case (status $status)" >&2
             harness_extra=$((harness_extra + 1))
         fi
     done

@@ -74,7 +74,11 @@ You start Rinwin with a warm start.
 3. Write CTRL with enable, warm and hold set and N between 12 and 24. The control checks N, enables
    the DCO and computes the loop gains from P and K in 9 cycles.
 4. Write CTRL again with hold cleared. The PI loop closes at once on e = (q − q*)/P.
-5. LOCKED rises after 32 consecutive cycles with |q − q*| ≤ 2 codes.
+
+Steps 1 to 4 need no reference edge, so you can run them on the register port's own clock and hand clk
+over to ctl_clk while both are low. The filter then acts on the first ctl_clk edge.
+5. LOCKED rises after 16 consecutive cycles with |q − q*| ≤ 2 codes, about two time constants of the
+   loop.
 
 While LOCKED is set, |q − q*| > P/4 for 4 cycles or a fine code within 16 codes of a rail clears LOCKED,
 sets the sticky lol bit and returns the sequencer to idle with every code held. An acquisition time-out of

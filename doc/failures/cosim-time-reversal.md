@@ -8,6 +8,8 @@ Cause: ngspice rejected a time step after the control had already advanced past 
 connector cannot step the Verilog back, so it reports the reversal. The ten-cycle runs in CI did not
 reach the first one.
 
-Fix: none yet. Candidates are a digital output delay on the co-simulation that keeps its events clear of
-the analog edges, or a Verilator build of the control, whose connector is stateless between steps. Until
-then the whole run is not a result.
+Fix: every transistor deck co-simulates a Verilator build of the harness made by ngspice's vlnggen,
+without timing. d_cosim steps it only after a time step is accepted, and it holds no time of its own,
+so a rejected step cannot leave the control ahead of the circuit. Icarus is kept only for the control's
+reset test. The warm start that the Icarus harness ran on its own clock now runs on a bench clock from
+the deck, 40 pulses of 20 ps at the start of the run.
