@@ -44,10 +44,10 @@ loop: build
 	mkdir -p $(BUILD)/runs
 	signoff sim $(SIGNOFF_CONFIG) loop --corner tt | tee $(BUILD)/runs/loop.tt.txt
 
-# Run the 100-cycle transistor loop at tt, about 100 minutes
+# Run the 100-cycle transistor loop at tt, about two hours, with doubled time-outs
 loop-full: build
 	mkdir -p $(BUILD)/runs
-	LOOP_CYCLES=100 signoff sim $(SIGNOFF_CONFIG) loop --corner tt | tee $(BUILD)/runs/loop-full.tt.txt
+	LOOP_CYCLES=100 signoff sim benches/loop_full.toml loop --corner tt | tee $(BUILD)/runs/loop-full.tt.txt
 
 # Run the full 12-bit count and hold at ss, about 50 minutes
 counter-full: build

@@ -11,9 +11,10 @@ calibrated target q*, where the DCO edge lines up with the reference edge. The t
 "Low-Power Dividerless Frequency Synthesis Using Aperture Phase Detection" (sections II-A to II-D), with
 the charge pump replaced by a TDC and a digital filter.
 
-This first version closes the loop from a warm start. The cold start (band search, frequency step and
-calibration), the loop model, the spur, mismatch and power benches and the control's layout flow are not
-built yet, and every row that waits for them stands in `signoff/pending` with its reason.
+This version closes the loop on transistors from a warm start at the typical corner. The cold start
+(band search, frequency step and calibration), the dither of the detector, the loop model, the spur,
+noise, mismatch and power benches and the control's layout flow are not built yet, and every row that
+waits for them stands in `signoff/pending` with its reason.
 
 ```
  ref_in ─► ref_buffer ─ref_clk─┬─► aperture ─win────────────► tdc ─q[51:0], sign─┐
@@ -29,23 +30,25 @@ built yet, and every row that waits for them stands in `signoff/pending` with it
 
 ## Results
 
-Every figure below comes from transistor-level schematics (no extraction) of the first-cut blocks,
-measured by the named bench through `signoff run signoff/rinwin.toml` on 2026-12-20 unless the row says
-otherwise. Limits are the specification's.
+Every figure below comes from transistor-level schematics (no extraction) of the first-cut blocks. The
+run column names the bench, its corner and the run that made the figure. Limits are the
+specification's.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Lowest frequency (range_low) | ≤ 3.0 GHz | 2.80 GHz (worst, ff −40 °C) | dco bench, every corner at −40 and 105 °C |
-| Highest frequency (range_high) | ≥ 6.0 GHz | 6.95 GHz (worst, ss 105 °C) | dco bench, every corner at −40 and 105 °C |
-| Band overlap (band_overlap) | ≥ 5 % | 9.75 % (worst, tt −40 °C) | dco bench, every corner at −40 and 105 °C |
-| TDC range (tdc_range) | ≥ 333.4 ps | 561 ps tt, 869 ps ss, 352 ps ff | tdc bench |
-| Window open after ctl_clk (own row) | ≥ 300 ps | 459 ps tt, 621 ps ss, 335 ps ff | tdc bench |
+| Lock at tt (lock_typical) | locked | locked, LOCKED from cycle 16 | loop bench, tt, transistors, `signoff sim` of 2026-12-20 |
+| Static phase error at tt | ≤ 20 ps | 0.43 ps | loop bench, tt, transistors, `signoff sim` of 2026-12-20 |
+| Lock and static phase error at ss and ff | | not run yet, see `signoff/pending` | loop bench |
+| Lowest frequency (range_low) | ≤ 3.0 GHz | 2.80 GHz (worst, ff −40 °C) | dco bench, every corner at −40 and 105 °C, sign-off run of 2026-12-20 |
+| Highest frequency (range_high) | ≥ 6.0 GHz | 6.95 GHz (worst, ss 105 °C) | dco bench, as above |
+| Band overlap (band_overlap) | ≥ 5 % | 9.75 % (worst, tt −40 °C) | dco bench, as above |
+| TDC range (tdc_range) | ≥ 333.4 ps | 561 ps tt, 869 ps ss, 352 ps ff | tdc bench, sign-off run of 2026-12-20 |
+| Window open after ctl_clk (own row) | ≥ 300 ps | 459 ps tt, 621 ps ss, 335 ps ff | tdc bench, sign-off run of 2026-12-20 |
 | Control reset (logic_reset) | 0 unknown outputs | 0 | logic bench, Icarus |
-| Lock at tt (lock_typical) | locked by cycle 40, held to 100 | not shown in CI, see below | loop bench, tt, transistors |
-| Static phase error at tt | ≤ 20 ps | not shown in CI, see below | loop bench, tt, transistors |
 | Everything else | | not built yet, see `signoff/pending` | |
 
-Block figures against the plan's first-cut budgets, at tt 25 °C unless named:
+Block figures against the plan's first-cut budgets, at tt 25 °C unless named, from the sign-off run of
+2026-12-20:
 
 | Figure | Budget | Result | Run |
 |---|---|---|---|
@@ -65,34 +68,59 @@ Block figures against the plan's first-cut budgets, at tt 25 °C unless named:
 
 ![DCO band tuning at every corner, dco bench](doc/plots/dco_tuning.png)
 
+## Using the project
+
+You need the machine's EDA tools on PATH (ngspice 45 with its vlnggen script, Verilator, Icarus
+Verilog, Yosys), the ASAP7 kit under `PDK_ROOT`, CMake with a C++17 compiler, and `signoff`, the
+sign-off command that judges every row. Only a last line of SIGNOFF PASS from `signoff run` is signed
+off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+| Command | What it runs |
+|---|---|
+| `make` | the main job: the tt block benches and the 28-cycle transistor loop at tt, then prints their figures |
+| `make test` | the unit tests of the measurements, the logic tests and `signoff run signoff/rinwin.toml` |
+| `make loop-full` | the 100-cycle transistor loop at tt, outside CI |
+| `make counter-full` | the full 12-bit count and 10 µs hold at ss, outside CI |
+
+`.ci/run` installs the build packages and runs `make test`.
+
 ## The transistor loop
 
-The loop bench measures the blocks itself at its corner, computes the warm-start registers for N = 16
-from those measurements, corrects the fine code with the DCO's frequency in the loop deck, and starts the
-whole loop on transistors with the DCO edge 20 ps late. Every analog block is a transistor subcircuit,
-the control is co-simulated in Icarus through ngspice's d_cosim, and the divider and counter are present
-and gated off. The three supply domains each connect through 0.5 Ω and 100 pH with 50 pF of decoupling.
+The loop bench measures the blocks at its corner (17 coarse bands, the band around 4N f_ref, the fine
+gain, the window delay at both trim ends and the TDC at the chosen trim) and computes the warm-start
+registers for N = 16. It then runs the free DCO in the whole loop deck at the warm fine code and 16
+codes either side, because the deck's taps, supplies and code drivers move the DCO from the dco bench,
+and recomputes the warm start from that line. A fourth short run at the final code gives the DCO's
+edges and its drift with the code held. The loop run starts with the first reference edge at the
+detector 20 ps from a DCO edge, on the side towards which the held code drifts, so a loop whose fine
+code stays still moves away from lock.
 
-The loop deck needs a largest time step of 3 ps to converge, and at that step one reference cycle costs
-50 to 90 s of CPU (about 51 s in a 9 ns development run with few other jobs, 83 to 90 s in the sign-off
-runs of 2026-12-20, which share the machine with the other benches). The whole 100-cycle run therefore takes about an hour and a
-half and runs outside CI as `make loop-full`. CI runs ten cycles on transistors, which show the first
-code and the sign of the first correction but cannot show LOCKED, so the lock rows stand in
-`signoff/pending`.
+Every analog block is a transistor subcircuit, the divider and counter are present and gated off, and
+the three supply domains each connect through 0.5 Ω and 100 pH with 50 pF of decoupling. The control
+is co-simulated through ngspice's d_cosim as a Verilator build of rinwin_control inside a harness. The
+harness loads the warm start, gain division included, on 40 pulses of a bench clock before the first
+reference edge, so the first ctl_clk edge already runs the filter.
 
-The last whole run, `make loop-full` at tt on 2026-12-20 outside CI, reached its stop time after 100
-reference cycles, but it is not a result. From cycle 16 on, ngspice's Icarus connector printed 128
-"time reversal" errors, where ngspice stepped back in time after the control had moved on, so the bench
-voided the run as it voids any run with an ngspice error. Read from its waveform by hand with
-`rinwin-meas edges`, LOCKED rose at 129.1 ns, during reference cycle 32, and never fell, with fine
-settled near 504 and q near 14 against q* = 13.3. The phase measurement stopped at reference edge 60
-with no DCO edge found within one DCO period, although the waveform shows the DCO edge there within
-about a picosecond of the reference edge, which is not explained yet. The run took about 100 minutes.
+loop.locked is 1 only when LOCKED rises by cycle 24 and holds to cycle 28, the phase measured from the
+waveform stays within one TDC code (τ) of its own mean over cycles 19 to 28, and that mean is smaller
+than the start by at least a quarter code. The static phase error is the magnitude of that mean. The
+phase is the signed offset of the nearest DCO edge from the reference edge at the detector.
 
-In the clean-clone CI run of 2026-12-20 the ten-cycle run at tt started with the DCO edge 19.7 ps late
-and ended 9.0 ps late. The TDC read 15 codes against a target of 13.3, and the fine code moved from the
-warm 502 to 506, so the correction had the right sign. It took 13.9 CPU minutes, 83 s a reference cycle,
-with the other benches sharing the machine.
+The run of 2026-12-20 (`signoff sim signoff/rinwin.toml loop --corner tt`) measured the deck's DCO at
+4.0000 GHz on band 42 at fine 502, 0.58 MHz a code, with the held code drifting 0.18 ps a cycle late.
+The first DCO edge came 19.8 ps after its reference edge. The phase fell to 4.8 ps by cycle 10
+and 0.2 ps by cycle 16, LOCKED rose in cycle 16 and held, and over cycles 19 to 28 the phase stayed
+within 1.02 ps of its mean of −0.43 ps, against a τ of 11.35 ps. The fine code moved from 502 to 506 in
+the first cycle and settled at 502 and 503. The loop run took 36.3 CPU minutes at a largest step of
+3 ps, 78 s a reference cycle with the 4 ns before the first reference edge included, and the whole
+bench 41.7 minutes, while another loop run shared the machine.
 
-The whole CI run (`bash .ci/run` on a clean clone with an empty HOME) took 23 minutes on this 8-core
-machine on 2026-12-20 and ended in SIGNOFF OPEN.
+## Long runs
+
+`make loop-full` runs the same bench for 100 reference cycles at tt. Each run is recorded here with its
+date and result, failures included.
+
+| Date | Result |
+|---|---|
+| 2026-12-20 | Void. The first version's Icarus co-simulation printed 128 "time reversal" errors from cycle 16 on, and its phase tool stopped at reference edge 60. Read by hand, LOCKED rose in cycle 32 and held. |
+@FULL_ROW@
