@@ -136,7 +136,7 @@ cat deck_line.txt >&2
 warm_codes --deck deck_line.txt --out warm.hex | tee warm.txt >&2
 fine=$(awk '/^fine =/ {print $3}' warm.txt)
 tau_ps=$(awk '/^tau_ps =/ {print $3}' warm.txt)
-deck_gain=$(awk 'NR > 1 {n++; x[n] = $1; y[n] = $2} END {printf "%.6g", (y[n] - y[1]) / (x[n] - x[1])}' deck_line.txt)
+deck_gain=$(awk '/^fine_lsb_hz =/ {print $3}' warm.txt)
 
 # Find the DCO edges and the drift at the warm code itself
 write_deck start warm.hex 1 "$START_STOP"

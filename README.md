@@ -36,8 +36,8 @@ specification's.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Lock at tt (lock_typical) | locked | locked, LOCKED from cycle 16 | loop bench, tt, transistors, `signoff sim` of 2026-12-20 |
-| Static phase error at tt | ≤ 20 ps | 0.43 ps | loop bench, tt, transistors, `signoff sim` of 2026-12-20 |
+| Lock at tt (lock_typical) | locked | locked, LOCKED from cycle 16 | loop bench, tt, transistors, clean-clone CI run of 2026-12-20 |
+| Static phase error at tt | ≤ 20 ps | 0.43 ps | loop bench, tt, transistors, clean-clone CI run of 2026-12-20 |
 | Lock and static phase error at ss and ff | | not run yet, see `signoff/pending` | loop bench |
 | Lowest frequency (range_low) | ≤ 3.0 GHz | 2.80 GHz (worst, ff −40 °C) | dco bench, every corner at −40 and 105 °C, sign-off run of 2026-12-20 |
 | Highest frequency (range_high) | ≥ 6.0 GHz | 6.95 GHz (worst, ss 105 °C) | dco bench, as above |
@@ -106,14 +106,19 @@ waveform stays within one TDC code (τ) of its own mean over cycles 19 to 28, an
 than the start by at least a quarter code. The static phase error is the magnitude of that mean. The
 phase is the signed offset of the nearest DCO edge from the reference edge at the detector.
 
-The run of 2026-12-20 (`signoff sim signoff/rinwin.toml loop --corner tt`) measured the deck's DCO at
-4.0000 GHz on band 42 at fine 502, 0.58 MHz a code, with the held code drifting 0.18 ps a cycle late.
-The first DCO edge came 19.8 ps after its reference edge. The phase fell to 4.8 ps by cycle 10
-and 0.2 ps by cycle 16, LOCKED rose in cycle 16 and held, and over cycles 19 to 28 the phase stayed
-within 1.02 ps of its mean of −0.43 ps, against a τ of 11.35 ps. The fine code moved from 502 to 506 in
-the first cycle and settled at 502 and 503. The loop run took 36.3 CPU minutes at a largest step of
-3 ps, 78 s a reference cycle with the 4 ns before the first reference edge included, and the whole
-bench 41.7 minutes, while another loop run shared the machine.
+In the clean-clone CI run of 2026-12-20 the loop bench measured the deck's DCO at 3.9998 GHz on band 42
+at fine 502, 0.58 MHz a code, with the held code drifting 0.18 ps a cycle late. The first DCO edge came
+19.8 ps after its reference edge. The fine code rose to 505 on the first ctl_clk edge and 506 on the
+second, the phase fell to 4.8 ps by cycle 10 and 0.16 ps by cycle 16, and LOCKED rose in cycle 16 and
+held. Over cycles 19 to 28 the phase stayed within 1.02 ps of its mean of −0.43 ps, against a τ of
+11.35 ps, with fine at 502 and 503. A development run of the same commit through `signoff sim` gave the
+same figures.
+
+The loop run took 35.6 CPU minutes at a largest step of 3 ps, 76 s a reference cycle with the 4 ns
+before the first reference edge included, and the whole loop bench 39.9 minutes. The whole CI run
+(`bash .ci/run` on a clean clone with an empty HOME) took 43.8 minutes on this 8-core machine on
+2026-12-20, while a 100-cycle loop run used one more core, and ended in SIGNOFF OPEN. The loop bench
+sets CI's length, so its own limit is 80 minutes.
 
 ## Long runs
 

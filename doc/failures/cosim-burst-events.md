@@ -7,3 +7,6 @@ Cause: d_cosim dropped an output change among events a fraction of a picosecond 
 
 Fix: the harness holds its outputs at zero until the warm start is complete, then presents every code
 as one change, at 1.138 ps in Icarus time.
+
+The Verilator harness keeps the rule and presents the warm start as one change at the end of its
+bench-clock sequence.

@@ -9,6 +9,6 @@ Cause: device count times time points. The divider and counter are idle in lock 
 every iteration, and the 52 line latches are evaluated between windows too. ngspice has no bypass for
 OSDI devices.
 
-Fix: none yet inside the run. CI runs ten reference cycles on transistors, and the whole run is the make
-target loop-full, whose result the README records. The every-corner rows wait for the specification's
-two-run form.
+Fix: none yet inside the run. The lock count is 16 cycles, about two of the loop's time constants, and
+the run is 28 reference cycles, which cost 35.6 CPU minutes at tt in the clean-clone CI run of
+2026-12-20. The 100-cycle run is the make target loop-full, whose result the README records.
