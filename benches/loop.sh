@@ -143,9 +143,9 @@ write_deck start warm.hex 1 "$START_STOP"
 run_loop start
 "$MEAS" edges --file start/loop.dat --signal 'v(dco_tdc)' --level "$HALF" --from "$MEASURE_FROM" > start_edges.txt
 [ "$(wc -l < start_edges.txt)" -ge 3 ] || { echo "error: the DCO did not start" >&2; exit 1; }
-read -r deck_hz drift_ps < <(awk -v n=$N -v tref=$REF_PERIOD '
+read -r deck_period deck_hz drift_ps < <(awk -v n=$N -v tref=$REF_PERIOD '
     {edge[NR] = $1}
-    END {period = (edge[NR] - edge[1]) / (NR - 1); printf "%.6e %.4f\n", 1 / period, (n * period - tref) * 1e12}' start_edges.txt)
+    END {period = (edge[NR] - edge[1]) / (NR - 1); printf "%.9e %.6e %.4f\n", period, 1 / period, (n * period - tref) * 1e12}' start_edges.txt)
 
 # Start on the side towards which the held code drifts, so a loop whose fine
 # code stays still moves away from lock
@@ -156,14 +156,12 @@ echo "loop: deck runs at $deck_hz Hz at fine $fine, drift $drift_ps ps a cycle, 
 #   The source edge takes 30 ps, so its half-way point is 15 ps after its delay.
 ref_to_refclk=$(awk '$1 == "ref_to_refclk" {print $2}' tdc_transfer.txt.delays)
 [ -n "$ref_to_refclk" ] || { echo "error: no ref_to_refclk delay" >&2; exit 1; }
-ref_delay=$(awk -v step="$STEP_PS" -v side="$side" -v refclk="$ref_to_refclk" -v target="$FIRST_EDGE" '
-    {edge[NR] = $1}
-    END {
-        period = (edge[NR] - edge[1]) / (NR - 1)
-        k = int((target - edge[NR]) / period) + 1
-        dco = edge[NR] + k * period
-        printf "%.6e", dco - side * step * 1e-12 - refclk - 15e-12
-    }' start_edges.txt)
+ref_delay=$(awk -v step="$STEP_PS" -v side="$side" -v refclk="$ref_to_refclk" -v target="$FIRST_EDGE" \
+    -v period="$deck_period" -v last="$(tail -n 1 start_edges.txt)" '
+    BEGIN {
+        k = int((target - last) / period) + 1
+        printf "%.6e", last + k * period - side * step * 1e-12 - refclk - 15e-12
+    }')
 
 # Run the loop for the requested reference cycles
 stop=$(awk -v d="$ref_delay" -v c="$CYCLES" -v t="$REF_PERIOD" 'BEGIN {printf "%.6e", d + (c + 0.5) * t}')

@@ -180,7 +180,7 @@ module loop_harness (
             // Check each code while the gains are divided
             READ: begin
                 reg_addr <= WARM_ADDRESS[word_index];
-                if (reg_addr == WARM_ADDRESS[word_index] && word_index != 0) begin
+                if (reg_addr == WARM_ADDRESS[word_index]) begin
                     if (reg_rdata != warm_words[word_index]) begin
                         $display("loop_harness: register %0d reads %h, warm.hex gives %h",
                                  reg_addr, reg_rdata, warm_words[word_index]);
