@@ -4,129 +4,182 @@
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 source "$ROOT/benches/lib.sh"
 
-# Timing in ps
-period=588
-edge=25
-states=4096
-first_edge=2000
-hold=10000000
-last_edge=$((first_edge + (states - 2) * period))
-count_end=$((last_edge + period * 3 / 4))
-count_read=$((count_end + 1000))
-hold_read=$((count_read + hold))
-wrap_enable=$((hold_read + 1000))
-wrap_edge=$((wrap_enable + 500))
-wrap_end=$((wrap_edge + period * 3 / 4))
-wrap_read=$((wrap_end + 2000))
-wrap_hold_read=$((wrap_read + hold))
-stop=$((wrap_hold_read + 500))
-
-# Pick the count checkpoints, as pulses counted
-# Each is read just before the next pulse, so none follows a long carry. At ss the carry
-# into bit 11 takes longer than one period, and 2049 is read rather than 2048.
-checkpoints=(1 7 8 85 170 1365 2047 2049 2730 4094)
+# Pick the mode, the 16-cycle gate unless COUNTER_MODE=full
+mode=${COUNTER_MODE:-gate}
+case $mode in
+    gate | full) ;;
+    *) echo "error: COUNTER_MODE is $mode, expected gate or full" >&2; exit 2 ;;
+esac
 
 # Start the clock
 started=$(date +%s)
 elapsed() { echo $(( $(date +%s) - started )); }
 
-# Write the count deck
-{
-    echo "* Counter full count and hold"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    echo ".include $ROOT/circuits/counter.sp"
-    echo "* Tighten the charge tolerance, which by default is far above the charge of a sub-fF node."
-    echo "* Without it ngspice stalls on the gate-only inputs of the static flops once the step"
-    echo "* grows past about 10 ps."
-    echo ".options method=trap chgtol=1e-16 trtol=1"
-    echo
-    echo "* supply and controls"
-    echo "Vdd vdd 0 {vdd}"
-    echo "Vclr clr_source 0 pwl(0 0 100p 0 125p {vdd} 1000p {vdd} 1025p 0)"
-    echo "Rclr clr_source clr 100"
-    echo "Ven en_source 0 pwl(0 0 1500p 0 1525p {vdd} ${count_end}p {vdd} $((count_end + edge))p 0"
-    echo "+ ${wrap_enable}p 0 $((wrap_enable + edge))p {vdd} ${wrap_end}p {vdd} $((wrap_end + edge))p 0)"
-    echo "Ren en_source en 100"
-    echo
-    echo "* count clock, $((states - 1)) pulses at 1.70 GHz, then one pulse that wraps the count"
-    echo "Vcount clk_count 0 pulse(0 {vdd} ${first_edge}p ${edge}p ${edge}p $((period / 2 - edge))p ${period}p $((states - 1)))"
-    echo "Vwrap clk_source clk_count pulse(0 {vdd} ${wrap_edge}p ${edge}p ${edge}p $((period / 2 - edge))p ${period}p 1)"
-    echo "Rclk clk_source clk 100"
-    echo
-    echo "* counter with the control's register inputs as load"
-    echo "Xcounter clk en clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 vdd 0 counter"
-    for bit in $(seq 0 11); do echo "Cload$bit q$bit 0 1f"; done
-    echo
-    echo "* The trap error control sets the step while the clock runs (about 8 ps on"
-    echo "* average), and the large ceiling lets the two holds pass in few steps."
-    echo ".tran 5p ${stop}p 0 20n"
-    echo ".control"
-    echo "run"
-    echo "rusage everything"
-    for k in "${checkpoints[@]}"; do
-        for bit in $(seq 0 11); do
-            echo "meas tran c${k}_q${bit} find v(q${bit}) at=$((first_edge + k * period - 40))p"
-        done
-    done
-    for bit in $(seq 0 11); do
-        echo "meas tran full_q${bit} find v(q${bit}) at=${count_read}p"
-        echo "meas tran held_q${bit} find v(q${bit}) at=${hold_read}p"
-        echo "meas tran wrap_q${bit} find v(q${bit}) at=${wrap_read}p"
-        echo "meas tran wrapheld_q${bit} find v(q${bit}) at=${wrap_hold_read}p"
-    done
-    echo "meas tran supply_full avg i(Vdd) from=$((count_read + hold / 10))p to=${hold_read}p"
-    echo "meas tran supply_wrap avg i(Vdd) from=$((wrap_read + hold / 10))p to=${wrap_hold_read}p"
-    echo "let reached_time = time[length(time) - 1]"
-    echo "if reached_time >= ${stop}e-12 * 0.999999"
-    echo "  echo \"reached = 1\""
-    echo "end"
-    echo ".endc"
-    echo ".end"
-} > counter_count.sp
-
-# Write one prescaler deck per ratio
-divider_deck() {
-    local name=$1 ratio1=$2 ratio0=$3
-    {
-        echo "* Prescaler at 6.5 GHz"
-        echo ".include $SIGNOFF_HEADER"
-        echo ".include $SIGNOFF_NETLIST"
-        echo ".include $ROOT/circuits/divider.sp"
-        echo ".include $ROOT/circuits/counter.sp"
-        echo ".options method=trap chgtol=1e-16 trtol=1"
-        echo
-        echo "* supply, ratio and enable"
-        echo "Vdd vdd 0 {vdd}"
-        echo "Vratio0 ratio0 0 {$ratio0*vdd}"
-        echo "Vratio1 ratio1 0 {$ratio1*vdd}"
-        echo "Ven en_source 0 pwl(0 0 600p 0 625p {vdd})"
-        echo "Ren en_source en 100"
-        echo
-        echo "* DCO tap at 6.5 GHz"
-        echo "Vin in_source 0 pulse(0 {vdd} 100p ${edge}p ${edge}p {0.5/6.5g-${edge}p} {1/6.5g})"
-        echo "Rin in_source in 100"
-        echo
-        echo "* prescaler loaded by the gated counter"
-        echo "Xdivider in en ratio0 ratio1 out vdd 0 divider"
-        echo "Xcounter out 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 vdd 0 counter"
-        echo ".tran 1p 5n 0 2p"
-        echo ".control"
-        echo "run"
-        echo "set wr_singlescale"
-        echo "set wr_vecnames"
-        echo "wrdata $name.txt v(out) v(in)"
-        echo "let reached_time = time[length(time) - 1]"
-        echo "if reached_time >= 5e-9 * 0.999999"
-        echo "  echo \"reached = 1\""
-        echo "end"
-        echo ".endc"
-        echo ".end"
-    } > "$name.sp"
+# Read one measure from a log, failing when ngspice did not produce it
+#   measure NAME LOG
+measure() {
+    local value
+    value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3; exit }' "$2")
+    if [ -z "$value" ]; then
+        echo "error: measure $1 is missing from $2" >&2
+        exit 1
+    fi
+    echo "$value"
 }
-divider_deck divider_2 0 0
-divider_deck divider_4 0 1
-divider_deck divider_8 1 0
+
+# Turn a voltage into a bit, or x when it sits between the rails
+level() {
+    awk -v v="$1" -v vdd="$SIGNOFF_VDD" 'BEGIN {
+        if (v > 0.7 * vdd) print 1; else if (v < 0.3 * vdd) print 0; else print "x" }'
+}
+
+# Read a twelve-bit count back from a log, failing on a bit between the rails
+#   read_count PREFIX LOG
+read_count() {
+    local count=0 bit raw value
+    for bit in $(seq 0 11); do
+        raw=$(measure "${1}_q$bit" "$2")
+        value=$(level "$raw")
+        if [ "$value" = x ]; then
+            echo "error: bit $bit of the $1 read-back sits between the rails" >&2
+            exit 1
+        fi
+        count=$((count + (value << bit)))
+    done
+    echo "$count"
+}
+
+# Run the 16-cycle gate at 6.5 GHz
+if [ "$mode" = gate ]; then
+    # Timing in ps, controls on a 4 ns reference grid
+    reference=4000
+    control_edge=20
+    div_on=2000
+    clear_on=2000
+    clear_off=4000
+    gate_open=6000
+    gate_close=$((gate_open + 16 * reference))
+    clear_read=$((gate_open - 100))
+    count_read=$((gate_close + 1000))
+    stop=$((count_read + 200))
+
+    # Start the clock half an input period off the reference grid
+    # 6.5 GHz is 26 times the reference, so the gate's phase to div_out is the same at every
+    # start. On the grid count_en fell within 1 ps of a div_out edge at tt, where the expected
+    # count would rest on the gate's own threshold.
+    clock_start=1562
+    ps() { echo "${1}e-12"; }
+
+    # Write the deck from its template
+    sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$ROOT|g" \
+        -e "s|@CLOCK_START@|$(ps $clock_start)|" \
+        -e "s|@DIV_ON@|$(ps $div_on)|" -e "s|@DIV_ON_END@|$(ps $((div_on + control_edge)))|" \
+        -e "s|@CLEAR_ON@|$(ps $clear_on)|" -e "s|@CLEAR_ON_END@|$(ps $((clear_on + control_edge)))|" \
+        -e "s|@CLEAR_OFF@|$(ps $clear_off)|" -e "s|@CLEAR_OFF_END@|$(ps $((clear_off + control_edge)))|" \
+        -e "s|@GATE_OPEN@|$(ps $gate_open)|" -e "s|@GATE_OPEN_END@|$(ps $((gate_open + control_edge)))|" \
+        -e "s|@GATE_CLOSE@|$(ps $gate_close)|" -e "s|@GATE_CLOSE_END@|$(ps $((gate_close + control_edge)))|" \
+        -e "s|@CLEAR_READ@|$(ps $clear_read)|g" -e "s|@COUNT_READ@|$(ps $count_read)|g" \
+        -e "s|@STOP@|$(ps $stop)|g" \
+        "$ROOT/benches/counter_gate.sp" > counter_gate.sp
+
+    # Run it
+    echo "counter: corner $SIGNOFF_CORNER, divide by 4 from 6.5 GHz into a gate of 16 reference cycles" >&2
+    run_deck counter_gate.sp counter_gate.log
+    echo "counter: gate deck done after $(elapsed) s" >&2
+
+    # Take the counter's clock and gate edges at half the supply
+    half_supply=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+    for slope in rise fall; do
+        flag=""
+        [ "$slope" = rise ] || flag=--fall
+        "$MEAS" edges --file counter_gate.txt --signal "v(div_out)" --level "$half_supply" $flag > clock_$slope.edges
+        "$MEAS" edges --file counter_gate.txt --signal "v(count_en)" --level "$half_supply" $flag > gate_$slope.edges
+    done
+    [ "$(wc -l < gate_rise.edges)" -eq 1 ] && [ "$(wc -l < gate_fall.edges)" -eq 1 ] || {
+        echo "error: count_en did not cross half the supply exactly once each way" >&2; exit 1; }
+
+    # Count the clock edges that the gate passes
+    # The gate is a NAND, so count_en rising while div_out is high also clocks the counter, and
+    # count_en falling while div_out is high does not. The expected count takes both from the
+    # waveform, which keeps the gate-phase count exact at every corner. Only a div_out fall near
+    # the opening or a rise near the closing can leave a runt on the counter's clock, so the
+    # margin is taken from those two.
+    expected_report=$(awk -v input_period="$(awk 'BEGIN { printf "%.9e", 1 / 6.5e9 }')" '
+        FILENAME == ARGV[1] { gate_start = $1; next }
+        FILENAME == ARGV[2] { gate_end = $1; next }
+        FILENAME == ARGV[3] { rise[++rises] = $1; next }
+        { fall[++falls] = $1 }
+        END {
+            last_rise = -1; last_fall = -1; margin = 1
+            for (i = 1; i <= rises; i++) {
+                t = rise[i]
+                if (t < gate_start && t > last_rise) last_rise = t
+                if (t > gate_start && t < gate_end) {
+                    inside++
+                    if (first == "") first = t
+                    final = t
+                }
+                gap = gate_end - t; if (gap < 0) gap = -gap
+                if (gap < margin) margin = gap
+            }
+            for (i = 1; i <= falls; i++) {
+                t = fall[i]
+                if (t < gate_start && t > last_fall) last_fall = t
+                gap = gate_start - t; if (gap < 0) gap = -gap
+                if (gap < margin) margin = gap
+            }
+            high_at_open = (last_rise > last_fall) ? 1 : 0
+            ratio = inside > 1 ? (final - first) / (inside - 1) / input_period : 0
+            printf "%d %d %d %.1f %.4f\n", inside + high_at_open, inside, high_at_open, margin * 1e12, ratio
+        }' gate_rise.edges gate_fall.edges clock_rise.edges clock_fall.edges)
+    read -r expected inside high_at_open margin_ps ratio <<< "$expected_report"
+    echo "counter: $inside div_out rising edges inside the gate, div_out high as it opens: $high_at_open," \
+        "runt margin $margin_ps ps" >&2
+    [ "$inside" -ge 2 ] || { echo "error: div_out did not run inside the gate" >&2; exit 1; }
+
+    # Insist on divide by 4 and on a gate clear of runts, without which the count means nothing
+    awk -v ratio="$ratio" 'BEGIN { exit (ratio > 3.99 && ratio < 4.01) ? 0 : 1 }' || {
+        echo "error: div_out runs at 1/$ratio of the input, not 1/4" >&2; exit 1; }
+    awk -v margin="$margin_ps" 'BEGIN { exit margin >= 20 ? 0 : 1 }' || {
+        echo "error: a count_en edge falls $margin_ps ps from a div_out edge, so the expected count rests on the gate's threshold" >&2
+        exit 1; }
+
+    # Read the count back
+    cleared=$(read_count clear counter_gate.log)
+    count=$(read_count gate counter_gate.log)
+    echo "counter: count $cleared before the gate, $count after it, $expected expected" >&2
+
+    # Take the deck's CPU time
+    cpu_seconds=$(awk -F= '/Total analysis time/ { print $2 }' counter_gate.log | tail -n 1)
+    [ -n "$cpu_seconds" ] || { echo "error: counter_gate.log has no analysis time" >&2; exit 1; }
+
+    # Report
+    echo "counter: finished after $(elapsed) s" >&2
+    echo "gate16_count_error = $(( count > expected ? count - expected : expected - count ))"
+    echo "gate16_count = $count"
+    echo "gate16_expected_count = $expected"
+    echo "gate16_clear_count = $cleared"
+    echo "gate16_divide_ratio = $ratio"
+    echo "gate16_edge_margin_ps = $margin_ps"
+    awk -v cpu="$cpu_seconds" 'BEGIN { printf "gate16_cpu_minutes = %.2f\n", cpu / 60 }'
+    exit 0
+fi
+
+# Count length and checkpoints, as pulses counted
+# Each is read just before the next pulse, so none follows a long carry. At ss the carry
+# into bit 11 takes longer than one period, and 2049 is read rather than 2048. The count
+# deck reads the same checkpoints.
+states=4096
+checkpoints=(1 7 8 85 170 1365 2047 2049 2730 4094)
+
+# Write the count deck and one prescaler deck per ratio from their templates
+paths=(-e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$ROOT|g")
+sed "${paths[@]}" "$ROOT/benches/counter_count.sp" > counter_count.sp
+for setting in "2 0 0" "4 1 0" "8 0 1"; do
+    read -r ratio ratio0 ratio1 <<< "$setting"
+    sed "${paths[@]}" -e "s|@RATIO0@|$ratio0|" -e "s|@RATIO1@|$ratio1|" -e "s|@DATA@|divider_$ratio.txt|" \
+        "$ROOT/benches/counter_ratio.sp" > divider_$ratio.sp
+done
 
 # Run the prescaler decks beside the long count deck
 echo "counter: corner $SIGNOFF_CORNER, count of $states states at 1.70 GHz and two 10 us holds" >&2
@@ -144,28 +197,11 @@ if ! wait $divider_job; then
     exit 1
 fi
 
-# Read one measure, failing when ngspice did not produce it
-measure() {
-    local value
-    value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3; exit }' counter_count.log)
-    if [ -z "$value" ]; then
-        echo "error: measure $1 is missing from counter_count.log" >&2
-        exit 1
-    fi
-    echo "$value"
-}
-
-# Turn a voltage into a bit, or x when it sits between the rails
-level() {
-    awk -v v="$1" -v vdd="$SIGNOFF_VDD" 'BEGIN {
-        if (v > 0.7 * vdd) print 1; else if (v < 0.3 * vdd) print 0; else print "x" }'
-}
-
 # Compare a read-back against the expected count, one error a bit
 bit_errors() {
     local prefix=$1 expected=$2 errors=0 bit
     for bit in $(seq 0 11); do
-        if [ "$(level "$(measure "${prefix}_q$bit")")" != "$(( (expected >> bit) & 1 ))" ]; then
+        if [ "$(level "$(measure "${prefix}_q$bit" counter_count.log)")" != "$(( (expected >> bit) & 1 ))" ]; then
             errors=$((errors + 1))
         fi
     done
@@ -179,7 +215,7 @@ for k in "${checkpoints[@]}"; do
 done
 for bit in $(seq 0 11); do measures+=("full_q$bit" "held_q$bit" "wrap_q$bit" "wrapheld_q$bit"); done
 for name in "${measures[@]}"; do
-    measure "$name" > /dev/null
+    measure "$name" counter_count.log > /dev/null
 done
 
 # Check the count at each checkpoint, at its end and after the wrap
@@ -193,14 +229,14 @@ count_errors=$((count_errors + $(bit_errors wrap $((states % 4096)))))
 # Check that each bit kept its value over both holds
 hold_errors=0
 for bit in $(seq 0 11); do
-    [ "$(level "$(measure "full_q$bit")")" = "$(level "$(measure "held_q$bit")")" ] || hold_errors=$((hold_errors + 1))
-    [ "$(level "$(measure "wrap_q$bit")")" = "$(level "$(measure "wrapheld_q$bit")")" ] || hold_errors=$((hold_errors + 1))
-    [ "$(level "$(measure "held_q$bit")")" != x ] || hold_errors=$((hold_errors + 1))
-    [ "$(level "$(measure "wrapheld_q$bit")")" != x ] || hold_errors=$((hold_errors + 1))
+    [ "$(level "$(measure "full_q$bit" counter_count.log)")" = "$(level "$(measure "held_q$bit" counter_count.log)")" ] || hold_errors=$((hold_errors + 1))
+    [ "$(level "$(measure "wrap_q$bit" counter_count.log)")" = "$(level "$(measure "wrapheld_q$bit" counter_count.log)")" ] || hold_errors=$((hold_errors + 1))
+    [ "$(level "$(measure "held_q$bit" counter_count.log)")" != x ] || hold_errors=$((hold_errors + 1))
+    [ "$(level "$(measure "wrapheld_q$bit" counter_count.log)")" != x ] || hold_errors=$((hold_errors + 1))
 done
 
 # Take the larger holding supply power of the two states
-leakage_uw=$(awk -v a="$(measure supply_full)" -v b="$(measure supply_wrap)" -v vdd="$SIGNOFF_VDD" 'BEGIN {
+leakage_uw=$(awk -v a="$(measure supply_full counter_count.log)" -v b="$(measure supply_wrap counter_count.log)" -v vdd="$SIGNOFF_VDD" 'BEGIN {
     a = -a; b = -b; worst = a > b ? a : b; printf "%.4g", worst * vdd * 1e6 }')
 
 # Check each ratio from the output's rising edges, and that out rests while en is low
