@@ -52,7 +52,7 @@ loop-full: build
 # Run the full 12-bit count and hold at ss, about 50 minutes
 counter-full: build
 	mkdir -p $(BUILD)/runs
-	signoff sim $(SIGNOFF_CONFIG) counter --corner ss | tee $(BUILD)/runs/counter.ss.txt
+	COUNTER_MODE=full signoff sim benches/counter_full.toml counter --corner ss | tee $(BUILD)/runs/counter.ss.txt
 
 # Print what the runs measured
 table:
