@@ -37,7 +37,7 @@ expect_ports() {
     fi
 }
 expect_ports inputs.h "din_clock[2:0] din_q[31:0] din_upper[31:0]"
-expect_ports outputs.h "dout_debug[7:0] dout_codes[28:0]"
+expect_ports outputs.h "dout_debug[7:0] dout_codes[30:0]"
 
 # Check that the loop deck gives the harness exactly its width
 #   d_cosim does not check the node count against the ports.

@@ -23,16 +23,18 @@
 // | dout_codes    | 26:25 | div_ratio[1:0]                       |
 // | dout_codes    | 27    | count_en                             |
 // | dout_codes    | 28    | count_clr                            |
+// | dout_codes    | 30:29 | dither[1:0]                          |
 
 module loop_harness (
     input  logic [2:0]  din_clock,
     input  logic [31:0] din_q,
     input  logic [31:0] din_upper,
     output logic [7:0]  dout_debug,
-    output logic [28:0] dout_codes
+    output logic [30:0] dout_codes
 );
 
-    localparam int WORDS = 9;
+    localparam int WORDS = 10;
+    localparam int REQUIRED_WORDS = 9;
     localparam int N_WORD = 0;
     localparam int RESET_CYCLES = 2;
     localparam int SETTLE_CYCLES = 3;
@@ -52,14 +54,16 @@ module loop_harness (
     assign count    = din_upper[31:20];
 
     // Warm-start words, in file order, with an unread word marked by bit 16
+    // The tenth word, DITHER, may be left out, and the control then keeps its reset step.
     localparam logic [16:0] UNREAD = 17'h1_0000;
     localparam logic [3:0]  WARM_ADDRESS [0:WORDS-1] = '{CTRL, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7,
-                                                         4'd8, 4'd9};
+                                                         4'd8, 4'd9, 4'd11};
     localparam logic [16:0] WARM_LIMIT [0:WORDS-1] = '{17'd24, 17'd127, 17'd1023, 17'hFFFF, 17'd63,
-                                                       17'd255, 17'd255, 17'hFFFF, 17'd15};
+                                                       17'd255, 17'd255, 17'hFFFF, 17'd31, 17'd255};
 
     logic [16:0] warm_file [0:15];
     logic [15:0] warm_words [0:WORDS-1];
+    logic [3:0]  last_word = 4'(REQUIRED_WORDS - 1);
     logic        file_refused = 1'b0;
     logic        boot_refused = 1'b0;
     logic        late_refused = 1'b0;
@@ -76,7 +80,8 @@ module loop_harness (
             warm_file[i] = UNREAD;
         $readmemh("warm.hex", warm_file);
         for (int i = 0; i < 16; i++) begin
-            if (i < WORDS && (warm_file[i] == UNREAD || warm_file[i] > WARM_LIMIT[i])) begin
+            if (i < REQUIRED_WORDS && warm_file[i] == UNREAD || i < WORDS && warm_file[i] != UNREAD &&
+                warm_file[i] > WARM_LIMIT[i]) begin
                 $display("loop_harness: warm.hex word %0d is missing or out of range", i);
                 file_refused = 1'b1;
             end
@@ -86,6 +91,8 @@ module loop_harness (
             end
             if (i < WORDS)
                 warm_words[i] = warm_file[i][15:0];
+            if (i < WORDS && warm_file[i] != UNREAD)
+                last_word = 4'(i);
         end
         if (!file_refused && warm_words[N_WORD] < 16'd12) begin
             $display("loop_harness: warm.hex N = %0d is below 12", warm_words[N_WORD]);
@@ -105,6 +112,7 @@ module loop_harness (
     logic        dco_en;
     logic        div_en;
     logic [1:0]  div_ratio;
+    logic [1:0]  dither;
     logic        count_en;
     logic        count_clr;
     logic        locked;
@@ -129,6 +137,7 @@ module loop_harness (
         .band      (band),
         .fine      (fine),
         .trim      (trim),
+        .dither    (dither),
         .dco_en    (dco_en),
         .div_en    (div_en),
         .div_ratio (div_ratio),
@@ -139,11 +148,12 @@ module loop_harness (
 
     // Present the whole warm start as one change. d_cosim lost an output change
     // in a burst of register writes a fraction of a picosecond apart.
-    assign dout_codes = live ? {count_clr, count_en, div_ratio, div_en, dco_en, trim, fine, band} : '0;
+    assign dout_codes = live ? {dither, count_clr, count_en, div_ratio, div_en, dco_en, trim,
+                                  fine, band} : '0;
     assign dout_debug = {refused, live ? {locked, reg_rdata[14:9]} : 7'd0};
 
     // Warm start on the bench clock
-    typedef enum logic [2:0] {RESET, WRITE, READ, SCALE, RELEASE, DONE} boot_step_t;
+    typedef enum logic [2:0] {RESET, SET_N, WRITE, READ, SCALE, RELEASE, DONE} boot_step_t;
 
     boot_step_t  boot_step = RESET;
     logic [5:0]  boot_count = '0;
@@ -158,10 +168,17 @@ module loop_harness (
         boot_count <= boot_count + 6'd1;
         case (boot_step)
             RESET:
-                if (boot_count == 6'(RESET_CYCLES + SETTLE_CYCLES) && !refused) begin
-                    boot_step <= WRITE;
-                    word_index <= 4'd1;
-                end
+                if (boot_count == 6'(RESET_CYCLES + SETTLE_CYCLES) && !refused)
+                    boot_step <= SET_N;
+
+            // Set N with the control disabled first, because a write that changes N clears warm
+            SET_N: begin
+                reg_write <= 1'b1;
+                reg_addr <= CTRL;
+                reg_wdata <= {7'd0, warm_words[N_WORD][4:0], 4'b0000};
+                boot_step <= WRITE;
+                word_index <= 4'd1;
+            end
 
             // Write the codes, then enable a held warm start
             WRITE: begin
@@ -173,7 +190,7 @@ module loop_harness (
                     word_index <= 4'd1;
                 end else begin
                     reg_wdata <= warm_words[word_index];
-                    word_index <= word_index == 4'(WORDS - 1) ? 4'(N_WORD) : word_index + 4'd1;
+                    word_index <= word_index == last_word ? 4'(N_WORD) : word_index + 4'd1;
                 end
             end
 
@@ -186,7 +203,7 @@ module loop_harness (
                                  reg_addr, reg_rdata, warm_words[word_index]);
                         boot_refused <= 1'b1;
                         boot_step <= RESET;
-                    end else if (word_index == 4'(WORDS - 1)) begin
+                    end else if (word_index == last_word) begin
                         boot_step <= SCALE;
                         boot_count <= '0;
                         reg_addr <= STATUS;

@@ -28,7 +28,9 @@ module control_registers (
     output logic [7:0]  period,
     output logic [7:0]  target,
     output logic [15:0] gain,
-    output logic [3:0]  loop_select
+    output logic [3:0]  loop_select,
+    output logic        dither_enable,
+    output logic [7:0]  dither_step
 );
 
     localparam logic [3:0] CTRL       = 4'd0;
@@ -42,6 +44,7 @@ module control_registers (
     localparam logic [3:0] GAIN       = 4'd8;
     localparam logic [3:0] LOOP       = 4'd9;
     localparam logic [3:0] COUNT      = 4'd10;
+    localparam logic [3:0] DITHER     = 4'd11;
 
     logic        warm;
     logic [4:0]  n;
@@ -63,9 +66,12 @@ module control_registers (
     assign new_enable  = reg_wdata[0];
     assign new_restart = reg_wdata[1];
     assign new_n       = reg_wdata[8:4];
-    assign start_warm  = reg_wdata[2];
+    assign start_warm  = reg_wdata[2] && new_n == n;
     assign n_valid     = new_n >= 5'd12 && new_n <= 5'd24;
     assign idle        = state == 4'd0;
+
+    // Clear warm on a new N, so a new N always starts cold
+    // A read-modify-write of CTRL carries the old warm bit along with the new N.
 
     // Restart on a restart bit, a new N or a rising enable
     assign start_request = ctrl_write && new_enable && (new_restart || new_n != n || !enable);
@@ -90,10 +96,12 @@ module control_registers (
             target <= 8'd0;
             gain <= 16'd0;
             loop_select <= 4'd0;
+            dither_enable <= 1'b1;
+            dither_step <= 8'd4;
         end else begin
             if (ctrl_write) begin
                 enable <= new_enable;
-                warm <= reg_wdata[2];
+                warm <= start_warm;
                 hold <= reg_wdata[3];
                 n <= new_n;
                 n_error <= !n_valid;
@@ -105,7 +113,8 @@ module control_registers (
                     PERIOD:  period <= reg_wdata[7:0];
                     TARGET:  target <= reg_wdata[7:0];
                     GAIN:    gain <= reg_wdata;
-                    LOOP:    loop_select <= reg_wdata[3:0];
+                    LOOP:    {dither_enable, loop_select} <= reg_wdata[4:0];
+                    DITHER:  dither_step <= reg_wdata[7:0];
                     default: ;
                 endcase
             end
@@ -148,8 +157,9 @@ module control_registers (
             PERIOD:     reg_rdata = {8'd0, period};
             TARGET:     reg_rdata = {8'd0, target};
             GAIN:       reg_rdata = gain;
-            LOOP:       reg_rdata = {12'd0, loop_select};
+            LOOP:       reg_rdata = {11'd0, dither_enable, loop_select};
             COUNT:      reg_rdata = {4'd0, count_sample};
+            DITHER:     reg_rdata = {8'd0, dither_step};
             default:    reg_rdata = 16'd0;
         endcase
     end

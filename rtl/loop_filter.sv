@@ -3,7 +3,7 @@
 module loop_filter (
     input  logic              clk,
     input  logic              rst_n,
-    input  logic signed [9:0] phase_error,
+    input  logic signed [11:0] phase_error,
     input  logic [7:0]        period,
     input  logic [15:0]       gain,
     input  logic [3:0]        loop_select,
@@ -17,15 +17,17 @@ module loop_filter (
     output logic [15:0]       integrator_word
 );
 
-    // Integrator holds 10 integer and 16 fractional bits, with sign and guard bits
-    localparam int FRACTION = 16;
-    localparam logic signed [27:0] INTEGRATOR_MAX = 28'sd67108863;
+    // Integrator holds 10 integer and 18 fractional bits, with sign and guard bits
+    // The error arrives in sixteenths of a code and the gains are per quarter code with 16
+    // fractional bits, so the product carries 18 fractional bits exactly.
+    localparam int FRACTION = 18;
+    localparam logic signed [29:0] INTEGRATOR_MAX = 30'sd268435455;
 
     logic [15:0]        alpha;
     logic [16:0]        rho;
     logic [19:0]        proportional_gain;
     logic [19:0]        integral_gain;
-    logic signed [27:0] integrator;
+    logic signed [29:0] integrator;
 
     // Look up alpha and rho for the bandwidth and damping selects
     // Alpha is held as alpha * 2^16 and rho as rho * 2^24.
@@ -89,33 +91,33 @@ module loop_filter (
     assign scale_done = proportional_done && integral_done;
 
     // Form the proportional path and the integrator step
-    logic signed [31:0] proportional_term;
-    logic signed [31:0] integral_step;
-    logic signed [31:0] fine_sum;
-    logic signed [31:0] fine_rounded;
-    logic signed [31:0] integrator_sum;
+    logic signed [35:0] proportional_term;
+    logic signed [35:0] integral_step;
+    logic signed [35:0] fine_sum;
+    logic signed [35:0] fine_rounded;
+    logic signed [35:0] integrator_sum;
     logic [9:0]         fine_next;
-    logic signed [27:0] integrator_next;
+    logic signed [29:0] integrator_next;
 
     assign proportional_term = phase_error * $signed({1'b0, proportional_gain});
     assign integral_step     = phase_error * $signed({1'b0, integral_gain});
-    assign fine_sum          = 32'(integrator) + proportional_term;
-    assign fine_rounded      = (fine_sum + 32'sd32768) >>> FRACTION;
-    assign integrator_sum    = 32'(integrator) + integral_step;
+    assign fine_sum          = 36'(integrator) + proportional_term;
+    assign fine_rounded      = (fine_sum + 36'sd131072) >>> FRACTION;
+    assign integrator_sum    = 36'(integrator) + integral_step;
 
     // Clamp the code and the integrator to the fine range
     assign fine_next = fine_rounded < 0            ? 10'd0 :
-                       fine_rounded > 32'sd1023    ? 10'd1023 :
+                       fine_rounded > 36'sd1023    ? 10'd1023 :
                        fine_rounded[9:0];
-    assign integrator_next = integrator_sum < 0                     ? 28'sd0 :
-                             integrator_sum > 32'(INTEGRATOR_MAX)   ? INTEGRATOR_MAX :
-                             integrator_sum[27:0];
+    assign integrator_next = integrator_sum < 0                     ? 30'sd0 :
+                             integrator_sum > 36'(INTEGRATOR_MAX)   ? INTEGRATOR_MAX :
+                             integrator_sum[29:0];
 
     // Update the code on the edge that samples the TDC
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             fine <= 10'd512;
-            integrator <= 28'sd512 <<< FRACTION;
+            integrator <= 30'sd512 <<< FRACTION;
         end else if (run) begin
             fine <= fine_next;
             integrator <= integrator_next;
@@ -123,10 +125,10 @@ module loop_filter (
             if (fine_write)
                 fine <= write_data[9:0];
             if (integrator_write)
-                integrator <= $signed({2'b00, write_data, 10'd0});
+                integrator <= $signed({2'b00, write_data, 12'd0});
         end
     end
 
-    assign integrator_word = integrator[25:10];
+    assign integrator_word = integrator[27:12];
 
 endmodule

@@ -13,6 +13,7 @@ module rinwin_control (
     output logic [6:0]  band,
     output logic [9:0]  fine,
     output logic [5:0]  trim,
+    output logic [1:0]  dither,
     output logic        dco_en,
     output logic        div_en,
     output logic [1:0]  div_ratio,
@@ -56,6 +57,8 @@ module rinwin_control (
     logic [7:0]  target;
     logic [15:0] gain;
     logic [3:0]  loop_select;
+    logic        dither_enable;
+    logic [7:0]  dither_step;
     logic [15:0] integrator_word;
     logic [3:0]  state;
     logic        lol_event;
@@ -88,13 +91,23 @@ module rinwin_control (
         .period           (period),
         .target           (target),
         .gain             (gain),
-        .loop_select      (loop_select)
+        .loop_select      (loop_select),
+        .dither_enable    (dither_enable),
+        .dither_step      (dither_step)
     );
 
-    // Form the phase error in quarter codes
-    logic signed [9:0] phase_error;
+    // Form the phase errors
+    // The dithered error adds back k times s for the k that this window used, which is the
+    // dither code still on the output at this edge. It is in sixteenths of a code. The raw
+    // error, in quarter codes, is what loss of lock judges.
+    logic [10:0]        dither_offset;
+    logic signed [11:0] dithered_error;
+    logic signed [9:0]  raw_error;
 
-    assign phase_error = $signed({2'b00, q, 2'b00}) - $signed({2'b00, target});
+    assign dither_offset  = 11'(dither) * 11'(dither_step);
+    assign dithered_error = $signed({1'b0, q, 4'b0000} + {1'b0, dither_offset}) -
+                            $signed({2'b00, target, 2'b00});
+    assign raw_error      = $signed({2'b00, q, 2'b00}) - $signed({2'b00, target});
 
     // Sequencer
     logic scale_start;
@@ -128,7 +141,7 @@ module rinwin_control (
     loop_filter filter (
         .clk              (clk),
         .rst_n            (reset_n),
-        .phase_error      (phase_error),
+        .phase_error      (dithered_error),
         .period           (period),
         .gain             (gain),
         .loop_select      (loop_select),
@@ -149,13 +162,43 @@ module rinwin_control (
         .acquiring   (acquiring),
         .locked      (locked),
         .hold        (hold),
-        .phase_error (phase_error),
+        .lock_error  (dithered_error),
+        .phase_error (raw_error),
         .period      (period),
         .fine        (fine),
         .lock_found  (lock_found),
         .lock_lost   (lock_lost),
         .timed_out   (timed_out)
     );
+
+    // Draw the dither code for the next window
+    // The LFSR steps twice an edge so that both bits of k are fresh. It restarts from its seed
+    // whenever the sequencer is idle, so every start runs the same sequence.
+    localparam logic [14:0] DITHER_SEED = 15'h1D2B;
+
+    logic [14:0] lfsr;
+    logic        feedback_first;
+    logic        feedback_second;
+    logic        dither_run;
+
+    assign feedback_first  = lfsr[14] ^ lfsr[13];
+    assign feedback_second = lfsr[13] ^ lfsr[12];
+    assign dither_run      = dither_enable && state != 4'd0 && !hold;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            lfsr <= DITHER_SEED;
+            dither <= 2'd0;
+        end else if (state == 4'd0) begin
+            lfsr <= DITHER_SEED;
+            dither <= 2'd0;
+        end else if (!hold) begin
+            lfsr <= {lfsr[12:0], feedback_first, feedback_second};
+            dither <= dither_run ? {feedback_first, feedback_second} : 2'd0;
+        end else begin
+            dither <= 2'd0;
+        end
+    end
 
     // Enable the DCO with the enable bit
     always_ff @(posedge clk or negedge reset_n) begin

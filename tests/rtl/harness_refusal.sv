@@ -7,7 +7,7 @@ module harness_refusal;
     logic        boot_clk = 1'b0;
     logic        ctl_clk = 1'b1;
     logic [7:0]  dout_debug;
-    logic [28:0] dout_codes;
+    logic [30:0] dout_codes;
 
     loop_harness harness (
         .din_clock  ({boot_clk, ctl_clk, 1'b0}),

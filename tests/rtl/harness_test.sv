@@ -15,7 +15,7 @@ module harness_test;
     logic [51:0] tdc_q = '0;
     logic [11:0] count = 12'd1234;
     logic [7:0]  dout_debug;
-    logic [28:0] dout_codes;
+    logic [30:0] dout_codes;
     logic [15:0] warm [0:8];
     int          failures = 0;
 
@@ -96,7 +96,7 @@ module harness_test;
         check(fine == warm[2][9:0], "fine equals warm.hex");
         check(trim == warm[4][5:0], "trim equals warm.hex");
         check(dco_en == 1'b1, "dco_en set");
-        check(dout_codes[28:24] == 5'b00010, "divider and counter gated off, ratio 1");
+        check(dout_codes[30:24] == 7'b0000010, "divider and counter gated off, ratio 1, no dither");
         check(locked == 1'b0, "locked low before the loop runs");
         check(harness.control.state == 4'd2 && !harness.control.hold, "loop closed before the first reference edge");
         check(dout_debug[7] == 1'b0, "warm start accepted");

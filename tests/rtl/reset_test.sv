@@ -21,6 +21,7 @@ module reset_test;
     logic        dco_en;
     logic        div_en;
     logic [1:0]  div_ratio;
+    logic [1:0]  dither;
     logic        count_en;
     logic        count_clr;
     logic        locked;

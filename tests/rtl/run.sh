@@ -110,16 +110,17 @@ if build_verilator harness_test "$out/harness_test" "$ROOT/tests/rtl/harness_tes
     cp "$WARM" "$out/harness/warm.hex"
     run harness_test "$out/harness" "$out/harness_test"
 
-    # Accept the good warm start, refuse a late reference edge and a missing,
-    # short, long or garbled warm.hex
-    for case_name in good early missing short long garbled; do
+    # Accept the good warm start with or without DITHER, refuse a late
+    # reference edge and a missing, short, long or garbled warm.hex
+    for case_name in good dither early missing short long garbled; do
         folder=$out/harness_$case_name
         rm -rf "$folder"
         mkdir -p "$folder"
         case $case_name in
             good|early) cp "$WARM" "$folder/warm.hex" ;;
             short)      head -n 8 "$WARM" > "$folder/warm.hex" ;;
-            long)       { cat "$WARM"; echo 0; } > "$folder/warm.hex" ;;
+            dither)     { cat "$WARM"; echo 5; } > "$folder/warm.hex" ;;
+            long)       { cat "$WARM"; echo 5; echo 0; } > "$folder/warm.hex" ;;
             garbled)    sed '3s/.*/fine/' "$WARM" > "$folder/warm.hex" ;;
         esac
         echo "running harness_refusal with the $case_name case" >&2
@@ -128,9 +129,9 @@ if build_verilator harness_test "$out/harness_test" "$ROOT/tests/rtl/harness_tes
         (cd "$folder" && timeout 20 "$out/harness_refusal" "${plusargs[@]}" > harness.out 2>&1)
         status=$?
         refused=$(figure refused "$folder/harness.out")
-        if [ "$case_name" = good ]; then
+        if [ "$case_name" = good ] || [ "$case_name" = dither ]; then
             if [ "$status" -ne 0 ] || [ "$refused" != 0 ]; then
-                echo "error: loop_harness refused the good warm start (status $status)" >&2
+                echo "error: loop_harness refused the $case_name warm start (status $status)" >&2
                 harness_extra=$((harness_extra + 1))
             fi
         elif [ "$status" -eq 124 ] || { [ "$status" -eq 0 ] && [ "$refused" != 1 ]; }; then
