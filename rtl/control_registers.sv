@@ -13,6 +13,18 @@ module control_registers (
     input  logic [3:0]  state,
     input  logic        locked,
     input  logic        lol_event,
+    input  logic        cal_fail,
+    input  logic        dither_bad,
+    input  logic        cal_load,
+    input  logic [6:0]  cal_band,
+    input  logic [5:0]  cal_trim,
+    input  logic [7:0]  cal_period,
+    input  logic [7:0]  cal_target,
+    input  logic [15:0] cal_gain,
+    input  logic        target_up,
+    input  logic        target_down,
+    input  logic        dither_load,
+    input  logic [7:0]  dither_value,
     input  logic [9:0]  fine,
     input  logic [15:0] integrator_word,
     output logic        enable,
@@ -21,6 +33,7 @@ module control_registers (
     output logic        start_warm,
     output logic        stop_request,
     output logic        n_valid,
+    output logic [4:0]  n,
     output logic        fine_write,
     output logic        integrator_write,
     output logic [6:0]  band,
@@ -47,7 +60,6 @@ module control_registers (
     localparam logic [3:0] DITHER     = 4'd11;
 
     logic        warm;
-    logic [4:0]  n;
     logic        lol;
     logic        n_error;
     logic [5:0]  q_sample;
@@ -118,6 +130,23 @@ module control_registers (
                     default: ;
                 endcase
             end
+
+            // Take the calibration's codes at handover
+            if (cal_load) begin
+                band <= cal_band;
+                trim <= cal_trim;
+                period <= cal_period;
+                target <= cal_target;
+                gain <= cal_gain;
+            end
+
+            // Follow the background alignment
+            if (target_up && target != 8'hFF)
+                target <= target + 8'd1;
+            else if (target_down && target != 8'd0)
+                target <= target - 8'd1;
+            if (dither_load)
+                dither_step <= dither_value;
         end
     end
 
@@ -145,11 +174,10 @@ module control_registers (
     end
 
     // Read back the registers
-    // cal_fail reads zero because calibration is not built yet.
     always_comb begin
         case (reg_addr)
             CTRL:       reg_rdata = {7'd0, n, hold, warm, 1'b0, enable};
-            STATUS:     reg_rdata = {1'b0, q_sample, sign_sample, state, n_error, lol, 1'b0, locked};
+            STATUS:     reg_rdata = {dither_bad, q_sample, sign_sample, state, n_error, lol, cal_fail, locked};
             BAND:       reg_rdata = {9'd0, band};
             FINE:       reg_rdata = {6'd0, fine};
             INTEGRATOR: reg_rdata = integrator_word;

@@ -6,6 +6,7 @@ module lock_detector (
     input  logic              acquiring,
     input  logic              locked,
     input  logic              hold,
+    input  logic              lock_allowed,
     input  logic signed [11:0] lock_error,
     input  logic signed [9:0] phase_error,
     input  logic [7:0]        period,
@@ -38,7 +39,8 @@ module lock_detector (
     assign near_rail = fine < 10'(RAIL_MARGIN) || fine > 10'(1023 - RAIL_MARGIN);
 
     // Decode the events for this edge
-    assign lock_found = acquiring && !hold && inside_window && good_count == 6'(LOCK_CYCLES - 1);
+    // Hold a full good count until a cold start's handover count has passed
+    assign lock_found = acquiring && !hold && inside_window && good_count == 6'(LOCK_CYCLES - 1) && lock_allowed;
     assign lock_lost  = locked && (near_rail || (outside_quarter && bad_count == 3'(LOSS_CYCLES - 1)));
     assign timed_out  = acquiring && !hold && !lock_found &&
                         acquire_count == 10'(TIMEOUT_CYCLES - 1);
@@ -50,10 +52,12 @@ module lock_detector (
             bad_count <= '0;
             acquire_count <= '0;
         end else begin
-            if (acquiring && !hold && inside_window && !lock_found)
-                good_count <= good_count + 6'd1;
-            else
+            if (acquiring && !hold && inside_window && !lock_found) begin
+                if (good_count != 6'(LOCK_CYCLES - 1))
+                    good_count <= good_count + 6'd1;
+            end else begin
                 good_count <= '0;
+            end
 
             if (locked && outside_quarter && !lock_lost)
                 bad_count <= bad_count + 3'd1;

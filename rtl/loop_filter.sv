@@ -12,6 +12,8 @@ module loop_filter (
     input  logic              run,
     input  logic              fine_write,
     input  logic              integrator_write,
+    input  logic              preset,
+    input  logic [9:0]        preset_fine,
     input  logic [15:0]       write_data,
     output logic [9:0]        fine,
     output logic [15:0]       integrator_word
@@ -118,6 +120,9 @@ module loop_filter (
         if (!rst_n) begin
             fine <= 10'd512;
             integrator <= 30'sd512 <<< FRACTION;
+        end else if (preset) begin
+            fine <= preset_fine;
+            integrator <= $signed({2'b00, preset_fine, 18'd0});
         end else if (run) begin
             fine <= fine_next;
             integrator <= integrator_next;

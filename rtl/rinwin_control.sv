@@ -51,17 +51,40 @@ module rinwin_control (
     logic        start_warm;
     logic        stop_request;
     logic        n_valid;
+    logic [4:0]  n;
     logic        fine_write;
     logic        integrator_write;
+    logic [6:0]  register_band;
+    logic [5:0]  register_trim;
     logic [7:0]  period;
     logic [7:0]  target;
     logic [15:0] gain;
     logic [3:0]  loop_select;
     logic        dither_enable;
     logic [7:0]  dither_step;
+    logic [9:0]  filter_fine;
     logic [15:0] integrator_word;
     logic [3:0]  state;
     logic        lol_event;
+    logic        cal_fail;
+    logic        dither_bad;
+    logic        target_up;
+    logic        target_down;
+    logic        dither_load;
+    logic [7:0]  dither_value;
+
+    // Calibration results
+    logic        cold_busy;
+    logic        cold_done;
+    logic        cold_fail;
+    logic [3:0]  cold_step;
+    logic [6:0]  cold_band;
+    logic [9:0]  cold_fine;
+    logic [5:0]  cold_trim;
+    logic [7:0]  cold_period;
+    logic [7:0]  cold_target;
+    logic [15:0] cold_gain;
+    logic        sweeping;
 
     control_registers registers (
         .clk              (clk),
@@ -76,6 +99,18 @@ module rinwin_control (
         .state            (state),
         .locked           (locked),
         .lol_event        (lol_event),
+        .cal_fail         (cal_fail),
+        .dither_bad       (dither_bad),
+        .cal_load         (cold_done),
+        .cal_band         (cold_band),
+        .cal_trim         (cold_trim),
+        .cal_period       (cold_period),
+        .cal_target       (cold_target),
+        .cal_gain         (cold_gain),
+        .target_up        (target_up),
+        .target_down      (target_down),
+        .dither_load      (dither_load),
+        .dither_value     (dither_value),
         .fine             (fine),
         .integrator_word  (integrator_word),
         .enable           (enable),
@@ -84,10 +119,11 @@ module rinwin_control (
         .start_warm       (start_warm),
         .stop_request     (stop_request),
         .n_valid          (n_valid),
+        .n                (n),
         .fine_write       (fine_write),
         .integrator_write (integrator_write),
-        .band             (band),
-        .trim             (trim),
+        .band             (register_band),
+        .trim             (register_trim),
         .period           (period),
         .target           (target),
         .gain             (gain),
@@ -101,22 +137,50 @@ module rinwin_control (
     // dither code still on the output at this edge. It is in sixteenths of a code. The raw
     // error, in quarter codes, is what loss of lock judges.
     logic [10:0]        dither_offset;
+    logic [10:0]        q_dithered;
     logic signed [11:0] dithered_error;
     logic signed [9:0]  raw_error;
 
     assign dither_offset  = 11'(dither) * 11'(dither_step);
-    assign dithered_error = $signed({1'b0, q, 4'b0000} + {1'b0, dither_offset}) -
-                            $signed({2'b00, target, 2'b00});
+    assign q_dithered     = {1'b0, q, 4'b0000} + dither_offset;
+    assign dithered_error = $signed({1'b0, q_dithered}) - $signed({2'b00, target, 2'b00});
     assign raw_error      = $signed({2'b00, q, 2'b00}) - $signed({2'b00, target});
+
+    // Frequency counts for the band search, the calibration and the count check
+    logic        cold_count_start;
+    logic [7:0]  cold_count_cycles;
+    logic        check_start;
+    logic        check_stop;
+    logic        count_done;
+    logic [11:0] count_value;
+
+    frequency_counter counter (
+        .clk       (clk),
+        .rst_n     (reset_n),
+        .start     (cold_count_start || check_start),
+        .stop      (check_stop),
+        .cycles    (check_start ? 8'd128 : cold_count_cycles),
+        .count     (count),
+        .div_en    (div_en),
+        .count_en  (count_en),
+        .count_clr (count_clr),
+        .done      (count_done),
+        .value     (count_value)
+    );
+
+    assign div_ratio = 2'd1;
 
     // Sequencer
     logic scale_start;
     logic scale_done;
     logic loop_closed;
     logic acquiring;
+    logic lock_allowed;
     logic lock_found;
     logic lock_lost;
     logic timed_out;
+    logic start_cold;
+    logic stop_cold;
 
     sequencer control_sequencer (
         .clk           (clk),
@@ -125,50 +189,115 @@ module rinwin_control (
         .stop_request  (stop_request),
         .warm          (start_warm),
         .n_valid       (n_valid),
+        .hold          (hold),
+        .n             (n),
         .scale_done    (scale_done),
         .lock_found    (lock_found),
         .lock_lost     (lock_lost),
         .timed_out     (timed_out),
+        .cold_done     (cold_done),
+        .cold_fail     (cold_fail),
+        .cold_step     (cold_step),
+        .count_done    (count_done),
+        .count_value   (count_value),
         .state         (state),
+        .cold_start    (start_cold),
+        .cold_stop     (stop_cold),
         .scale_start   (scale_start),
         .loop_closed   (loop_closed),
         .acquiring     (acquiring),
+        .lock_allowed  (lock_allowed),
         .locked        (locked),
-        .lol_event     (lol_event)
+        .lol_event     (lol_event),
+        .cal_fail      (cal_fail),
+        .check_start   (check_start),
+        .check_stop    (check_stop)
+    );
+
+    // Band search and calibration
+    cold_start calibration (
+        .clk          (clk),
+        .rst_n        (reset_n),
+        .start        (start_cold),
+        .stop         (stop_cold),
+        .n            (n),
+        .q            (q),
+        .q_dithered   (q_dithered),
+        .sign         (tdc_sign),
+        .count_done   (count_done),
+        .count_value  (count_value),
+        .count_start  (cold_count_start),
+        .count_cycles (cold_count_cycles),
+        .band         (cold_band),
+        .fine         (cold_fine),
+        .trim         (cold_trim),
+        .period       (cold_period),
+        .target       (cold_target),
+        .gain         (cold_gain),
+        .sweeping     (sweeping),
+        .busy         (cold_busy),
+        .done         (cold_done),
+        .fail         (cold_fail),
+        .step         (cold_step)
     );
 
     // Filter
+    // The gain division starts on the edge that loads the calibration, so the
+    // divider reads P and K straight from the calibration on a cold handover.
     loop_filter filter (
         .clk              (clk),
         .rst_n            (reset_n),
         .phase_error      (dithered_error),
-        .period           (period),
-        .gain             (gain),
+        .period           (cold_done ? cold_period : period),
+        .gain             (cold_done ? cold_gain : gain),
         .loop_select      (loop_select),
         .scale_start      (scale_start),
         .scale_done       (scale_done),
         .run              (loop_closed && !hold),
         .fine_write       (fine_write),
         .integrator_write (integrator_write),
+        .preset           (cold_done),
+        .preset_fine      (cold_fine),
         .write_data       (reg_wdata),
-        .fine             (fine),
+        .fine             (filter_fine),
         .integrator_word  (integrator_word)
     );
 
+    // Drive the codes from the calibration until its handover
+    assign band = cold_busy || cold_done ? cold_band : register_band;
+    assign trim = cold_busy || cold_done ? cold_trim : register_trim;
+    assign fine = cold_busy || cold_done ? cold_fine : filter_fine;
+
     // Lock detection
     lock_detector detector (
-        .clk         (clk),
-        .rst_n       (reset_n),
-        .acquiring   (acquiring),
-        .locked      (locked),
-        .hold        (hold),
-        .lock_error  (dithered_error),
-        .phase_error (raw_error),
-        .period      (period),
-        .fine        (fine),
-        .lock_found  (lock_found),
-        .lock_lost   (lock_lost),
-        .timed_out   (timed_out)
+        .clk          (clk),
+        .rst_n        (reset_n),
+        .acquiring    (acquiring),
+        .locked       (locked),
+        .hold         (hold),
+        .lock_allowed (lock_allowed),
+        .lock_error   (dithered_error),
+        .phase_error  (raw_error),
+        .period       (period),
+        .fine         (fine),
+        .lock_found   (lock_found),
+        .lock_lost    (lock_lost),
+        .timed_out    (timed_out)
+    );
+
+    // Align q* and refine the dither step while locked
+    alignment background (
+        .clk          (clk),
+        .rst_n        (reset_n),
+        .run          (locked && !hold),
+        .sign         (tdc_sign),
+        .q            (q),
+        .dither       (dither),
+        .target_up    (target_up),
+        .target_down  (target_down),
+        .dither_load  (dither_load),
+        .dither_value (dither_value),
+        .dither_bad   (dither_bad)
     );
 
     // Draw the dither code for the next window
@@ -183,7 +312,7 @@ module rinwin_control (
 
     assign feedback_first  = lfsr[14] ^ lfsr[13];
     assign feedback_second = lfsr[13] ^ lfsr[12];
-    assign dither_run      = dither_enable && state != 4'd0 && !hold;
+    assign dither_run      = dither_enable && !sweeping;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -207,12 +336,5 @@ module rinwin_control (
         else
             dco_en <= enable;
     end
-
-    // Gate the divider and counter off
-    // The count check that uses them is not built yet, so the ratio stays at code 1.
-    assign div_en    = 1'b0;
-    assign div_ratio = 2'd1;
-    assign count_en  = 1'b0;
-    assign count_clr = 1'b0;
 
 endmodule

@@ -22,6 +22,7 @@ module filter_test;
     localparam int SCALE = 1;
     localparam int ACQUIRE = 2;
     localparam int LOCK = 3;
+    localparam int BAND_SEARCH = 4;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -132,7 +133,8 @@ module filter_test;
             error = (4.0 * q_sent - target_codes * 4.0) / (period_codes * 4.0);
             model_fine = clamp($floor(model_integrator + alpha / register_gain * error + 0.5), 0.0, 1023.0);
             model_integrator = clamp(model_integrator + rho / register_gain * error, 0.0, 1024.0 - 1.0 / 65536.0);
-            if ((fine > model_fine + 1.0 || fine < model_fine - 1.0) && model_errors < 1000) begin
+            if ((fine > model_fine + 1.0 || fine < model_fine - 1.0) && model_errors < 1000 &&
+                (state_now == ACQUIRE || state_now == LOCK)) begin
                 model_errors++;
                 if (model_errors <= 3)
                     check(1'b0, $sformatf("fine %0d, model %0.2f", fine, model_fine));
@@ -305,14 +307,15 @@ module filter_test;
         write_register(CTRL, {7'd0, 5'd12, 4'b0101});
         check(status_word[3] == 1'b0 && state_now == SCALE, "N = 12 accepted");
 
-        // Cold start request stays idle
+        // Cold start request begins the band search
         start_case("cold start request", 8'd91, 8'd45, 16'd524, 4'h0, 1.0, 0.0, 500, 500.0, 5'd16, 1'b0);
         write_register(CTRL, {7'd0, 5'd16, 4'b0001});
-        idle_cycles(50);
-        check(state_now == IDLE, "sequencer idle without warm");
+        idle_cycles(2);
+        check(state_now == BAND_SEARCH, "band search without warm");
         check(dco_en == 1'b1, "dco_en follows enable");
-        check(band == 7'd70 && fine == 10'd500 && trim == 6'd9, "codes unchanged");
-        check(status_word[1] == 1'b0, "cal_fail reads zero");
+        check(band == 7'd64 && fine == 10'd512 && trim == 6'd0, "start codes band 64, fine 512, trim 0");
+        check(div_en && count_en && !count_clr && div_ratio == 2'd1, "divider and counter running");
+        check(status_word[1] == 1'b0, "cal_fail clear");
 
         // A new N while locked drops lock and restarts
         start_case("N written while locked", 8'd91, 8'd45, 16'd524, 4'h0, 1.0, 0.05, 500, 500.3, 5'd16, 1'b1);
@@ -320,7 +323,7 @@ module filter_test;
         check(locked == 1'b1, "locked before the write");
         fine_before = fine;
         write_register(CTRL, {7'd0, 5'd17, 4'b0101});
-        check(locked == 1'b0 && state_now != LOCK, "lock cleared by the new N");
+        check(locked == 1'b0 && state_now == BAND_SEARCH, "lock cleared and cold start begun by the new N");
         read_register(CTRL, word);
         check(word == {7'd0, 5'd17, 4'b0001}, "warm cleared by the new N");
         write_register(CTRL, {7'd0, 5'd17, 4'b0111});
@@ -347,17 +350,17 @@ module filter_test;
         idle_cycles(3);
         check(locked == 1'b1, "lock kept for three cycles");
         idle_cycles(1);
-        check(locked == 1'b0 && status_word[2] == 1'b1 && state_now == IDLE, "lock lost, lol set, idle");
-        fine_before = fine;
+        check(locked == 1'b0 && status_word[2] == 1'b1 && state_now == BAND_SEARCH,
+              "lock lost, lol set, band search");
         idle_cycles(10);
-        check(fine == fine_before, "codes held after loss of lock");
+        check(band[5:0] == 6'd0 && fine == 10'd512 && trim == 6'd0, "band search from fine 512 and trim 0");
         write_register(STATUS, 16'h0004);
         check(status_word[2] == 1'b0, "lol cleared by writing one");
 
         // Fine near a rail drops lock as soon as it is set
         start_case("fine near the top rail", 8'd91, 8'd45, 16'd524, 4'h0, 1.0, 0.0, 1012, 1012.0, 5'd16, 1'b1);
         idle_cycles(60);
-        check(locked == 1'b0 && status_word[2] == 1'b1 && state_now == IDLE, "rail loss of lock");
+        check(locked == 1'b0 && status_word[2] == 1'b1 && state_now == BAND_SEARCH, "rail loss of lock");
 
         // No lock within 512 cycles of handover times out
         start_case("acquisition time-out", 8'd91, 8'd45, 16'd524, 4'h0, 1.0, 0.0, 900, 1500.0, 5'd16, 1'b1);
@@ -366,7 +369,8 @@ module filter_test;
         idle_cycles(511);
         check(state_now == ACQUIRE && status_word[2] == 1'b0, "still acquiring after 511 cycles");
         idle_cycles(1);
-        check(state_now == IDLE && status_word[2] == 1'b1 && locked == 1'b0, "timed out after 512 cycles");
+        check(state_now == BAND_SEARCH && status_word[2] == 1'b1 && locked == 1'b0,
+              "timed out after 512 cycles");
 
         // Hold freezes the filter and the time-out
         start_case("hold", 8'd91, 8'd45, 16'd524, 4'h0, 1.0, 0.2, 500, 500.0, 5'd16, 1'b1);

@@ -142,9 +142,9 @@ module harness_test;
         check(locked == 1'b1, "lock kept for three bad cycles");
         cycles(1);
         check(locked == 1'b0, "lock lost on the fourth bad cycle");
-        fine_before = fine;
         cycles(5);
-        check(fine == fine_before, "fine held after loss of lock");
+        check(band == 7'd64 && fine == 10'd512 && trim == 6'd0, "band search restarts after loss of lock");
+        check(dout_codes[24] && dout_codes[27], "divider and counter run for the band search");
         check(harness.control.registers.lol == 1'b1, "sticky lol set");
 
         $fdisplay(STDERR, "harness_test: %0d failures", failures);

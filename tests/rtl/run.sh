@@ -102,6 +102,16 @@ if build_verilator filter_test "$out/filter_test" "$ROOT/tests/rtl/filter_test.s
     run filter_test "$out/filter" "$out/filter_test"
 fi
 
+# Register map, dither sequence and count check decisions
+if build_verilator control_test "$out/control_test" "$ROOT/tests/rtl/control_test.sv" "${RTL[@]}"; then
+    run control_test "$out/control" "$out/control_test"
+fi
+
+# Cold start against a behavioural plant
+if build_verilator cold_start_test "$out/cold_start_test" "$ROOT/tests/rtl/cold_start_test.sv" "${RTL[@]}"; then
+    run cold_start_test "$out/cold_start" "$out/cold_start_test"
+fi
+
 # Harness with the warm start of the test case
 harness_extra=0
 if build_verilator harness_test "$out/harness_test" "$ROOT/tests/rtl/harness_test.sv" "$HARNESS" "${RTL[@]}" &&
@@ -152,6 +162,11 @@ else
 fi
 handover=$(figure handover_cycles "$out/filter/filter_test.out")
 [ -z "$handover" ] || echo "handover_cycles = $handover"
+report control_failures "$(figure control_failures "$out/control/control_test.out")"
+report cold_start_failures "$(figure cold_start_failures "$out/cold_start/cold_start_test.out")"
+if [ -f "$out/cold_start/cold_start_test.out" ]; then
+    grep -E '^(lock_cycles|edge_offset_ps|dither_step|cal_fail_cycles)_[0-9]+ = ' "$out/cold_start/cold_start_test.out"
+fi
 harness=$(figure harness_test_failures "$out/harness/harness_test.out")
 report harness_failures "${harness:+$((harness + harness_extra))}"
 

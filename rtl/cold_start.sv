@@ -1,0 +1,654 @@
+// Cold-start band search and calibration
+
+module cold_start (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        stop,
+    input  logic [4:0]  n,
+    input  logic [5:0]  q,
+    input  logic [10:0] q_dithered,
+    input  logic        sign,
+    input  logic        count_done,
+    input  logic [11:0] count_value,
+    output logic        count_start,
+    output logic [7:0]  count_cycles,
+    output logic [6:0]  band,
+    output logic [9:0]  fine,
+    output logic [5:0]  trim,
+    output logic [7:0]  period,
+    output logic [7:0]  target,
+    output logic [15:0] gain,
+    output logic        sweeping,
+    output logic        busy,
+    output logic        done,
+    output logic        fail,
+    output logic [3:0]  step
+);
+
+    localparam logic [3:0] STEP_BAND_SEARCH = 4'd4;
+    localparam logic [3:0] STEP_BAND_WALK   = 4'd5;
+    localparam logic [3:0] STEP_GAIN        = 4'd6;
+    localparam logic [3:0] STEP_FREQUENCY   = 4'd7;
+    localparam logic [3:0] STEP_SWEEP       = 4'd8;
+    localparam logic [3:0] STEP_BANG_BANG   = 4'd9;
+    localparam logic [3:0] STEP_TARGET      = 4'd10;
+
+    localparam int SWEEP_SAMPLES = 64;
+    localparam int AVERAGE_SAMPLES = 32;
+    localparam int SIGN_LIMIT = 32;
+    localparam int WALK_MOVES = 4;
+    localparam int TRIM_TRIAL = 8;
+    localparam logic [31:0] SLIP_TARGET = 32'd13107;
+
+    typedef enum logic [5:0] {
+        IDLE, SEARCH_COUNT, SEARCH_DECIDE, WALK_FIRST, WALK_TRY, WALK_DECIDE,
+        GAIN_LOW, GAIN_HIGH, GAIN_DECIDE, STEP_DIVIDE, DELTA_DIVIDE,
+        PLUS_SETTLE, PLUS_SWEEP, MINUS_SETTLE, MINUS_SWEEP, PLUS_FLUSH,
+        RATE_PLUS, RATE_MINUS, PERIOD_DIVIDE, GAIN_DIVIDE, CORRECT_DIVIDE,
+        BANG_WAIT, MEASURE_SETTLE, MEASURE, MEASURE_DECIDE, SHIFT_DIVIDE,
+        TRIM_DIVIDE, TRIM_APPLY, FINISH
+    } phase_t;
+
+    phase_t phase;
+
+    // Shared sequential divider
+    logic        divide_start;
+    logic [31:0] dividend;
+    logic [23:0] divisor;
+    logic [19:0] quotient;
+    logic        divide_done;
+
+    gain_divider divider (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (divide_start),
+        .dividend (dividend),
+        .divisor  (divisor),
+        .quotient (quotient),
+        .done     (divide_done)
+    );
+
+    // Count targets
+    logic [11:0] target_32;
+    logic [11:0] target_64;
+    assign target_32 = 12'(n) << 3;
+    assign target_64 = 12'(n) << 4;
+
+    // Band search and walk state
+    logic [2:0]  bit_index;
+    logic [6:0]  band_decided;
+    logic [11:0] best_count;
+    logic [11:0] best_error;
+    logic [6:0]  best_band;
+    logic [2:0]  moves;
+    logic [11:0] count_low;
+    logic [11:0] count_high;
+    logic [11:0] count_error;
+
+    assign count_error = count_value > target_64 ? count_value - target_64 : target_64 - count_value;
+
+    // Frequency and sweep codes
+    logic [9:0]  fine_start;
+    logic [9:0]  delta;
+    logic [9:0]  fine_plus;
+    logic [9:0]  fine_minus;
+    logic [9:0]  fine_corrected;
+    logic [9:0]  bang_step;
+    logic [15:0] gain_estimate;
+
+    // Clamp a signed code to the fine range
+    function automatic logic [9:0] clamp_fine(input logic signed [12:0] code);
+        if (code < 0)
+            return 10'd0;
+        else if (code > 13'sd1023)
+            return 10'd1023;
+        else
+            return code[9:0];
+    endfunction
+
+    // Sweep sample store, shifted one sample a cycle
+    logic [5:0] samples [0:SWEEP_SAMPLES-1];
+    logic [6:0] sample_count;
+    logic [5:0] q_min;
+    logic [5:0] q_max;
+    logic [6:0] span_plus;
+
+    // Slip accumulators, one set a sweep
+    logic signed [12:0] slip_sum_plus;
+    logic signed [12:0] slip_sum_minus;
+    logic [6:0]         steps_plus;
+    logic [6:0]         steps_minus;
+    logic [11:0]        wrap_sum_plus;
+    logic [11:0]        wrap_sum_minus;
+    logic [6:0]         wraps_plus;
+    logic [6:0]         wraps_minus;
+    logic [5:0]         previous_plus;
+    logic [5:0]         previous_minus;
+    logic [19:0]        rate_plus;
+    logic [19:0]        rate_minus;
+    logic [20:0]        rate_difference;
+
+    // Classify a step as a wrap when it exceeds half the plus sweep's span of q
+    logic signed [6:0] step_plus;
+    logic signed [6:0] step_minus;
+    logic [6:0]        step_plus_size;
+    logic [6:0]        step_minus_size;
+    logic              wrap_plus;
+    logic              wrap_minus;
+
+    assign step_plus       = $signed({1'b0, samples[0]}) - $signed({1'b0, previous_plus});
+    assign step_minus      = $signed({1'b0, q}) - $signed({1'b0, previous_minus});
+    assign step_plus_size  = step_plus < 0 ? 7'(-step_plus) : 7'(step_plus);
+    assign step_minus_size = step_minus < 0 ? 7'(-step_minus) : 7'(step_minus);
+    assign wrap_plus       = {step_plus_size, 1'b0} > {1'b0, span_plus};
+    assign wrap_minus      = {step_minus_size, 1'b0} > {1'b0, span_plus};
+
+    // Signed slip rates in codes a cycle with eight fractional bits
+    logic signed [21:0] signed_rate_plus;
+    logic signed [21:0] signed_rate_minus;
+    logic signed [21:0] signed_difference;
+
+    assign signed_rate_plus  = slip_sum_plus < 0 ? -$signed({2'b00, rate_plus}) : $signed({2'b00, rate_plus});
+    assign signed_rate_minus = slip_sum_minus < 0 ? -$signed({2'b00, rate_minus}) : $signed({2'b00, rate_minus});
+    assign signed_difference = signed_rate_minus - signed_rate_plus;
+
+    // Target measurement
+    logic [5:0]  sign_cycles;
+    logic        sign_previous;
+    logic [15:0] average_sum;
+    logic [5:0]  measure_min;
+    logic [5:0]  measure_max;
+    logic [9:0]  measured;
+    logic [9:0]  measured_previous;
+    logic        previous_valid;
+    logic [9:0]  trim_shift;
+    logic        trim_final;
+
+    // Judge the measured q* against the middle half of the observed span
+    logic [9:0] middle_low;
+    logic [9:0] middle_high;
+    logic [9:0] centre;
+    logic       measure_wrapped;
+    logic       centred;
+
+    assign middle_low      = {2'b00, q_min, 2'b00} + 10'(q_max - q_min);
+    assign middle_high     = {2'b00, q_max, 2'b00} - 10'(q_max - q_min);
+    assign centre          = 10'(q_min) + 10'(q_max) << 1;
+    assign measure_wrapped = {1'b0, measure_max - measure_min} > 7'(span_plus >> 1);
+    assign centred         = !measure_wrapped && measured >= middle_low && measured <= middle_high;
+
+    // Distance to move the earlier q* down onto the centre, modulo P, in quarter codes
+    logic [10:0] centre_distance;
+    assign centre_distance = measured_previous >= centre ? 11'(measured_previous - centre)
+                                                         : 11'(measured_previous) + 11'(period) - 11'(centre);
+
+    // Step the sequence
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase <= IDLE;
+            step <= 4'd0;
+            busy <= 1'b0;
+            done <= 1'b0;
+            fail <= 1'b0;
+            band <= 7'd64;
+            fine <= 10'd512;
+            trim <= 6'd0;
+            period <= 8'd0;
+            target <= 8'd0;
+            gain <= 16'd0;
+            sweeping <= 1'b0;
+            count_start <= 1'b0;
+            count_cycles <= 8'd32;
+            divide_start <= 1'b0;
+            dividend <= '0;
+            divisor <= '0;
+            bit_index <= '0;
+            band_decided <= '0;
+            best_count <= '0;
+            best_error <= '0;
+            best_band <= '0;
+            moves <= '0;
+            count_low <= '0;
+            count_high <= '0;
+            fine_start <= '0;
+            delta <= '0;
+            fine_plus <= '0;
+            fine_minus <= '0;
+            fine_corrected <= '0;
+            bang_step <= '0;
+            gain_estimate <= '0;
+            for (int i = 0; i < SWEEP_SAMPLES; i++)
+                samples[i] <= '0;
+            sample_count <= '0;
+            q_min <= '0;
+            q_max <= '0;
+            span_plus <= '0;
+            slip_sum_plus <= '0;
+            slip_sum_minus <= '0;
+            steps_plus <= '0;
+            steps_minus <= '0;
+            wrap_sum_plus <= '0;
+            wrap_sum_minus <= '0;
+            wraps_plus <= '0;
+            wraps_minus <= '0;
+            previous_plus <= '0;
+            previous_minus <= '0;
+            rate_plus <= '0;
+            rate_minus <= '0;
+            rate_difference <= '0;
+            sign_cycles <= '0;
+            sign_previous <= 1'b0;
+            average_sum <= '0;
+            measure_min <= '0;
+            measure_max <= '0;
+            measured <= '0;
+            measured_previous <= '0;
+            previous_valid <= 1'b0;
+            trim_shift <= '0;
+            trim_final <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            fail <= 1'b0;
+            count_start <= 1'b0;
+            divide_start <= 1'b0;
+
+            if (stop) begin
+                phase <= IDLE;
+                busy <= 1'b0;
+                sweeping <= 1'b0;
+            end else if (start) begin
+                // Start on band 64, fine mid-scale, trim 0
+                phase <= SEARCH_COUNT;
+                step <= STEP_BAND_SEARCH;
+                busy <= 1'b1;
+                sweeping <= 1'b0;
+                band <= 7'd64;
+                fine <= 10'd512;
+                trim <= 6'd0;
+                band_decided <= 7'd0;
+                bit_index <= 3'd6;
+                trim_final <= 1'b0;
+                previous_valid <= 1'b0;
+                count_start <= 1'b1;
+                count_cycles <= 8'd32;
+            end else begin
+                case (phase)
+                    // Binary search on 32-cycle counts against 8N
+                    // A higher band adds load, so a fast count keeps the bit.
+                    SEARCH_COUNT:
+                        if (count_done) begin
+                            if (count_value > target_32)
+                                band_decided <= band;
+                            else
+                                band_decided <= band & ~(7'd1 << bit_index);
+                            phase <= SEARCH_DECIDE;
+                        end
+                    SEARCH_DECIDE:
+                        if (bit_index == 3'd0) begin
+                            band <= band_decided;
+                            phase <= WALK_FIRST;
+                            step <= STEP_BAND_WALK;
+                            count_start <= 1'b1;
+                            count_cycles <= 8'd64;
+                        end else begin
+                            band <= band_decided | (7'd1 << (bit_index - 3'd1));
+                            bit_index <= bit_index - 3'd1;
+                            phase <= SEARCH_COUNT;
+                            count_start <= 1'b1;
+                        end
+
+                    // Walk one band at a time towards 16N while the error shrinks
+                    WALK_FIRST:
+                        if (count_done) begin
+                            best_count <= count_value;
+                            best_error <= count_error;
+                            best_band <= band;
+                            moves <= '0;
+                            phase <= WALK_DECIDE;
+                        end
+                    WALK_DECIDE:
+                        if (moves == 3'(WALK_MOVES) || best_error == 12'd0 ||
+                            (best_count < target_64 && best_band == 7'd0) ||
+                            (best_count > target_64 && best_band == 7'd127)) begin
+                            band <= best_band;
+                            fine <= 10'd256;
+                            phase <= GAIN_LOW;
+                            step <= STEP_GAIN;
+                            count_start <= 1'b1;
+                        end else begin
+                            band <= best_count < target_64 ? best_band - 7'd1 : best_band + 7'd1;
+                            moves <= moves + 3'd1;
+                            phase <= WALK_TRY;
+                            count_start <= 1'b1;
+                        end
+                    WALK_TRY:
+                        if (count_done) begin
+                            if (count_error < best_error) begin
+                                best_count <= count_value;
+                                best_error <= count_error;
+                                best_band <= band;
+                                phase <= WALK_DECIDE;
+                            end else begin
+                                band <= best_band;
+                                fine <= 10'd256;
+                                phase <= GAIN_LOW;
+                                step <= STEP_GAIN;
+                                count_start <= 1'b1;
+                            end
+                        end
+
+                    // Estimate K from counts at fine 1/4 and 3/4 scale
+                    // K in GAIN units is eight times the count difference over 512 codes.
+                    GAIN_LOW:
+                        if (count_done) begin
+                            count_low <= count_value;
+                            fine <= 10'd768;
+                            phase <= GAIN_HIGH;
+                            count_start <= 1'b1;
+                        end
+                    GAIN_HIGH:
+                        if (count_done) begin
+                            count_high <= count_value;
+                            phase <= GAIN_DECIDE;
+                        end
+                    GAIN_DECIDE:
+                        if (count_high <= count_low) begin
+                            fail <= 1'b1;
+                            busy <= 1'b0;
+                            phase <= IDLE;
+                        end else begin
+                            gain_estimate <= 16'(count_high - count_low) << 3;
+                            step <= STEP_FREQUENCY;
+                            dividend <= 32'(best_count > target_64 ? best_count - target_64
+                                                                   : target_64 - best_count) << 9;
+                            divisor <= 24'(count_high - count_low);
+                            divide_start <= 1'b1;
+                            phase <= STEP_DIVIDE;
+                        end
+
+                    // Take one proportional step from the mid-scale count
+                    STEP_DIVIDE:
+                        if (divide_done) begin
+                            if (best_count > target_64)
+                                fine_start <= clamp_fine(13'sd512 - $signed({1'b0, 12'(quotient > 20'd1023 ? 20'd1023 : quotient)}));
+                            else
+                                fine_start <= clamp_fine(13'sd512 + $signed({1'b0, 12'(quotient > 20'd1023 ? 20'd1023 : quotient)}));
+                            dividend <= SLIP_TARGET;
+                            divisor <= 24'(gain_estimate);
+                            divide_start <= 1'b1;
+                            sweeping <= 1'b1;
+                            phase <= DELTA_DIVIDE;
+                        end
+
+                    // Choose delta so that K times delta is about 0.2 period a cycle
+                    // The dither is already off here, so the first sweep window has k = 0.
+                    DELTA_DIVIDE:
+                        if (divide_done) begin
+                            delta <= quotient > 20'd511 ? 10'd511 : quotient == 20'd0 ? 10'd1 : quotient[9:0];
+                            fine <= clamp_fine($signed({3'b000, fine_start}) +
+                                               $signed({3'b000, quotient > 20'd511 ? 10'd511 :
+                                                                quotient == 20'd0 ? 10'd1 : quotient[9:0]}));
+                            fine_plus <= clamp_fine($signed({3'b000, fine_start}) +
+                                                    $signed({3'b000, quotient > 20'd511 ? 10'd511 :
+                                                                     quotient == 20'd0 ? 10'd1 : quotient[9:0]}));
+                            step <= STEP_SWEEP;
+                            phase <= PLUS_SETTLE;
+                        end
+
+                    // Record the +delta sweep and its span of q
+                    PLUS_SETTLE: begin
+                        sample_count <= '0;
+                        q_min <= 6'd63;
+                        q_max <= 6'd0;
+                        phase <= PLUS_SWEEP;
+                    end
+                    PLUS_SWEEP: begin
+                        for (int i = 0; i < SWEEP_SAMPLES - 1; i++)
+                            samples[i] <= samples[i + 1];
+                        samples[SWEEP_SAMPLES - 1] <= q;
+                        if (q < q_min)
+                            q_min <= q;
+                        if (q > q_max)
+                            q_max <= q;
+                        sample_count <= sample_count + 7'd1;
+                        if (sample_count == 7'(SWEEP_SAMPLES - 1)) begin
+                            fine_minus <= clamp_fine($signed({3'b000, fine_start}) - $signed({3'b000, delta}));
+                            fine <= clamp_fine($signed({3'b000, fine_start}) - $signed({3'b000, delta}));
+                            phase <= MINUS_SETTLE;
+                        end
+                    end
+
+                    // Record the -delta sweep while the stored +delta sweep is classified
+                    MINUS_SETTLE: begin
+                        span_plus <= 7'(q_max - q_min) + 7'd1;
+                        sample_count <= '0;
+                        slip_sum_plus <= '0;
+                        slip_sum_minus <= '0;
+                        steps_plus <= '0;
+                        steps_minus <= '0;
+                        wrap_sum_plus <= '0;
+                        wrap_sum_minus <= '0;
+                        wraps_plus <= '0;
+                        wraps_minus <= '0;
+                        phase <= MINUS_SWEEP;
+                    end
+                    MINUS_SWEEP: begin
+                        for (int i = 0; i < SWEEP_SAMPLES - 1; i++)
+                            samples[i] <= samples[i + 1];
+                        samples[SWEEP_SAMPLES - 1] <= q;
+                        previous_plus <= samples[0];
+                        previous_minus <= q;
+                        if (q < q_min)
+                            q_min <= q;
+                        if (q > q_max)
+                            q_max <= q;
+                        sample_count <= sample_count + 7'd1;
+                        if (sample_count != 7'd0) begin
+                            if (wrap_plus) begin
+                                wrap_sum_plus <= wrap_sum_plus + 12'(step_plus_size);
+                                wraps_plus <= wraps_plus + 7'd1;
+                            end else begin
+                                slip_sum_plus <= slip_sum_plus + 13'(step_plus);
+                                steps_plus <= steps_plus + 7'd1;
+                            end
+                            if (wrap_minus) begin
+                                wrap_sum_minus <= wrap_sum_minus + 12'(step_minus_size);
+                                wraps_minus <= wraps_minus + 7'd1;
+                            end else begin
+                                slip_sum_minus <= slip_sum_minus + 13'(step_minus);
+                                steps_minus <= steps_minus + 7'd1;
+                            end
+                        end
+                        if (sample_count == 7'(SWEEP_SAMPLES - 1)) begin
+                            sweeping <= 1'b0;
+                            fine <= fine_start;
+                            phase <= RATE_PLUS;
+                            dividend <= 32'(slip_sum_plus < 0 ? -slip_sum_plus : slip_sum_plus) << 8;
+                            divisor <= 24'(steps_plus);
+                            divide_start <= 1'b1;
+                        end
+                    end
+
+                    // Slip rates in codes a cycle, eight fractional bits
+                    RATE_PLUS:
+                        if (divide_done) begin
+                            rate_plus <= quotient;
+                            dividend <= 32'(slip_sum_minus < 0 ? -slip_sum_minus : slip_sum_minus) << 8;
+                            divisor <= 24'(steps_minus);
+                            divide_start <= 1'b1;
+                            phase <= RATE_MINUS;
+                        end
+                    RATE_MINUS:
+                        if (divide_done) begin
+                            rate_minus <= quotient;
+                            dividend <= (32'(wrap_sum_plus) + 32'(wrap_sum_minus)) * 32'd256 +
+                                        32'(wraps_plus) * 32'(rate_plus) + 32'(wraps_minus) * 32'(quotient);
+                            divisor <= 24'(wraps_plus + wraps_minus) << 6;
+                            divide_start <= 1'b1;
+                            phase <= PERIOD_DIVIDE;
+                        end
+
+                    // P is a wrap step plus one slip step, with two fractional bits
+                    PERIOD_DIVIDE:
+                        if (divide_done) begin
+                            if (wraps_plus + wraps_minus == 7'd0 || steps_plus == 7'd0 || steps_minus == 7'd0 ||
+                                quotient < 20'd32 || quotient > 20'd200 || signed_difference <= 0 ||
+                                fine_plus == fine_minus) begin
+                                fail <= 1'b1;
+                                busy <= 1'b0;
+                                phase <= IDLE;
+                            end else begin
+                                period <= quotient[7:0];
+                                rate_difference <= signed_difference[20:0];
+                                dividend <= 32'(signed_difference) << 10;
+                                divisor <= 24'(quotient[7:0]) * 24'(fine_plus - fine_minus);
+                                divide_start <= 1'b1;
+                                phase <= GAIN_DIVIDE;
+                            end
+                        end
+
+                    // K from the two slip rates over the fine codes actually applied
+                    GAIN_DIVIDE:
+                        if (divide_done) begin
+                            if (quotient == 20'd0) begin
+                                fail <= 1'b1;
+                                busy <= 1'b0;
+                                phase <= IDLE;
+                            end else begin
+                                gain <= quotient > 20'hFFFF ? 16'hFFFF : quotient[15:0];
+                                dividend <= 32'(rate_plus) * 32'(fine_plus - fine_minus) << 1;
+                                divisor <= 24'(rate_difference);
+                                divide_start <= 1'b1;
+                                phase <= CORRECT_DIVIDE;
+                            end
+                        end
+
+                    // Remove the +delta sweep's residual slip from its own code
+                    // The correction is taken from the +delta sweep alone, so a clamp on the
+                    // -delta side cannot bias it.
+                    CORRECT_DIVIDE:
+                        if (divide_done) begin
+                            if (slip_sum_plus < 0)
+                                fine_corrected <= clamp_fine($signed({3'b000, fine_plus}) -
+                                                             $signed({1'b0, 12'((quotient + 20'd1) >> 1 > 20'd2047 ? 20'd2047 : (quotient + 20'd1) >> 1)}));
+                            else
+                                fine_corrected <= clamp_fine($signed({3'b000, fine_plus}) +
+                                                             $signed({1'b0, 12'((quotient + 20'd1) >> 1 > 20'd2047 ? 20'd2047 : (quotient + 20'd1) >> 1)}));
+                            bang_step <= delta >> 2 == 10'd0 ? 10'd1 : delta >> 2;
+                            sign_cycles <= '0;
+                            sign_previous <= sign;
+                            previous_valid <= 1'b0;
+                            step <= STEP_BANG_BANG;
+                            phase <= BANG_WAIT;
+                        end
+
+                    // Pull the DCO edge onto the reference edge and wait for the sign to change
+                    BANG_WAIT: begin
+                        sign_cycles <= sign_cycles + 6'd1;
+                        sign_previous <= sign;
+                        if (sign_cycles != 6'd0 && sign != sign_previous) begin
+                            step <= STEP_TARGET;
+                            phase <= MEASURE_SETTLE;
+                        end else if (sign_cycles == 6'(SIGN_LIMIT)) begin
+                            fail <= 1'b1;
+                            busy <= 1'b0;
+                            phase <= IDLE;
+                        end
+                    end
+
+                    // Average the dithered q over 32 cycles while the bang-bang loop runs
+                    MEASURE_SETTLE: begin
+                        sample_count <= '0;
+                        average_sum <= '0;
+                        measure_min <= 6'd63;
+                        measure_max <= 6'd0;
+                        phase <= MEASURE;
+                    end
+                    MEASURE: begin
+                        average_sum <= average_sum + 16'(q_dithered);
+                        if (q < measure_min)
+                            measure_min <= q;
+                        if (q > measure_max)
+                            measure_max <= q;
+                        sample_count <= sample_count + 7'd1;
+                        if (sample_count == 7'(AVERAGE_SAMPLES - 1))
+                            phase <= MEASURE_DECIDE;
+                    end
+                    MEASURE_DECIDE: begin
+                        measured <= 10'((average_sum + 16'd64) >> 7);
+                        phase <= TRIM_APPLY;
+                    end
+
+                    // Centre q* with the smallest trim, modulo P
+                    // The first trial moves trim by eight codes to learn the shift of q a trim code.
+                    TRIM_APPLY:
+                        if (centred && !measure_wrapped) begin
+                            target <= measured[7:0];
+                            phase <= FINISH;
+                        end else if (trim_final) begin
+                            fail <= 1'b1;
+                            busy <= 1'b0;
+                            phase <= IDLE;
+                        end else if (!previous_valid || measure_wrapped) begin
+                            previous_valid <= !measure_wrapped;
+                            measured_previous <= measured;
+                            if (7'(trim) + 7'(TRIM_TRIAL) > 7'd63) begin
+                                fail <= 1'b1;
+                                busy <= 1'b0;
+                                phase <= IDLE;
+                            end else begin
+                                trim <= trim + 6'(TRIM_TRIAL);
+                                phase <= MEASURE_SETTLE;
+                            end
+                        end else begin
+                            trim_shift <= measured_previous >= measured ? measured_previous - measured
+                                                                         : measured_previous + 10'(period) - measured;
+                            phase <= SHIFT_DIVIDE;
+                        end
+                    SHIFT_DIVIDE:
+                        if (trim_shift == 10'd0) begin
+                            fail <= 1'b1;
+                            busy <= 1'b0;
+                            phase <= IDLE;
+                        end else begin
+                            dividend <= 32'(centre_distance) * 32'(2 * TRIM_TRIAL) + 32'(trim_shift);
+                            divisor <= 24'(trim_shift) << 1;
+                            divide_start <= 1'b1;
+                            phase <= TRIM_DIVIDE;
+                        end
+                    TRIM_DIVIDE:
+                        if (divide_done) begin
+                            if (quotient + 20'(trim) - 20'(TRIM_TRIAL) > 20'd63) begin
+                                fail <= 1'b1;
+                                busy <= 1'b0;
+                                phase <= IDLE;
+                            end else begin
+                                trim <= 6'(quotient + 20'(trim) - 20'(TRIM_TRIAL));
+                                trim_final <= 1'b1;
+                                phase <= MEASURE_SETTLE;
+                            end
+                        end
+
+                    FINISH: begin
+                        done <= 1'b1;
+                        busy <= 1'b0;
+                        fine <= fine_corrected;
+                        phase <= IDLE;
+                    end
+
+                    default: ;
+                endcase
+
+                // Drive the bang-bang code from the sign while the target is found
+                // A set sign means the DCO edge came before the reference edge, so fine steps down.
+                if (phase == BANG_WAIT || phase == MEASURE_SETTLE || phase == MEASURE ||
+                    phase == MEASURE_DECIDE || phase == TRIM_APPLY || phase == SHIFT_DIVIDE ||
+                    phase == TRIM_DIVIDE)
+                    fine <= sign ? clamp_fine($signed({3'b000, fine_corrected}) - $signed({3'b000, bang_step}))
+                                 : clamp_fine($signed({3'b000, fine_corrected}) + $signed({3'b000, bang_step}));
+            end
+        end
+    end
+
+endmodule
