@@ -171,6 +171,7 @@ module cold_start_test;
         real         period_codes;
         real         gain_true;
         real         offset_sum;
+        real         late_offset_sum;
         real         lock_frequency;
         int          band_seen;
         int          last_state;
@@ -248,11 +249,14 @@ module cold_start_test;
 
         // Hold lock through the first periodic count check and the dither fit
         offset_sum = 0.0;
+        late_offset_sum = 0.0;
         band_seen = band;
         for (int i = 0; i < 4400; i++) begin
             cycle(1'b0, STATUS, 16'd0);
             if (i < 64)
                 offset_sum = offset_sum + edge_offset;
+            else if (i >= 4336)
+                late_offset_sum = late_offset_sum + edge_offset;
             if (!locked)
                 break;
         end
@@ -260,6 +264,10 @@ module cold_start_test;
         check(offset_sum / 64.0 > -tau && offset_sum / 64.0 < tau, $sformatf("DCO edge within a code of the reference (%0.1f ps)",
                                                                               offset_sum / 64.0));
         check(locked, "LOCKED held through 4400 cycles");
+        $display("late_edge_offset_ps_%0d = %0d", case_number, int'(late_offset_sum / 64.0));
+        check(late_offset_sum / 64.0 > -tau && late_offset_sum / 64.0 < tau,
+              $sformatf("DCO edge within a code of the reference after 17 alignment steps (%0.1f ps)",
+                        late_offset_sum / 64.0));
         check(dut.control_sequencer.check_passed, "periodic count check passed");
         // Allow one step of the register, because the slope of a quantised q against k bends
         // when the locked phase spreads over less than a code

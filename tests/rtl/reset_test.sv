@@ -43,6 +43,7 @@ module reset_test;
         found += $isunknown(count_en);
         found += $isunknown(count_clr);
         found += $isunknown(locked);
+        found += $isunknown(dither);
         for (int address = 0; address < 16; address++) begin
             reg_addr = 4'(address);
             #0.1;
