@@ -100,12 +100,23 @@ module cold_start (
     // Clamp a signed code to the fine range
     function automatic logic [9:0] clamp_fine(input logic signed [12:0] code);
         if (code < 0)
-            return 10'd0;
+            clamp_fine = 10'd0;
         else if (code > 13'sd1023)
-            return 10'd1023;
+            clamp_fine = 10'd1023;
         else
-            return code[9:0];
+            clamp_fine = code[9:0];
     endfunction
+
+    // Limit the quotients to the codes they become
+    logic [9:0]  step_size;
+    logic [9:0]  delta_next;
+    logic [19:0] correction_rounded;
+    logic [10:0] correction;
+
+    assign step_size          = quotient > 20'd1023 ? 10'd1023 : quotient[9:0];
+    assign delta_next         = quotient > 20'd511 ? 10'd511 : (quotient == 20'd0 ? 10'd1 : quotient[9:0]);
+    assign correction_rounded = (quotient + 20'd1) >> 1;
+    assign correction         = correction_rounded > 20'd2047 ? 11'd2047 : correction_rounded[10:0];
 
     // Sweep sample store, shifted one sample a cycle
     logic [5:0] samples [0:SWEEP_SAMPLES-1];
@@ -143,6 +154,13 @@ module cold_start (
     assign step_minus_size = step_minus < 0 ? 7'(-step_minus) : 7'(step_minus);
     assign wrap_plus       = {step_plus_size, 1'b0} > {1'b0, span_plus};
     assign wrap_minus      = {step_minus_size, 1'b0} > {1'b0, span_plus};
+
+    // Take the size of each slip sum for the rate division
+    logic [12:0] slip_size_plus;
+    logic [12:0] slip_size_minus;
+
+    assign slip_size_plus  = slip_sum_plus < 0 ? 13'(-slip_sum_plus) : 13'(slip_sum_plus);
+    assign slip_size_minus = slip_sum_minus < 0 ? 13'(-slip_sum_minus) : 13'(slip_sum_minus);
 
     // Signed slip rates in codes a cycle with eight fractional bits
     logic signed [21:0] signed_rate_plus;
@@ -360,8 +378,7 @@ module cold_start (
                         end else begin
                             gain_estimate <= 16'(count_high - count_low) << 3;
                             step <= STEP_FREQUENCY;
-                            dividend <= 32'(best_count > target_64 ? best_count - target_64
-                                                                   : target_64 - best_count) << 9;
+                            dividend <= 32'(best_error) << 9;
                             divisor <= 24'(count_high - count_low);
                             divide_start <= 1'b1;
                             phase <= STEP_DIVIDE;
@@ -371,9 +388,9 @@ module cold_start (
                     STEP_DIVIDE:
                         if (divide_done) begin
                             if (best_count > target_64)
-                                fine_start <= clamp_fine(13'sd512 - $signed({1'b0, 12'(quotient > 20'd1023 ? 20'd1023 : quotient)}));
+                                fine_start <= clamp_fine(13'sd512 - $signed({3'b000, step_size}));
                             else
-                                fine_start <= clamp_fine(13'sd512 + $signed({1'b0, 12'(quotient > 20'd1023 ? 20'd1023 : quotient)}));
+                                fine_start <= clamp_fine(13'sd512 + $signed({3'b000, step_size}));
                             dividend <= SLIP_TARGET;
                             divisor <= 24'(gain_estimate);
                             divide_start <= 1'b1;
@@ -385,13 +402,9 @@ module cold_start (
                     // The dither is already off here, so the first sweep window has k = 0.
                     DELTA_DIVIDE:
                         if (divide_done) begin
-                            delta <= quotient > 20'd511 ? 10'd511 : quotient == 20'd0 ? 10'd1 : quotient[9:0];
-                            fine <= clamp_fine($signed({3'b000, fine_start}) +
-                                               $signed({3'b000, quotient > 20'd511 ? 10'd511 :
-                                                                quotient == 20'd0 ? 10'd1 : quotient[9:0]}));
-                            fine_plus <= clamp_fine($signed({3'b000, fine_start}) +
-                                                    $signed({3'b000, quotient > 20'd511 ? 10'd511 :
-                                                                     quotient == 20'd0 ? 10'd1 : quotient[9:0]}));
+                            delta <= delta_next;
+                            fine <= clamp_fine($signed({3'b000, fine_start}) + $signed({3'b000, delta_next}));
+                            fine_plus <= clamp_fine($signed({3'b000, fine_start}) + $signed({3'b000, delta_next}));
                             step <= STEP_SWEEP;
                             phase <= PLUS_SETTLE;
                         end
@@ -464,7 +477,7 @@ module cold_start (
                             sweeping <= 1'b0;
                             fine <= fine_start;
                             phase <= RATE_PLUS;
-                            dividend <= 32'(slip_sum_plus < 0 ? -slip_sum_plus : slip_sum_plus) << 8;
+                            dividend <= 32'(slip_size_plus) << 8;
                             divisor <= 24'(steps_plus);
                             divide_start <= 1'b1;
                         end
@@ -474,7 +487,7 @@ module cold_start (
                     RATE_PLUS:
                         if (divide_done) begin
                             rate_plus <= quotient;
-                            dividend <= 32'(slip_sum_minus < 0 ? -slip_sum_minus : slip_sum_minus) << 8;
+                            dividend <= 32'(slip_size_minus) << 8;
                             divisor <= 24'(steps_minus);
                             divide_start <= 1'b1;
                             phase <= RATE_MINUS;
@@ -530,11 +543,9 @@ module cold_start (
                     CORRECT_DIVIDE:
                         if (divide_done) begin
                             if (slip_sum_plus < 0)
-                                fine_corrected <= clamp_fine($signed({3'b000, fine_plus}) -
-                                                             $signed({1'b0, 12'((quotient + 20'd1) >> 1 > 20'd2047 ? 20'd2047 : (quotient + 20'd1) >> 1)}));
+                                fine_corrected <= clamp_fine($signed({3'b000, fine_plus}) - $signed({2'b00, correction}));
                             else
-                                fine_corrected <= clamp_fine($signed({3'b000, fine_plus}) +
-                                                             $signed({1'b0, 12'((quotient + 20'd1) >> 1 > 20'd2047 ? 20'd2047 : (quotient + 20'd1) >> 1)}));
+                                fine_corrected <= clamp_fine($signed({3'b000, fine_plus}) + $signed({2'b00, correction}));
                             bang_step <= delta >> 2 == 10'd0 ? 10'd1 : delta >> 2;
                             sign_cycles <= '0;
                             sign_previous <= sign;

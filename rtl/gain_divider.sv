@@ -38,7 +38,7 @@ module gain_divider (
                 part = {part[30:0], 1'b0};
             end
         end
-        return {rem, num, part};
+        divide_steps = {rem, num, part};
     endfunction
 
     logic [24:0] remainder_next;

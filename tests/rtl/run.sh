@@ -164,9 +164,6 @@ handover=$(figure handover_cycles "$out/filter/filter_test.out")
 [ -z "$handover" ] || echo "handover_cycles = $handover"
 report control_failures "$(figure control_failures "$out/control/control_test.out")"
 report cold_start_failures "$(figure cold_start_failures "$out/cold_start/cold_start_test.out")"
-if [ -f "$out/cold_start/cold_start_test.out" ]; then
-    grep -E '^(lock_cycles|edge_offset_ps|late_edge_offset_ps|dither_step|cal_fail_cycles)_[0-9]+ = ' "$out/cold_start/cold_start_test.out"
-fi
 harness=$(figure harness_test_failures "$out/harness/harness_test.out")
 report harness_failures "${harness:+$((harness + harness_extra))}"
 
