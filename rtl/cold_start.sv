@@ -42,7 +42,7 @@ module cold_start (
     localparam logic [31:0] SLIP_TARGET = 32'd13107;
 
     typedef enum logic [5:0] {
-        IDLE, SEARCH_COUNT, SEARCH_DECIDE, WALK_FIRST, WALK_TRY, WALK_DECIDE,
+        IDLE, SEARCH_COUNT, WALK_COUNT,
         GAIN_LOW, GAIN_HIGH, GAIN_DECIDE, STEP_DIVIDE, DELTA_DIVIDE,
         PLUS_SETTLE, PLUS_SWEEP, MINUS_SETTLE, MINUS_SWEEP, PLUS_FLUSH,
         RATE_PLUS, RATE_MINUS, PERIOD_DIVIDE, GAIN_DIVIDE, CORRECT_DIVIDE,
@@ -77,7 +77,6 @@ module cold_start (
 
     // Band search and walk state
     logic [2:0]  bit_index;
-    logic [6:0]  band_decided;
     logic [11:0] best_count;
     logic [11:0] best_error;
     logic [6:0]  best_band;
@@ -87,6 +86,16 @@ module cold_start (
     logic [11:0] count_error;
 
     assign count_error = count_value > target_64 ? count_value - target_64 : target_64 - count_value;
+
+    // Keep the search bit when the count is fast, because a higher band adds load
+    logic [6:0] band_kept;
+    assign band_kept = count_value > target_32 ? band : band & ~(7'd1 << bit_index);
+
+    // End the walk after four moves, on an exact count, or at the end of the bands
+    logic walk_done;
+    assign walk_done = moves == 3'(WALK_MOVES) || count_error == 12'd0 ||
+                       (count_value < target_64 && band == 7'd0) ||
+                       (count_value > target_64 && band == 7'd127);
 
     // Frequency and sweep codes
     logic [9:0]  fine_start;
@@ -222,7 +231,6 @@ module cold_start (
             dividend <= '0;
             divisor <= '0;
             bit_index <= '0;
-            band_decided <= '0;
             best_count <= '0;
             best_error <= '0;
             best_band <= '0;
@@ -284,7 +292,6 @@ module cold_start (
                 band <= 7'd64;
                 fine <= 10'd512;
                 trim <= 6'd0;
-                band_decided <= 7'd0;
                 bit_index <= 3'd6;
                 trim_final <= 1'b0;
                 previous_valid <= 1'b0;
@@ -293,66 +300,44 @@ module cold_start (
             end else begin
                 case (phase)
                     // Binary search on 32-cycle counts against 8N
-                    // A higher band adds load, so a fast count keeps the bit.
                     SEARCH_COUNT:
                         if (count_done) begin
-                            if (count_value > target_32)
-                                band_decided <= band;
-                            else
-                                band_decided <= band & ~(7'd1 << bit_index);
-                            phase <= SEARCH_DECIDE;
-                        end
-                    SEARCH_DECIDE:
-                        if (bit_index == 3'd0) begin
-                            band <= band_decided;
-                            phase <= WALK_FIRST;
-                            step <= STEP_BAND_WALK;
                             count_start <= 1'b1;
-                            count_cycles <= 8'd64;
-                        end else begin
-                            band <= band_decided | (7'd1 << (bit_index - 3'd1));
-                            bit_index <= bit_index - 3'd1;
-                            phase <= SEARCH_COUNT;
-                            count_start <= 1'b1;
+                            if (bit_index == 3'd0) begin
+                                band <= band_kept;
+                                phase <= WALK_COUNT;
+                                step <= STEP_BAND_WALK;
+                                count_cycles <= 8'd64;
+                                moves <= '0;
+                                best_error <= 12'hFFF;
+                            end else begin
+                                band <= band_kept | (7'd1 << (bit_index - 3'd1));
+                                bit_index <= bit_index - 3'd1;
+                            end
                         end
 
                     // Walk one band at a time towards 16N while the error shrinks
-                    WALK_FIRST:
+                    // The first count is on the band that the search found, so it always improves.
+                    WALK_COUNT:
                         if (count_done) begin
-                            best_count <= count_value;
-                            best_error <= count_error;
-                            best_band <= band;
-                            moves <= '0;
-                            phase <= WALK_DECIDE;
-                        end
-                    WALK_DECIDE:
-                        if (moves == 3'(WALK_MOVES) || best_error == 12'd0 ||
-                            (best_count < target_64 && best_band == 7'd0) ||
-                            (best_count > target_64 && best_band == 7'd127)) begin
-                            band <= best_band;
-                            fine <= 10'd256;
-                            phase <= GAIN_LOW;
-                            step <= STEP_GAIN;
                             count_start <= 1'b1;
-                        end else begin
-                            band <= best_count < target_64 ? best_band - 7'd1 : best_band + 7'd1;
-                            moves <= moves + 3'd1;
-                            phase <= WALK_TRY;
-                            count_start <= 1'b1;
-                        end
-                    WALK_TRY:
-                        if (count_done) begin
                             if (count_error < best_error) begin
                                 best_count <= count_value;
                                 best_error <= count_error;
                                 best_band <= band;
-                                phase <= WALK_DECIDE;
+                                if (walk_done) begin
+                                    fine <= 10'd256;
+                                    phase <= GAIN_LOW;
+                                    step <= STEP_GAIN;
+                                end else begin
+                                    band <= count_value < target_64 ? band - 7'd1 : band + 7'd1;
+                                    moves <= moves + 3'd1;
+                                end
                             end else begin
                                 band <= best_band;
                                 fine <= 10'd256;
                                 phase <= GAIN_LOW;
                                 step <= STEP_GAIN;
-                                count_start <= 1'b1;
                             end
                         end
 

@@ -19,8 +19,13 @@ module frequency_counter (
     step_t      step;
     logic [7:0] remaining;
 
-    // Clear, gate for the given cycles, then read one cycle later
-    // The read waits a cycle after the gate closes because the counter's upper bits ripple.
+    // Read the count a cycle after the gate closes
+    // The wait lets the counter's upper bits ripple. The count then holds, so it is passed on
+    // without a register.
+    assign done  = step == SETTLE;
+    assign value = count;
+
+    // Clear, then gate for the given cycles
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step <= IDLE;
@@ -28,10 +33,7 @@ module frequency_counter (
             div_en <= 1'b0;
             count_en <= 1'b0;
             count_clr <= 1'b0;
-            done <= 1'b0;
-            value <= '0;
         end else begin
-            done <= 1'b0;
             if (stop) begin
                 step <= IDLE;
                 div_en <= 1'b0;
@@ -61,8 +63,6 @@ module frequency_counter (
                     SETTLE: begin
                         step <= IDLE;
                         div_en <= 1'b0;
-                        done <= 1'b1;
-                        value <= count;
                     end
                 endcase
             end

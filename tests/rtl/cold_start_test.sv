@@ -210,6 +210,8 @@ module cold_start_test;
         while (!locked && lock_cycles < 3000 && !(state == 0 && lock_cycles > 4)) begin
             cycle(1'b0, STATUS, 16'd0);
             lock_cycles++;
+            if (int'(dut.state) != state)
+                $fdisplay(STDERR, "cold_start_test: state %0d from cycle %0d", int'(dut.state), lock_cycles);
             state = int'(dut.state);
             if (state != 0)
                 last_state = state;
