@@ -67,6 +67,7 @@ module cold_start_test;
     real walk;
     real fine_range;
     real base_frequency;
+    real band_step;
     logic sign_stuck;
     int  sweep_dither;
     int  other_dither;
@@ -89,7 +90,7 @@ module cold_start_test;
 
     // DCO frequency in cycles a picosecond; a higher band adds load
     function automatic real dco_frequency(input int band_code, input int fine_code);
-        return base_frequency / (1.0 + 0.02 * band_code) * (1.0 + fine_range * fine_code / 1023.0);
+        return base_frequency / (1.0 + band_step * band_code) * (1.0 + fine_range * fine_code / 1023.0);
     endfunction
 
     // Time of the first DCO rising edge after t, counted from the last clock edge
@@ -164,7 +165,7 @@ module cold_start_test;
     task automatic run_case(input string name, input int n, input real tau_ps, input real dither_share,
                             input real start_phase, input logic fail_expected, input int expected_step,
                             input real base = 7.2e-3, input real trim_lsb = 9.0, input real offset = 150.0,
-                            input logic stuck = 1'b0, input int fail_state = 0);
+                            input logic stuck = 1'b0, input int fail_state = 0, input real bands = 0.02);
         logic [15:0] word;
         int          lock_cycles;
         int          state;
@@ -182,6 +183,7 @@ module cold_start_test;
         tau = tau_ps;
         trim_step = trim_lsb;
         base_frequency = base;
+        band_step = bands;
         sign_stuck = stuck;
         sweep_dither = 0;
         other_dither = 0;
@@ -301,6 +303,7 @@ module cold_start_test;
         run_case("N = 24 at tau 7 ps", 24, 7.0, 0.30, 0.1, 1'b0, 5);
         run_case("-delta sweep clamped at fine 0", 12, 12.0, 0.25, 0.4, 1'b0, 4, 10.51e-3);
         check(fine_minus_low == 0, "the -delta sweep reached fine 0");
+        run_case("N = 12 with bands 0.65% apart", 12, 17.5, 0.25, 0.9, 1'b0, 4, 5.2e-3, 9.0, 150.0, 1'b0, 0, 0.0065);
         run_case("P below 8 codes", 24, 26.0, 0.25, 0.5, 1'b1, 4, 7.2e-3, 9.0, 150.0, 1'b0, 8);
         run_case("trim that moves nothing", 16, 10.0, 0.25, 0.5, 1'b1, 4, 7.2e-3, 0.0, 20.0, 1'b0, 10);
         run_case("sign that never changes", 16, 10.0, 0.25, 0.5, 1'b1, 4, 7.2e-3, 9.0, 150.0, 1'b1, 9);
