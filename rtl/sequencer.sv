@@ -58,7 +58,7 @@ module sequencer (
     assign launch_warm  = start_request && warm && n_valid;
     assign launch_cold  = start_request && !warm && n_valid;
     assign check_target = 12'(n) << 5;
-    assign check_good   = count_value >= check_target - 12'd2 && count_value <= check_target + 12'd2;
+    assign check_good   = count_value >= check_target - 12'd1 && count_value <= check_target + 12'd1;
     assign false_lock   = check_running && count_done && !check_good;
 
     // Return to the band search on a loss of lock, a false lock or a time-out

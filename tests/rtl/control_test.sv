@@ -289,11 +289,12 @@ module control_test;
         end
         check(errors == 0, "dither off with the enable clear");
 
-        // Accept a count within 32N +- 2 and call anything else a false lock
-        count_case(2, 1'b1);
-        count_case(-2, 1'b1);
-        count_case(3, 1'b0);
-        count_case(-3, 1'b0);
+        // Accept a count within 32N +- 1 and call anything else a false lock
+        count_case(0, 1'b1);
+        count_case(1, 1'b1);
+        count_case(-1, 1'b1);
+        count_case(2, 1'b0);
+        count_case(-2, 1'b0);
 
         $fdisplay(STDERR, "control_test: %0d failures", failures);
         $display("control_failures = %0d", failures);
