@@ -39,6 +39,7 @@ module cold_start (
     localparam int SIGN_LIMIT = 32;
     localparam int WALK_MOVES = 4;
     localparam int TRIM_TRIAL = 8;
+    localparam int CROSSING_MARGIN = 6;
     localparam logic [31:0] SLIP_TARGET = 32'd13107;
 
     typedef enum logic [5:0] {
@@ -46,7 +47,7 @@ module cold_start (
         GAIN_LOW, GAIN_HIGH, GAIN_DECIDE, STEP_DIVIDE, DELTA_DIVIDE,
         PLUS_SETTLE, PLUS_SWEEP, MINUS_SETTLE, MINUS_SWEEP, PLUS_FLUSH,
         RATE_PLUS, RATE_MINUS, PERIOD_DIVIDE, GAIN_DIVIDE, CORRECT_DIVIDE,
-        BANG_WAIT, MEASURE_SETTLE, MEASURE, MEASURE_DECIDE, SHIFT_DIVIDE,
+        BANG_WAIT, MEASURE_SETTLE, MEASURE, MEASURE_DECIDE, CROSSING_CHECK, SHIFT_DIVIDE,
         TRIM_DIVIDE, TRIM_APPLY, FINISH
     } phase_t;
 
@@ -210,6 +211,80 @@ module cold_start (
     assign centre_distance = measured_previous >= centre ? 11'(measured_previous - centre)
                                                          : 11'(measured_previous) + 11'(period) - 11'(centre);
 
+    // Sign changes seen in the sweeps, with the q of the first sample after each
+    logic       sweep_sign;
+    logic [5:0] plus_early_q;
+    logic [5:0] plus_late_q;
+    logic [5:0] minus_early_q;
+    logic [5:0] minus_late_q;
+    logic       plus_early_seen;
+    logic       plus_late_seen;
+    logic       minus_early_seen;
+    logic       minus_late_seen;
+    logic       crossing_checked;
+
+    // Unwrapped sum of q for a measurement that straddles the wrap
+    // Samples in the lower half of the span are raised by P, so the average stays whole.
+    logic [16:0] unwrapped_sum;
+    logic [11:0] unwrapped;
+    logic [11:0] unwrapped_sample;
+
+    assign unwrapped_sample = {1'b0, q} < 7'(span_plus >> 1) ? 12'(q_dithered) + 12'({period, 2'b00}) : 12'(q_dithered);
+
+    // Take q* at trim 0 in quarter codes, modulo P
+    logic [10:0] crossing_target;
+    assign crossing_target = !measure_wrapped ? 11'(measured) :
+                             11'(unwrapped >= 12'(period) ? unwrapped - 12'(period) : unwrapped);
+
+    // Find where each sweep crossed the reference edge
+    // The sign turns early where the DCO edge passes the reference edge going earlier, which is
+    // where q falls. Its other change, at the arming point, turns it late and is not used.
+    logic       plus_falling;
+    logic       minus_falling;
+    logic       plus_crossed;
+    logic       minus_crossed;
+    logic [5:0] plus_crossing;
+    logic [5:0] minus_crossing;
+
+    assign plus_falling   = slip_sum_plus < 0;
+    assign minus_falling  = slip_sum_minus < 0;
+    assign plus_crossed   = plus_falling ? plus_early_seen : plus_late_seen;
+    assign minus_crossed  = minus_falling ? minus_early_seen : minus_late_seen;
+    assign plus_crossing  = plus_falling ? plus_early_q : plus_late_q;
+    assign minus_crossing = minus_falling ? minus_early_q : minus_late_q;
+
+    // Distance of each crossing past q* in the sweep's direction, from -P/4 to 3P/4
+    function automatic logic signed [12:0] past_target(input logic [5:0] crossing, input logic falling,
+                                                       input logic [10:0] q_star, input logic [7:0] p);
+        logic signed [12:0] distance;
+        distance = falling ? $signed({2'b00, q_star}) - $signed({5'b00000, crossing, 2'b00})
+                           : $signed({5'b00000, crossing, 2'b00}) - $signed({2'b00, q_star});
+        if (distance < -$signed({7'd0, p[7:2]}))
+            distance = distance + $signed({5'b00000, p});
+        if (distance >= $signed({5'b00000, p}) - $signed({7'd0, p[7:2]}))
+            distance = distance - $signed({5'b00000, p});
+        past_target = distance;
+    endfunction
+
+    // Pass the two crossings when together they lie within the two sweeps' slips past q*
+    // Their sum cancels the offset of the bang-bang q* from the sign's own crossing, which
+    // grows with P. The limit allows a quarter of the slips more for the uneven TDC codes. A
+    // sign that lags q by L cycles adds L times both slips.
+    logic signed [12:0] plus_distance;
+    logic signed [12:0] minus_distance;
+    logic signed [13:0] crossing_sum;
+    logic [11:0]        slips;
+    logic signed [13:0] crossing_limit;
+    logic               crossings_fit;
+
+    assign plus_distance  = past_target(plus_crossing, plus_falling, crossing_target, period);
+    assign minus_distance = past_target(minus_crossing, minus_falling, crossing_target, period);
+    assign crossing_sum   = 14'(plus_distance) + 14'(minus_distance);
+    assign slips          = 12'(rate_plus >> 6) + 12'(rate_minus >> 6);
+    assign crossing_limit = $signed({2'b00, slips}) + $signed({4'b0000, slips[11:2]}) + $signed(14'(CROSSING_MARGIN));
+    assign crossings_fit  = plus_crossed && minus_crossed &&
+                            crossing_sum >= -$signed(14'(CROSSING_MARGIN)) && crossing_sum <= crossing_limit;
+
     // Step the sequence
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -273,6 +348,18 @@ module cold_start (
             previous_valid <= 1'b0;
             trim_shift <= '0;
             trim_final <= 1'b0;
+            sweep_sign <= 1'b0;
+            plus_early_q <= '0;
+            plus_late_q <= '0;
+            minus_early_q <= '0;
+            minus_late_q <= '0;
+            plus_early_seen <= 1'b0;
+            plus_late_seen <= 1'b0;
+            minus_early_seen <= 1'b0;
+            minus_late_seen <= 1'b0;
+            crossing_checked <= 1'b0;
+            unwrapped_sum <= '0;
+            unwrapped <= '0;
         end else begin
             done <= 1'b0;
             fail <= 1'b0;
@@ -295,6 +382,7 @@ module cold_start (
                 bit_index <= 3'd6;
                 trim_final <= 1'b0;
                 previous_valid <= 1'b0;
+                crossing_checked <= 1'b0;
                 count_start <= 1'b1;
                 count_cycles <= 8'd32;
             end else begin
@@ -399,6 +487,8 @@ module cold_start (
                         sample_count <= '0;
                         q_min <= 6'd63;
                         q_max <= 6'd0;
+                        plus_early_seen <= 1'b0;
+                        plus_late_seen <= 1'b0;
                         phase <= PLUS_SWEEP;
                     end
                     PLUS_SWEEP: begin
@@ -410,6 +500,15 @@ module cold_start (
                         if (q > q_max)
                             q_max <= q;
                         sample_count <= sample_count + 7'd1;
+                        sweep_sign <= sign;
+                        if (sample_count != 7'd0 && sign && !sweep_sign && !plus_early_seen) begin
+                            plus_early_q <= q;
+                            plus_early_seen <= 1'b1;
+                        end
+                        if (sample_count != 7'd0 && !sign && sweep_sign && !plus_late_seen) begin
+                            plus_late_q <= q;
+                            plus_late_seen <= 1'b1;
+                        end
                         if (sample_count == 7'(SWEEP_SAMPLES - 1)) begin
                             fine_minus <= clamp_fine($signed({3'b000, fine_start}) - $signed({3'b000, delta}));
                             fine <= clamp_fine($signed({3'b000, fine_start}) - $signed({3'b000, delta}));
@@ -429,6 +528,8 @@ module cold_start (
                         wrap_sum_minus <= '0;
                         wraps_plus <= '0;
                         wraps_minus <= '0;
+                        minus_early_seen <= 1'b0;
+                        minus_late_seen <= 1'b0;
                         phase <= MINUS_SWEEP;
                     end
                     MINUS_SWEEP: begin
@@ -437,6 +538,15 @@ module cold_start (
                         samples[SWEEP_SAMPLES - 1] <= q;
                         previous_plus <= samples[0];
                         previous_minus <= q;
+                        sweep_sign <= sign;
+                        if (sample_count != 7'd0 && sign && !sweep_sign && !minus_early_seen) begin
+                            minus_early_q <= q;
+                            minus_early_seen <= 1'b1;
+                        end
+                        if (sample_count != 7'd0 && !sign && sweep_sign && !minus_late_seen) begin
+                            minus_late_q <= q;
+                            minus_late_seen <= 1'b1;
+                        end
                         if (q < q_min)
                             q_min <= q;
                         if (q > q_max)
@@ -557,12 +667,14 @@ module cold_start (
                     MEASURE_SETTLE: begin
                         sample_count <= '0;
                         average_sum <= '0;
+                        unwrapped_sum <= '0;
                         measure_min <= 6'd63;
                         measure_max <= 6'd0;
                         phase <= MEASURE;
                     end
                     MEASURE: begin
                         average_sum <= average_sum + 16'(q_dithered);
+                        unwrapped_sum <= unwrapped_sum + 17'(unwrapped_sample);
                         if (q < measure_min)
                             measure_min <= q;
                         if (q > measure_max)
@@ -573,8 +685,24 @@ module cold_start (
                     end
                     MEASURE_DECIDE: begin
                         measured <= 10'((average_sum + 16'd64) >> 7);
-                        phase <= TRIM_APPLY;
+                        unwrapped <= 12'((unwrapped_sum + 17'd64) >> 7);
+                        if (crossing_checked)
+                            phase <= TRIM_APPLY;
+                        else
+                            phase <= CROSSING_CHECK;
                     end
+
+                    // Check once, at trim 0, that the sign and q come from the same cycle
+                    // A sign that lags q moves each sweep's crossing a slip a cycle further past q*.
+                    CROSSING_CHECK:
+                        if (!crossings_fit) begin
+                            fail <= 1'b1;
+                            busy <= 1'b0;
+                            phase <= IDLE;
+                        end else begin
+                            crossing_checked <= 1'b1;
+                            phase <= TRIM_APPLY;
+                        end
 
                     // Centre q* with the smallest trim, modulo P
                     // The first trial moves trim by eight codes to learn the shift of q a trim code.
@@ -639,7 +767,7 @@ module cold_start (
                 // Drive the bang-bang code from the sign while the target is found
                 // A set sign means the DCO edge came before the reference edge, so fine steps down.
                 if (phase == BANG_WAIT || phase == MEASURE_SETTLE || phase == MEASURE ||
-                    phase == MEASURE_DECIDE || phase == TRIM_APPLY || phase == SHIFT_DIVIDE ||
+                    phase == MEASURE_DECIDE || phase == CROSSING_CHECK || phase == TRIM_APPLY || phase == SHIFT_DIVIDE ||
                     phase == TRIM_DIVIDE)
                     fine <= sign ? clamp_fine($signed({3'b000, fine_corrected}) - $signed({3'b000, bang_step}))
                                  : clamp_fine($signed({3'b000, fine_corrected}) + $signed({3'b000, bang_step}));

@@ -69,6 +69,8 @@ module cold_start_test;
     real base_frequency;
     real band_step;
     logic sign_stuck;
+    int  sign_delay;
+    logic [3:0] sign_history;
     int  sweep_dither;
     int  other_dither;
     int  fine_minus_low;
@@ -123,7 +125,8 @@ module cold_start_test;
         if (edge_offset > 0.5 / frequency)
             edge_offset = edge_offset - 1.0 / frequency;
         tdc_q = thermometer;
-        tdc_sign = sign_stuck ? 1'b0 : arm_edge < reference;
+        sign_history = {sign_history[2:0], sign_stuck ? 1'b0 : arm_edge < reference};
+        tdc_sign = sign_history[sign_delay];
 
         // Count DCO/4 while the divider and counter run
         if (count_clr)
@@ -165,7 +168,8 @@ module cold_start_test;
     task automatic run_case(input string name, input int n, input real tau_ps, input real dither_share,
                             input real start_phase, input logic fail_expected, input int expected_step,
                             input real base = 7.2e-3, input real trim_lsb = 9.0, input real offset = 150.0,
-                            input logic stuck = 1'b0, input int fail_state = 0, input real bands = 0.02);
+                            input logic stuck = 1'b0, input int fail_state = 0, input real bands = 0.02,
+                            input int late = 0);
         logic [15:0] word;
         int          lock_cycles;
         int          state;
@@ -185,6 +189,8 @@ module cold_start_test;
         base_frequency = base;
         band_step = bands;
         sign_stuck = stuck;
+        sign_delay = late;
+        sign_history = '0;
         sweep_dither = 0;
         other_dither = 0;
         fine_minus_low = 1023;
@@ -282,9 +288,9 @@ module cold_start_test;
         read_register(STATUS, word);
         check(word[15] == 1'b0, "dither estimate in range");
 
-        // A count off by four at the next check is a false lock
-        // The gate reads the true count or one below it, so four is the smallest sure miss.
-        count_bias = 4;
+        // A count off by three at the next check is a false lock
+        // The gate reads the true count or one below it, so three is the smallest sure miss.
+        count_bias = 3;
         lock_cycles = 0;
         while (locked && lock_cycles < 4400) begin
             cycle(1'b0, STATUS, 16'd0);
@@ -307,6 +313,9 @@ module cold_start_test;
         run_case("P below 8 codes", 24, 26.0, 0.25, 0.5, 1'b1, 4, 7.2e-3, 9.0, 150.0, 1'b0, 8);
         run_case("trim that moves nothing", 16, 10.0, 0.25, 0.5, 1'b1, 4, 7.2e-3, 0.0, 20.0, 1'b0, 10);
         run_case("sign that never changes", 16, 10.0, 0.25, 0.5, 1'b1, 4, 7.2e-3, 9.0, 150.0, 1'b1, 9);
+        run_case("sign two cycles late at N = 16", 16, 10.0, 0.25, 0.3, 1'b1, 4, 7.2e-3, 9.0, 150.0, 1'b0, 10, 0.02, 2);
+        run_case("sign two cycles late at N = 12", 12, 17.5, 0.25, 0.7, 1'b1, 4, 7.2e-3, 9.0, 150.0, 1'b0, 10, 0.02, 2);
+        run_case("sign two cycles late at N = 24", 24, 7.0, 0.30, 0.1, 1'b1, 4, 7.2e-3, 9.0, 150.0, 1'b0, 10, 0.02, 2);
 
         $fdisplay(STDERR, "cold_start_test: %0d failures", failures);
         $display("cold_start_failures = %0d", failures);
