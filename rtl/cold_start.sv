@@ -45,7 +45,7 @@ module cold_start (
     typedef enum logic [5:0] {
         IDLE, SEARCH_COUNT, WALK_COUNT,
         GAIN_LOW, GAIN_HIGH, GAIN_DECIDE, STEP_DIVIDE, DELTA_DIVIDE,
-        PLUS_SETTLE, PLUS_SWEEP, MINUS_SETTLE, MINUS_SWEEP, PLUS_FLUSH,
+        PLUS_SETTLE, PLUS_SWEEP, MINUS_SETTLE, MINUS_SWEEP, MINUS_REPLAY,
         RATE_PLUS, RATE_MINUS, PERIOD_DIVIDE, GAIN_DIVIDE, CORRECT_DIVIDE,
         BANG_WAIT, MEASURE_SETTLE, MEASURE, MEASURE_DECIDE, CROSSING_CHECK, SHIFT_DIVIDE,
         TRIM_DIVIDE, TRIM_APPLY, FINISH
@@ -150,20 +150,24 @@ module cold_start (
     logic [19:0]        rate_minus;
     logic [20:0]        rate_difference;
 
-    // Classify a step as a wrap when it exceeds half the plus sweep's span of q
+    // Classify a step as a wrap when it exceeds half the span of q
+    // The -delta steps are judged on a replay against the span of both sweeps, because a +delta
+    // sweep that hardly slips spans only a few codes.
     logic signed [6:0] step_plus;
     logic signed [6:0] step_minus;
     logic [6:0]        step_plus_size;
     logic [6:0]        step_minus_size;
     logic              wrap_plus;
     logic              wrap_minus;
+    logic [6:0]        span_both;
 
     assign step_plus       = $signed({1'b0, samples[0]}) - $signed({1'b0, previous_plus});
-    assign step_minus      = $signed({1'b0, q}) - $signed({1'b0, previous_minus});
+    assign step_minus      = $signed({1'b0, samples[0]}) - $signed({1'b0, previous_minus});
     assign step_plus_size  = step_plus < 0 ? 7'(-step_plus) : 7'(step_plus);
     assign step_minus_size = step_minus < 0 ? 7'(-step_minus) : 7'(step_minus);
     assign wrap_plus       = {step_plus_size, 1'b0} > {1'b0, span_plus};
-    assign wrap_minus      = {step_minus_size, 1'b0} > {1'b0, span_plus};
+    assign span_both       = 7'(q_max - q_min) + 7'd1;
+    assign wrap_minus      = {step_minus_size, 1'b0} > {1'b0, span_both};
 
     // Take the size of each slip sum for the rate division
     logic [12:0] slip_size_plus;
@@ -203,7 +207,7 @@ module cold_start (
     assign middle_low      = {2'b00, q_min, 2'b00} + 10'(q_max - q_min);
     assign middle_high     = {2'b00, q_max, 2'b00} - 10'(q_max - q_min);
     assign centre          = 10'(q_min) + 10'(q_max) << 1;
-    assign measure_wrapped = {1'b0, measure_max - measure_min} > 7'(span_plus >> 1);
+    assign measure_wrapped = {1'b0, measure_max - measure_min} > 7'(span_both >> 1);
     assign centred         = !measure_wrapped && measured >= middle_low && measured <= middle_high;
 
     // Distance to move the earlier q* down onto the centre, modulo P, in quarter codes
@@ -228,8 +232,19 @@ module cold_start (
     logic [16:0] unwrapped_sum;
     logic [11:0] unwrapped;
     logic [11:0] unwrapped_sample;
+    logic [6:0]  unwrapped_code;
+    logic [6:0]  unwrapped_min;
+    logic [6:0]  unwrapped_max;
+    logic        raised;
 
-    assign unwrapped_sample = {1'b0, q} < 7'(span_plus >> 1) ? 12'(q_dithered) + 12'({period, 2'b00}) : 12'(q_dithered);
+    assign raised           = {1'b0, q} < 7'(span_both >> 1);
+    assign unwrapped_sample = raised ? 12'(q_dithered) + 12'({period, 2'b00}) : 12'(q_dithered);
+    assign unwrapped_code   = raised ? 7'(q) + 7'(period >> 2) : 7'(q);
+
+    // Refuse a q* that is spread over half the span either way
+    // A sign that lags q widens the bang-bang swing until no average of it means anything.
+    logic target_valid;
+    assign target_valid = !measure_wrapped || unwrapped_max - unwrapped_min <= 7'(span_both >> 1);
 
     // Take q* at trim 0 in quarter codes, modulo P
     logic [10:0] crossing_target;
@@ -269,21 +284,24 @@ module cold_start (
     // Pass the two crossings when together they lie within the two sweeps' slips past q*
     // Their sum cancels the offset of the bang-bang q* from the sign's own crossing, which
     // grows with P. The limit allows a quarter of the slips more for the uneven TDC codes. A
-    // sign that lags q by L cycles adds L times both slips.
+    // sign that lags q by L cycles adds L times both slips. A sweep that slips too little to
+    // cross is left out, and the one left is allowed P/16 more for the offset.
     logic signed [12:0] plus_distance;
     logic signed [12:0] minus_distance;
     logic signed [13:0] crossing_sum;
     logic [11:0]        slips;
+    logic [7:0]         allowance;
     logic signed [13:0] crossing_limit;
     logic               crossings_fit;
 
-    assign plus_distance  = past_target(plus_crossing, plus_falling, crossing_target, period);
-    assign minus_distance = past_target(minus_crossing, minus_falling, crossing_target, period);
+    assign plus_distance  = plus_crossed ? past_target(plus_crossing, plus_falling, crossing_target, period) : '0;
+    assign minus_distance = minus_crossed ? past_target(minus_crossing, minus_falling, crossing_target, period) : '0;
     assign crossing_sum   = 14'(plus_distance) + 14'(minus_distance);
-    assign slips          = 12'(rate_plus >> 6) + 12'(rate_minus >> 6);
-    assign crossing_limit = $signed({2'b00, slips}) + $signed({4'b0000, slips[11:2]}) + $signed(14'(CROSSING_MARGIN));
-    assign crossings_fit  = plus_crossed && minus_crossed &&
-                            crossing_sum >= -$signed(14'(CROSSING_MARGIN)) && crossing_sum <= crossing_limit;
+    assign slips          = (plus_crossed ? 12'(rate_plus >> 6) : 12'd0) + (minus_crossed ? 12'(rate_minus >> 6) : 12'd0);
+    assign allowance      = plus_crossed && minus_crossed ? 8'(CROSSING_MARGIN) : 8'(CROSSING_MARGIN) + (period >> 4);
+    assign crossing_limit = $signed({2'b00, slips}) + $signed({4'b0000, slips[11:2]}) + $signed({6'd0, allowance});
+    assign crossings_fit  = (plus_crossed || minus_crossed) &&
+                            crossing_sum >= -$signed({6'd0, allowance}) && crossing_sum <= crossing_limit;
 
     // Step the sequence
     always_ff @(posedge clk or negedge rst_n) begin
@@ -360,6 +378,8 @@ module cold_start (
             crossing_checked <= 1'b0;
             unwrapped_sum <= '0;
             unwrapped <= '0;
+            unwrapped_min <= '0;
+            unwrapped_max <= '0;
         end else begin
             done <= 1'b0;
             fail <= 1'b0;
@@ -537,7 +557,6 @@ module cold_start (
                             samples[i] <= samples[i + 1];
                         samples[SWEEP_SAMPLES - 1] <= q;
                         previous_plus <= samples[0];
-                        previous_minus <= q;
                         sweep_sign <= sign;
                         if (sample_count != 7'd0 && sign && !sweep_sign && !minus_early_seen) begin
                             minus_early_q <= q;
@@ -560,6 +579,23 @@ module cold_start (
                                 slip_sum_plus <= slip_sum_plus + 13'(step_plus);
                                 steps_plus <= steps_plus + 7'd1;
                             end
+                        end
+                        if (sample_count == 7'(SWEEP_SAMPLES - 1)) begin
+                            sweeping <= 1'b0;
+                            fine <= fine_start;
+                            sample_count <= '0;
+                            phase <= MINUS_REPLAY;
+                        end
+                    end
+
+                    // Classify the stored -delta sweep
+                    MINUS_REPLAY: begin
+                        for (int i = 0; i < SWEEP_SAMPLES - 1; i++)
+                            samples[i] <= samples[i + 1];
+                        samples[SWEEP_SAMPLES - 1] <= samples[0];
+                        previous_minus <= samples[0];
+                        sample_count <= sample_count + 7'd1;
+                        if (sample_count != 7'd0) begin
                             if (wrap_minus) begin
                                 wrap_sum_minus <= wrap_sum_minus + 12'(step_minus_size);
                                 wraps_minus <= wraps_minus + 7'd1;
@@ -569,8 +605,6 @@ module cold_start (
                             end
                         end
                         if (sample_count == 7'(SWEEP_SAMPLES - 1)) begin
-                            sweeping <= 1'b0;
-                            fine <= fine_start;
                             phase <= RATE_PLUS;
                             dividend <= 32'(slip_size_plus) << 8;
                             divisor <= 24'(steps_plus);
@@ -669,12 +703,18 @@ module cold_start (
                         average_sum <= '0;
                         unwrapped_sum <= '0;
                         measure_min <= 6'd63;
+                        unwrapped_min <= 7'd127;
+                        unwrapped_max <= 7'd0;
                         measure_max <= 6'd0;
                         phase <= MEASURE;
                     end
                     MEASURE: begin
                         average_sum <= average_sum + 16'(q_dithered);
                         unwrapped_sum <= unwrapped_sum + 17'(unwrapped_sample);
+                        if (unwrapped_code < unwrapped_min)
+                            unwrapped_min <= unwrapped_code;
+                        if (unwrapped_code > unwrapped_max)
+                            unwrapped_max <= unwrapped_code;
                         if (q < measure_min)
                             measure_min <= q;
                         if (q > measure_max)
@@ -695,7 +735,7 @@ module cold_start (
                     // Check once, at trim 0, that the sign and q come from the same cycle
                     // A sign that lags q moves each sweep's crossing a slip a cycle further past q*.
                     CROSSING_CHECK:
-                        if (!crossings_fit) begin
+                        if (!target_valid || !crossings_fit) begin
                             fail <= 1'b1;
                             busy <= 1'b0;
                             phase <= IDLE;
