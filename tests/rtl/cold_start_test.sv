@@ -81,6 +81,16 @@ module cold_start_test;
     real edge_offset;
     int  q_now;
 
+    // Count crossing checks passed on a wrapped first measurement
+    int   wrapped_passes = 0;
+    logic checked_before = 1'b0;
+
+    always @(negedge clk) begin
+        if (dut.calibration.crossing_checked && !checked_before && dut.calibration.measure_wrapped)
+            wrapped_passes++;
+        checked_before = dut.calibration.crossing_checked;
+    end
+
     // Draw a unit Gaussian from four uniform samples
     function automatic real gaussian();
         real sum;
@@ -316,6 +326,9 @@ module cold_start_test;
         run_case("sign two cycles late at N = 16", 16, 10.0, 0.25, 0.3, 1'b1, 4, 7.2e-3, 9.0, 150.0, 1'b0, 10, 0.02, 2);
         run_case("sign two cycles late at N = 12", 12, 17.5, 0.25, 0.7, 1'b1, 4, 7.2e-3, 9.0, 150.0, 1'b0, 10, 0.02, 2);
         run_case("sign two cycles late at N = 24", 24, 7.0, 0.30, 0.1, 1'b1, 4, 7.2e-3, 9.0, 150.0, 1'b0, 10, 0.02, 2);
+        wrapped_passes = 0;
+        run_case("q* at the wrap of q", 12, 17.5, 0.25, 0.7, 1'b0, 4, 7.2e-3, 9.0, 4.0);
+        check(wrapped_passes >= 1, $sformatf("crossing check passed on a wrapped first measurement (%0d)", wrapped_passes));
 
         $fdisplay(STDERR, "cold_start_test: %0d failures", failures);
         $display("cold_start_failures = %0d", failures);
