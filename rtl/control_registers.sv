@@ -13,6 +13,18 @@ module control_registers (
     input  logic [3:0]  state,
     input  logic        locked,
     input  logic        lol_event,
+    input  logic        cal_fail,
+    input  logic        dither_bad,
+    input  logic        cal_load,
+    input  logic [6:0]  cal_band,
+    input  logic [5:0]  cal_trim,
+    input  logic [7:0]  cal_period,
+    input  logic [7:0]  cal_target,
+    input  logic [15:0] cal_gain,
+    input  logic        target_up,
+    input  logic        target_down,
+    input  logic        dither_load,
+    input  logic [7:0]  dither_value,
     input  logic [9:0]  fine,
     input  logic [15:0] integrator_word,
     output logic        enable,
@@ -21,6 +33,7 @@ module control_registers (
     output logic        start_warm,
     output logic        stop_request,
     output logic        n_valid,
+    output logic [4:0]  n,
     output logic        fine_write,
     output logic        integrator_write,
     output logic [6:0]  band,
@@ -28,7 +41,9 @@ module control_registers (
     output logic [7:0]  period,
     output logic [7:0]  target,
     output logic [15:0] gain,
-    output logic [3:0]  loop_select
+    output logic [3:0]  loop_select,
+    output logic        dither_enable,
+    output logic [7:0]  dither_step
 );
 
     localparam logic [3:0] CTRL       = 4'd0;
@@ -42,9 +57,9 @@ module control_registers (
     localparam logic [3:0] GAIN       = 4'd8;
     localparam logic [3:0] LOOP       = 4'd9;
     localparam logic [3:0] COUNT      = 4'd10;
+    localparam logic [3:0] DITHER     = 4'd11;
 
     logic        warm;
-    logic [4:0]  n;
     logic        lol;
     logic        n_error;
     logic [5:0]  q_sample;
@@ -63,9 +78,12 @@ module control_registers (
     assign new_enable  = reg_wdata[0];
     assign new_restart = reg_wdata[1];
     assign new_n       = reg_wdata[8:4];
-    assign start_warm  = reg_wdata[2];
+    assign start_warm  = reg_wdata[2] && new_n == n;
     assign n_valid     = new_n >= 5'd12 && new_n <= 5'd24;
     assign idle        = state == 4'd0;
+
+    // Clear warm on a new N, so a new N always starts cold
+    // A read-modify-write of CTRL carries the old warm bit along with the new N.
 
     // Restart on a restart bit, a new N or a rising enable
     assign start_request = ctrl_write && new_enable && (new_restart || new_n != n || !enable);
@@ -90,10 +108,12 @@ module control_registers (
             target <= 8'd0;
             gain <= 16'd0;
             loop_select <= 4'd0;
+            dither_enable <= 1'b1;
+            dither_step <= 8'd4;
         end else begin
             if (ctrl_write) begin
                 enable <= new_enable;
-                warm <= reg_wdata[2];
+                warm <= start_warm;
                 hold <= reg_wdata[3];
                 n <= new_n;
                 n_error <= !n_valid;
@@ -105,10 +125,28 @@ module control_registers (
                     PERIOD:  period <= reg_wdata[7:0];
                     TARGET:  target <= reg_wdata[7:0];
                     GAIN:    gain <= reg_wdata;
-                    LOOP:    loop_select <= reg_wdata[3:0];
+                    LOOP:    {dither_enable, loop_select} <= reg_wdata[4:0];
+                    DITHER:  dither_step <= reg_wdata[7:0];
                     default: ;
                 endcase
             end
+
+            // Take the calibration's codes at handover
+            if (cal_load) begin
+                band <= cal_band;
+                trim <= cal_trim;
+                period <= cal_period;
+                target <= cal_target;
+                gain <= cal_gain;
+            end
+
+            // Follow the background alignment
+            if (target_up && target != 8'hFF)
+                target <= target + 8'd1;
+            else if (target_down && target != 8'd0)
+                target <= target - 8'd1;
+            if (dither_load)
+                dither_step <= dither_value;
         end
     end
 
@@ -136,11 +174,10 @@ module control_registers (
     end
 
     // Read back the registers
-    // cal_fail reads zero because calibration is not built yet.
     always_comb begin
         case (reg_addr)
             CTRL:       reg_rdata = {7'd0, n, hold, warm, 1'b0, enable};
-            STATUS:     reg_rdata = {1'b0, q_sample, sign_sample, state, n_error, lol, 1'b0, locked};
+            STATUS:     reg_rdata = {dither_bad, q_sample, sign_sample, state, n_error, lol, cal_fail, locked};
             BAND:       reg_rdata = {9'd0, band};
             FINE:       reg_rdata = {6'd0, fine};
             INTEGRATOR: reg_rdata = integrator_word;
@@ -148,8 +185,9 @@ module control_registers (
             PERIOD:     reg_rdata = {8'd0, period};
             TARGET:     reg_rdata = {8'd0, target};
             GAIN:       reg_rdata = gain;
-            LOOP:       reg_rdata = {12'd0, loop_select};
+            LOOP:       reg_rdata = {11'd0, dither_enable, loop_select};
             COUNT:      reg_rdata = {4'd0, count_sample};
+            DITHER:     reg_rdata = {8'd0, dither_step};
             default:    reg_rdata = 16'd0;
         endcase
     end

@@ -6,6 +6,8 @@ module lock_detector (
     input  logic              acquiring,
     input  logic              locked,
     input  logic              hold,
+    input  logic              lock_allowed,
+    input  logic signed [11:0] lock_error,
     input  logic signed [9:0] phase_error,
     input  logic [7:0]        period,
     input  logic [9:0]        fine,
@@ -19,6 +21,7 @@ module lock_detector (
     localparam int TIMEOUT_CYCLES = 512;
     localparam int RAIL_MARGIN = 16;
 
+    logic [11:0] lock_magnitude;
     logic [9:0] magnitude;
     logic       inside_window;
     logic       outside_quarter;
@@ -28,14 +31,16 @@ module lock_detector (
     logic [2:0] bad_count;
     logic [9:0] acquire_count;
 
-    // Compare the error in quarter codes
+    // Compare the dithered error in sixteenths and the raw error in quarters
+    assign lock_magnitude = lock_error < 0 ? 12'(-lock_error) : 12'(lock_error);
     assign magnitude = phase_error < 0 ? 10'(-phase_error) : 10'(phase_error);
-    assign inside_window = magnitude <= 10'd8;
+    assign inside_window = lock_magnitude <= 12'd32;
     assign outside_quarter = {magnitude, 2'b00} > {4'd0, period};
     assign near_rail = fine < 10'(RAIL_MARGIN) || fine > 10'(1023 - RAIL_MARGIN);
 
     // Decode the events for this edge
-    assign lock_found = acquiring && !hold && inside_window && good_count == 6'(LOCK_CYCLES - 1);
+    // Hold a full good count until a cold start's handover count has passed
+    assign lock_found = acquiring && !hold && inside_window && good_count == 6'(LOCK_CYCLES - 1) && lock_allowed;
     assign lock_lost  = locked && (near_rail || (outside_quarter && bad_count == 3'(LOSS_CYCLES - 1)));
     assign timed_out  = acquiring && !hold && !lock_found &&
                         acquire_count == 10'(TIMEOUT_CYCLES - 1);
@@ -47,10 +52,12 @@ module lock_detector (
             bad_count <= '0;
             acquire_count <= '0;
         end else begin
-            if (acquiring && !hold && inside_window && !lock_found)
-                good_count <= good_count + 6'd1;
-            else
+            if (acquiring && !hold && inside_window && !lock_found) begin
+                if (good_count != 6'(LOCK_CYCLES - 1))
+                    good_count <= good_count + 6'd1;
+            end else begin
                 good_count <= '0;
+            end
 
             if (locked && outside_quarter && !lock_lost)
                 bad_count <= bad_count + 3'd1;

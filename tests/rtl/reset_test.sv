@@ -21,6 +21,7 @@ module reset_test;
     logic        dco_en;
     logic        div_en;
     logic [1:0]  div_ratio;
+    logic [1:0]  dither;
     logic        count_en;
     logic        count_clr;
     logic        locked;
@@ -42,6 +43,7 @@ module reset_test;
         found += $isunknown(count_en);
         found += $isunknown(count_clr);
         found += $isunknown(locked);
+        found += $isunknown(dither);
         for (int address = 0; address < 16; address++) begin
             reg_addr = 4'(address);
             #0.1;
