@@ -1,0 +1,258 @@
+// Model parameters
+#include "loop/loop_model.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace rinwin {
+
+namespace {
+
+[[noreturn]] void fail(const std::string& message)
+{
+    throw ModelError(message);
+}
+
+double to_number(const std::string& text, const std::string& where)
+{
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || !std::isfinite(value))
+        fail(where + ": not a number: '" + text + "'");
+    return value;
+}
+
+// Split "prefix<number>_<number>..." names into their numbers
+bool match_indexed(const std::string& name, const std::string& prefix, const std::string& suffix,
+                   std::vector<int>& numbers)
+{
+    if (name.size() <= prefix.size() + suffix.size()) return false;
+    if (name.compare(0, prefix.size(), prefix) != 0) return false;
+    if (name.compare(name.size() - suffix.size(), suffix.size(), suffix) != 0) return false;
+    std::string middle = name.substr(prefix.size(), name.size() - prefix.size() - suffix.size());
+    numbers.clear();
+    std::stringstream parts(middle);
+    std::string part;
+    while (std::getline(parts, part, '_')) {
+        if (part.empty() || part.find_first_not_of("0123456789") != std::string::npos) return false;
+        numbers.push_back(std::atoi(part.c_str()));
+    }
+    return !numbers.empty();
+}
+
+// Period at one sampled band, interpolated over fine
+double band_period(const std::vector<DcoPoint>& points, double fine)
+{
+    if (points.size() == 1) return 1.0 / points[0].hz;
+
+    // Fit a parabola through exactly three codes, else join the codes
+    if (points.size() == 3) {
+        double result = 0;
+        for (int i = 0; i < 3; ++i) {
+            double term = 1.0 / points[i].hz;
+            for (int j = 0; j < 3; ++j)
+                if (j != i) term *= (fine - points[j].fine) / double(points[i].fine - points[j].fine);
+            result += term;
+        }
+        return result;
+    }
+    size_t upper = 1;
+    while (upper + 1 < points.size() && points[upper].fine < fine) ++upper;
+    const DcoPoint& a = points[upper - 1];
+    const DcoPoint& b = points[upper];
+    double weight = (fine - a.fine) / double(b.fine - a.fine);
+    return 1.0 / a.hz + weight * (1.0 / b.hz - 1.0 / a.hz);
+}
+
+} // namespace
+
+Parameters Parameters::load(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in) fail("cannot open " + path);
+    Parameters result;
+    result.dco.clear();
+    result.window_delay_ps.clear();
+    result.code_edge_ps.clear();
+    std::map<int, double> edges;
+    std::set<std::string> seen;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::string where = path + ":" + std::to_string(number);
+        size_t first = line.find_first_not_of(" \t\r");
+        if (first == std::string::npos || line[first] == '#') continue;
+
+        // Split one "name = value" line
+        size_t equals = line.find('=');
+        if (equals == std::string::npos) fail(where + ": expected name = value");
+        std::istringstream left(line.substr(0, equals)), right(line.substr(equals + 1));
+        std::string name, value, extra;
+        left >> name;
+        right >> value;
+        if (name.empty() || value.empty() || (left >> extra) || (right >> extra))
+            fail(where + ": expected name = value");
+        if (!seen.insert(name).second) fail(where + ": " + name + " given twice");
+
+        std::vector<int> index;
+        if (name == "corner") {
+            result.corner = value;
+            continue;
+        }
+        double x = to_number(value, where);
+        if (match_indexed(name, "dco_", "_hz", index) && index.size() == 2) {
+            if (index[0] > 127 || index[1] > 1023 || x <= 0) fail(where + ": DCO point out of range");
+            result.dco.push_back({index[0], index[1], x});
+        } else if (match_indexed(name, "window_trim", "_ps", index) && index.size() == 1) {
+            if (index[0] > 63) fail(where + ": trim out of range");
+            result.window_delay_ps[index[0]] = x;
+        } else if (match_indexed(name, "tdc_edge", "_ps", index) && index.size() == 1) {
+            if (index[0] > 51) fail(where + ": TDC edge out of range");
+            edges[index[0]] = x;
+        } else if (name == "reference_hz") result.reference_hz = x;
+        else if (name == "code_delay_ps") result.code_delay_ps = x;
+        else if (name == "dither_step_ps") result.dither_step_ps = x;
+        else if (name == "ctl_delay_ps") result.ctl_delay_ps = x;
+        else if (name == "sign_balance_ps") result.sign_balance_ps = x;
+        else if (name == "sign_arm_ps") result.sign_arm_ps = x;
+        else if (name == "gate_delay_ps") result.gate_delay_ps = x;
+        else if (name == "dco_white_pn_dbc") result.dco_white_pn_dbc = x;
+        else if (name == "dco_flicker_corner_hz") result.dco_flicker_corner_hz = x;
+        else if (name == "dco_pn_carrier_hz") result.dco_pn_carrier_hz = x;
+        else if (name == "dco_pn_offset_hz") result.dco_pn_offset_hz = x;
+        else if (name == "ref_buffer_jitter_fs") result.ref_buffer_jitter_fs = x;
+        else if (name == "aperture_jitter_fs") result.aperture_jitter_fs = x;
+        else if (name == "tdc_jitter_fs") result.tdc_jitter_fs = x;
+        else fail(where + ": unknown parameter " + name);
+    }
+
+    // Edges must be complete, from 0 to 51
+    for (int k = 0; k < 52; ++k) {
+        auto found = edges.find(k);
+        if (found == edges.end()) fail(path + ": no tdc_edge" + std::to_string(k) + "_ps");
+        result.code_edge_ps.push_back(found->second);
+    }
+    result.check();
+    return result;
+}
+
+void Parameters::save(const std::string& path) const
+{
+    check();
+    std::ofstream out(path);
+    if (!out) fail("cannot write " + path);
+    char text[160];
+    auto put = [&](const std::string& name, double value) {
+        if (std::isnan(value)) return;
+        std::snprintf(text, sizeof text, "%s = %.10g\n", name.c_str(), value);
+        out << text;
+    };
+    out << "corner = " << corner << "\n";
+    put("reference_hz", reference_hz);
+    for (const auto& point : dco) {
+        std::snprintf(text, sizeof text, "dco_%03d_%04d_hz", point.band, point.fine);
+        put(text, point.hz);
+    }
+    put("code_delay_ps", code_delay_ps);
+    for (const auto& [trim, delay] : window_delay_ps) {
+        std::snprintf(text, sizeof text, "window_trim%02d_ps", trim);
+        put(text, delay);
+    }
+    put("dither_step_ps", dither_step_ps);
+    put("ctl_delay_ps", ctl_delay_ps);
+    for (size_t k = 0; k < code_edge_ps.size(); ++k) {
+        std::snprintf(text, sizeof text, "tdc_edge%02zu_ps", k);
+        put(text, code_edge_ps[k]);
+    }
+    put("sign_balance_ps", sign_balance_ps);
+    put("sign_arm_ps", sign_arm_ps);
+    put("gate_delay_ps", gate_delay_ps);
+    put("dco_white_pn_dbc", dco_white_pn_dbc);
+    put("dco_flicker_corner_hz", dco_flicker_corner_hz);
+    put("dco_pn_carrier_hz", dco_pn_carrier_hz);
+    put("dco_pn_offset_hz", dco_pn_offset_hz);
+    put("ref_buffer_jitter_fs", ref_buffer_jitter_fs);
+    put("aperture_jitter_fs", aperture_jitter_fs);
+    put("tdc_jitter_fs", tdc_jitter_fs);
+    if (!out) fail("cannot write " + path);
+}
+
+void Parameters::check() const
+{
+    if (!(reference_hz > 0)) fail("reference_hz must be positive");
+    std::set<int> bands;
+    for (const auto& point : dco) bands.insert(point.band);
+    if (bands.size() < 2) fail("the DCO needs points on at least two bands");
+    for (int band : bands) {
+        std::set<int> fines;
+        for (const auto& point : dco)
+            if (point.band == band && !fines.insert(point.fine).second)
+                fail("band " + std::to_string(band) + " has fine " + std::to_string(point.fine) + " twice");
+        if (fines.size() < 2) fail("band " + std::to_string(band) + " needs at least two fine codes");
+    }
+    if (window_delay_ps.empty()) fail("no window delay");
+    if (code_edge_ps.size() != 52) fail("the TDC needs 52 code edges");
+    for (size_t k = 1; k < code_edge_ps.size(); ++k)
+        if (code_edge_ps[k] < code_edge_ps[k - 1]) fail("TDC code edges fall at edge " + std::to_string(k));
+    if (!(ctl_delay_ps > 0)) fail("ctl_delay_ps must be positive");
+    if (dither_step_ps < 0) fail("dither_step_ps must not be negative");
+}
+
+bool Parameters::noise_known() const
+{
+    return std::isfinite(dco_white_pn_dbc) && std::isfinite(dco_flicker_corner_hz) &&
+           std::isfinite(ref_buffer_jitter_fs) && std::isfinite(aperture_jitter_fs) &&
+           std::isfinite(tdc_jitter_fs);
+}
+
+double Parameters::dco_hz(int band, double fine) const
+{
+    // Collect each sampled band's points, sorted by fine
+    std::map<int, std::vector<DcoPoint>> bands;
+    for (const auto& point : dco) bands[point.band].push_back(point);
+    for (auto& [number, points] : bands)
+        std::sort(points.begin(), points.end(), [](const DcoPoint& a, const DcoPoint& b) { return a.fine < b.fine; });
+
+    auto exact = bands.find(band);
+    if (exact != bands.end()) return 1.0 / band_period(exact->second, fine);
+
+    // Interpolate the period linearly over band between sampled bands
+    auto upper = bands.upper_bound(band);
+    if (upper == bands.begin()) ++upper;
+    if (upper == bands.end()) --upper;
+    auto lower = std::prev(upper);
+    double a = band_period(lower->second, fine);
+    double b = band_period(upper->second, fine);
+    double weight = (band - lower->first) / double(upper->first - lower->first);
+    return 1.0 / (a + weight * (b - a));
+}
+
+double Parameters::window_ps(int trim) const
+{
+    if (window_delay_ps.size() == 1) return window_delay_ps.begin()->second;
+    auto upper = window_delay_ps.upper_bound(trim);
+    if (upper == window_delay_ps.begin()) ++upper;
+    if (upper == window_delay_ps.end()) --upper;
+    auto lower = std::prev(upper);
+    double weight = (trim - lower->first) / double(upper->first - lower->first);
+    return lower->second + weight * (upper->second - lower->second);
+}
+
+double Parameters::tau_ps() const
+{
+    // Mean code width over the inner codes 2 to 50
+    return (code_edge_ps[49] - code_edge_ps[1]) / 48.0;
+}
+
+int Parameters::tdc_code(double delay_ps) const
+{
+    return int(std::lower_bound(code_edge_ps.begin(), code_edge_ps.end(), delay_ps) - code_edge_ps.begin());
+}
+
+} // namespace rinwin

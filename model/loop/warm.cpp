@@ -1,0 +1,132 @@
+// Warm-start codes
+#include "loop/loop_model.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+
+namespace rinwin {
+
+namespace {
+
+[[noreturn]] void fail(const std::string& message)
+{
+    throw ModelError(message);
+}
+
+// Register limits, in the harness's word order
+constexpr int words = 9;
+constexpr int limits[words] = {24, 127, 1023, 0xffff, 63, 255, 255, 0xffff, 15};
+
+} // namespace
+
+WarmStart WarmStart::load_hex(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in) fail("cannot open " + path);
+    std::vector<int> values;
+    std::string line;
+    while (std::getline(in, line)) {
+        size_t first = line.find_first_not_of(" \t\r");
+        if (first == std::string::npos) continue;
+        size_t last = line.find_last_not_of(" \t\r");
+        std::string word = line.substr(first, last - first + 1);
+        if (word.size() > 4 || word.find_first_not_of("0123456789abcdefABCDEF") != std::string::npos)
+            fail(path + ": not a hex word: '" + word + "'");
+        values.push_back(int(std::stoul(word, nullptr, 16)));
+    }
+    if (values.size() != words) fail(path + ": expected " + std::to_string(words) + " words");
+    for (int i = 0; i < words; ++i)
+        if (values[i] > limits[i]) fail(path + ": word " + std::to_string(i) + " out of range");
+    if (values[0] < 12) fail(path + ": N below 12");
+    WarmStart start;
+    start.n = values[0];
+    start.band = values[1];
+    start.fine = values[2];
+    start.integrator = values[3];
+    start.trim = values[4];
+    start.period = values[5];
+    start.target = values[6];
+    start.gain = values[7];
+    start.loop = values[8];
+    return start;
+}
+
+void WarmStart::save_hex(const std::string& path) const
+{
+    const int values[words] = {n, band, fine, integrator, trim, period, target, gain, loop};
+    for (int i = 0; i < words; ++i)
+        if (values[i] < 0 || values[i] > limits[i]) fail("warm start word " + std::to_string(i) + " out of range");
+    std::ofstream out(path);
+    if (!out) fail("cannot write " + path);
+    for (int value : values) {
+        char text[8];
+        std::snprintf(text, sizeof text, "%04x\n", value);
+        out << text;
+    }
+    if (!out) fail("cannot write " + path);
+}
+
+WarmStart warm_codes(const Parameters& parameters, int n, double target_shift_codes)
+{
+    const Parameters& p = parameters;
+    double target_hz = n * p.reference_hz;
+    WarmStart start;
+    start.n = n;
+
+    // Band nearest 4N f_ref at mid-scale fine
+    double best = 0;
+    for (int band = 0; band < 128; ++band) {
+        double error = std::fabs(p.dco_hz(band, 512) - target_hz);
+        if (band == 0 || error < best) {
+            best = error;
+            start.band = band;
+        }
+    }
+
+    // Fine code by bisection, since the interpolated line is monotonic
+    double low = 0, high = 1023;
+    if (p.dco_hz(start.band, low) > target_hz || p.dco_hz(start.band, high) < target_hz)
+        fail("N = " + std::to_string(n) + " lies outside band " + std::to_string(start.band) + "'s fine range");
+    for (int i = 0; i < 60; ++i) {
+        double middle = 0.5 * (low + high);
+        (p.dco_hz(start.band, middle) < target_hz ? low : high) = middle;
+    }
+    double fine_exact = 0.5 * (low + high);
+    start.fine = int(std::lround(fine_exact));
+    start.integrator = int(std::lround(fine_exact * 64.0));
+    double slope = (p.dco_hz(start.band, fine_exact + 8) - p.dco_hz(start.band, fine_exact - 8)) / 16.0;
+    start.gain = int(std::lround(slope / p.reference_hz * 65536.0));
+
+    // Smallest trim that puts the aligned DCO edge half a period into the window
+    double period_ps = 1e12 / target_hz;
+    double lsb = (p.window_ps(63) - p.window_ps(0)) / 63.0;
+    double best_error = 0;
+    for (int trim = 0; trim < 64; ++trim) {
+        double phase = std::fmod(p.window_ps(trim), period_ps);
+        double error = std::fabs(phase - 0.5 * period_ps);
+        if (trim == 0 || error < best_error - 0.25 * lsb) {
+            start.trim = trim;
+            best_error = error;
+        }
+    }
+
+    // Continuous code of the aligned edge
+    double delay = std::fmod(-p.window_ps(start.trim), period_ps);
+    if (delay < 0) delay += period_ps;
+    int code = p.tdc_code(delay);
+    if (code < 1 || code >= 52) fail("the aligned DCO edge falls outside the TDC's code edges");
+    double aligned = code + (delay - p.code_edge_ps[code - 1]) / (p.code_edge_ps[code] - p.code_edge_ps[code - 1]);
+
+    // The mean code sits half a code below the edge position
+    start.period = int(std::lround(4.0 * period_ps / p.tau_ps()));
+    start.target = int(std::lround(4.0 * (aligned - 0.5 + target_shift_codes)));
+    start.loop = 0;
+    start.dither = 4;
+    if (start.period < 32 || start.period > 255) fail("P outside 8 to 63 codes");
+    if (start.target < 0 || start.target > 255) fail("q* outside its register");
+    if (start.gain < 1 || start.gain > 0xffff) fail("K outside its register");
+    return start;
+}
+
+} // namespace rinwin
