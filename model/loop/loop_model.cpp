@@ -251,8 +251,15 @@ void LoopModel::apply_codes()
 }
 
 // Divider and counter enables reach their gates
+//   The counter's gated clock rises when the divided clock falls inside the
+//   gate, and also when the gate closes while the divided clock is high.
 void LoopModel::gate_edge()
 {
+    bool open = outputs_.div_en && outputs_.count_en && !outputs_.count_clr;
+    if (gate_open_ && !open) {
+        long edges = long(std::floor(phase_) - divider_origin_);
+        if (edges >= 1 && (edges - 1) % divide_by_ < divide_by_ / 2) count_ = (count_ + 1) & 0xfff;
+    }
     if (outputs_.div_en && !divider_on_) divider_origin_ = std::floor(phase_);
     divider_on_ = outputs_.div_en;
     divide_by_ = outputs_.div_ratio == 0 ? 2 : outputs_.div_ratio == 1 ? 4 : 8;
@@ -260,14 +267,15 @@ void LoopModel::gate_edge()
     gate_open_ = divider_on_ && outputs_.count_en && !outputs_.count_clr;
 }
 
-// Integrate the DCO phase and count divided edges inside the gate
+// Integrate the DCO phase and count falling divided edges inside the gate
 void LoopModel::advance_to(double time_ps)
 {
     if (time_ps < time_ps_ - 1e-6) throw ModelError("model event out of order");
     double next = phase_ + frequency_hz_ * (time_ps - time_ps_) * 1e-12;
     if (gate_open_) {
-        long low = long(std::floor(phase_ - divider_origin_ - 1.0));
-        long high = long(std::floor(next - divider_origin_ - 1.0));
+        double fall = divider_origin_ + 1.0 + divide_by_ / 2;
+        long low = long(std::floor(phase_ - fall));
+        long high = long(std::floor(next - fall));
         long edges = floor_div(high, divide_by_) - floor_div(low, divide_by_);
         count_ = int((count_ + edges) & 0xfff);
     }

@@ -230,10 +230,10 @@ int fit(const Options& options)
     p.sign_arm_ps = options.number("sign-arm-ps", p.sign_arm_ps);
     p.code_delay_ps = options.number("code-delay-ps", p.code_delay_ps);
 
-    // Counter gate delay
+    // Counter gate, reached through the same drivers as the codes
     if (options.has("counter")) {
         std::string path = options.get("counter");
-        p.gate_delay_ps = figure(read_figures(path), "gate_delay_ps", path);
+        p.gate_delay_ps = p.code_delay_ps + figure(read_figures(path), "gate_setup_ps", path);
     } else {
         note("no counter gate delay given, so the model takes " + std::to_string(p.gate_delay_ps) + " ps");
     }

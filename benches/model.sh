@@ -1,0 +1,162 @@
+#!/usr/bin/env bash
+# Loop model at one corner
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+export ROOT
+source "$ROOT/benches/lib.sh"
+start_seconds=$SECONDS
+
+MODEL=${MODEL:-$ROOT/build/model/rinwin-model}
+[ -x "$MODEL" ] || { echo "error: $MODEL is missing, run make first" >&2; exit 2; }
+FREF=250e6
+JITTER_N=24
+TRIMS=(0 32 63)
+
+# Run a script in a run folder of its own, so parallel ngspice runs never share one
+#   in_folder FOLDER COMMAND...  (stdout to FOLDER/out.txt, stderr to FOLDER/run.log)
+in_folder() {
+    local folder=$1
+    shift
+    mkdir -p "$folder"
+    (export SIGNOFF_DIR=$PWD/$folder && cd "$folder" && "$@") > "$folder/out.txt" 2> "$folder/run.log" || {
+        echo "error: $* failed in $SIGNOFF_DIR/$folder, see its run.log" >&2; return 1; }
+}
+
+# Sweep the DCO bands, the fine line near 6 GHz and the counter gate
+dco_stream() {
+    local points=() band fine
+    for band in $(seq 0 8 120) 127; do
+        for fine in 0 512 1023; do points+=("$band $fine"); done
+    done
+    echo "model: sweeping 17 DCO bands at fine 0, 512 and 1023" >&2
+    in_folder dco bash "$ROOT/benches/dco_sweep.sh" dco_coarse.txt "${points[@]}" || return 1
+
+    # Pick the band nearest N f_ref at mid-scale by the period, linear in band
+    band=$(awk -v target="$(awk -v n=$JITTER_N -v f=$FREF 'BEGIN {print n * f}')" '
+        $2 == 512 {band[++n] = $1; period[n] = 1 / $3}
+        END {
+            best = -1
+            for (i = 1; i < n; i++)
+                for (b = band[i]; b <= band[i + 1]; b++) {
+                    p = period[i] + (period[i + 1] - period[i]) * (b - band[i]) / (band[i + 1] - band[i])
+                    e = (1 / p - target) / target; if (e < 0) e = -e
+                    if (best < 0 || e < best) {best = e; pick = b}
+                }
+            print pick
+        }' dco/dco_coarse.txt)
+    [ -n "$band" ] || { echo "error: no band for N = $JITTER_N" >&2; return 1; }
+    points=()
+    for fine in 0 128 256 384 512 640 768 896 1023; do points+=("$band $fine"); done
+    echo "model: sweeping fine on band $band for N = $JITTER_N" >&2
+    in_folder dco_fine bash "$ROOT/benches/dco_sweep.sh" dco_fine.txt "${points[@]}" || return 1
+
+    echo "model: measuring the counter gate" >&2
+    mkdir -p gate
+    cp .spiceinit gate/.spiceinit
+    sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$ROOT|g" \
+        "$ROOT/benches/model_gate.sp" > gate/gate.sp
+    (cd gate && run_deck gate.sp gate.log) || return 1
+}
+
+# Measure d at three trims and the TDC transfer at the middle one
+tdc_stream() {
+    local trim
+    for trim in "${TRIMS[@]}"; do
+        if [ "$trim" = 32 ]; then
+            echo "model: measuring the TDC transfer at trim $trim" >&2
+            in_folder tdc_trim$trim env TDC_CHECK=0 bash "$ROOT/benches/tdc_sweep.sh" tdc_trim$trim.txt "$trim" || return 1
+        else
+            echo "model: measuring the window delay at trim $trim" >&2
+            in_folder tdc_trim$trim env TDC_DELAYS_ONLY=1 bash "$ROOT/benches/tdc_sweep.sh" tdc_trim$trim.txt "$trim" || return 1
+        fi
+    done
+}
+
+dco_stream &
+dco_job=$!
+tdc_stream &
+tdc_job=$!
+status=0
+wait "$dco_job" || status=1
+wait "$tdc_job" || status=1
+[ "$status" -eq 0 ] || { echo "error: the characterisation failed" >&2; exit 1; }
+
+# Find the gate's setup from the nine counters
+#   Counter k sees its clock fall 40 - 10k ps before the enable; one that counted read one.
+gate_setup=$(awk -v half="$(awk -v v="$SIGNOFF_VDD" 'BEGIN {print v / 2}')" '
+    $1 ~ /^bit[0-8]$/ && $2 == "=" {bit[substr($1, 4) + 0] = ($3 > half); found++}
+    END {
+        if (found != 9) {print "error: " found " of 9 gate measures" > "/dev/stderr"; exit 1}
+        first = -1
+        for (k = 0; k < 9; k++) {
+            if (bit[k] && first < 0) first = k
+            if (first >= 0 && !bit[k]) {print "error: the gate counts out of order" > "/dev/stderr"; exit 1}
+        }
+        if (first <= 0) {print "error: the gate threshold lies outside -40 to 40 ps" > "/dev/stderr"; exit 1}
+        printf "%.1f\n", -40 + 10 * first - 5
+    }' gate/gate.log) || exit 1
+echo "gate_setup_ps = $gate_setup" > gate/gate.txt
+echo "model: counter gate setup $gate_setup ps" >&2
+
+# Take the noise figures from the noise bench where it exists
+noise_args=()
+if [ -f "$ROOT/benches/noise.sh" ]; then
+    echo "model: running the noise bench" >&2
+    in_folder noise bash "$ROOT/benches/noise.sh" || exit 1
+    noise_args=(--noise noise/out.txt)
+else
+    echo "model: benches/noise.sh does not exist yet, so the model has no device noise and jitter is not estimated" >&2
+fi
+
+# Fit the model
+echo "model: fitting the model at $SIGNOFF_CORNER" >&2
+delays=()
+for trim in "${TRIMS[@]}"; do delays+=(--delays "$trim:tdc_trim$trim/tdc_trim$trim.txt.delays"); done
+"$MODEL" fit --corner "$SIGNOFF_CORNER" --fref $FREF --dco dco/dco_coarse.txt --dco dco_fine/dco_fine.txt \
+    --tdc tdc_trim32/tdc_trim32.txt "${delays[@]}" --counter gate/gate.txt "${noise_args[@]}" \
+    --out params.txt > fit.txt 2> fit.log || { cat fit.log >&2; echo "error: the fit failed" >&2; exit 1; }
+cat fit.log >&2
+sed 's/^/model: fit: /' fit.txt >&2
+
+# Run each model case, keeping going after a failure so every figure prints
+failed=()
+run_case() {
+    local name=$1
+    shift
+    echo "model: running $name" >&2
+    if "$MODEL" "$@" --params params.txt > "$name.txt" 2> "$name.log"; then
+        grep -v '^cpu_seconds' "$name.txt" | grep ' = ' || true
+    else
+        failed+=("$name")
+        echo "error: the model's $name case failed: $(grep 'error:' "$name.log" | tail -n 1)" >&2
+    fi
+}
+run_case cold cold
+if [ ${#noise_args[@]} -gt 0 ]; then
+    run_case bandwidth bandwidth
+    run_case jitter jitter
+else
+    run_case bandwidth bandwidth --noise off
+    failed+=(bandwidth jitter)
+    echo "error: bandwidth and peaking need every noise source on, and jitter needs the noise figures" >&2
+fi
+run_case calfail calfail
+
+# Report the CPU time, ngspice and model together
+#   The second line of times holds the children's user and system time.
+model_seconds=$(cat ./*.txt 2>/dev/null | awk '$1 == "cpu_seconds" {s += $3} END {printf "%.2f", s}')
+cpu_minutes=$(times | tail -n 1 | awk '{
+    n = split($1 " " $2, parts, " ")
+    total = 0
+    for (i = 1; i <= n; i++) {
+        split(parts[i], ms, "m"); sub("s", "", ms[2]); total += ms[1] * 60 + ms[2]
+    }
+    printf "%.2f", total / 60
+}')
+echo "model_cpu_minutes = $(awk -v s="$model_seconds" 'BEGIN {printf "%.2f", s / 60}')"
+echo "cpu_minutes = $cpu_minutes"
+echo "bench_minutes = $(awk -v s=$((SECONDS - start_seconds)) 'BEGIN {printf "%.2f", s / 60}')"
+
+if [ ${#failed[@]} -gt 0 ]; then
+    echo "error: failed: ${failed[*]}" >&2
+    exit 1
+fi

@@ -1,0 +1,86 @@
+* Counter gate timing
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/circuits/counter.sp
+.options method=trap chgtol=1e-16 trtol=1
+
+* Supply and clear
+Vdd vdd 0 {vdd}
+Vclr clr_source 0 pwl(0 {vdd} 300p {vdd} 325p 0)
+Rclr clr_source clr 100
+
+* Nine counters, each with its own enable rising through 100 ohm at 600 ps
+* and one clock pulse whose falling edge comes 40 ps before to 40 ps after it
+Ven0 en0_source 0 pwl(0 0 587.5p 0 612.5p {vdd})
+Ren0 en0_source en0 100
+Vclk0 clk0_source 0 pwl(0 0 397.5p 0 422.5p {vdd} 547.5p {vdd} 572.5p 0)
+Rclk0 clk0_source clk0 100
+Xcounter0 clk0 en0 clr c0_q0 c0_q1 c0_q2 c0_q3 c0_q4 c0_q5 c0_q6 c0_q7 c0_q8 c0_q9 c0_q10 c0_q11 vdd 0 counter
+Cload0 c0_q0 0 1f
+Ven1 en1_source 0 pwl(0 0 587.5p 0 612.5p {vdd})
+Ren1 en1_source en1 100
+Vclk1 clk1_source 0 pwl(0 0 407.5p 0 432.5p {vdd} 557.5p {vdd} 582.5p 0)
+Rclk1 clk1_source clk1 100
+Xcounter1 clk1 en1 clr c1_q0 c1_q1 c1_q2 c1_q3 c1_q4 c1_q5 c1_q6 c1_q7 c1_q8 c1_q9 c1_q10 c1_q11 vdd 0 counter
+Cload1 c1_q0 0 1f
+Ven2 en2_source 0 pwl(0 0 587.5p 0 612.5p {vdd})
+Ren2 en2_source en2 100
+Vclk2 clk2_source 0 pwl(0 0 417.5p 0 442.5p {vdd} 567.5p {vdd} 592.5p 0)
+Rclk2 clk2_source clk2 100
+Xcounter2 clk2 en2 clr c2_q0 c2_q1 c2_q2 c2_q3 c2_q4 c2_q5 c2_q6 c2_q7 c2_q8 c2_q9 c2_q10 c2_q11 vdd 0 counter
+Cload2 c2_q0 0 1f
+Ven3 en3_source 0 pwl(0 0 587.5p 0 612.5p {vdd})
+Ren3 en3_source en3 100
+Vclk3 clk3_source 0 pwl(0 0 427.5p 0 452.5p {vdd} 577.5p {vdd} 602.5p 0)
+Rclk3 clk3_source clk3 100
+Xcounter3 clk3 en3 clr c3_q0 c3_q1 c3_q2 c3_q3 c3_q4 c3_q5 c3_q6 c3_q7 c3_q8 c3_q9 c3_q10 c3_q11 vdd 0 counter
+Cload3 c3_q0 0 1f
+Ven4 en4_source 0 pwl(0 0 587.5p 0 612.5p {vdd})
+Ren4 en4_source en4 100
+Vclk4 clk4_source 0 pwl(0 0 437.5p 0 462.5p {vdd} 587.5p {vdd} 612.5p 0)
+Rclk4 clk4_source clk4 100
+Xcounter4 clk4 en4 clr c4_q0 c4_q1 c4_q2 c4_q3 c4_q4 c4_q5 c4_q6 c4_q7 c4_q8 c4_q9 c4_q10 c4_q11 vdd 0 counter
+Cload4 c4_q0 0 1f
+Ven5 en5_source 0 pwl(0 0 587.5p 0 612.5p {vdd})
+Ren5 en5_source en5 100
+Vclk5 clk5_source 0 pwl(0 0 447.5p 0 472.5p {vdd} 597.5p {vdd} 622.5p 0)
+Rclk5 clk5_source clk5 100
+Xcounter5 clk5 en5 clr c5_q0 c5_q1 c5_q2 c5_q3 c5_q4 c5_q5 c5_q6 c5_q7 c5_q8 c5_q9 c5_q10 c5_q11 vdd 0 counter
+Cload5 c5_q0 0 1f
+Ven6 en6_source 0 pwl(0 0 587.5p 0 612.5p {vdd})
+Ren6 en6_source en6 100
+Vclk6 clk6_source 0 pwl(0 0 457.5p 0 482.5p {vdd} 607.5p {vdd} 632.5p 0)
+Rclk6 clk6_source clk6 100
+Xcounter6 clk6 en6 clr c6_q0 c6_q1 c6_q2 c6_q3 c6_q4 c6_q5 c6_q6 c6_q7 c6_q8 c6_q9 c6_q10 c6_q11 vdd 0 counter
+Cload6 c6_q0 0 1f
+Ven7 en7_source 0 pwl(0 0 587.5p 0 612.5p {vdd})
+Ren7 en7_source en7 100
+Vclk7 clk7_source 0 pwl(0 0 467.5p 0 492.5p {vdd} 617.5p {vdd} 642.5p 0)
+Rclk7 clk7_source clk7 100
+Xcounter7 clk7 en7 clr c7_q0 c7_q1 c7_q2 c7_q3 c7_q4 c7_q5 c7_q6 c7_q7 c7_q8 c7_q9 c7_q10 c7_q11 vdd 0 counter
+Cload7 c7_q0 0 1f
+Ven8 en8_source 0 pwl(0 0 587.5p 0 612.5p {vdd})
+Ren8 en8_source en8 100
+Vclk8 clk8_source 0 pwl(0 0 477.5p 0 502.5p {vdd} 627.5p {vdd} 652.5p 0)
+Rclk8 clk8_source clk8 100
+Xcounter8 clk8 en8 clr c8_q0 c8_q1 c8_q2 c8_q3 c8_q4 c8_q5 c8_q6 c8_q7 c8_q8 c8_q9 c8_q10 c8_q11 vdd 0 counter
+Cload8 c8_q0 0 1f
+
+.tran 1p 1.2n
+.control
+run
+meas tran bit0 find v(c0_q0) at=1150p
+meas tran bit1 find v(c1_q0) at=1150p
+meas tran bit2 find v(c2_q0) at=1150p
+meas tran bit3 find v(c3_q0) at=1150p
+meas tran bit4 find v(c4_q0) at=1150p
+meas tran bit5 find v(c5_q0) at=1150p
+meas tran bit6 find v(c6_q0) at=1150p
+meas tran bit7 find v(c7_q0) at=1150p
+meas tran bit8 find v(c8_q0) at=1150p
+let last = time[length(time) - 1]
+if last >= 1.2e-9 * 0.999999
+  echo "reached = 1"
+end
+.endc
+.end
