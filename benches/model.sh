@@ -143,12 +143,12 @@ run_case calfail calfail
 
 # Report the CPU time, ngspice and model together
 #   The second line of times holds the children's user and system time.
-model_seconds=$(cat ./*.txt 2>/dev/null | awk '$1 == "cpu_seconds" {s += $3} END {printf "%.2f", s}')
-cpu_minutes=$(times | tail -n 1 | awk '{
-    n = split($1 " " $2, parts, " ")
+model_seconds=$(cat fit.txt cold.txt bandwidth.txt jitter.txt calfail.txt 2>/dev/null | awk '$1 == "cpu_seconds" {s += $3} END {printf "%.2f", s}')
+times > times.txt
+cpu_minutes=$(tail -n 1 times.txt | awk '{
     total = 0
-    for (i = 1; i <= n; i++) {
-        split(parts[i], ms, "m"); sub("s", "", ms[2]); total += ms[1] * 60 + ms[2]
+    for (i = 1; i <= 2; i++) {
+        split($i, parts, "m"); sub("s", "", parts[2]); total += parts[1] * 60 + parts[2]
     }
     printf "%.2f", total / 60
 }')

@@ -107,16 +107,26 @@ Response response(const std::vector<double>& frequency_hz, const std::vector<dou
     throw ModelError("the transfer never falls below -3 dB in the measured range");
 }
 
-double least(const std::vector<double>& values)
+size_t index_of_least(const std::vector<double>& values)
 {
     if (values.empty()) throw ModelError("no values to pick the least of");
-    return *std::min_element(values.begin(), values.end());
+    return size_t(std::min_element(values.begin(), values.end()) - values.begin());
+}
+
+size_t index_of_greatest(const std::vector<double>& values)
+{
+    if (values.empty()) throw ModelError("no values to pick the greatest of");
+    return size_t(std::max_element(values.begin(), values.end()) - values.begin());
+}
+
+double least(const std::vector<double>& values)
+{
+    return values[index_of_least(values)];
 }
 
 double greatest(const std::vector<double>& values)
 {
-    if (values.empty()) throw ModelError("no values to pick the greatest of");
-    return *std::max_element(values.begin(), values.end());
+    return values[index_of_greatest(values)];
 }
 
 } // namespace rinwin

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <complex>
+#include <cstddef>
 #include <vector>
 
 namespace rinwin {
@@ -19,7 +20,9 @@ struct Response {
 };
 Response response(const std::vector<double>& frequency_hz, const std::vector<double>& gain_db);
 
-// Smallest and largest of a set, refusing an empty one
+// Smallest and largest of a set and where they are, refusing an empty set
+size_t index_of_least(const std::vector<double>& values);
+size_t index_of_greatest(const std::vector<double>& values);
 double least(const std::vector<double>& values);
 double greatest(const std::vector<double>& values);
 

@@ -2,6 +2,7 @@
 #include "loop/loop_model.hpp"
 
 #include "loop/control.hpp"
+#include "loop/counter.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -17,14 +18,7 @@ constexpr int codes = 52;
 uint64_t thermometer(int q)
 {
     q = std::clamp(q, 0, codes);
-    return q == 64 ? ~0ull : (1ull << q) - 1;
-}
-
-long floor_div(long value, long divisor)
-{
-    long quotient = value / divisor;
-    if ((value % divisor != 0) && ((value < 0) != (divisor < 0))) --quotient;
-    return quotient;
+    return (1ull << q) - 1;
 }
 
 } // namespace
@@ -257,8 +251,7 @@ void LoopModel::gate_edge()
 {
     bool open = outputs_.div_en && outputs_.count_en && !outputs_.count_clr;
     if (gate_open_ && !open) {
-        long edges = long(std::floor(phase_) - divider_origin_);
-        if (edges >= 1 && (edges - 1) % divide_by_ < divide_by_ / 2) count_ = (count_ + 1) & 0xfff;
+        if (divided_high(phase_, divider_origin_, divide_by_)) count_ = (count_ + 1) & 0xfff;
     }
     if (outputs_.div_en && !divider_on_) divider_origin_ = std::floor(phase_);
     divider_on_ = outputs_.div_en;
@@ -273,11 +266,7 @@ void LoopModel::advance_to(double time_ps)
     if (time_ps < time_ps_ - 1e-6) throw ModelError("model event out of order");
     double next = phase_ + frequency_hz_ * (time_ps - time_ps_) * 1e-12;
     if (gate_open_) {
-        double fall = divider_origin_ + 1.0 + divide_by_ / 2;
-        long low = long(std::floor(phase_ - fall));
-        long high = long(std::floor(next - fall));
-        long edges = floor_div(high, divide_by_) - floor_div(low, divide_by_);
-        count_ = int((count_ + edges) & 0xfff);
+        count_ = int((count_ + divided_falls(phase_, next, divider_origin_, divide_by_)) & 0xfff);
     }
     phase_ = next;
     time_ps_ = time_ps;
@@ -352,6 +341,7 @@ void LoopModel::run(long cycles)
         row.q = q;
         row.k = applied_.dither;
         row.sign = sign;
+        row.sign_seen = sign_seen;
         row.trim = applied_.trim;
 
         // Control edge, then the codes and the gates in time order

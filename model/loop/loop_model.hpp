@@ -103,7 +103,7 @@ struct WarmStart {
     void save_hex(const std::string& path) const;
 };
 
-// Test-case knobs, all off by default
+// Test-case knobs, all off by default, acting from the next code change
 struct Knobs {
     bool hold_fine = false;     // the DCO keeps the fine code held at the time this is set
     int sign_delay = 0;         // reference cycles of delay on the sign decision
@@ -124,6 +124,7 @@ struct CycleTrace {
     int q;
     int k;               // dither code of this window
     bool sign;           // DCO edge before ref_clk
+    bool sign_seen;      // sign as the control was given it
     int band;
     int fine;
     int trim;

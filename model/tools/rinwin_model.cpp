@@ -346,8 +346,8 @@ int cold(const Options& options)
     int limit = options.integer("max-cycles", 5000);
     int low = options.integer("n-low", 12), high = options.integer("n-high", 24);
     int phases = options.integer("phases", 8);
-    double worst = -1;
-    int worst_n = 0, worst_phase = 0;
+    std::vector<double> times;
+    std::vector<std::pair<int, int>> cases;
     for (int n = low; n <= high; ++n) {
         for (int phase = 0; phase < phases; ++phase) {
             LoopModel model(p, uint64_t(1000 + n * 16 + phase));
@@ -367,19 +367,16 @@ int cold(const Options& options)
                 fail("N = " + std::to_string(n) + ", start phase " + std::to_string(phase) + " did not lock in " +
                      std::to_string(limit) + " cycles (STATUS " + std::to_string(status) + ")");
             }
-            double microseconds = locked / p.reference_hz * 1e6;
+            times.push_back(locked / p.reference_hz * 1e6);
+            cases.emplace_back(n, phase);
             std::fprintf(stderr, "cold: N = %d, phase %d/%d, locked after %ld cycles (%.3f us)\n", n, phase, phases,
-                         locked, microseconds);
-            if (microseconds > worst) {
-                worst = microseconds;
-                worst_n = n;
-                worst_phase = phase;
-            }
+                         locked, times.back());
         }
     }
-    print("lock_time_us", worst);
-    print("lock_time_worst_n", worst_n, "%.0f");
-    print("lock_time_worst_phase", worst_phase, "%.0f");
+    size_t worst = index_of_greatest(times);
+    print("lock_time_us", times[worst]);
+    print("lock_time_worst_n", cases[worst].first, "%.0f");
+    print("lock_time_worst_phase", cases[worst].second, "%.0f");
     return 0;
 }
 
@@ -429,11 +426,11 @@ int bandwidth(const Options& options)
     int settle = options.integer("settle", 600);
     double amplitude = options.number("amplitude-ps", 0.8 * p.tau_ps() / 4.0);
     if (amplitude >= p.tau_ps() / 4.0) fail("the modulation must stay below tau/4");
-    const double targets_mhz[] = {0.3, 0.6, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0, 16.0, 24.0};
+    const double targets_mhz[] = {0.3, 0.6, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0, 16.0, 24.0,
+                                  32.0, 48.0, 64.0, 96.0};
 
     std::vector<double> bandwidths, peakings;
-    double least_bw = 0, greatest_bw = 0, worst_peaking = 0;
-    std::string least_case, greatest_case, peaking_case;
+    std::vector<std::string> labels;
     for (int n = low; n <= high; ++n) {
         for (int half = 0; half < 2; ++half) {
             WarmStart start = warm_codes(p, n);
@@ -471,18 +468,7 @@ int bandwidth(const Options& options)
                          result.bandwidth_hz / 1e6, result.peaking_db);
             bandwidths.push_back(result.bandwidth_hz / 1e6);
             peakings.push_back(result.peaking_db);
-            if (bandwidths.size() == 1 || result.bandwidth_hz / 1e6 < least_bw) {
-                least_bw = result.bandwidth_hz / 1e6;
-                least_case = label;
-            }
-            if (bandwidths.size() == 1 || result.bandwidth_hz / 1e6 > greatest_bw) {
-                greatest_bw = result.bandwidth_hz / 1e6;
-                greatest_case = label;
-            }
-            if (peakings.size() == 1 || result.peaking_db > worst_peaking) {
-                worst_peaking = result.peaking_db;
-                peaking_case = label;
-            }
+            labels.push_back(label);
         }
     }
     std::string suffix = noise ? "" : "_noiseless";
@@ -490,8 +476,9 @@ int bandwidth(const Options& options)
     print("bandwidth_max_mhz" + suffix, greatest(bandwidths));
     print("peaking_max_db" + suffix, greatest(peakings));
     print("modulation_ps", amplitude);
-    std::fprintf(stderr, "bandwidth: least %s, greatest %s, worst peaking %s\n", least_case.c_str(),
-                 greatest_case.c_str(), peaking_case.c_str());
+    std::fprintf(stderr, "bandwidth: least %s, greatest %s, worst peaking %s\n",
+                 labels[index_of_least(bandwidths)].c_str(), labels[index_of_greatest(bandwidths)].c_str(),
+                 labels[index_of_greatest(peakings)].c_str());
     return 0;
 }
 

@@ -1,0 +1,132 @@
+// Loop model fit and command tests
+#include "test_loop_check.hpp"
+
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <sstream>
+#include <sys/stat.h>
+#include <sys/wait.h>
+
+using namespace rinwin;
+
+namespace {
+
+std::string tool, cases, work;
+
+struct Result {
+    int status;
+    std::map<std::string, double> figures;
+};
+
+// Run the tool and read its "name = value" lines
+Result run(const std::string& arguments)
+{
+    std::string command = tool + " " + arguments + " 2> " + work + "/stderr.txt";
+    Result result{-1, {}};
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe) return result;
+    char line[512];
+    while (std::fgets(line, sizeof line, pipe)) {
+        std::istringstream fields(line);
+        std::string name, equals;
+        double value;
+        if (fields >> name >> equals >> value && equals == "=") result.figures[name] = value;
+    }
+    int status = pclose(pipe);
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return result;
+}
+
+std::string fit_arguments(const std::map<std::string, std::string>& replace = {})
+{
+    std::map<std::string, std::string> files = {
+        {"dco", "fit_dco.txt"}, {"tdc", "fit_transfer.txt"}, {"trim0", "fit_trim0.delays"},
+        {"trim63", "fit_trim63.delays"}, {"counter", "fit_counter.txt"}, {"noise", "fit_noise.txt"}};
+    for (const auto& [key, file] : replace) files[key] = file;
+    return "fit --corner test --dco " + cases + "/" + files["dco"] + " --tdc " + cases + "/" + files["tdc"] +
+           " --delays 0:" + cases + "/" + files["trim0"] + " --delays 63:" + cases + "/" + files["trim63"] +
+           " --counter " + cases + "/" + files["counter"] + " --noise " + cases + "/" + files["noise"] +
+           " --out " + work + "/params.txt";
+}
+
+} // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 4) return 2;
+    tool = argv[1];
+    cases = argv[2];
+    work = argv[3];
+    mkdir(work.c_str(), 0755);
+
+    // Fit from the known block figures
+    check::section("fit");
+    Result fitted = run(fit_arguments());
+    check::expect(fitted.status == 0, "fit runs");
+    check::near(fitted.figures["tau_ps"], 12.0, 1e-6, "tau from the transfer");
+    check::near(fitted.figures["window_trim0_ps"], 450.0, 1e-6, "d at trim 0 from ref_clk");
+    check::near(fitted.figures["window_lsb_ps"], 8.0, 1e-6, "trim LSB");
+    check::near(fitted.figures["ctl_delay_ps"], 2000.0, 1e-6, "ctl_clk from ref_clk");
+    check::near(fitted.figures["dither_step_ps"], 3.0, 1e-6, "dither step defaults to tau/4");
+    check::near(fitted.figures["noise_known"], 1.0, 0, "noise figures taken");
+
+    Parameters parameters = Parameters::load(work + "/params.txt");
+    check::near(parameters.dco_hz(0, 512), 4.0e9, 1.0, "DCO point kept");
+    check::near(parameters.dco_hz(8, 1023), 3.8e9, 1.0, "DCO point kept");
+    check::near(parameters.code_edge_ps[0], 21.0, 1e-6, "first edge, on the 1 ps grid");
+    check::near(parameters.code_edge_ps[2] - parameters.code_edge_ps[1], 14.0, 1e-6, "even code width kept");
+    check::near(parameters.code_edge_ps[3] - parameters.code_edge_ps[2], 10.0, 1e-6, "odd code width kept");
+    check::near(parameters.gate_delay_ps, parameters.code_delay_ps + 25.0, 1e-9, "gate delay adds the setup");
+    check::near(parameters.dco_white_pn_dbc, -100.0, 0, "white phase noise");
+    check::near(parameters.aperture_jitter_fs, 250.0, 0, "aperture jitter");
+
+    // Broken inputs
+    check::section("broken inputs");
+    check::expect(run(fit_arguments({{"dco", "no_such_file.txt"}})).status != 0, "missing DCO file fails");
+    check::expect(run(fit_arguments({{"dco", "fit_dco_garbled.txt"}})).status != 0, "garbled DCO file fails");
+    check::expect(run(fit_arguments({{"tdc", "fit_transfer_falling.txt"}})).status != 0, "falling transfer fails");
+    check::expect(run(fit_arguments({{"tdc", "fit_transfer_short.txt"}})).status != 0, "transfer short of 52 fails");
+    check::expect(run(fit_arguments({{"trim0", "fit_delays_missing.delays"}})).status != 0, "delays without d fail");
+    check::expect(run(fit_arguments({{"noise", "fit_noise_garbled.txt"}})).status != 0, "garbled noise fails");
+    check::expect(run(fit_arguments({{"noise", "fit_noise_missing.txt"}})).status != 0, "incomplete noise fails");
+    check::expect(run("fit --corner test --out " + work + "/none.txt").status != 0, "fit without inputs fails");
+
+    // Warm-start files
+    check::section("warm start files");
+    WarmStart start = WarmStart::load_hex(cases + "/warm_ok.hex");
+    check::expect(start.n == 16 && start.band == 4 && start.fine == 500 && start.integrator == 0x7d00, "codes read");
+    check::expect(start.trim == 11 && start.period == 0x53 && start.target == 0x35 && start.gain == 0x99, "words read");
+    start.save_hex(work + "/round.hex");
+    WarmStart again = WarmStart::load_hex(work + "/round.hex");
+    check::expect(again.fine == start.fine && again.gain == start.gain, "round trip");
+    check::model_fails([&] { WarmStart::load_hex(cases + "/warm_short.hex"); }, "short warm start");
+    check::model_fails([&] { WarmStart::load_hex(cases + "/warm_garbled.hex"); }, "garbled warm start");
+    check::model_fails([&] { WarmStart::load_hex(cases + "/no_such_file.hex"); }, "missing warm start");
+
+    // Commands that can't judge their case fail and print no figure
+    check::section("refusals");
+    std::string params = " --params " + cases + "/params_ok.txt";
+    Result cold = run("cold" + params + " --n-low 25 --n-high 25 --phases 1");
+    check::expect(cold.status != 0 && !cold.figures.count("lock_time_us"), "cold start at N = 25 fails");
+    Result calfail = run("calfail" + params + " --n 25");
+    check::expect(calfail.status != 0 && !calfail.figures.count("calibration_failure_flagged"),
+                  "calibration case at N = 25 fails");
+    Result jitter = run("jitter" + params);
+    check::expect(jitter.status != 0 && !jitter.figures.count("jitter_rms_ps"), "jitter without noise figures fails");
+    Result bandwidth = run("bandwidth" + params + " --n-low 16 --n-high 16");
+    check::expect(bandwidth.status != 0 && !bandwidth.figures.count("bandwidth_min_mhz"),
+                  "bandwidth with noise but no figures fails");
+    check::expect(run("step" + params + " --hex " + cases + "/warm_garbled.hex").status != 0, "step from a garbled start fails");
+
+    // Step from a warm start prints its start phase
+    check::section("step");
+    Result step = run("step" + params + " --hex " + cases + "/warm_ok.hex --start-ps -12 --cycles 4 --out " + work + "/settled.hex");
+    check::expect(step.status == 0, "step runs");
+    check::near(step.figures["phase_cycle01_ps"], -12.0, 1e-3, "first phase is the start");
+    check::expect(step.figures.count("phase_cycle04_ps") == 1 && step.figures.count("phase_cycle05_ps") == 0, "one phase a cycle");
+    WarmStart settled = WarmStart::load_hex(work + "/settled.hex");
+    check::expect(settled.n == 16 && settled.period == 0x53, "settled warm start written");
+
+    return check::finish("loop fit");
+}
