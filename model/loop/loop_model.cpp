@@ -109,13 +109,16 @@ void LoopModel::warm_start(const WarmStart& start)
 {
     reset();
 
-    // Write the codes, then enable a held warm start
-    const std::pair<int, int> words[] = {{BAND, start.band},     {FINE, start.fine},     {INTEGRATOR, start.integrator},
-                                         {TRIM, start.trim},     {PERIOD, start.period}, {TARGET, start.target},
-                                         {GAIN, start.gain},     {LOOP, start.loop}};
-    for (const auto& [address, value] : words) write_register(address, uint16_t(value));
-    if (has_dither_port()) write_register(DITHER, uint16_t(start.dither));
+    // Set N with the control disabled, because a write that changes N clears warm
     uint16_t control_word = uint16_t((start.n & 0x1f) << 4 | 0x5);
+    write_register(CTRL, uint16_t((start.n & 0x1f) << 4));
+
+    // Write the codes, then enable a held warm start
+    std::vector<std::pair<int, int>> words = {{BAND, start.band},     {FINE, start.fine},     {INTEGRATOR, start.integrator},
+                                              {TRIM, start.trim},     {PERIOD, start.period}, {TARGET, start.target},
+                                              {GAIN, start.gain},     {LOOP, start.loop}};
+    if (has_dither_port()) words.emplace_back(DITHER, start.dither);
+    for (const auto& [address, value] : words) write_register(address, uint16_t(value));
     write_register(CTRL, control_word | 0x8);
     clock_control(int(writes_.size()));
 

@@ -95,10 +95,10 @@ struct WarmStart {
     int period = 0;
     int target = 0;
     int gain = 0;
-    int loop = 0;
+    int loop = 0x10;
     int dither = 4;
 
-    // Read and write the transistor loop harness's warm.hex
+    // Read and write the transistor loop harness's warm.hex, whose DITHER word may be left out
     static WarmStart load_hex(const std::string& path);
     void save_hex(const std::string& path) const;
 };

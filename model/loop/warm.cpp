@@ -14,9 +14,10 @@ namespace {
     throw ModelError(message);
 }
 
-// Register limits, in the harness's word order
-constexpr int words = 9;
-constexpr int limits[words] = {24, 127, 1023, 0xffff, 63, 255, 255, 0xffff, 15};
+// Register limits, in the harness's word order, DITHER last and optional
+constexpr int words = 10;
+constexpr int required_words = 9;
+constexpr int limits[words] = {24, 127, 1023, 0xffff, 63, 255, 255, 0xffff, 31, 255};
 
 } // namespace
 
@@ -35,8 +36,9 @@ WarmStart WarmStart::load_hex(const std::string& path)
             fail(path + ": not a hex word: '" + word + "'");
         values.push_back(int(std::stoul(word, nullptr, 16)));
     }
-    if (values.size() != words) fail(path + ": expected " + std::to_string(words) + " words");
-    for (int i = 0; i < words; ++i)
+    if (values.size() != words && values.size() != required_words)
+        fail(path + ": expected " + std::to_string(required_words) + " or " + std::to_string(words) + " words");
+    for (size_t i = 0; i < values.size(); ++i)
         if (values[i] > limits[i]) fail(path + ": word " + std::to_string(i) + " out of range");
     if (values[0] < 12) fail(path + ": N below 12");
     WarmStart start;
@@ -49,12 +51,13 @@ WarmStart WarmStart::load_hex(const std::string& path)
     start.target = values[6];
     start.gain = values[7];
     start.loop = values[8];
+    if (values.size() == words) start.dither = values[9];
     return start;
 }
 
 void WarmStart::save_hex(const std::string& path) const
 {
-    const int values[words] = {n, band, fine, integrator, trim, period, target, gain, loop};
+    const int values[words] = {n, band, fine, integrator, trim, period, target, gain, loop, dither};
     for (int i = 0; i < words; ++i)
         if (values[i] < 0 || values[i] > limits[i]) fail("warm start word " + std::to_string(i) + " out of range");
     std::ofstream out(path);
@@ -121,11 +124,12 @@ WarmStart warm_codes(const Parameters& parameters, int n, double target_shift_co
     // The mean code sits half a code below the edge position
     start.period = int(std::lround(4.0 * period_ps / p.tau_ps()));
     start.target = int(std::lround(4.0 * (aligned - 0.5 + target_shift_codes)));
-    start.loop = 0;
-    start.dither = 4;
+    start.loop = 0x10;
+    start.dither = int(std::lround(16.0 * p.dither_step_ps / p.tau_ps()));
     if (start.period < 32 || start.period > 255) fail("P outside 8 to 63 codes");
     if (start.target < 0 || start.target > 255) fail("q* outside its register");
     if (start.gain < 1 || start.gain > 0xffff) fail("K outside its register");
+    if (start.dither < 0 || start.dither > 255) fail("s outside its register");
     return start;
 }
 

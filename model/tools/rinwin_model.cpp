@@ -321,7 +321,8 @@ int step(const Options& options)
         settled.period = model.read_register(PERIOD);
         settled.target = model.read_register(TARGET);
         settled.gain = model.read_register(GAIN);
-        settled.loop = model.read_register(LOOP) & 0xf;
+        settled.loop = model.read_register(LOOP) & 0x1f;
+        if (LoopModel::has_dither_port()) settled.dither = model.read_register(DITHER) & 0xff;
         settled.save_hex(options.get("out"));
         print("settled_fine", settled.fine, "%.0f");
         print("settled_phase_ps", model.trace().back().phase_ps, "%.3f");
