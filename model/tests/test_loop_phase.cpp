@@ -1,6 +1,8 @@
 // Loop model phase integration tests
 #include "test_loop_check.hpp"
 
+#include "loop/analysis.hpp"
+
 #include <cmath>
 
 using namespace rinwin;
@@ -99,6 +101,57 @@ int main(int argc, char** argv)
         check::near(first, second, 0.0, "same seed, same phase");
         double drift = (16.0 / expected_hz - 4e-9) * 1e12;
         check::expect(std::fabs(first - 199 * drift) > 0.01, "noise moves the phase off its noiseless drift");
+    }
+
+    // White FM at -100 dBc/Hz from 1 MHz off 6 GHz has h0 = 5.556e-18 /Hz, so
+    // 40 cycles (160 ns) move the edge by sqrt(h0 * 160 ns / 2) = 0.6667 ps rms.
+    // Steps of one cycle straddle two noise draws, so the test takes blocks of 40.
+    check::section("white frequency noise");
+    {
+        Parameters noisy = Parameters::load(cases + "/params_noise.txt");
+        noisy.dco_white_pn_dbc = -100.0;
+        noisy.dco_flicker_corner_hz = 0.0;
+        noisy.ref_buffer_jitter_fs = noisy.aperture_jitter_fs = noisy.tdc_jitter_fs = 0.0;
+        LoopModel model(noisy, 11);
+        model.warm_start(check::held_start());
+        model.knobs().hold_fine = true;
+        model.set_noise(true);
+        model.set_start_phase(0.0);
+        model.run(40001);
+        const auto& trace = model.trace();
+        double period_ps = 1e12 / expected_hz;
+        double drift = (16.0 / expected_hz - 4e-9) * 1e12;
+        double sum_squares = 0;
+        int blocks = 0;
+        for (size_t i = 40; i < trace.size(); i += 40, ++blocks) {
+            double step = trace[i].phase_ps - trace[i - 40].phase_ps - 40 * drift;
+            step -= period_ps * std::round(step / period_ps);
+            sum_squares += step * step;
+        }
+        check::near(std::sqrt(sum_squares / blocks), 0.6667, 0.05, "edge movement over 40 cycles");
+    }
+
+    // Flicker FM with a 1 MHz corner gives S_y = h0 (1 + 1 MHz / f), so the
+    // fractional frequency from 10 kHz to 1 MHz has h0 (1 MHz ln 100 + 0.99 MHz)
+    check::section("flicker frequency noise");
+    {
+        Parameters noisy = Parameters::load(cases + "/params_noise.txt");
+        noisy.dco_white_pn_dbc = -100.0;
+        noisy.dco_flicker_corner_hz = 1e6;
+        noisy.ref_buffer_jitter_fs = noisy.aperture_jitter_fs = noisy.tdc_jitter_fs = 0.0;
+        LoopModel model(noisy, 12);
+        model.warm_start(check::held_start());
+        model.knobs().hold_fine = true;
+        model.set_noise(true);
+        model.set_start_phase(0.0);
+        model.run(2);
+        model.clear_trace();
+        model.run(1 << 17);
+        std::vector<double> fraction;
+        for (const auto& row : model.trace()) fraction.push_back(row.dco_hz / expected_hz - 1.0);
+        double h0 = 2.0 * 1e-10 * 1e12 / 36e18;
+        double expected = std::sqrt(h0 * (1e6 * std::log(100.0) + 0.99e6));
+        check::near(band_rms(fraction, 250e6, 1e4, 1e6) / expected, 1.0, 0.2, "fractional frequency 10 kHz to 1 MHz");
     }
 
     return check::finish("loop phase");
