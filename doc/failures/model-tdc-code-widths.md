@@ -9,7 +9,9 @@ Cause: the TDC's codes alternate between 19.0 ps and 3.8 ps at tt (even and odd 
 7 ps apart). The four dither steps span 0.75 τ, about 8.5 ps, so around a wide code the dithered
 detector barely changes its reading, and around a narrow code it changes by a whole code for a few
 picoseconds. The small-signal detector gain, and with it the bandwidth, then depends on which code q*
-falls in.
+falls in. The same parameters with every code set to the mean width of 11.34 ps give 2.8 to 7.4 MHz
+without noise. The rest of that spread is the quantised loop without noise, which is why the
+bandwidth rows are measured with every noise source on.
 
 Fix: not made yet. The even and odd latch apertures must be brought together in the TDC, which is
 listed as tdc_dnl in the pending list. The model takes the measured code edges as they are, so the
