@@ -240,9 +240,17 @@ void LoopModel::apply_codes()
         held_fine_ = -1;
     }
     fine = std::clamp(fine, knobs_.fine_low, knobs_.fine_high);
+    int band = outputs_.band;
+    if (knobs_.hold_band) {
+        if (held_band_ < 0) held_band_ = applied_.band;
+        band = held_band_;
+    } else {
+        held_band_ = -1;
+    }
 
     applied_ = outputs_;
     applied_.fine = fine;
+    applied_.band = band;
     draw_noise();
     frequency_hz_ = std::max(0.0, code_frequency());
 }

@@ -106,6 +106,7 @@ struct WarmStart {
 // Test-case knobs, all off by default, acting from the next code change
 struct Knobs {
     bool hold_fine = false;     // the DCO keeps the fine code held at the time this is set
+    bool hold_band = false;     // and the band likewise
     int sign_delay = 0;         // reference cycles of delay on the sign decision
     double gain_scale = 1.0;    // scales the fine gain about mid-scale
     double residual = 0.0;      // DCO periods a reference cycle added to the DCO
@@ -208,6 +209,7 @@ private:
     bool rst_n_ = true;
     std::vector<bool> sign_queue_;
     int held_fine_ = -1;
+    int held_band_ = -1;
     mutable std::vector<double> frequency_table_;
 
     // Plant state, phase in DCO cycles

@@ -28,6 +28,7 @@ int main(int argc, char** argv)
         LoopModel model(parameters);
         model.warm_start(check::held_start());
         model.knobs().hold_fine = true;
+        model.knobs().hold_band = true;
         model.set_start_phase(10.0);
         model.run(20);
         check::near(model.dco_hz(), expected_hz, 1.0, "held DCO frequency");
@@ -46,6 +47,7 @@ int main(int argc, char** argv)
         LoopModel model(parameters);
         model.warm_start(check::held_start());
         model.knobs().hold_fine = true;
+        model.knobs().hold_band = true;
         model.set_start_phase(start);
         model.run(1);
         check::near(model.trace()[0].phase_ps, start, 1e-6, "start at " + std::to_string(start) + " ps");
@@ -57,6 +59,7 @@ int main(int argc, char** argv)
         LoopModel model(parameters);
         model.warm_start(check::held_start());
         model.knobs().hold_fine = true;
+        model.knobs().hold_band = true;
         model.knobs().residual = 0.01;
         model.set_start_phase(0.0);
         model.run(11);
@@ -74,6 +77,7 @@ int main(int argc, char** argv)
         LoopModel model(parameters);
         model.warm_start(check::held_start());
         model.knobs().hold_fine = true;
+        model.knobs().hold_band = true;
         model.set_modulation(2.0, 62.5e6);
         model.set_start_phase(0.0);
         model.run(3);
@@ -115,6 +119,7 @@ int main(int argc, char** argv)
         LoopModel model(noisy, 11);
         model.warm_start(check::held_start());
         model.knobs().hold_fine = true;
+        model.knobs().hold_band = true;
         model.set_noise(true);
         model.set_start_phase(0.0);
         model.run(40001);
@@ -142,6 +147,7 @@ int main(int argc, char** argv)
         LoopModel model(noisy, 12);
         model.warm_start(check::held_start());
         model.knobs().hold_fine = true;
+        model.knobs().hold_band = true;
         model.set_noise(true);
         model.set_start_phase(0.0);
         model.run(2);

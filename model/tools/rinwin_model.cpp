@@ -431,7 +431,15 @@ int bandwidth(const Options& options)
                                   32.0, 48.0, 64.0, 96.0};
 
     std::vector<double> bandwidths, peakings;
-    std::vector<std::string> labels;
+    std::vector<std::string> labels, unmeasured;
+
+    // Write every cycle for inspection when asked
+    FILE* trace_file = nullptr;
+    if (options.has("trace")) {
+        trace_file = std::fopen(options.get("trace").c_str(), "w");
+        if (!trace_file) fail("cannot write " + options.get("trace"));
+        std::fprintf(trace_file, "# n half modulation_hz cycle reference_ps output_ps q k fine state locked\n");
+    }
     for (int n = low; n <= high; ++n) {
         for (int half = 0; half < 2; ++half) {
             WarmStart start = warm_codes(p, n);
@@ -451,6 +459,12 @@ int bandwidth(const Options& options)
                 model.run(settle + record);
                 std::vector<double> output, input;
                 const auto& trace = model.trace();
+                if (trace_file) {
+                    for (const auto& row : trace)
+                        std::fprintf(trace_file, "%d %d %.6g %ld %.4f %.4f %d %d %d %d %d\n", n, half, hz, row.cycle,
+                                     row.ref_ps - row.cycle * 1e12 / p.reference_hz, row.output_ps, row.q, row.k,
+                                     row.fine, row.state, row.locked ? 1 : 0);
+                }
                 for (size_t i = size_t(settle); i < trace.size(); ++i) {
                     output.push_back(trace[i].output_ps);
                     input.push_back(trace[i].ref_ps - trace[i].cycle * 1e12 / p.reference_hz);
@@ -464,13 +478,28 @@ int bandwidth(const Options& options)
             std::string label = "N = " + std::to_string(n) + (half ? ", q* half-integer" : ", q* whole");
             for (size_t i = 0; i < frequencies.size(); ++i)
                 std::fprintf(stderr, "bandwidth: %s, %.3f MHz, %.2f dB\n", label.c_str(), frequencies[i] / 1e6, gains[i]);
-            Response result = response(frequencies, gains);
+            Response result{};
+            try {
+                result = response(frequencies, gains);
+            } catch (const ModelError& error) {
+                std::fprintf(stderr, "bandwidth: %s: no -3 dB bandwidth, %s\n", label.c_str(), error.what());
+                unmeasured.push_back(label);
+                continue;
+            }
             std::fprintf(stderr, "bandwidth: %s: %.3f MHz, peaking %.2f dB\n", label.c_str(),
                          result.bandwidth_hz / 1e6, result.peaking_db);
             bandwidths.push_back(result.bandwidth_hz / 1e6);
             peakings.push_back(result.peaking_db);
             labels.push_back(label);
         }
+    }
+    if (trace_file) std::fclose(trace_file);
+
+    // Refuse the figures when any case gave no bandwidth
+    if (!unmeasured.empty()) {
+        std::string list;
+        for (const auto& label : unmeasured) list += (list.empty() ? "" : "; ") + label;
+        fail("no -3 dB bandwidth for " + std::to_string(unmeasured.size()) + " cases (" + list + ")");
     }
     std::string suffix = noise ? "" : "_noiseless";
     print("bandwidth_min_mhz" + suffix, least(bandwidths));
@@ -528,7 +557,7 @@ int main(int argc, char** argv)
             status = calfail(parse(argc, argv, 2, {"params", "n", "max-cycles", "noise"}));
         else if (command == "bandwidth")
             status = bandwidth(parse(argc, argv, 2, {"params", "noise", "n-low", "n-high", "record", "settle",
-                                                     "amplitude-ps"}));
+                                                     "amplitude-ps", "trace"}));
         else if (command == "jitter")
             status = jitter(parse(argc, argv, 2, {"params", "n", "record", "seed"}));
         else
