@@ -119,6 +119,20 @@ int main(int argc, char** argv)
                   "bandwidth with noise but no figures fails");
     check::expect(run("step" + params + " --hex " + cases + "/warm_garbled.hex").status != 0, "step from a garbled start fails");
 
+    // Cold starts lock, and the case with d held off centre stops with CAL_FAIL
+    check::section("model cases");
+    Result locked = run("cold" + params + " --n-low 15 --n-high 16 --phases 2");
+    check::expect(locked.status == 0, "cold starts at N = 15 and 16 lock");
+    check::expect(locked.figures["lock_time_us"] > 1.0 && locked.figures["lock_time_us"] < 20.0,
+                  "lock time between 1 and 20 us");
+    check::expect(locked.figures["lock_time_worst_n"] == 15 || locked.figures["lock_time_worst_n"] == 16,
+                  "worst case names its N");
+    Result failed = run("calfail" + params);
+    check::expect(failed.status == 0 && failed.figures["calibration_failure_flagged"] == 1,
+                  "calibration failure flagged");
+    check::expect((int(failed.figures["calibration_failure_status"]) & 0x3) == 0x2,
+                  "STATUS has cal_fail set and locked clear");
+
     // Step from a warm start prints its start phase
     check::section("step");
     Result step = run("step" + params + " --hex " + cases + "/warm_ok.hex --start-ps -12 --cycles 4 --out " + work + "/settled.hex");
