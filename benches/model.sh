@@ -143,7 +143,11 @@ run_case calfail calfail
 
 # Report the CPU time, ngspice and model together
 #   The second line of times holds the children's user and system time.
-model_seconds=$(cat fit.txt cold.txt bandwidth.txt jitter.txt calfail.txt 2>/dev/null | awk '$1 == "cpu_seconds" {s += $3} END {printf "%.2f", s}')
+model_seconds=0
+for name in fit cold bandwidth jitter calfail; do
+    [ -f "$name.txt" ] || continue
+    model_seconds=$(awk -v s="$model_seconds" '$1 == "cpu_seconds" {s += $3} END {printf "%.2f", s}' "$name.txt")
+done
 times > times.txt
 cpu_minutes=$(tail -n 1 times.txt | awk '{
     total = 0
