@@ -228,7 +228,10 @@ int fit(const Options& options)
         note("the tdc bench gives no sign balance point, so the model takes 0 ps");
     }
     p.sign_arm_ps = options.number("sign-arm-ps", p.sign_arm_ps);
-    p.code_delay_ps = options.number("code-delay-ps", p.code_delay_ps);
+    if (options.has("code-delay-ps"))
+        p.code_delay_ps = options.number("code-delay-ps");
+    else
+        note("no code-to-frequency delay given, so the model takes " + std::to_string(p.code_delay_ps) + " ps");
 
     // Counter gate, reached through the same drivers as the codes
     if (options.has("counter")) {
@@ -443,8 +446,16 @@ int bandwidth(const Options& options)
     for (int n = low; n <= high; ++n) {
         for (int half = 0; half < 2; ++half) {
             WarmStart start = warm_codes(p, n);
-            start.target = half ? (start.target / 4) * 4 + 2 : ((start.target + 2) / 4) * 4;
-            LoopModel model(p, uint64_t(2000 + n * 2 + half));
+            if (options.has("dither-codes")) start.dither = int(std::lround(16.0 * options.number("dither-codes")));
+
+            // Move q* to a whole or half-integer code, and the sign balance point with it,
+            // because the background alignment would otherwise pull q* back to the balance point
+            double natural = start.target / 4.0;
+            double chosen = half ? std::floor(natural) + 0.5 : std::round(natural);
+            Parameters shifted = p;
+            shifted.sign_balance_ps += (chosen - natural) * p.tau_ps();
+            start.target = int(std::lround(4.0 * chosen));
+            LoopModel model(shifted, uint64_t(2000 + n * 2 + half));
             model.set_noise(noise);
             model.warm_start(start);
             model.set_start_phase(0.0);
@@ -557,7 +568,7 @@ int main(int argc, char** argv)
             status = calfail(parse(argc, argv, 2, {"params", "n", "max-cycles", "noise"}));
         else if (command == "bandwidth")
             status = bandwidth(parse(argc, argv, 2, {"params", "noise", "n-low", "n-high", "record", "settle",
-                                                     "amplitude-ps", "trace"}));
+                                                     "amplitude-ps", "dither-codes", "trace"}));
         else if (command == "jitter")
             status = jitter(parse(argc, argv, 2, {"params", "n", "record", "seed"}));
         else
