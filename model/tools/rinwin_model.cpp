@@ -531,19 +531,36 @@ int jitter(const Options& options)
         fail("the parameters hold no noise figures from the noise bench, so no random jitter can be estimated");
     int n = options.integer("n", 24);
     int record = options.integer("record", 1 << 17);
-    LoopModel model(p, uint64_t(options.integer("seed", 3000)));
-    model.set_noise(true);
-    model.warm_start(warm_codes(p, n));
-    model.set_start_phase(0.0);
-    model.run(4000);
-    model.clear_trace();
-    model.run(record);
-    std::vector<double> output;
-    for (const auto& row : model.trace()) output.push_back(row.output_ps);
-    double rms = band_rms(output, p.reference_hz, 1e4, 1e8);
-    print("jitter_rms_ps", rms);
-    print("jitter_carrier_hz", model.dco_hz(), "%.6e");
-    note("jitter_rms_ps is an estimate from simulated sensitivities and device noise (noise bench), run in the model");
+    uint64_t seed = uint64_t(options.integer("seed", 3000));
+
+    // Run the locked loop and integrate the output phase over the band
+    auto estimate = [&](const Parameters& parameters, double* carrier_hz) {
+        LoopModel model(parameters, seed);
+        model.set_noise(true);
+        model.warm_start(warm_codes(parameters, n));
+        model.set_start_phase(0.0);
+        model.run(4000);
+        model.clear_trace();
+        model.run(record);
+        std::vector<double> output;
+        for (const auto& row : model.trace()) output.push_back(row.output_ps);
+        if (carrier_hz) *carrier_hz = model.dco_hz();
+        return band_rms(output, parameters.reference_hz, 1e4, 1e8);
+    };
+
+    // Split the sources, the DCO alone and the detector alone
+    Parameters dco_only = p, detector_only = p;
+    dco_only.ref_buffer_jitter_fs = dco_only.aperture_jitter_fs = dco_only.tdc_jitter_fs = 0.0;
+    detector_only.dco_white_pn_dbc = -400.0;
+    detector_only.dco_flicker_corner_hz = 0.0;
+
+    double carrier = 0;
+    print("jitter_rms_ps", estimate(p, &carrier));
+    print("jitter_dco_ps", estimate(dco_only, nullptr));
+    print("jitter_detector_ps", estimate(detector_only, nullptr));
+    print("jitter_carrier_hz", carrier, "%.6e");
+    note("the jitter figures are estimates from simulated sensitivities and device noise (noise bench), run in the model; "
+         "the DCO and detector figures each keep the TDC quantisation");
     return 0;
 }
 
