@@ -139,6 +139,13 @@ int main(int argc, char** argv)
     check::expect(step.status == 0, "step runs");
     check::near(step.figures["phase_cycle01_ps"], -12.0, 1e-3, "first phase is the start");
     check::expect(step.figures.count("phase_cycle04_ps") == 1 && step.figures.count("phase_cycle05_ps") == 0, "one phase a cycle");
+    // The deck's line replaces band 4's: 4.0 GHz at fine 500 holds the phase still
+    Result deck = run("step" + params + " --hex " + cases + "/warm_ok.hex --deck " + cases +
+                      "/deck_line.txt --start-ps 0 --cycles 3 --hold-fine on");
+    check::expect(deck.status == 0, "step with the deck's line runs");
+    check::near(deck.figures["phase_cycle03_ps"], 0.0, 1e-3, "held code on the deck's line keeps the phase");
+    check::expect(run("step" + params + " --hex " + cases + "/warm_ok.hex --deck " + cases + "/deck_garbled.txt").status != 0,
+                  "garbled deck line fails");
     WarmStart settled = WarmStart::load_hex(work + "/settled.hex");
     check::expect(settled.n == 16 && settled.period == 0x53, "settled warm start written");
 

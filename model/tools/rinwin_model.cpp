@@ -287,6 +287,21 @@ int step(const Options& options)
     if (cycles < 1) fail("--cycles must be positive");
     WarmStart start = options.has("hex") ? WarmStart::load_hex(options.get("hex"))
                                          : warm_codes(p, options.integer("n", 16));
+
+    // Take the band's line from the loop deck's own free-running DCO where given
+    if (options.has("deck")) {
+        std::string path = options.get("deck");
+        std::vector<DcoPoint> kept;
+        for (const auto& point : p.dco)
+            if (point.band != start.band) kept.push_back(point);
+        for (const auto& row : read_rows(path, 2)) {
+            double fine = to_number(row[0], path), hz = to_number(row[1], path);
+            if (fine != std::floor(fine) || fine < 0 || fine > 1023 || hz <= 0) fail(path + ": code or frequency out of range");
+            kept.push_back({start.band, int(fine), hz});
+        }
+        p.dco = kept;
+        p.check();
+    }
     LoopModel model(p, uint64_t(options.integer("seed", 1)));
     model.set_noise(options.flag("noise", false));
     model.warm_start(start);
@@ -577,7 +592,7 @@ int main(int argc, char** argv)
             status = fit(parse(argc, argv, 2, {"corner", "fref", "dco", "delays", "tdc", "noise", "counter",
                                                "sign-arm-ps", "code-delay-ps", "out"}));
         else if (command == "step")
-            status = step(parse(argc, argv, 2, {"params", "hex", "n", "start-ps", "cycles", "noise", "seed",
+            status = step(parse(argc, argv, 2, {"params", "hex", "deck", "n", "start-ps", "cycles", "noise", "seed",
                                                 "hold-fine", "out"}));
         else if (command == "cold")
             status = cold(parse(argc, argv, 2, {"params", "max-cycles", "n-low", "n-high", "phases", "noise"}));
