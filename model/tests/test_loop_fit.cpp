@@ -80,6 +80,7 @@ int main(int argc, char** argv)
     check::near(parameters.gate_delay_ps, parameters.code_delay_ps + 25.0, 1e-9, "gate delay adds the setup");
     check::near(parameters.dco_white_pn_dbc, -100.0, 0, "white phase noise");
     check::near(parameters.aperture_jitter_fs, 250.0, 0, "aperture jitter");
+    check::near(parameters.dco_pn_carrier_hz, 6.01e9, 1.0, "carrier of the phase noise figures");
 
     // Broken inputs
     check::section("broken inputs");
@@ -90,6 +91,7 @@ int main(int argc, char** argv)
     check::expect(run(fit_arguments({{"trim0", "fit_delays_missing.delays"}})).status != 0, "delays without d fail");
     check::expect(run(fit_arguments({{"noise", "fit_noise_garbled.txt"}})).status != 0, "garbled noise fails");
     check::expect(run(fit_arguments({{"noise", "fit_noise_missing.txt"}})).status != 0, "incomplete noise fails");
+    check::expect(run(fit_arguments({{"noise", "fit_noise_text.txt"}})).status != 0, "text for a noise figure fails");
     check::expect(run("fit --corner test --out " + work + "/none.txt").status != 0, "fit without inputs fails");
 
     // Warm-start files

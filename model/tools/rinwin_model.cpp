@@ -121,33 +121,36 @@ std::vector<std::vector<std::string>> read_rows(const std::string& path, size_t 
     return rows;
 }
 
-// Read "name = value" lines, refusing anything else
-std::map<std::string, double> read_figures(const std::string& path)
+// Read "name = value" lines, refusing any other line
+//   A value may be text (a bench's note); figure() insists on a number.
+std::map<std::string, std::string> read_figures(const std::string& path)
 {
     std::ifstream in(path);
     if (!in) fail("cannot open " + path);
-    std::map<std::string, double> figures;
+    std::map<std::string, std::string> figures;
     std::string line;
     int number = 0;
     while (std::getline(in, line)) {
         ++number;
         size_t first = line.find_first_not_of(" \t\r");
         if (first == std::string::npos || line[first] == '#') continue;
-        std::istringstream fields(line);
-        std::string name, equals, value, extra;
-        if (!(fields >> name >> equals >> value) || equals != "=" || (fields >> extra))
+        size_t equals = line.find(" = ");
+        std::string name = line.substr(first, equals == std::string::npos ? 0 : equals - first);
+        if (equals == std::string::npos || name.empty() || name.find_first_of(" \t") != std::string::npos)
             fail(path + ":" + std::to_string(number) + ": expected name = value");
-        figures[name] = to_number(value, path + ":" + std::to_string(number));
+        figures[name] = line.substr(equals + 3);
     }
     if (figures.empty()) fail(path + ": no figures");
     return figures;
 }
 
-double figure(const std::map<std::string, double>& figures, const std::string& name, const std::string& path)
+double figure(const std::map<std::string, std::string>& figures, const std::string& name, const std::string& path)
 {
     auto found = figures.find(name);
     if (found == figures.end()) fail(path + ": no " + name);
-    return found->second;
+    std::string text = found->second;
+    size_t last = text.find_last_not_of(" \t\r");
+    return to_number(text.substr(0, last == std::string::npos ? 0 : last + 1), path + ": " + name);
 }
 
 // Fit the model's parameters from the characterisation files
@@ -250,7 +253,7 @@ int fit(const Options& options)
         p.ref_buffer_jitter_fs = figure(noise, "ref_buffer_jitter_fs", path);
         p.aperture_jitter_fs = figure(noise, "aperture_jitter_fs", path);
         p.tdc_jitter_fs = figure(noise, "tdc_jitter_fs", path);
-        if (noise.count("dco_pn_carrier_hz")) p.dco_pn_carrier_hz = noise["dco_pn_carrier_hz"];
+        if (noise.count("noise_freq_ghz")) p.dco_pn_carrier_hz = figure(noise, "noise_freq_ghz", path) * 1e9;
         if (p.dco_flicker_corner_hz < 0 || p.ref_buffer_jitter_fs < 0 || p.aperture_jitter_fs < 0 || p.tdc_jitter_fs < 0)
             fail(path + ": a noise figure is negative");
     } else {
