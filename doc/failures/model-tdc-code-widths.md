@@ -4,7 +4,8 @@ The model at tt, fitted from the model bench's characterisation and run without 
 closed-loop bandwidth from 2.0 to 10.7 MHz and up to 2.97 dB of peaking over N = 12 to 24 with q*
 whole and half-integer, against the specification's 3 to 8 MHz and 2 dB. The dither and the background
 alignment are on. The step response at N = 16 moves the phase by about α times the error each cycle,
-as designed, so the loop gain itself is right.
+as designed, so the loop gain itself is right. With device noise on, from the noise bench's figures at
+tt (schematic estimates), the model gives 1.9 to 9.5 MHz and up to 3.3 dB.
 
 Cause: the TDC's codes alternate between 19.0 ps and 3.8 ps at tt (even and odd latches flip about
 7 ps apart). The four dither steps span 0.75 τ, about 8.5 ps, so around a wide code the dithered
