@@ -481,11 +481,15 @@ int bandwidth(const Options& options)
 
             std::vector<double> frequencies, gains;
             for (double target : targets_mhz) {
-                int bins = std::max(1, int(std::lround(target * 1e6 / p.reference_hz * record)));
-                double hz = bins * p.reference_hz / record;
+                // Lengthen the record to at least 64 modulation periods, so the slow
+                // wander of the background alignment averages out of the tone
+                int length = record;
+                while (length < 65536 && length * target * 1e6 / p.reference_hz < 64) length *= 2;
+                int bins = std::max(1, int(std::lround(target * 1e6 / p.reference_hz * length)));
+                double hz = bins * p.reference_hz / length;
                 model.set_modulation(amplitude, hz);
                 model.clear_trace();
-                model.run(settle + record);
+                model.run(settle + length);
                 std::vector<double> output, input;
                 const auto& trace = model.trace();
                 if (trace_file) {
@@ -498,7 +502,7 @@ int bandwidth(const Options& options)
                     output.push_back(trace[i].output_ps);
                     input.push_back(trace[i].ref_ps - trace[i].cycle * 1e12 / p.reference_hz);
                 }
-                double gain = std::abs(tone(output, double(bins) / record)) / std::abs(tone(input, double(bins) / record));
+                double gain = std::abs(tone(output, double(bins) / length)) / std::abs(tone(input, double(bins) / length));
                 frequencies.push_back(hz);
                 gains.push_back(20.0 * std::log10(gain));
             }
