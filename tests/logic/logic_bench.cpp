@@ -1,0 +1,784 @@
+// Rinwin logic bench
+#include "loop/loop_model.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdarg>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+using namespace rinwin;
+
+namespace {
+
+// Sequencer states as STATUS reports them
+enum State : int {
+    IDLE = 0,
+    SCALE = 1,
+    ACQUIRE = 2,
+    LOCK = 3,
+    BAND_SEARCH = 4,
+    BAND_WALK = 5,
+    GAIN_ESTIMATE = 6,
+    FREQUENCY_STEP = 7,
+    SWEEP = 8,
+    BANG_BANG = 9,
+    TARGET_AVERAGE = 10,
+};
+
+// STATUS bits
+constexpr int LOCKED_BIT = 1 << 0;
+constexpr int CAL_FAIL_BIT = 1 << 1;
+constexpr int LOL_BIT = 1 << 2;
+constexpr int N_ERROR_BIT = 1 << 3;
+constexpr int DITHER_BAD_BIT = 1 << 15;
+
+constexpr long LOCK_LIMIT = 1250;   // 5 us of reference cycles
+constexpr long SETTLE_CYCLES = 256;
+constexpr long PHASE_CYCLES = 64;
+
+// A precondition that the control or the model does not meet, so the case can't be judged
+struct Refused : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+std::string format(const char* pattern, ...)
+{
+    char text[512];
+    va_list args;
+    va_start(args, pattern);
+    std::vsnprintf(text, sizeof text, pattern, args);
+    va_end(args);
+    return text;
+}
+
+void progress(const std::string& text)
+{
+    std::printf("logic: %s\n", text.c_str());
+    std::fflush(stdout);
+}
+
+// Outcome of one case, with the first reason it missed
+struct Verdict {
+    bool passed = true;
+    std::string reason;
+    std::vector<std::string> notes;
+
+    void expect(bool ok, const std::string& what)
+    {
+        if (ok) return;
+        if (passed) reason = what;
+        else if (reason.size() < 400) reason += "; " + what;
+        passed = false;
+    }
+};
+
+std::map<std::string, Parameters> corners;
+
+const Parameters& corner(const std::string& name)
+{
+    auto found = corners.find(name);
+    if (found == corners.end()) throw Refused("no parameters for " + name);
+    return found->second;
+}
+
+int status(LoopModel& model)
+{
+    return model.read_register(STATUS);
+}
+
+double ref_hz(const LoopModel& model)
+{
+    return model.parameters().reference_hz;
+}
+
+// Run one cycle and return its trace row
+const CycleTrace& step(LoopModel& model)
+{
+    model.run(1);
+    return model.trace().back();
+}
+
+// Load a warm start as the transistor harness does
+// N is written with the control disabled first, because a write that changes N clears warm.
+void warm_start(LoopModel& model, const WarmStart& start)
+{
+    model.reset();
+    model.write_register(CTRL, uint16_t((start.n & 0x1f) << 4));
+    const std::pair<int, int> words[] = {{BAND, start.band},     {FINE, start.fine},     {INTEGRATOR, start.integrator},
+                                         {TRIM, start.trim},     {PERIOD, start.period}, {TARGET, start.target},
+                                         {GAIN, start.gain},     {LOOP, start.loop},     {DITHER, start.dither}};
+    for (const auto& [address, value] : words) model.write_register(address, uint16_t(value));
+    uint16_t control_word = uint16_t((start.n & 0x1f) << 4 | 0x5);
+    model.write_register(CTRL, control_word | 0x8);
+    model.clock_control(11);
+
+    // Check every code while the gains are divided
+    for (const auto& [address, value] : words)
+        if (model.read_register(address) != value)
+            throw Refused(format("warm start: register %d reads %d, written %d", address, model.read_register(address),
+                                 value));
+    int launched = model.state();
+    if (launched == IDLE) throw Refused("warm start: the sequencer stayed idle");
+    for (int edges = 0; model.state() == launched; ++edges) {
+        if (edges > 32) throw Refused("warm start: the gain division did not finish");
+        model.clock_control(1);
+    }
+
+    // Release hold, which keeps N and so does not restart
+    model.write_register(CTRL, control_word);
+    model.clock_control(1);
+}
+
+// Warm start at N, locked, with the DCO edge on the reference edge
+void warm_lock(LoopModel& model, int n, long limit = 200)
+{
+    warm_start(model, warm_codes(model.parameters(), n));
+    model.set_start_phase(0.0);
+    while (model.cycle() < limit)
+        if (step(model).locked) return;
+    throw Refused(format("the warm start at N = %d did not lock in %ld cycles", n, limit));
+}
+
+// Ask for a cold start and refuse when the control stays idle
+void cold_start(LoopModel& model, int n)
+{
+    model.write_register(CTRL, uint16_t((n & 0x1f) << 4 | 0x1));
+    model.run(8);
+    if (model.state() == IDLE)
+        throw Refused(format("the control does not run a cold start at N = %d (the sequencer stays idle)", n));
+}
+
+// Settled frequency and static phase once locked
+struct Settled {
+    double cycles_off;   // DCO cycles over SETTLE_CYCLES less SETTLE_CYCLES * N
+    double phase_ps;     // mean phase over the last PHASE_CYCLES
+    bool held;           // LOCKED stayed set
+};
+
+Settled settle(LoopModel& model, int n)
+{
+    double start = model.dco_phase_cycles();
+    long first = model.cycle();
+    model.run(SETTLE_CYCLES);
+    Settled result;
+    result.cycles_off = model.dco_phase_cycles() - start - double(SETTLE_CYCLES) * n;
+    result.held = true;
+    double sum = 0;
+    for (const auto& row : model.trace()) {
+        if (row.cycle < first) continue;
+        result.held = result.held && row.locked;
+        if (row.cycle >= first + SETTLE_CYCLES - PHASE_CYCLES) sum += row.phase_ps;
+    }
+    result.phase_ps = sum / PHASE_CYCLES;
+    return result;
+}
+
+// Run until LOCKED or the limit, returning the cycles taken or -1
+long run_to_lock(LoopModel& model, long from, long limit)
+{
+    while (model.cycle() - from < limit)
+        if (step(model).locked) return model.cycle() - from;
+    return -1;
+}
+
+// Judge a lock at N: within the limit, the frequency exact and the phase small
+void judge_lock(Verdict& verdict, LoopModel& model, int n, long from, long limit, const std::string& label)
+{
+    long cycles = run_to_lock(model, from, limit);
+    int flags = status(model);
+    if (cycles < 0) {
+        verdict.expect(false, format("%s: not locked after %ld cycles (STATUS 0x%04x, state %d)", label.c_str(), limit,
+                                     flags, (flags >> 4) & 0xf));
+        return;
+    }
+    Settled settled = settle(model, n);
+    double tau = model.parameters().tau_ps();
+    std::string figures = format("%s: locked after %ld cycles (%.2f us), %+.2f DCO cycles over %ld, phase %+.2f ps",
+                                 label.c_str(), cycles, cycles / ref_hz(model) * 1e6, settled.cycles_off,
+                                 SETTLE_CYCLES, settled.phase_ps);
+    progress("  " + figures);
+    verdict.expect(settled.held, label + ": LOCKED fell after it rose");
+    verdict.expect(std::fabs(settled.cycles_off) < 0.5, figures + ", not N f_ref");
+    verdict.expect(std::fabs(settled.phase_ps) <= tau, figures + format(", static phase above one code (%.1f ps)", tau));
+}
+
+// True fine gain at a code, in GAIN register units
+double true_gain(const LoopModel& model, int band, int fine, double scale)
+{
+    const Parameters& p = model.parameters();
+    double slope = (p.dco_hz(band, fine + 8) - p.dco_hz(band, fine - 8)) / 16.0;
+    return scale * slope / p.reference_hz * 65536.0;
+}
+
+// Residual slip in DCO periods a reference cycle
+double slip(const LoopModel& model, int n)
+{
+    return model.dco_hz() / ref_hz(model) - n;
+}
+
+// Run until the sequencer reports a state, or -1 after the limit
+long run_to_state(LoopModel& model, int wanted, long limit)
+{
+    long from = model.cycle();
+    while (model.cycle() - from < limit) {
+        if (step(model).state == wanted) return model.cycle();
+    }
+    return -1;
+}
+
+// Cold start: locked within 5 us at N f_ref, every corner (start-up steps 1 to 6)
+Verdict cold_starts()
+{
+    Verdict verdict;
+    for (const char* name : {"tt", "ss", "ff"}) {
+        for (int n : {12, 16, 24}) {
+            LoopModel model(corner(name), uint64_t(100 + n));
+            model.set_start_phase(3.0 * n);
+            cold_start(model, n);
+            judge_lock(verdict, model, n, 0, LOCK_LIMIT, format("%s N = %d", name, n));
+            verdict.expect(!(status(model) & CAL_FAIL_BIT), format("%s N = %d: CAL_FAIL set", name, n));
+        }
+    }
+    return verdict;
+}
+
+// Stop with CAL_FAIL when no trim centres q* (start-up step 4)
+Verdict calibration_failure()
+{
+    Verdict verdict;
+    const Parameters& p = corner("tt");
+    int n = 16;
+    LoopModel model(p, 7);
+
+    // Hold d at trim 0 with the aligned DCO edge 8% of a period into the window
+    double period = 1e12 / (n * p.reference_hz);
+    model.knobs().trim_stuck = true;
+    model.knobs().window_offset_ps = std::fmod(-p.window_ps(0) - 0.08 * period, period);
+    cold_start(model, n);
+
+    bool ever_locked = false;
+    int flags = 0, still = 0, last_state = -1;
+    while (model.cycle() < 5000) {
+        ever_locked = step(model).locked || ever_locked;
+        flags = status(model);
+        int state = (flags >> 4) & 0xf;
+        still = state == last_state ? still + 1 : 0;
+        last_state = state;
+        if ((flags & CAL_FAIL_BIT) && still >= 64) break;
+    }
+    progress(format("  STATUS 0x%04x after %ld cycles, state %d for %d cycles", flags, model.cycle(), last_state, still));
+    verdict.expect(flags & CAL_FAIL_BIT, format("CAL_FAIL never set in %ld cycles", model.cycle()));
+    verdict.expect(still >= 64, "the sequencer did not stop");
+    verdict.expect(!ever_locked, "LOCKED rose");
+    return verdict;
+}
+
+// Count check catches a false lock at K != N and restarts (step 7)
+Verdict false_lock()
+{
+    Verdict verdict;
+    const Parameters& p = corner("tt");
+    int n = 16;
+    LoopModel model(p, 11);
+
+    // Warm start at N = 16 with the codes of N = 17
+    WarmStart start = warm_codes(p, n + 1);
+    start.n = n;
+    warm_start(model, start);
+    model.set_start_phase(0.0);
+    long rose = run_to_lock(model, 0, 200);
+    if (rose < 0) throw Refused("the warm start with the codes of N = 17 did not lock");
+    progress(format("  locked at %.3f f_ref after %ld cycles", model.dco_hz() / p.reference_hz, rose));
+
+    // Expect LOCKED to clear by the first count check, 256 cycles on, plus its 128-cycle gate
+    long cleared = -1;
+    while (model.cycle() - rose < 256 + 128 + 64) {
+        if (!step(model).locked) {
+            cleared = model.cycle();
+            break;
+        }
+    }
+    verdict.expect(cleared >= 0, format("LOCKED still set %ld cycles after it rose, DCO at %.2f f_ref",
+                                        model.cycle() - rose, model.dco_hz() / p.reference_hz));
+    if (cleared < 0) return verdict;
+    progress(format("  LOCKED cleared %ld cycles after it rose, COUNT %d", cleared - rose, model.read_register(COUNT)));
+    verdict.expect(status(model) & LOL_BIT, "LOL not set");
+    judge_lock(verdict, model, n, cleared, LOCK_LIMIT, "relock at N = 16");
+    return verdict;
+}
+
+// Count check catches a subharmonic (N + 1/M) orbit (step 7)
+Verdict subharmonic()
+{
+    Verdict verdict;
+    const Parameters& p = corner("tt");
+    int n = 16;
+    std::vector<int> missed;
+    for (int m = 2; m <= 15; ++m) {
+        LoopModel model(p, uint64_t(300 + m));
+        cold_start(model, n);
+
+        // Hold the DCO at (N + 1/M) f_ref from the handover on
+        long handover = -1;
+        while (model.cycle() < LOCK_LIMIT) {
+            int state = step(model).state;
+            if (state == SCALE || state == ACQUIRE) {
+                handover = model.cycle();
+                break;
+            }
+        }
+        if (handover < 0) throw Refused(format("M = %d: no handover within %ld cycles", m, LOCK_LIMIT));
+        model.knobs().hold_fine = true;
+        model.knobs().residual = 1.0 / m - slip(model, n);
+        model.run(1);
+        double held = model.dco_hz() / p.reference_hz;
+
+        // Expect a restart by the handover count check, well before the 512-cycle time-out
+        bool locked = false, restarted = false;
+        while (model.cycle() - handover < 400) {
+            const CycleTrace& row = step(model);
+            locked = locked || row.locked;
+            if (row.state != SCALE && row.state != ACQUIRE) {
+                restarted = true;
+                break;
+            }
+        }
+        int count = model.read_register(COUNT);
+        progress(format("  M = %2d: DCO at %.4f f_ref, COUNT %d against %d +- 2, %s", m, held, count, 32 * n,
+                        restarted ? "restarted" : "no restart"));
+        bool caught = restarted && !locked && std::abs(count - 32 * n) > 2;
+        if (!caught) missed.push_back(m);
+        verdict.expect(caught, format("M = %d not caught (COUNT %d%s%s)", m, count, locked ? ", LOCKED rose" : "",
+                                      restarted ? "" : ", no restart within 400 cycles"));
+
+        // Release the DCO and expect the restart to end locked at N
+        if (caught) {
+            model.knobs() = Knobs{};
+            judge_lock(verdict, model, n, model.cycle(), LOCK_LIMIT, format("M = %d relock", m));
+        }
+    }
+    return verdict;
+}
+
+// A new N while locked relocks at the new N (review R12)
+Verdict new_n_while_locked()
+{
+    Verdict verdict;
+    const Parameters& p = corner("tt");
+    LoopModel model(p, 12);
+    warm_lock(model, 16);
+    model.write_register(CTRL, uint16_t(20 << 4 | 0x1));
+    long written = model.cycle();
+
+    // Expect LOCKED to clear at once and the start codes of step 1
+    bool cleared = false, started = false;
+    for (int i = 0; i < 8; ++i) {
+        const CycleTrace& row = step(model);
+        cleared = cleared || !row.locked;
+        started = started || (row.band == 64 && row.fine == 512);
+    }
+    verdict.expect(cleared, "LOCKED stayed set after N changed");
+    verdict.expect(started, "no cold start (band 64, fine 512) within 8 cycles");
+
+    // Expect no LOCKED until the DCO is nearer 20 than 16
+    bool wrong = false;
+    long cycles = -1;
+    while (model.cycle() - written < LOCK_LIMIT) {
+        const CycleTrace& row = step(model);
+        if (row.locked) {
+            wrong = std::fabs(row.dco_hz / p.reference_hz - 20) > 0.5;
+            cycles = model.cycle() - written;
+            break;
+        }
+    }
+    verdict.expect(!wrong, "LOCKED rose away from 20 f_ref");
+    verdict.expect(cycles >= 0, format("not locked at N = 20 within %ld cycles (STATUS 0x%04x)", LOCK_LIMIT,
+                                       status(model)));
+    if (cycles >= 0) {
+        Settled settled = settle(model, 20);
+        progress(format("  relocked at N = 20 after %ld cycles, %+.2f DCO cycles over %ld", cycles, settled.cycles_off,
+                        SETTLE_CYCLES));
+        verdict.expect(settled.held && std::fabs(settled.cycles_off) < 0.5, "not held at 20 f_ref");
+    }
+    return verdict;
+}
+
+// An N outside 12 to 24 sets n_error and leaves every code (register map)
+Verdict invalid_n()
+{
+    Verdict verdict;
+    const Parameters& p = corner("tt");
+    const int registers[] = {BAND, FINE, INTEGRATOR, TRIM, PERIOD, TARGET, GAIN};
+
+    auto check = [&](LoopModel& model, int n, const std::string& label) {
+        const CycleTrace before = model.trace().back();
+        model.write_register(CTRL, uint16_t((n & 0x1f) << 4 | 0x1));
+
+        // Take the codes on the edge that takes the write, where the filter may still step once
+        const CycleTrace taken = step(model);
+        std::vector<int> held;
+        for (int address : registers) held.push_back(model.read_register(address));
+        verdict.expect(taken.band == before.band && taken.trim == before.trim,
+                       format("%s, N = %d: band or trim moved on the write", label.c_str(), n));
+
+        model.run(64);
+        int flags = status(model);
+        progress(format("  %s, N = %d: STATUS 0x%04x, band %d, fine %d, trim %d", label.c_str(), n, flags, taken.band,
+                        taken.fine, taken.trim));
+        verdict.expect(flags & N_ERROR_BIT, format("%s, N = %d: n_error not set", label.c_str(), n));
+        verdict.expect(((flags >> 4) & 0xf) == IDLE, format("%s, N = %d: sequencer not idle", label.c_str(), n));
+        bool locked = false, moved = false;
+        for (size_t i = model.trace().size() - 64; i < model.trace().size(); ++i) {
+            const CycleTrace& row = model.trace()[i];
+            locked = locked || row.locked;
+            moved = moved || row.band != taken.band || row.fine != taken.fine || row.trim != taken.trim;
+        }
+        verdict.expect(!locked, format("%s, N = %d: LOCKED set", label.c_str(), n));
+        verdict.expect(!moved, format("%s, N = %d: a DCO or trim code moved", label.c_str(), n));
+        for (size_t i = 0; i < held.size(); ++i)
+            verdict.expect(model.read_register(registers[i]) == held[i],
+                           format("%s, N = %d: register %d changed from %d to %d", label.c_str(), n, registers[i],
+                                  held[i], model.read_register(registers[i])));
+    };
+
+    for (int n : {0, 11, 25, 31}) {
+        LoopModel model(p, 13);
+        model.run(4);
+        check(model, n, "from reset");
+    }
+    for (int n : {11, 25}) {
+        LoopModel model(p, 14);
+        warm_lock(model, 16);
+        model.run(32);
+        check(model, n, "while locked");
+    }
+    return verdict;
+}
+
+// Calibrate and lock over handover residuals and K spread (review R3)
+Verdict residual_and_gain()
+{
+    Verdict verdict;
+    const Parameters& p = corner("tt");
+    int n = 16;
+    for (double scale : {0.5, 2.0}) {
+        for (double residual : {-0.15, -0.10, -0.047, 0.0, 0.05, 0.10, 0.15}) {
+            std::string label = format("K x %.1f, residual %+.3f", scale, residual);
+            LoopModel model(p, uint64_t(500 + std::lround(residual * 1000) + std::lround(scale * 10)));
+            model.knobs().gain_scale = scale;
+            cold_start(model, n);
+
+            // Add the residual as the sweeps begin, so the frequency step can't remove it
+            if (run_to_state(model, SWEEP, LOCK_LIMIT) < 0) {
+                verdict.expect(false, label + ": the sequencer never reached the slip sweeps");
+                continue;
+            }
+            model.knobs().residual = residual;
+            judge_lock(verdict, model, n, 0, LOCK_LIMIT, label);
+            int flags = status(model);
+            verdict.expect(!(flags & (CAL_FAIL_BIT | LOL_BIT)), format("%s: STATUS 0x%04x", label.c_str(), flags));
+
+            // Expect K within the loop's 25% tolerance
+            int band = model.read_register(BAND), fine = model.read_register(FINE);
+            double ratio = model.read_register(GAIN) / true_gain(model, band, fine, scale);
+            verdict.expect(ratio > 0.75 && ratio < 1.25, format("%s: K %.2f times the DCO's own", label.c_str(), ratio));
+        }
+    }
+    return verdict;
+}
+
+// K and s0 stay right when the -Delta sweep clamps at fine 0 (review R21)
+Verdict clamped_sweep()
+{
+    Verdict verdict;
+    const Parameters& p = corner("tt");
+    int n = 16;
+    LoopModel model(p, 21);
+    cold_start(model, n);
+
+    // Speed the DCO once the band is kept, so the frequency step lands near fine 96
+    if (run_to_state(model, GAIN_ESTIMATE, LOCK_LIMIT) < 0) throw Refused("the sequencer never reached the K estimate");
+    int band = model.trace().back().band;
+    double per_code = true_gain(model, band, 512, 1.0) / 65536.0;
+    model.knobs().residual = per_code * (512 - 96);
+    progress(format("  band %d, residual %+.3f period a cycle", band, model.knobs().residual));
+
+    // Follow the sweeps and take the slip left when the bang-bang step starts
+    int lowest = 1023;
+    double left = NAN;
+    long from = 0;
+    while (model.cycle() < LOCK_LIMIT) {
+        const CycleTrace& row = step(model);
+        if (row.state == SWEEP) lowest = std::min(lowest, row.fine);
+        if (row.state == BANG_BANG) {
+            left = slip(model, n);
+            break;
+        }
+    }
+    progress(format("  lowest fine in the sweeps %d, slip at the bang-bang step %+.4f period a cycle", lowest, left));
+    verdict.expect(lowest == 0, format("the -Delta sweep did not reach the rail (lowest fine %d)", lowest));
+    verdict.expect(std::isfinite(left) && std::fabs(left) < 0.01,
+                   format("slip after the correction %+.4f period a cycle, not under 0.01", left));
+    judge_lock(verdict, model, n, from, LOCK_LIMIT, "N = 16");
+    double ratio = model.read_register(GAIN) / true_gain(model, model.read_register(BAND), model.read_register(FINE), 1.0);
+    verdict.expect(ratio > 0.75 && ratio < 1.25, format("K %.2f times the DCO's own", ratio));
+    return verdict;
+}
+
+// A sign two cycles late fails calibration (review R2)
+Verdict late_sign()
+{
+    Verdict verdict;
+    LoopModel model(corner("tt"), 22);
+    model.knobs().sign_delay = 2;
+    cold_start(model, 16);
+    bool ever_locked = false;
+    int flags = 0;
+    while (model.cycle() < 3 * LOCK_LIMIT) {
+        ever_locked = step(model).locked || ever_locked;
+        flags = status(model);
+        if (flags & CAL_FAIL_BIT) break;
+    }
+    progress(format("  STATUS 0x%04x after %ld cycles", flags, model.cycle()));
+    verdict.expect(flags & CAL_FAIL_BIT, format("CAL_FAIL not set in %ld cycles", model.cycle()));
+    verdict.expect(!ever_locked, "LOCKED rose with the sign two cycles late");
+    return verdict;
+}
+
+// The transistor loop bench's 28-cycle criterion
+bool locked_28(const std::vector<CycleTrace>& trace, double tau, double start_ps, std::string& detail)
+{
+    if (trace.size() < 28) {
+        detail = "fewer than 28 cycles";
+        return false;
+    }
+    int rose = -1;
+    for (int i = 0; i < 28; ++i) {
+        if (trace[i].locked && rose < 0) rose = i + 1;
+        if (!trace[i].locked) rose = -1;
+    }
+    double mean = 0;
+    for (int i = 18; i < 28; ++i) mean += trace[i].phase_ps / 10.0;
+    double stray = 0;
+    for (int i = 18; i < 28; ++i) stray = std::max(stray, std::fabs(trace[i].phase_ps - mean));
+    bool ok = rose > 0 && rose <= 24 && stray <= tau && std::fabs(mean) <= std::fabs(start_ps) - tau / 4.0;
+    detail = format("LOCKED from cycle %d, mean phase %+.2f ps, stray %.2f ps against tau %.2f ps", rose, mean, stray, tau);
+    return ok;
+}
+
+// The 28-cycle criterion fails a held fine code (reviews R15 and R30)
+Verdict held_fine()
+{
+    Verdict verdict;
+    for (const char* name : {"tt", "ss", "ff"}) {
+        const Parameters& p = corner(name);
+        for (bool hold : {true, false}) {
+            LoopModel model(p, 30);
+            warm_start(model, warm_codes(p, 16));
+
+            // Start on the side towards which the held code drifts
+            double start_ps = model.dco_hz() > 16 * p.reference_hz ? 20.0 : -20.0;
+            model.set_start_phase(start_ps);
+            model.knobs().hold_fine = hold;
+            model.run(28);
+            std::string detail;
+            bool judged = locked_28(model.trace(), p.tau_ps(), start_ps, detail);
+            progress(format("  %s, fine %s, start %+.0f ps: %s, %s", name, hold ? "held" : "free", start_ps,
+                            judged ? "locked" : "not locked", detail.c_str()));
+            if (hold) verdict.expect(!judged, format("%s: the held fine code was judged locked (%s)", name, detail.c_str()));
+            else verdict.expect(judged, format("%s: the free loop was judged not locked (%s)", name, detail.c_str()));
+        }
+    }
+    return verdict;
+}
+
+// An out-of-range dither step estimate is flagged and s kept (step 8, review R29)
+Verdict dither_estimate()
+{
+    Verdict verdict;
+    long length = 2 * 4096 + 512;
+    for (double share : {0.30, 0.45, 0.10}) {
+        Parameters p = corner("tt");
+        p.dither_step_ps = share * p.tau_ps();
+        bool in_range = share >= 0.15 && share <= 0.35;
+        LoopModel model(p, 40);
+
+        // Start an in-range case from 3/16 code, two steps from the truth, so a refinement shows
+        WarmStart start = warm_codes(p, 16);
+        start.dither = in_range ? 3 : 4;
+        warm_start(model, start);
+        model.set_start_phase(0.0);
+        if (run_to_lock(model, 0, 200) < 0) throw Refused("the warm start did not lock");
+        int kept = model.read_register(DITHER);
+        bool held = true;
+        for (long i = 0; i < length; ++i) held = step(model).locked && held;
+        int flags = status(model), s = model.read_register(DITHER);
+        progress(format("  delta %.2f tau: DITHER %d/16 code (was %d/16), STATUS 0x%04x, LOCKED %s", share, s, kept,
+                        flags, held ? "held" : "fell"));
+        verdict.expect(held, format("delta %.2f tau: LOCKED fell", share));
+        if (in_range) {
+            verdict.expect(!(flags & DITHER_BAD_BIT), format("delta %.2f tau: status bit set", share));
+            verdict.expect(std::abs(s - int(std::lround(16 * share))) <= 1,
+                           format("delta %.2f tau: s refined to %d/16 code", share, s));
+        } else {
+            verdict.expect(flags & DITHER_BAD_BIT, format("delta %.2f tau: status bit not set", share));
+            verdict.expect(s == kept, format("delta %.2f tau: s moved from %d to %d/16 code", share, kept, s));
+        }
+    }
+    return verdict;
+}
+
+// A read-modify-write of N while locked starts cold (review R33)
+Verdict rewritten_n()
+{
+    Verdict verdict;
+    const Parameters& p = corner("tt");
+    LoopModel model(p, 33);
+    warm_lock(model, 16);
+    model.run(32);
+    int word = model.read_register(CTRL);
+    verdict.expect(word & 0x4, "the warm bit does not read back set before the write");
+    model.write_register(CTRL, uint16_t((word & ~0x1f0) | 17 << 4));
+    long written = model.cycle();
+
+    bool started = false, wrong = false;
+    long cycles = -1;
+    while (model.cycle() - written < LOCK_LIMIT) {
+        const CycleTrace& row = step(model);
+        if (model.cycle() - written <= 8) started = started || (row.band == 64 && row.fine == 512);
+        if (row.locked && model.cycle() - written > 2) {
+            wrong = std::fabs(row.dco_hz / p.reference_hz - 17) > 0.5;
+            cycles = model.cycle() - written;
+            break;
+        }
+    }
+    verdict.expect(started, "no cold start (band 64, fine 512) within 8 cycles");
+    verdict.expect(!wrong, "LOCKED rose away from 17 f_ref");
+    verdict.expect(cycles >= 0, format("not locked at N = 17 within %ld cycles (STATUS 0x%04x)", LOCK_LIMIT,
+                                       status(model)));
+    if (cycles >= 0) {
+        Settled settled = settle(model, 17);
+        progress(format("  relocked at N = 17 after %ld cycles, %+.2f DCO cycles over %ld", cycles, settled.cycles_off,
+                        SETTLE_CYCLES));
+        verdict.expect(settled.held && std::fabs(settled.cycles_off) < 0.5, "not held at 17 f_ref");
+    }
+    return verdict;
+}
+
+// The integrator alone removes a frequency step (loop filter)
+// A proportional path alone would hold the phase r / alpha, over a quarter period here.
+Verdict integral_path()
+{
+    Verdict verdict;
+    const Parameters& p = corner("tt");
+    for (double residual : {0.02, -0.02}) {
+        LoopModel model(p, 50);
+        warm_lock(model, 16);
+        model.run(256);
+        double before = 0;
+        for (size_t i = model.trace().size() - 64; i < model.trace().size(); ++i) before += model.trace()[i].phase_ps / 64;
+        int integrator = model.read_register(INTEGRATOR);
+        double per_code = model.read_register(GAIN) / 65536.0;
+
+        model.knobs().residual = residual;
+        model.clear_trace();
+        model.run(1536);
+        bool held = true;
+        double after = 0;
+        for (const auto& row : model.trace()) held = held && row.locked;
+        for (size_t i = model.trace().size() - 64; i < model.trace().size(); ++i) after += model.trace()[i].phase_ps / 64;
+        double moved = (model.read_register(INTEGRATOR) - integrator) / 64.0;
+        double expected = -residual / per_code;
+        progress(format("  residual %+.2f: phase %+.2f -> %+.2f ps, integrator moved %+.1f codes (expected %+.1f)",
+                        residual, before, after, moved, expected));
+        verdict.expect(held, format("residual %+.2f: LOCKED fell", residual));
+        verdict.expect(std::fabs(after - before) <= p.tau_ps() / 2,
+                       format("residual %+.2f: phase moved %+.2f ps", residual, after - before));
+        verdict.expect(std::fabs(moved - expected) <= 0.25 * std::fabs(expected),
+                       format("residual %+.2f: integrator moved %+.1f codes, expected %+.1f", residual, moved, expected));
+    }
+    return verdict;
+}
+
+struct Case {
+    int number;
+    std::string name;
+    std::function<Verdict()> run;
+};
+
+} // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::fprintf(stderr, "usage: rinwin-logic-bench PARAMETER_FOLDER [CASE_NAME ...]\n");
+        return 2;
+    }
+    std::string folder = argv[1];
+    std::vector<std::string> only(argv + 2, argv + argc);
+
+    // Load every corner's parameters
+    try {
+        for (const char* name : {"tt", "ss", "ff"}) {
+            corners[name] = Parameters::load(folder + "/" + name + ".txt");
+            progress(format("parameters %s: tau %.2f ps, dither step %.2f ps", name, corners[name].tau_ps(),
+                            corners[name].dither_step_ps));
+        }
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic: error: %s\n", error.what());
+        return 2;
+    }
+    if (!LoopModel::has_dither_port()) progress("the control has no dither port, so the model draws k = 0");
+
+    const std::vector<Case> cases = {
+        {1, "cold_start", cold_starts},
+        {2, "calibration_failure", calibration_failure},
+        {3, "false_lock", false_lock},
+        {4, "subharmonic", subharmonic},
+        {5, "new_n_while_locked", new_n_while_locked},
+        {6, "invalid_n", invalid_n},
+        {7, "residual_and_gain", residual_and_gain},
+        {8, "clamped_sweep", clamped_sweep},
+        {9, "late_sign", late_sign},
+        {10, "held_fine", held_fine},
+        {11, "dither_estimate", dither_estimate},
+        {12, "rewritten_n", rewritten_n},
+        {13, "integral_path", integral_path},
+    };
+
+    int failures = 0, finished = 0;
+    std::vector<std::string> lines;
+    for (const Case& item : cases) {
+        if (!only.empty() && std::find(only.begin(), only.end(), item.name) == only.end()) continue;
+        progress(format("case %d %s", item.number, item.name.c_str()));
+        std::string line;
+        try {
+            Verdict verdict = item.run();
+            ++finished;
+            if (verdict.passed) {
+                line = "pass";
+            } else {
+                ++failures;
+                line = "miss: " + verdict.reason;
+            }
+        } catch (const Refused& error) {
+            ++failures;
+            line = std::string("miss, not run to the end: ") + error.what();
+        } catch (const std::exception& error) {
+            ++failures;
+            line = std::string("miss, stopped by an error: ") + error.what();
+        }
+        progress(format("case %d %s: %s", item.number, item.name.c_str(), line.c_str()));
+        lines.push_back(format("case %2d %-20s %s", item.number, item.name.c_str(), line.c_str()));
+    }
+
+    // Report
+    std::printf("failures = %d\n", failures);
+    std::printf("cases = %d\n", finished);
+    for (const auto& line : lines) std::printf("%s\n", line.c_str());
+    return 0;
+}
