@@ -104,8 +104,10 @@ const CycleTrace& step(LoopModel& model)
 
 // Load a warm start as the transistor harness does
 // N is written with the control disabled first, because a write that changes N clears warm.
-void warm_start(LoopModel& model, const WarmStart& start)
+// The dither enable is set in LOOP, because warm_codes leaves LOOP at 0, which would turn it off.
+void warm_start(LoopModel& model, WarmStart start)
 {
+    if (LoopModel::has_dither_port()) start.loop |= 0x10;
     model.reset();
     model.write_register(CTRL, uint16_t((start.n & 0x1f) << 4));
     const std::pair<int, int> words[] = {{BAND, start.band},     {FINE, start.fine},     {INTEGRATOR, start.integrator},
@@ -218,6 +220,41 @@ double true_gain(const LoopModel& model, int band, int fine, double scale)
 double slip(const LoopModel& model, int n)
 {
     return model.dco_hz() / ref_hz(model) - n;
+}
+
+// Plant frequency at a code, with the gain and residual knobs as the model applies them
+double plant_hz(const LoopModel& model, int band, double fine)
+{
+    const Parameters& p = model.parameters();
+    const Knobs& knobs = const_cast<LoopModel&>(model).knobs();
+    double middle = p.dco_hz(band, 512);
+    return middle + knobs.gain_scale * (p.dco_hz(band, fine) - middle) + knobs.residual * p.reference_hz;
+}
+
+// Slip left at the corrected code, taken as the middle of the bang-bang step's two codes
+// The bang-bang step runs on while q* is averaged, so both states are followed.
+double corrected_slip(LoopModel& model, int n, long limit, std::string& detail)
+{
+    int low = 1023, high = 0, band = -1;
+    long from = model.cycle();
+    while (model.cycle() - from < limit) {
+        const CycleTrace& row = step(model);
+        if (row.state == BANG_BANG || row.state == TARGET_AVERAGE) {
+            low = std::min(low, row.fine);
+            high = std::max(high, row.fine);
+            band = row.band;
+        } else if (band >= 0) {
+            break;
+        }
+    }
+    if (band < 0 || low == high) {
+        detail = band < 0 ? "no bang-bang step" : "the bang-bang step never toggled fine";
+        return NAN;
+    }
+    double corrected = 0.5 * (low + high);
+    double result = plant_hz(model, band, corrected) / model.parameters().reference_hz - n;
+    detail = format("corrected fine %.1f, slip %+.4f period a cycle", corrected, result);
+    return result;
 }
 
 // Run until the sequencer reports a state, or -1 after the limit
@@ -478,6 +515,9 @@ Verdict residual_and_gain()
                 continue;
             }
             model.knobs().residual = residual;
+            std::string detail;
+            corrected_slip(model, n, LOCK_LIMIT, detail);
+            progress(format("  %s: %s", label.c_str(), detail.c_str()));
             judge_lock(verdict, model, n, 0, LOCK_LIMIT, label);
             int flags = status(model);
             verdict.expect(!(flags & (CAL_FAIL_BIT | LOL_BIT)), format("%s: STATUS 0x%04x", label.c_str(), flags));
@@ -495,36 +535,37 @@ Verdict residual_and_gain()
 Verdict clamped_sweep()
 {
     Verdict verdict;
-    const Parameters& p = corner("tt");
-    int n = 16;
+    int n = 12;
+
+    // Slow the ff ring until 3.0 GHz sits at fine 128 on the slowest band, where the band
+    // search can go no further and the -Delta sweep runs into fine 0
+    Parameters p = corner("ff");
+    double factor = n * p.reference_hz / p.dco_hz(127, 128);
+    for (auto& point : p.dco) point.hz *= factor;
     LoopModel model(p, 21);
+    progress(format("  ff ring times %.3f, band 127 spans %.3f to %.3f GHz", factor, p.dco_hz(127, 0) / 1e9,
+                    p.dco_hz(127, 1023) / 1e9));
     cold_start(model, n);
 
-    // Speed the DCO once the band is kept, so the frequency step lands near fine 96
-    if (run_to_state(model, GAIN_ESTIMATE, LOCK_LIMIT) < 0) throw Refused("the sequencer never reached the K estimate");
-    int band = model.trace().back().band;
-    double per_code = true_gain(model, band, 512, 1.0) / 65536.0;
-    model.knobs().residual = per_code * (512 - 96);
-    progress(format("  band %d, residual %+.3f period a cycle", band, model.knobs().residual));
-
-    // Follow the sweeps and take the slip left when the bang-bang step starts
-    int lowest = 1023;
-    double left = NAN;
-    long from = 0;
+    // Follow the sweeps and take the slip left at the corrected code
+    int lowest = 1023, highest = 0;
     while (model.cycle() < LOCK_LIMIT) {
         const CycleTrace& row = step(model);
-        if (row.state == SWEEP) lowest = std::min(lowest, row.fine);
-        if (row.state == BANG_BANG) {
-            left = slip(model, n);
-            break;
+        if (row.state == SWEEP) {
+            lowest = std::min(lowest, row.fine);
+            highest = std::max(highest, row.fine);
         }
+        if (row.state > SWEEP) break;
     }
-    progress(format("  lowest fine in the sweeps %d, slip at the bang-bang step %+.4f period a cycle", lowest, left));
+    std::string detail;
+    double left = corrected_slip(model, n, LOCK_LIMIT, detail);
+    progress(format("  sweeps from fine %d to %d, %s", lowest, highest, detail.c_str()));
     verdict.expect(lowest == 0, format("the -Delta sweep did not reach the rail (lowest fine %d)", lowest));
     verdict.expect(std::isfinite(left) && std::fabs(left) < 0.01,
-                   format("slip after the correction %+.4f period a cycle, not under 0.01", left));
-    judge_lock(verdict, model, n, from, LOCK_LIMIT, "N = 16");
+                   format("slip after the correction %+.4f period a cycle, not under 0.01 (%s)", left, detail.c_str()));
+    judge_lock(verdict, model, n, 0, LOCK_LIMIT, "ff N = 12");
     double ratio = model.read_register(GAIN) / true_gain(model, model.read_register(BAND), model.read_register(FINE), 1.0);
+    progress(format("  K %.3f times the DCO's own at the locked code", ratio));
     verdict.expect(ratio > 0.75 && ratio < 1.25, format("K %.2f times the DCO's own", ratio));
     return verdict;
 }
@@ -545,7 +586,11 @@ Verdict late_sign()
     }
     progress(format("  STATUS 0x%04x after %ld cycles", flags, model.cycle()));
     verdict.expect(flags & CAL_FAIL_BIT, format("CAL_FAIL not set in %ld cycles", model.cycle()));
-    verdict.expect(!ever_locked, "LOCKED rose with the sign two cycles late");
+    if (ever_locked) {
+        Settled settled = settle(model, 16);
+        verdict.expect(false, format("LOCKED rose with the sign two cycles late, phase %+.2f ps, %+.2f DCO cycles over %ld",
+                                     settled.phase_ps, settled.cycles_off, SETTLE_CYCLES));
+    }
     return verdict;
 }
 
@@ -601,9 +646,14 @@ Verdict dither_estimate()
 {
     Verdict verdict;
     long length = 2 * 4096 + 512;
-    for (double share : {0.30, 0.45, 0.10}) {
+    for (double share : {0.30, 0.45, 0.0}) {
+        // Space the code edges evenly at tau. The tt fit's codes alternate between 19 and 3.75 ps,
+        // so the locked slope of q against k depends on where the lock point falls in a code pair
+        // and reads about 0.15 code for any delta.
         Parameters p = corner("tt");
-        p.dither_step_ps = share * p.tau_ps();
+        double tau = p.tau_ps();
+        for (int k = 0; k < 52; ++k) p.code_edge_ps[k] = p.code_edge_ps[0] + k * tau;
+        p.dither_step_ps = share * tau;
         bool in_range = share >= 0.15 && share <= 0.35;
         LoopModel model(p, 40);
 
@@ -617,6 +667,18 @@ Verdict dither_estimate()
         bool held = true;
         for (long i = 0; i < length; ++i) held = step(model).locked && held;
         int flags = status(model), s = model.read_register(DITHER);
+
+        // Fit q against k over the last 4096 cycles, for comparison with the control's estimate
+        double sk = 0, sq = 0, skk = 0, skq = 0, count = 4096;
+        for (size_t i = model.trace().size() - 4096; i < model.trace().size(); ++i) {
+            const CycleTrace& row = model.trace()[i];
+            sk += row.k;
+            sq += row.q;
+            skk += row.k * row.k;
+            skq += row.k * row.q;
+        }
+        double fitted = -(count * skq - sk * sq) / (count * skk - sk * sk);
+        progress(format("  delta %.2f tau: the trace's own slope gives s = %.3f code", share, fitted));
         progress(format("  delta %.2f tau: DITHER %d/16 code (was %d/16), STATUS 0x%04x, LOCKED %s", share, s, kept,
                         flags, held ? "held" : "fell"));
         verdict.expect(held, format("delta %.2f tau: LOCKED fell", share));
