@@ -102,43 +102,10 @@ const CycleTrace& step(LoopModel& model)
     return model.trace().back();
 }
 
-// Load a warm start as the transistor harness does
-// N is written with the control disabled first, because a write that changes N clears warm.
-// The dither enable is set in LOOP, because warm_codes leaves LOOP at 0, which would turn it off.
-void warm_start(LoopModel& model, WarmStart start)
-{
-    if (LoopModel::has_dither_port()) start.loop |= 0x10;
-    model.reset();
-    model.write_register(CTRL, uint16_t((start.n & 0x1f) << 4));
-    const std::pair<int, int> words[] = {{BAND, start.band},     {FINE, start.fine},     {INTEGRATOR, start.integrator},
-                                         {TRIM, start.trim},     {PERIOD, start.period}, {TARGET, start.target},
-                                         {GAIN, start.gain},     {LOOP, start.loop},     {DITHER, start.dither}};
-    for (const auto& [address, value] : words) model.write_register(address, uint16_t(value));
-    uint16_t control_word = uint16_t((start.n & 0x1f) << 4 | 0x5);
-    model.write_register(CTRL, control_word | 0x8);
-    model.clock_control(11);
-
-    // Check every code while the gains are divided
-    for (const auto& [address, value] : words)
-        if (model.read_register(address) != value)
-            throw Refused(format("warm start: register %d reads %d, written %d", address, model.read_register(address),
-                                 value));
-    int launched = model.state();
-    if (launched == IDLE) throw Refused("warm start: the sequencer stayed idle");
-    for (int edges = 0; model.state() == launched; ++edges) {
-        if (edges > 32) throw Refused("warm start: the gain division did not finish");
-        model.clock_control(1);
-    }
-
-    // Release hold, which keeps N and so does not restart
-    model.write_register(CTRL, control_word);
-    model.clock_control(1);
-}
-
 // Warm start at N, locked, with the DCO edge on the reference edge
 void warm_lock(LoopModel& model, int n, long limit = 200)
 {
-    warm_start(model, warm_codes(model.parameters(), n));
+    model.warm_start(warm_codes(model.parameters(), n));
     model.set_start_phase(0.0);
     while (model.cycle() < limit)
         if (step(model).locked) return;
@@ -325,7 +292,7 @@ Verdict false_lock()
     // Warm start at N = 16 with the codes of N = 17
     WarmStart start = warm_codes(p, n + 1);
     start.n = n;
-    warm_start(model, start);
+    model.warm_start(start);
     model.set_start_phase(0.0);
     long rose = run_to_lock(model, 0, 200);
     if (rose < 0) throw Refused("the warm start with the codes of N = 17 did not lock");
@@ -623,7 +590,7 @@ Verdict held_fine()
         const Parameters& p = corner(name);
         for (bool hold : {true, false}) {
             LoopModel model(p, 30);
-            warm_start(model, warm_codes(p, 16));
+            model.warm_start(warm_codes(p, 16));
 
             // Start on the side towards which the held code drifts
             double start_ps = model.dco_hz() > 16 * p.reference_hz ? 20.0 : -20.0;
@@ -660,7 +627,7 @@ Verdict dither_estimate()
         // Start an in-range case from 3/16 code, two steps from the truth, so a refinement shows
         WarmStart start = warm_codes(p, 16);
         start.dither = in_range ? 3 : 4;
-        warm_start(model, start);
+        model.warm_start(start);
         model.set_start_phase(0.0);
         if (run_to_lock(model, 0, 200) < 0) throw Refused("the warm start did not lock");
         int kept = model.read_register(DITHER);
