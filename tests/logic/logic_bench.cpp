@@ -40,7 +40,7 @@ constexpr long LOCK_LIMIT = 1250;   // 5 us of reference cycles
 constexpr long SETTLE_CYCLES = 256;
 constexpr long PHASE_CYCLES = 64;
 
-// A precondition that the control or the model does not meet, so the case can't be judged
+// Unmet precondition, so the case cannot be judged
 struct Refused : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
@@ -61,7 +61,7 @@ void progress(const std::string& text)
     std::fflush(stdout);
 }
 
-// Outcome of one case, with the first reason it missed
+// Outcome of one case
 struct Verdict {
     bool passed = true;
     std::string reason;
@@ -102,7 +102,7 @@ const CycleTrace& step(LoopModel& model)
     return model.trace().back();
 }
 
-// Warm start at N, locked, with the DCO edge on the reference edge
+// Warm start locked at N
 void warm_lock(LoopModel& model, int n, long limit = 200)
 {
     model.warm_start(warm_codes(model.parameters(), n));
@@ -112,7 +112,7 @@ void warm_lock(LoopModel& model, int n, long limit = 200)
     throw Refused(format("the warm start at N = %d did not lock in %ld cycles", n, limit));
 }
 
-// Ask for a cold start and refuse when the control stays idle
+// Request a cold start
 void cold_start(LoopModel& model, int n)
 {
     model.write_register(CTRL, uint16_t((n & 0x1f) << 4 | 0x1));
@@ -121,7 +121,7 @@ void cold_start(LoopModel& model, int n)
         throw Refused(format("the control does not run a cold start at N = %d (the sequencer stays idle)", n));
 }
 
-// Settled frequency and static phase once locked
+// Settled frequency and phase
 struct Settled {
     double cycles_off;   // DCO cycles over SETTLE_CYCLES less SETTLE_CYCLES * N
     double phase_ps;     // mean phase over the last PHASE_CYCLES
@@ -146,7 +146,7 @@ Settled settle(LoopModel& model, int n)
     return result;
 }
 
-// Run until LOCKED or the limit, returning the cycles taken or -1
+// Run until LOCKED, or -1 after the limit
 long run_to_lock(LoopModel& model, long from, long limit)
 {
     while (model.cycle() - from < limit)
@@ -154,7 +154,7 @@ long run_to_lock(LoopModel& model, long from, long limit)
     return -1;
 }
 
-// Judge a lock at N: within the limit, the frequency exact and the phase small
+// Judge a lock at N
 void judge_lock(Verdict& verdict, LoopModel& model, int n, long from, long limit, const std::string& label)
 {
     long cycles = run_to_lock(model, from, limit);
@@ -175,7 +175,7 @@ void judge_lock(Verdict& verdict, LoopModel& model, int n, long from, long limit
     verdict.expect(std::fabs(settled.phase_ps) <= tau, figures + format(", static phase above one code (%.1f ps)", tau));
 }
 
-// True fine gain at a code, in GAIN register units
+// Fine gain in GAIN units
 double true_gain(const LoopModel& model, int band, int fine, double scale)
 {
     const Parameters& p = model.parameters();
@@ -183,45 +183,27 @@ double true_gain(const LoopModel& model, int band, int fine, double scale)
     return scale * slope / p.reference_hz * 65536.0;
 }
 
-// Residual slip in DCO periods a reference cycle
+// Slip in DCO periods a reference cycle
 double slip(const LoopModel& model, int n)
 {
     return model.dco_hz() / ref_hz(model) - n;
 }
 
-// Plant frequency at a code, with the gain and residual knobs as the model applies them
-double plant_hz(const LoopModel& model, int band, double fine)
+// Slip at the handover
+// Fine holds the corrected code through the gain division, so the slip is read there.
+double handover_slip(LoopModel& model, int n, long limit, std::string& detail)
 {
-    const Parameters& p = model.parameters();
-    const Knobs& knobs = const_cast<LoopModel&>(model).knobs();
-    double middle = p.dco_hz(band, 512);
-    return middle + knobs.gain_scale * (p.dco_hz(band, fine) - middle) + knobs.residual * p.reference_hz;
-}
-
-// Slip left at the corrected code, taken as the middle of the bang-bang step's two codes
-// The bang-bang step runs on while q* is averaged, so both states are followed.
-double corrected_slip(LoopModel& model, int n, long limit, std::string& detail)
-{
-    int low = 1023, high = 0, band = -1;
     long from = model.cycle();
     while (model.cycle() - from < limit) {
         const CycleTrace& row = step(model);
-        if (row.state == BANG_BANG || row.state == TARGET_AVERAGE) {
-            low = std::min(low, row.fine);
-            high = std::max(high, row.fine);
-            band = row.band;
-        } else if (band >= 0) {
-            break;
+        if (row.state == SCALE) {
+            double result = slip(model, n);
+            detail = format("handover at fine %d, slip %+.4f period a cycle", row.fine, result);
+            return result;
         }
     }
-    if (band < 0 || low == high) {
-        detail = band < 0 ? "no bang-bang step" : "the bang-bang step never toggled fine";
-        return NAN;
-    }
-    double corrected = 0.5 * (low + high);
-    double result = plant_hz(model, band, corrected) / model.parameters().reference_hz - n;
-    detail = format("corrected fine %.1f, slip %+.4f period a cycle", corrected, result);
-    return result;
+    detail = "no handover";
+    return NAN;
 }
 
 // Run until the sequencer reports a state, or -1 after the limit
@@ -234,7 +216,7 @@ long run_to_state(LoopModel& model, int wanted, long limit)
     return -1;
 }
 
-// Cold start: locked within 5 us at N f_ref, every corner (start-up steps 1 to 6)
+// Cold start, steps 1 to 6
 Verdict cold_starts()
 {
     Verdict verdict;
@@ -250,7 +232,7 @@ Verdict cold_starts()
     return verdict;
 }
 
-// Stop with CAL_FAIL when no trim centres q* (start-up step 4)
+// Calibration failure, step 4
 Verdict calibration_failure()
 {
     Verdict verdict;
@@ -281,7 +263,7 @@ Verdict calibration_failure()
     return verdict;
 }
 
-// Count check catches a false lock at K != N and restarts (step 7)
+// False lock, step 7
 Verdict false_lock()
 {
     Verdict verdict;
@@ -315,7 +297,7 @@ Verdict false_lock()
     return verdict;
 }
 
-// Count check catches a subharmonic (N + 1/M) orbit (step 7)
+// Subharmonic orbit, step 7 (R1)
 Verdict subharmonic()
 {
     Verdict verdict;
@@ -368,7 +350,7 @@ Verdict subharmonic()
     return verdict;
 }
 
-// A new N while locked relocks at the new N (review R12)
+// N written while locked (R12)
 Verdict new_n_while_locked()
 {
     Verdict verdict;
@@ -411,7 +393,7 @@ Verdict new_n_while_locked()
     return verdict;
 }
 
-// An N outside 12 to 24 sets n_error and leaves every code (register map)
+// N outside 12 to 24
 Verdict invalid_n()
 {
     Verdict verdict;
@@ -463,7 +445,7 @@ Verdict invalid_n()
     return verdict;
 }
 
-// Calibrate and lock over handover residuals and K spread (review R3)
+// Residual and K spread, step 4 (R3)
 Verdict residual_and_gain()
 {
     Verdict verdict;
@@ -483,8 +465,10 @@ Verdict residual_and_gain()
             }
             model.knobs().residual = residual;
             std::string detail;
-            corrected_slip(model, n, LOCK_LIMIT, detail);
+            double left = handover_slip(model, n, LOCK_LIMIT, detail);
             progress(format("  %s: %s", label.c_str(), detail.c_str()));
+            verdict.expect(std::isfinite(left) && std::fabs(left) < 0.01,
+                           format("%s: %s, not under 0.01", label.c_str(), detail.c_str()));
             judge_lock(verdict, model, n, 0, LOCK_LIMIT, label);
             int flags = status(model);
             verdict.expect(!(flags & (CAL_FAIL_BIT | LOL_BIT)), format("%s: STATUS 0x%04x", label.c_str(), flags));
@@ -498,7 +482,7 @@ Verdict residual_and_gain()
     return verdict;
 }
 
-// K and s0 stay right when the -Delta sweep clamps at fine 0 (review R21)
+// Clamped sweep, step 4 (R21)
 Verdict clamped_sweep()
 {
     Verdict verdict;
@@ -514,7 +498,7 @@ Verdict clamped_sweep()
                     p.dco_hz(127, 1023) / 1e9));
     cold_start(model, n);
 
-    // Follow the sweeps and take the slip left at the corrected code
+    // Follow the sweeps and take the slip left at the handover
     int lowest = 1023, highest = 0;
     while (model.cycle() < LOCK_LIMIT) {
         const CycleTrace& row = step(model);
@@ -525,7 +509,7 @@ Verdict clamped_sweep()
         if (row.state > SWEEP) break;
     }
     std::string detail;
-    double left = corrected_slip(model, n, LOCK_LIMIT, detail);
+    double left = handover_slip(model, n, LOCK_LIMIT, detail);
     progress(format("  sweeps from fine %d to %d, %s", lowest, highest, detail.c_str()));
     verdict.expect(lowest == 0, format("the -Delta sweep did not reach the rail (lowest fine %d)", lowest));
     verdict.expect(std::isfinite(left) && std::fabs(left) < 0.01,
@@ -537,7 +521,7 @@ Verdict clamped_sweep()
     return verdict;
 }
 
-// A sign two cycles late fails calibration (review R2)
+// Late sign, step 4 (R2)
 Verdict late_sign()
 {
     Verdict verdict;
@@ -561,7 +545,7 @@ Verdict late_sign()
     return verdict;
 }
 
-// The transistor loop bench's 28-cycle criterion
+// Loop bench criterion
 bool locked_28(const std::vector<CycleTrace>& trace, double tau, double start_ps, std::string& detail)
 {
     if (trace.size() < 28) {
@@ -582,7 +566,7 @@ bool locked_28(const std::vector<CycleTrace>& trace, double tau, double start_ps
     return ok;
 }
 
-// The 28-cycle criterion fails a held fine code (reviews R15 and R30)
+// Held fine code (R15, R30)
 Verdict held_fine()
 {
     Verdict verdict;
@@ -608,7 +592,7 @@ Verdict held_fine()
     return verdict;
 }
 
-// An out-of-range dither step estimate is flagged and s kept (step 8, review R29)
+// Dither step estimate, step 8 (R29)
 Verdict dither_estimate()
 {
     Verdict verdict;
@@ -661,7 +645,7 @@ Verdict dither_estimate()
     return verdict;
 }
 
-// A read-modify-write of N while locked starts cold (review R33)
+// Read-modify-write of N (R33)
 Verdict rewritten_n()
 {
     Verdict verdict;
@@ -698,7 +682,7 @@ Verdict rewritten_n()
     return verdict;
 }
 
-// The integrator alone removes a frequency step (loop filter)
+// Integral path, loop filter
 // A proportional path alone would hold the phase r / alpha, over a quarter period here.
 Verdict integral_path()
 {
