@@ -39,6 +39,7 @@ constexpr int DITHER_BAD_BIT = 1 << 15;
 constexpr long LOCK_LIMIT = 1250;   // 5 us of reference cycles
 constexpr long SETTLE_CYCLES = 256;
 constexpr long PHASE_CYCLES = 64;
+constexpr double STATIC_PHASE_LIMIT_PS = 20.0;
 
 // Unmet precondition, so the case cannot be judged
 struct Refused : std::runtime_error {
@@ -166,13 +167,15 @@ void judge_lock(Verdict& verdict, LoopModel& model, int n, long from, long limit
     }
     Settled settled = settle(model, n);
     double tau = model.parameters().tau_ps();
-    std::string figures = format("%s: locked after %ld cycles (%.2f us), %+.2f DCO cycles over %ld, phase %+.2f ps",
-                                 label.c_str(), cycles, cycles / ref_hz(model) * 1e6, settled.cycles_off,
-                                 SETTLE_CYCLES, settled.phase_ps);
+    std::string figures =
+        format("%s: locked after %ld cycles (%.2f us), %+.2f DCO cycles over %ld, phase %+.2f ps (%+.2f code)",
+               label.c_str(), cycles, cycles / ref_hz(model) * 1e6, settled.cycles_off, SETTLE_CYCLES,
+               settled.phase_ps, settled.phase_ps / tau);
     progress("  " + figures);
     verdict.expect(settled.held, label + ": LOCKED fell after it rose");
     verdict.expect(std::fabs(settled.cycles_off) < 0.5, figures + ", not N f_ref");
-    verdict.expect(std::fabs(settled.phase_ps) <= tau, figures + format(", static phase above one code (%.1f ps)", tau));
+    verdict.expect(std::fabs(settled.phase_ps) <= STATIC_PHASE_LIMIT_PS,
+                   figures + ", static phase above the specification's 20 ps");
 }
 
 // Fine gain in GAIN units
@@ -222,11 +225,14 @@ Verdict cold_starts()
     Verdict verdict;
     for (const char* name : {"tt", "ss", "ff"}) {
         for (int n : {12, 16, 24}) {
-            LoopModel model(corner(name), uint64_t(100 + n));
-            model.set_start_phase(3.0 * n);
-            cold_start(model, n);
-            judge_lock(verdict, model, n, 0, LOCK_LIMIT, format("%s N = %d", name, n));
-            verdict.expect(!(status(model) & CAL_FAIL_BIT), format("%s N = %d: CAL_FAIL set", name, n));
+            for (int phase = 0; phase < 4; ++phase) {
+                std::string label = format("%s N = %d, start phase %d/4", name, n, phase);
+                LoopModel model(corner(name), uint64_t(100 + 4 * n + phase));
+                model.set_start_phase(phase * 1e12 / (n * corner(name).reference_hz) / 4);
+                cold_start(model, n);
+                judge_lock(verdict, model, n, 0, LOCK_LIMIT, label);
+                verdict.expect(!(status(model) & CAL_FAIL_BIT), label + ": CAL_FAIL set");
+            }
         }
     }
     return verdict;
@@ -449,11 +455,12 @@ Verdict invalid_n()
 Verdict residual_and_gain()
 {
     Verdict verdict;
-    const Parameters& p = corner("tt");
     int n = 16;
+    for (const char* name : {"tt", "ss", "ff"}) {
+    const Parameters& p = corner(name);
     for (double scale : {0.5, 2.0}) {
         for (double residual : {-0.15, -0.10, -0.047, 0.0, 0.05, 0.10, 0.15}) {
-            std::string label = format("K x %.1f, residual %+.3f", scale, residual);
+            std::string label = format("%s, K x %.1f, residual %+.3f", name, scale, residual);
             LoopModel model(p, uint64_t(500 + std::lround(residual * 1000) + std::lround(scale * 10)));
             model.knobs().gain_scale = scale;
             cold_start(model, n);
@@ -478,6 +485,7 @@ Verdict residual_and_gain()
             double ratio = model.read_register(GAIN) / true_gain(model, band, fine, scale);
             verdict.expect(ratio > 0.75 && ratio < 1.25, format("%s: K %.2f times the DCO's own", label.c_str(), ratio));
         }
+    }
     }
     return verdict;
 }
