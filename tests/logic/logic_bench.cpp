@@ -14,7 +14,7 @@ using namespace rinwin;
 
 namespace {
 
-// Sequencer states as STATUS reports them
+// Sequencer states and cold-start steps as STATUS reports them
 enum State : int {
     IDLE = 0,
     SCALE = 1,
@@ -30,7 +30,6 @@ enum State : int {
 };
 
 // STATUS bits
-constexpr int LOCKED_BIT = 1 << 0;
 constexpr int CAL_FAIL_BIT = 1 << 1;
 constexpr int LOL_BIT = 1 << 2;
 constexpr int N_ERROR_BIT = 1 << 3;
@@ -66,7 +65,6 @@ void progress(const std::string& text)
 struct Verdict {
     bool passed = true;
     std::string reason;
-    std::vector<std::string> notes;
 
     void expect(bool ok, const std::string& what)
     {
@@ -457,35 +455,37 @@ Verdict residual_and_gain()
     Verdict verdict;
     int n = 16;
     for (const char* name : {"tt", "ss", "ff"}) {
-    const Parameters& p = corner(name);
-    for (double scale : {0.5, 2.0}) {
-        for (double residual : {-0.15, -0.10, -0.047, 0.0, 0.05, 0.10, 0.15}) {
-            std::string label = format("%s, K x %.1f, residual %+.3f", name, scale, residual);
-            LoopModel model(p, uint64_t(500 + std::lround(residual * 1000) + std::lround(scale * 10)));
-            model.knobs().gain_scale = scale;
-            cold_start(model, n);
+        const Parameters& p = corner(name);
+        for (double scale : {0.5, 2.0}) {
+            for (double residual : {-0.15, -0.10, -0.047, 0.0, 0.05, 0.10, 0.15}) {
+                std::string label = format("%s, K x %.1f, residual %+.3f", name, scale, residual);
+                LoopModel model(p, uint64_t(500 + std::lround(residual * 1000) + std::lround(scale * 10)));
+                model.knobs().gain_scale = scale;
+                cold_start(model, n);
 
-            // Add the residual as the sweeps begin, so the frequency step can't remove it
-            if (run_to_state(model, SWEEP, LOCK_LIMIT) < 0) {
-                verdict.expect(false, label + ": the sequencer never reached the slip sweeps");
-                continue;
+                // Add the residual as the sweeps begin, so the frequency step can't remove it
+                if (run_to_state(model, SWEEP, LOCK_LIMIT) < 0) {
+                    verdict.expect(false, label + ": the sequencer never reached the slip sweeps");
+                    continue;
+                }
+                model.knobs().residual = residual;
+                std::string detail;
+                double left = handover_slip(model, n, LOCK_LIMIT, detail);
+                progress(format("  %s: %s", label.c_str(), detail.c_str()));
+                verdict.expect(std::isfinite(left) && std::fabs(left) < 0.01,
+                               format("%s: %s, not under 0.01", label.c_str(), detail.c_str()));
+                judge_lock(verdict, model, n, 0, LOCK_LIMIT, label);
+                int flags = status(model);
+                verdict.expect(!(flags & (CAL_FAIL_BIT | LOL_BIT)),
+                               format("%s: STATUS 0x%04x", label.c_str(), flags));
+
+                // Expect K within the loop's 25% tolerance
+                int band = model.read_register(BAND), fine = model.read_register(FINE);
+                double ratio = model.read_register(GAIN) / true_gain(model, band, fine, scale);
+                verdict.expect(ratio > 0.75 && ratio < 1.25,
+                               format("%s: K %.2f times the DCO's own", label.c_str(), ratio));
             }
-            model.knobs().residual = residual;
-            std::string detail;
-            double left = handover_slip(model, n, LOCK_LIMIT, detail);
-            progress(format("  %s: %s", label.c_str(), detail.c_str()));
-            verdict.expect(std::isfinite(left) && std::fabs(left) < 0.01,
-                           format("%s: %s, not under 0.01", label.c_str(), detail.c_str()));
-            judge_lock(verdict, model, n, 0, LOCK_LIMIT, label);
-            int flags = status(model);
-            verdict.expect(!(flags & (CAL_FAIL_BIT | LOL_BIT)), format("%s: STATUS 0x%04x", label.c_str(), flags));
-
-            // Expect K within the loop's 25% tolerance
-            int band = model.read_register(BAND), fine = model.read_register(FINE);
-            double ratio = model.read_register(GAIN) / true_gain(model, band, fine, scale);
-            verdict.expect(ratio > 0.75 && ratio < 1.25, format("%s: K %.2f times the DCO's own", label.c_str(), ratio));
         }
-    }
     }
     return verdict;
 }
