@@ -307,7 +307,6 @@ Verdict subharmonic()
     Verdict verdict;
     const Parameters& p = corner("tt");
     int n = 16;
-    std::vector<int> missed;
     for (int m = 2; m <= 15; ++m) {
         LoopModel model(p, uint64_t(300 + m));
         cold_start(model, n);
@@ -341,7 +340,6 @@ Verdict subharmonic()
         progress(format("  M = %2d: DCO at %.4f f_ref, COUNT %d against %d +- 2, %s", m, held, count, 32 * n,
                         restarted ? "restarted" : "no restart"));
         bool caught = restarted && !locked && std::abs(count - 32 * n) > 2;
-        if (!caught) missed.push_back(m);
         verdict.expect(caught, format("M = %d not caught (COUNT %d%s%s)", m, count, locked ? ", LOCKED rose" : "",
                                       restarted ? "" : ", no restart within 400 cycles"));
 
