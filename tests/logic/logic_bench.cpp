@@ -273,31 +273,34 @@ Verdict false_lock()
     Verdict verdict;
     const Parameters& p = corner("tt");
     int n = 16;
-    LoopModel model(p, 11);
+    for (int k : {n - 1, n + 1}) {
+        LoopModel model(p, uint64_t(11 + k));
 
-    // Warm start at N = 16 with the codes of N = 17
-    WarmStart start = warm_codes(p, n + 1);
-    start.n = n;
-    model.warm_start(start);
-    model.set_start_phase(0.0);
-    long rose = run_to_lock(model, 0, 200);
-    if (rose < 0) throw Refused("the warm start with the codes of N = 17 did not lock");
-    progress(format("  locked at %.3f f_ref after %ld cycles", model.dco_hz() / p.reference_hz, rose));
+        // Warm start at N = 16 with the codes of K
+        WarmStart start = warm_codes(p, k);
+        start.n = n;
+        model.warm_start(start);
+        model.set_start_phase(0.0);
+        long rose = run_to_lock(model, 0, 200);
+        if (rose < 0) throw Refused(format("the warm start with the codes of K = %d did not lock", k));
+        progress(format("  K = %d: locked at %.3f f_ref after %ld cycles", k, model.dco_hz() / p.reference_hz, rose));
 
-    // Expect LOCKED to clear by the first count check, 256 cycles on, plus its 128-cycle gate
-    long cleared = -1;
-    while (model.cycle() - rose < 256 + 128 + 64) {
-        if (!step(model).locked) {
-            cleared = model.cycle();
-            break;
+        // Expect LOCKED to clear by the first count check, 256 cycles on, plus its 128-cycle gate
+        long cleared = -1;
+        while (model.cycle() - rose < 256 + 128 + 64) {
+            if (!step(model).locked) {
+                cleared = model.cycle();
+                break;
+            }
         }
+        verdict.expect(cleared >= 0, format("K = %d: LOCKED still set %ld cycles after it rose, DCO at %.2f f_ref", k,
+                                            model.cycle() - rose, model.dco_hz() / p.reference_hz));
+        if (cleared < 0) continue;
+        progress(format("  K = %d: LOCKED cleared %ld cycles after it rose, COUNT %d", k, cleared - rose,
+                        model.read_register(COUNT)));
+        verdict.expect(status(model) & LOL_BIT, format("K = %d: LOL not set", k));
+        judge_lock(verdict, model, n, cleared, LOCK_LIMIT, format("K = %d, relock at N = 16", k));
     }
-    verdict.expect(cleared >= 0, format("LOCKED still set %ld cycles after it rose, DCO at %.2f f_ref",
-                                        model.cycle() - rose, model.dco_hz() / p.reference_hz));
-    if (cleared < 0) return verdict;
-    progress(format("  LOCKED cleared %ld cycles after it rose, COUNT %d", cleared - rose, model.read_register(COUNT)));
-    verdict.expect(status(model) & LOL_BIT, "LOL not set");
-    judge_lock(verdict, model, n, cleared, LOCK_LIMIT, "relock at N = 16");
     return verdict;
 }
 
