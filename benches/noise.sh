@@ -312,7 +312,8 @@ awk '
 cat noise_dco.figures noise_chain.figures
 echo "noise_trim = $trim"
 echo "note = schematic, phase noise and jitter are estimates from simulated sensitivities and device noise"
-times | awk 'NR == 2 {
+times > noise_times.txt
+awk 'NR == 2 {
         split($1, u, /[ms]/); split($2, s, /[ms]/)
         printf "cpu_minutes = %.2f\n", u[1] + u[2] / 60 + s[1] + s[2] / 60
-    }'
+    }' noise_times.txt
