@@ -22,9 +22,9 @@ Vref ref_source 0 PULSE(0 {vdd} @REF_DELAY@ 30p 30p 1.97n 4n)
 Rref ref_source ref_in 100
 
 * Analog blocks
-Xref ref_in ref_clk vdd_det 0 ref_buffer
-Xaperture ref_clk trim0 trim1 trim2 trim3 trim4 trim5 win ctl_clk vdd_det 0 aperture
-Xtdc win dco_tdc ref_clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
+Xref ref_in ref_clk arm_n vdd_det 0 ref_buffer
+Xaperture ref_clk trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 win ctl_clk vdd_det 0 aperture
+Xtdc win dco_tdc ref_clk arm_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
 + q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44
 + q45 q46 q47 q48 q49 q50 q51 sign vdd_det 0 tdc
 Xdco dco_en band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4 fine5 fine6
@@ -145,6 +145,7 @@ Adac [ o_refused o_locked o_q_seen5 o_q_seen4 o_q_seen3 o_q_seen2 o_q_seen1 o_q_
 * The shim announces only changes from zero, so a code bit that is still zero
 * reads as unknown until it first changes; out_undef=0 gives it its true level.
 .model dac dac_bridge(out_low=0 out_high=@VDD@ out_undef=0 t_rise=20p t_fall=20p)
+Adither [ o_dither1 o_dither0 ] [ dither1 dither0 ] dac
 
 * Observers for the fine code and the sampled q
 Bfine fine_code 0 V = (

@@ -15,6 +15,13 @@ if [ "$corner" = ff ] && [ -z "${TDC_TMAX:-}" ]; then
     tmax=2p
 fi
 
+# Shorten the step of the ring decks at tt
+#   At tt and 5 ps a deck with the 6.0 GHz ring stops on "timestep too small" 0.4 ns in.
+rate_tmax=$tmax
+if [ "$corner" = tt ] && [ -z "${TDC_TMAX:-}" ]; then
+    rate_tmax=3p
+fi
+
 # Trim sweep timing
 #   One aperture steps through the 64 codes, one code a cycle. The cycle is
 #   3 ns, not 4 ns, which the chain allows: at ss and trim 63 win opens 1.24 ns
@@ -60,8 +67,8 @@ vref ref_src 0 pulse(0 $vdd $((first_ps - 15))p 30p 30p ${high_ps}p ${period_ps}
 rref ref_src ref_in 100
 cref ref_in 0 10f
 $(trim_sources)
-xbuf ref_in ref_clk vdd 0 ref_buffer
-xap ref_clk trim0 trim1 trim2 trim3 trim4 trim5 win ctl_clk vdd 0 aperture
+xbuf ref_in ref_clk arm_n vdd 0 ref_buffer
+xap ref_clk trim0 trim1 trim2 trim3 trim4 trim5 0 0 win ctl_clk vdd 0 aperture
 cctl ctl_clk 0 5f
 xload win vdd 0 tdc_window_load
 .options method=trap
@@ -161,9 +168,164 @@ read -r d0 hold edge duty_error < <(awk -v ir="$in_rise" -v jf="$in_fall" -v cr=
         printf "%.3f %.3f %.3f %.4f\n", (wr - cr) * 1e12, hold, edge * 1e12, duty
     }')
 
+# Run the dither steps at the corner's supply and 10 mV either side
+echo "tdc: stepping the dither code at the supply and 10 mV either side" >&2
+for supply in 0 0.01 -0.01; do
+    name=tdc_aperture_$(awk -v s="$supply" 'BEGIN {printf "%+d", s * 1000}' | tr '+-' 'pm')
+    sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$ROOT|" \
+        -e "s|@SUPPLY_OFFSET@|$supply|" -e "s|@TMAX@|$rate_tmax|" -e "s|@OUT@|$name.txt|" \
+        "$ROOT/benches/tdc_aperture.sp" > $name.sp
+    run_deck $name.sp $name.log
+
+    # Measure d from ref_in in each of the four cycles
+    "$MEAS" edges --file $name.txt --signal ref_in_v --level "$half" --from 500e-12 > ${name}_ref.edges
+    "$MEAS" edges --file $name.txt --signal ref_clk_v --level "$half" --from 500e-12 > ${name}_clk.edges
+    "$MEAS" edges --file $name.txt --signal win_v --level "$half" --from 500e-12 > ${name}_win.edges
+    awk 'function load(file, arr,    x, m) { m = 0; while ((getline x < file) > 0) arr[++m] = x + 0; close(file); return m }
+        function after(arr, m, from,    i) { for (i = 1; i <= m; i++) if (arr[i] > from) return arr[i]; return -1 }
+        BEGIN {
+            nr = load(ARGV[1], ref); nc = load(ARGV[2], clk); nw = load(ARGV[3], win)
+            if (nr != 4) { print "error: " nr " reference edges in the dither run" > "/dev/stderr"; exit 1 }
+            for (k = 0; k < 4; k++) {
+                c = after(clk, nc, ref[k + 1]); w = after(win, nw, ref[k + 1])
+                if (c < 0 || w < 0 || w > ref[k + 1] + 2e-9) { print "error: no window for dither " k > "/dev/stderr"; exit 1 }
+                printf "%d %.4f %.4f\n", k, (w - ref[k + 1]) * 1e12, (c - ref[k + 1]) * 1e12
+            }
+        }' ${name}_ref.edges ${name}_clk.edges ${name}_win.edges > ${name}_delays.txt
+done
+
+# Take the reference and ring lags for the sign sweep from the nominal run
+"$MEAS" edges --file tdc_aperture_p0.txt --signal ring_v --level "$half" --from 500e-12 | head -1 > tdc_ring.edges
+"$MEAS" edges --file tdc_aperture_p0.txt --signal dco_v --level "$half" --from 500e-12 > tdc_dco.edges
+read -r ref_lag_ps ring_lag_ps < <(awk -v r="$(awk 'NR == 1 {print $3}' tdc_aperture_p0_delays.txt)" '
+    NR == FNR { ring = $1 + 0; next }
+    $1 + 0 > ring { printf "%.3f %.3f\n", r, ($1 - ring) * 1e12; exit }' tdc_ring.edges tdc_dco.edges)
+[ -n "$ring_lag_ps" ] || { echo "error: no DCO tap edge in the dither run" >&2; exit 1; }
+read -r dither_step_ps d_supply < <(awk '
+    FILENAME ~ /_p0_/ { d[$1] = $2 }
+    FILENAME ~ /_p10_/ && $1 == 0 { up = $2 }
+    FILENAME ~ /_m10_/ && $1 == 0 { down = $2 }
+    END {
+        for (k = 1; k < 4; k++) if (d[k] <= d[k - 1]) { print "error: the dither code does not step the window" > "/dev/stderr"; exit 1 }
+        printf "%.4f %.4f\n", (d[3] - d[0]) / 3, (down - up) / 20
+    }' tdc_aperture_p0_delays.txt tdc_aperture_p10_delays.txt tdc_aperture_m10_delays.txt)
+echo "tdc: dither steps $(awk '{printf "%s ", $2}' tdc_aperture_p0_delays.txt)ps, reference lag $ref_lag_ps ps, ring lag $ring_lag_ps ps" >&2
+
+# Run the TDC at 6.0 GHz over seven reference cycles
+#   Ring node n1 runs at 6.0 GHz through the DCO's own taps. In the first six
+#   cycles its edge nearest ref_clk steps from 7.5 ps early to 7.5 ps late,
+#   for the sign sweep and the stop check. In the seventh it stops low inside
+#   the window, with stop set, and gives one cycle 2.6 ns after the reference
+#   edge, with win closed, and that edge alone must clear stop. The reference
+#   period is 3 ns, as in the trim sweep, which the window at trim 0 allows
+#   at every corner, and each phase step falls 500 ps before a reference edge.
+echo "tdc: running the detector at 6.0 GHz with the DCO edge swept across ref_clk" >&2
+ring_period_ps=166.667
+rate_period_ps=3000
+sweep_cycles=6
+lone_ps=$((1500 + sweep_cycles * rate_period_ps))
+rate_end_ps=$((lone_ps + 2900))
+ring_pwl=$(awk -v t="$ring_period_ps" -v v="$vdd" -v n="$sweep_cycles" -v lone="$lone_ps" -v p="$rate_period_ps" \
+    -v ref_lag="$ref_lag_ps" -v ring_lag="$ring_lag_ps" '
+    function cycle(at) {
+        printf " %.3fp 0 %.3fp %s %.3fp %s %.3fp 0", at, at + t / 3, v, at + t / 2, v, at + t / 2 + t / 3
+        last = at
+    }
+    BEGIN {
+        printf "0 0"
+        last = 200 - t
+        for (j = 0; j < n; j++) {
+            ref = 1500 + p * j
+            base = ref + ref_lag + (-7.5 + 3 * j) - ring_lag - t / 6
+            k = int((base - (ref - 500)) / t)
+            for (at = base - k * t; at < ref + p - 500 - t; at += t) if (at >= last + t && at >= 200) cycle(at)
+        }
+        for (at = last + t; at + t < lone + 1000; at += t) cycle(at)
+        cycle(lone + 2600)
+    }')
+
+sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$ROOT|" \
+    -e "s|@REF_AT@|1485p|" -e "s|@REF_HIGH@|$((rate_period_ps / 2 - 30))p|" -e "s|@REF_PERIOD@|${rate_period_ps}p|" \
+    -e "s|@RING_PWL@|$ring_pwl|" \
+    -e "s|@TMAX@|$rate_tmax|" -e "s|@END@|${rate_end_ps}p|" -e "s|@OUT@|tdc_rate.txt|" \
+    "$ROOT/benches/tdc_dco_rate.sp" > tdc_rate.sp
+run_deck tdc_rate.sp tdc_rate.log
+
+# Find the edges of the rate run
+for signal in ref_clk_v win_v ctl_v dco_v stop_v; do
+    "$MEAS" edges --file tdc_rate.txt --signal $signal --level "$half" --from 500e-12 > tdc_rate_${signal}_rise.edges
+    "$MEAS" edges --file tdc_rate.txt --signal $signal --level "$half" --from 500e-12 --fall > tdc_rate_${signal}_fall.edges
+done
+
+# Judge stop and read the sign in every cycle
+#   Rise: stop rises after the first DCO edge past the window opening and
+#   before the second. Fall: stop falls after the first DCO edge past the
+#   window closing and before the one after it. The last cycle judges the
+#   lone edge instead, and stop must still be high just before it. The sign
+#   is read at ctl_clk and again 300 ps later, and the two must agree.
+awk -v t="$ring_period_ps" -v n="$sweep_cycles" -v h="$half" 'function load(name, arr,    x, m) {
+        m = 0; while ((getline x < name) > 0) arr[++m] = x + 0; close(name); return m
+    }
+    function after(arr, m, from,    i) { for (i = 1; i <= m; i++) if (arr[i] > from) return arr[i]; return -1 }
+    function nearest(arr, m, at,    i, best) {
+        best = -1; for (i = 1; i <= m; i++) if (best < 0 || (arr[i] - at) ^ 2 < (best - at) ^ 2) best = arr[i]; return best
+    }
+    NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; next }
+    { time[NR] = $1; sign[NR] = $column["sign_v"]; rows = NR }
+    function sample(at,    i) { for (i = 2; i <= rows; i++) if (time[i] >= at) return sign[i]; return -1 }
+    END {
+        if (!column["sign_v"]) { print "error: no sign column in the rate run" > "/dev/stderr"; exit 1 }
+        nr = load("tdc_rate_ref_clk_v_rise.edges", ref); nk = load("tdc_rate_ctl_v_rise.edges", ctl)
+        nw = load("tdc_rate_win_v_rise.edges", open); nc = load("tdc_rate_win_v_fall.edges", shut)
+        nd = load("tdc_rate_dco_v_rise.edges", dco)
+        ns = load("tdc_rate_stop_v_rise.edges", up); nf = load("tdc_rate_stop_v_fall.edges", down)
+        if (nr < n + 1) { print "error: the rate run holds " nr " reference edges" > "/dev/stderr"; exit 1 }
+        all = 1
+        for (j = 1; j <= n + 1; j++) {
+            r = ref[j]; w = after(open, nw, r); x = after(shut, nc, w)
+            if (w < 0 || x < 0) { print "error: no window in rate cycle " j > "/dev/stderr"; exit 1 }
+            first = after(dco, nd, w); second = after(dco, nd, first)
+            rise = after(up, ns, w)
+            ok_rise = (first > 0 && second > 0 && rise > first && rise < second && rise < x)
+            if (j <= n) {
+                closing = after(dco, nd, x); following = after(dco, nd, closing)
+                fall = after(down, nf, x)
+                ok_fall = (closing > 0 && following > 0 && fall > closing && fall < following)
+                c = after(ctl, nk, r); at_ctl = sample(c); later = sample(c + 300e-12)
+                if (c < 0 || at_ctl < 0 || later < 0) { print "error: no sign reading in rate cycle " j > "/dev/stderr"; exit 1 }
+                read = (at_ctl > h); held = ((later > h) == read)
+                offset = (nearest(dco, nd, r) - r) * 1e12
+                printf "tdc: cycle %d DCO edge %+.2f ps from ref_clk, sign %d at ctl_clk%s, stop rises %.1f ps after the DCO edge and falls %.1f ps after the first edge past the close\n", j, offset, read, held ? "" : " (not held)", (rise - first) * 1e12, (fall - closing) * 1e12 > "/dev/stderr"
+                printf "sign %d %.3f %d %d\n", j, offset, read, held
+            } else {
+                lone = after(dco, nd, x); fall = after(down, nf, x)
+                high = (after(down, nf, rise) >= lone)
+                ok_fall = (lone > 0 && high && fall > lone && fall < lone + t * 1e-12)
+                printf "tdc: cycle %d lone DCO edge %.0f ps after the close, stop %s and falls %.1f ps after it\n", j, (lone - x) * 1e12, high ? "high" : "low", (fall - lone) * 1e12 > "/dev/stderr"
+            }
+            printf "stop_rise_first_edge_cycle%d = %d\nstop_fall_one_cycle_cycle%d = %d\n", j, ok_rise, j, ok_fall
+            if (!ok_rise || !ok_fall) all = 0
+        }
+        printf "stop_retime_6g = %d\n", all
+    }' tdc_rate.txt > tdc_rate_results.txt
+grep -v '^sign ' tdc_rate_results.txt > tdc_rate_figures.txt
+
+# Place the balance point between the latest early read and the earliest late one
+read -r sign_balance sign_held < <(awk '$1 == "sign" {
+        held += $5; n++
+        if ($4 == 1 && (early == "" || $3 > early)) early = $3
+        if ($4 == 0 && (late == "" || $3 < late)) late = $3
+    }
+    END {
+        if (early == "" || late == "") { print "error: the sign sweep reads one way only" > "/dev/stderr"; exit 1 }
+        if (early > late) { print "error: the sign reads early after a late read" > "/dev/stderr"; exit 1 }
+        printf "%.3f %d\n", (early + late) / 2, held == n
+    }' tdc_rate_results.txt)
+
 # Check that every figure was measured
 for value in "$tau" "$range" "$offset" "$dnl" "$monotonic" "$check_windows" "$check_errors" \
-    "$d0" "$trim_lsb" "$trim_range" "$trim_monotonic" "$hold" "$edge" "$duty_error"; do
+    "$d0" "$trim_lsb" "$trim_range" "$trim_monotonic" "$hold" "$edge" "$duty_error" \
+    "$dither_step_ps" "$d_supply" "$sign_balance" "$sign_held"; do
     [ -n "$value" ] || { echo "error: a figure is missing" >&2; exit 1; }
 done
 
@@ -182,3 +344,11 @@ echo "trim_monotonic = $trim_monotonic"
 echo "hold_after_ctl_ps = $hold"
 echo "refbuf_edge_ps = $edge"
 echo "refbuf_duty_error_pct = $duty_error"
+echo "dither_step_ps = $dither_step_ps"
+awk -v d="$dither_step_ps" -v t="$tau" 'BEGIN {
+    printf "dither_step_codes = %.4f\ndither_span_tau = %.4f\n", d / t, 3 * d / t
+}'
+echo "d_supply_ps_per_mv = $d_supply"
+echo "sign_balance_ps = $sign_balance"
+echo "sign_held_at_ctl = $sign_held"
+cat tdc_rate_figures.txt

@@ -27,11 +27,17 @@ if [ "$corner" = ff ] && [ -z "${TDC_TMAX:-}" ]; then
 fi
 
 # Reference timing
-#   The supply ramps up in the first 100 ps and one DCO edge at 1 ns clears the
-#   retiming flop before the first window, which opens 1.5 ns in.
+#   The supply ramps up in the first 100 ps and one DCO cycle at 1 ns clears
+#   the retiming flop before the first window, which opens 1.5 ns in.
 period_ps=4000
 first_ps=1500
 clear_ps=1000
+
+# DCO rate
+#   Every DCO edge is one cycle at this rate, high for half of it, so the
+#   clearing edge gives the retiming flop no more time than the DCO does.
+dco_ghz=${TDC_DCO_GHZ:-6.0}
+dco_high_ps=$(awk -v f="$dco_ghz" 'BEGIN { if (f < 1 || f > 10) exit 1; printf "%.3f", 500 / f }') || { echo "error: TDC_DCO_GHZ must be 1..10" >&2; exit 2; }
 
 # Tie each trim port to a rail
 trim_nodes=""
@@ -55,23 +61,23 @@ EOF
 # Write the reference path
 front() {
     cat <<EOF
-xbuf ref_in ref_clk vdd 0 ref_buffer
-xap ref_clk$trim_nodes win ctl_clk vdd 0 aperture
+xbuf ref_in ref_clk arm_n vdd 0 ref_buffer
+xap ref_clk$trim_nodes 0 0 win ctl_clk vdd 0 aperture
 cctl ctl_clk 0 5f
 EOF
 }
 
 # Write the TDC with its loads and a DCO tap
 #   Each DCO edge time is the 50% point of a 15 ps edge at the tap's input; the
-#   tap output dco_tdc rises there and falls 100 ps later.
+#   tap output dco_tdc rises there and falls half a DCO period later.
 detector() {
     local pwl="0 $vdd" edge
     for edge in "$@"; do
-        pwl+=$(awk -v r="$edge" -v v="$vdd" 'BEGIN {
-            printf " %.3fp %s %.3fp 0 %.3fp 0 %.3fp %s", r - 7.5, v, r + 7.5, r + 92.5, r + 107.5, v }')
+        pwl+=$(awk -v r="$edge" -v v="$vdd" -v h="$dco_high_ps" 'BEGIN {
+            printf " %.3fp %s %.3fp 0 %.3fp 0 %.3fp %s", r - 7.5, v, r + 7.5, r + h - 7.5, r + h + 7.5, v }')
     done
     cat <<EOF
-xtdc win dco_tdc ref_clk $qs sign vdd 0 tdc
+xtdc win dco_tdc ref_clk arm_n $qs sign vdd 0 tdc
 csign sign 0 0.5f
 EOF
     for k in $(seq 0 51); do echo "cq$k q$k 0 0.5f"; done

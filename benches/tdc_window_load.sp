@@ -10,14 +10,13 @@ Nph2 h2 h1 vdd vdd pmos_lvt l=20n nfin=1
 
 * retiming flop
 * Its clock sits at vss as between DCO edges, so win sees the input pair with the tail off.
-Rmid1 vdd mid {40k*rfac}
-Rmid2 mid vss {40k*rfac}
-Cmid mid vss {10f*cfac}
-Xretime vss win mid stop_q stop_qn vdd vss sense_amp_flop
+Nnwb winb win vss vss nmos_lvt l=20n nfin=1
+Npwb winb win vdd vdd pmos_lvt l=20n nfin=1
+Xretime vss win winb stop_q stop_qn vdd vss sense_amp_flop
 
 Cw_h1 h1 vss {cwire}
 Cw_h2 h2 vss {cwire}
-Cw_mid mid vss {cwire}
+Cw_winb winb vss {cwire}
 Cw_stop_q stop_q vss {cwire}
 Cw_stop_qn stop_qn vss {cwire}
 .ends tdc_window_load

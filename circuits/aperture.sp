@@ -1,5 +1,5 @@
 * Trimmed aperture delay
-.subckt aperture ref_clk trim0 trim1 trim2 trim3 trim4 trim5 win ctl_clk vdd vss
+.subckt aperture ref_clk trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 win ctl_clk vdd vss
 
 * control clock
 Nnc ctl_clk ref_clk vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drives the 5 fF control clock tree
@@ -56,6 +56,20 @@ Nt12b5 a12 trim5 a12 vss nmos_lvt l=20n nfin=168
 Nt14b4 a14 trim4 a14 vss nmos_lvt l=20n nfin=168
 Nt16b4 a16 trim4 a16 vss nmos_lvt l=20n nfin=168
 
+* dither loads
+* A conducting transmission gate adds its channel to node a1, which falls on
+* the sharp ref_clk edge like a TDC line stage, so the step tracks tau over the corners.
+Nd0i dither0_n dither0 vss vss nmos_lvt l=20n nfin=1
+Nd0ip dither0_n dither0 vdd vdd pmos_lvt l=20n nfin=1
+Nd0n a1 dither0 d0c vss nmos_lvt l=20n nfin=1 $ 1 fin: about tau/4 at every corner
+Nd0p a1 dither0_n d0c vdd pmos_lvt l=20n nfin=1
+Nd1i dither1_n dither1 vss vss nmos_lvt l=20n nfin=1
+Nd1ip dither1_n dither1 vdd vdd pmos_lvt l=20n nfin=1
+Nd1n a1 dither1 d1c vss nmos_lvt l=20n nfin=1 $ bit 1 is two copies of bit 0, so the steps match
+Nd1p a1 dither1_n d1c vdd pmos_lvt l=20n nfin=1
+Nd2n a1 dither1 d2c vss nmos_lvt l=20n nfin=1
+Nd2p a1 dither1_n d2c vdd pmos_lvt l=20n nfin=1
+
 Cw_ctl_clk ctl_clk vss {cwire}
 Cw_win win vss {cwire}
 Cw_a1 a1 vss {cwire}
@@ -75,4 +89,9 @@ Cw_a14 a14 vss {cwire}
 Cw_a15 a15 vss {cwire}
 Cw_a16 a16 vss {cwire}
 Cw_a17 a17 vss {cwire}
+Cw_dither0_n dither0_n vss {cwire}
+Cw_dither1_n dither1_n vss {cwire}
+Cw_d0c d0c vss {cwire}
+Cw_d1c d1c vss {cwire}
+Cw_d2c d2c vss {cwire}
 .ends aperture

@@ -1,10 +1,24 @@
 * Reference squaring buffer
-.subckt ref_buffer in out vdd vss
-Nn1 mid in vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sharpens the 30 ps input edge
-Np1 mid in vdd vdd pmos_lvt l=20n nfin=2
-Nn2 out mid vss vss nmos_lvt l=20n nfin=6 $ 6 fins: aperture, ctl_clk driver and sign flop
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=6
+.subckt ref_buffer in out arm_n vdd vss
+Nn1 arm_n in vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sharpens the 30 ps input edge
+Np1 arm_n in vdd vdd pmos_lvt l=20n nfin=2
+Nn2 b2 arm_n vss vss nmos_lvt l=20n nfin=2
+Np2 b2 arm_n vdd vdd pmos_lvt l=20n nfin=2
+Nn3 b3 b2 vss vss nmos_lvt l=20n nfin=2
+Np3 b3 b2 vdd vdd pmos_lvt l=20n nfin=2
+Nn4 b4 b3 vss vss nmos_lvt l=20n nfin=2
+Np4 b4 b3 vdd vdd pmos_lvt l=20n nfin=2
+Nn5 b5 b4 vss vss nmos_lvt l=20n nfin=3 $ 3 fins: taper into the output stage
+Np5 b5 b4 vdd vdd pmos_lvt l=20n nfin=3
+Nn6 out b5 vss vss nmos_lvt l=20n nfin=6 $ 6 fins: aperture, ctl_clk driver and sign latch
+Np6 out b5 vdd vdd pmos_lvt l=20n nfin=6
 
-Cw_mid mid vss {cwire}
+* arm_n falls five stages ahead of out, which arms the TDC's sign decision
+* with its reset released before ref_clk rises.
+Cw_arm_n arm_n vss {cwire}
+Cw_b2 b2 vss {cwire}
+Cw_b3 b3 vss {cwire}
+Cw_b4 b4 vss {cwire}
+Cw_b5 b5 vss {cwire}
 Cw_out out vss {cwire}
 .ends ref_buffer

@@ -1,5 +1,5 @@
 * Delay-line TDC
-.subckt tdc win dco_tdc ref_clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 sign vdd vss
+.subckt tdc win dco_tdc ref_clk arm_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 sign vdd vss
 
 * line head
 * Five inverters hold the line back by part of the stop delay, which trims the stop offset.
@@ -125,14 +125,12 @@ Npl51 n52 n51 vdd vdd pmos_lvt l=20n nfin=1
 Nnl52 n53 n52 vss vss nmos_lvt l=20n nfin=1 $ gives n52 the edge of an inner node
 Npl52 n53 n52 vdd vdd pmos_lvt l=20n nfin=1
 
-* mid-rail reference
-* Both flops compare their data with mid, so each decides where its input crosses half the supply.
-Rmid1 vdd mid {40k*rfac}
-Rmid2 mid vss {40k*rfac}
-Cmid mid vss {10f*cfac} $ holds mid against the flops' kickback
-
 * stop, the window retimed to the DCO
-Xretime dco_tdc win mid stop_q stop_qn vdd vss sense_amp_flop
+* The flop compares win with its own inverse, so a closed window
+* is a full-swing decision that clears stop within a 6 GHz clock-high phase at ss.
+Nnwb winb win vss vss nmos_lvt l=20n nfin=1 $ 1 fin: drives one flop input
+Npwb winb win vdd vdd pmos_lvt l=20n nfin=1
+Xretime dco_tdc win winb stop_q stop_qn vdd vss sense_amp_flop
 Nnb1 stop_b stop_q vss vss nmos_lvt l=20n nfin=4 $ 4 fins: fanout of four into the stop driver
 Npb1 stop_b stop_q vdd vdd pmos_lvt l=20n nfin=4
 Nnb2 stop stop_b vss vss nmos_lvt l=20n nfin=16 $ 16 fins: 52 latch clocks
@@ -193,8 +191,45 @@ Xs49 stop n49 n50 q49 vdd vss sense_latch
 Xs50 stop n51 n50 q50 vdd vss sense_latch
 Xs51 stop n51 n52 q51 vdd vss sense_latch
 
-* phase sign
-Xsign ref_clk dco_tdc mid sign sign_n vdd vss sense_amp_flop
+* sign reset
+* rst holds both sign latches clear once win has closed and until arm_n falls,
+* a few stages ahead of ref_clk, so the decision holds past ctl_clk.
+Nnr1 rstb arm_n r2 vss nmos_lvt l=20n nfin=1
+Nnr2 r2 winb vss vss nmos_lvt l=20n nfin=1
+Npr1 rstb arm_n vdd vdd pmos_lvt l=20n nfin=1
+Npr2 rstb winb vdd vdd pmos_lvt l=20n nfin=1
+Nnr3 rst rstb vss vss nmos_lvt l=20n nfin=1
+Npr3 rst rstb vdd vdd pmos_lvt l=20n nfin=1
+
+* sign requests, set by the first rising edge of each clock after arming
+* A DCO edge before arm_n falls leaves the DCO latch to the next edge, which reads as late.
+Xreq_ref ref_clk rst rstb req_ref vdd vss set_latch
+Xreq_dco dco_tdc rst rstb req_dco vdd vss set_latch
+
+* mutual exclusion of the requests
+* The requests hold until rst, so the grant holds with them.
+Nnm1 g_ref_n req_ref na1 vss nmos_lvt l=20n nfin=2
+Nnm2 na1 g_dco_n vss vss nmos_lvt l=20n nfin=2
+Npm1 g_ref_n req_ref vdd vdd pmos_lvt l=20n nfin=1
+Npm2 g_ref_n g_dco_n vdd vdd pmos_lvt l=20n nfin=1
+Nnm3 g_dco_n req_dco nb1 vss nmos_lvt l=20n nfin=2
+Nnm4 nb1 g_ref_n vss vss nmos_lvt l=20n nfin=2
+Npm3 g_dco_n req_dco vdd vdd pmos_lvt l=20n nfin=1
+Npm4 g_dco_n g_ref_n vdd vdd pmos_lvt l=20n nfin=1
+
+* metastability filter, a grant passes only once the pair has split
+Npf1 g_ref g_ref_n g_dco_n vdd pmos_lvt l=20n nfin=1
+Nnf1 g_ref g_ref_n vss vss nmos_lvt l=20n nfin=1
+Npf2 g_dco g_dco_n g_ref_n vdd pmos_lvt l=20n nfin=1
+Nnf2 g_dco g_dco_n vss vss nmos_lvt l=20n nfin=1
+
+* sign output, high when the DCO edge came first
+Nno1 sign_n g_dco vss vss nmos_lvt l=20n nfin=1
+Npo1 sign_n g_dco vdd vdd pmos_lvt l=20n nfin=1
+Nno2 sign sign_n vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the control's input
+Npo2 sign sign_n vdd vdd pmos_lvt l=20n nfin=2
+Nno3 ref_n g_ref vss vss nmos_lvt l=20n nfin=1 $ matches the sign inverter's load on the other grant
+Npo3 ref_n g_ref vdd vdd pmos_lvt l=20n nfin=1
 
 Cw_h1 h1 vss {cwire}
 Cw_h2 h2 vss {cwire}
@@ -254,12 +289,24 @@ Cw_n50 n50 vss {cwire}
 Cw_n51 n51 vss {cwire}
 Cw_n52 n52 vss {cwire}
 Cw_n53 n53 vss {cwire}
+Cw_winb winb vss {cwire}
 Cw_stop_q stop_q vss {cwire}
 Cw_stop_qn stop_qn vss {cwire}
 Cw_stop_b stop_b vss {cwire}
 Cw_stop stop vss {cwire}
-Cw_mid mid vss {cwire}
 Cw_sign_n sign_n vss {cwire}
+Cw_r2 r2 vss {cwire}
+Cw_rstb rstb vss {cwire}
+Cw_rst rst vss {cwire}
+Cw_req_ref req_ref vss {cwire}
+Cw_req_dco req_dco vss {cwire}
+Cw_na1 na1 vss {cwire}
+Cw_nb1 nb1 vss {cwire}
+Cw_g_ref_n g_ref_n vss {cwire}
+Cw_g_dco_n g_dco_n vss {cwire}
+Cw_g_ref g_ref vss {cwire}
+Cw_g_dco g_dco vss {cwire}
+Cw_ref_n ref_n vss {cwire}
 
 * line loads
 * The latch inputs add little load while their tails float, so a small capacitor sets tau.

@@ -1,0 +1,28 @@
+* Set-only edge latch
+.subckt set_latch clk rst rstb q vdd vss
+
+* ready, charged while clk is low
+* A clk high during reset empties m, so a clk already high at release must
+* fall and rise again before q sets. m holds for at most one reference cycle.
+Np1 m clk vdd vdd pmos_lvt l=20n nfin=1
+Nn1 m clk n1 vss nmos_lvt l=20n nfin=1
+Nn2 n1 rst vss vss nmos_lvt l=20n nfin=1
+
+* set on the first clk rise while ready and released
+* rstb sits in the set stack, so no clk edge fights the reset.
+Nn5 qb clk s1 vss nmos_lvt l=20n nfin=2 $ 2 fins: clock next to qb keeps the set delay short
+Nn6 s1 m s2 vss nmos_lvt l=20n nfin=2
+Nn9 s2 rstb vss vss nmos_lvt l=20n nfin=2
+Np5 qb rstb vdd vdd pmos_lvt l=20n nfin=1
+Np6 q qb vdd vdd pmos_lvt l=20n nfin=2 $ drives one arbiter input
+Nn7 q qb vss vss nmos_lvt l=20n nfin=2
+Np7 qb q vdd vdd pmos_lvt l=40n nfin=1 $ weak keeper
+Nn8 qb q vss vss nmos_lvt l=40n nfin=1
+
+Cw_m m vss {cwire}
+Cw_n1 n1 vss {cwire}
+Cw_s1 s1 vss {cwire}
+Cw_s2 s2 vss {cwire}
+Cw_qb qb vss {cwire}
+Cw_q q vss {cwire}
+.ends set_latch
