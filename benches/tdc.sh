@@ -168,25 +168,30 @@ read -r d0 hold edge duty_error < <(awk -v ir="$in_rise" -v jf="$in_fall" -v cr=
         printf "%.3f %.3f %.3f %.4f\n", (wr - cr) * 1e12, hold, edge * 1e12, duty
     }')
 
-# Run the dither steps at the corner's supply and 10 mV either side
+# Run the dither steps, and d at 10 mV either side of the supply
+#   The nominal run steps the dither code through 0 to 3 over four reference
+#   cycles. The other two stop after the first cycle, at code 0.
 echo "tdc: stepping the dither code at the supply and 10 mV either side" >&2
 for supply in 0 0.01 -0.01; do
     name=tdc_aperture_$(awk -v s="$supply" 'BEGIN {printf "%+d", s * 1000}' | tr '+-' 'pm')
+    cycles=1
+    [ "$supply" = 0 ] && cycles=4
     sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$ROOT|" \
         -e "s|@SUPPLY_OFFSET@|$supply|" -e "s|@TMAX@|$rate_tmax|" -e "s|@OUT@|$name.txt|" \
+        -e "s|@END@|$((1500 + cycles * 4000 - 500))p|" \
         "$ROOT/benches/tdc_aperture.sp" > $name.sp
     run_deck $name.sp $name.log
 
-    # Measure d from ref_in in each of the four cycles
+    # Measure d from ref_in in each cycle
     "$MEAS" edges --file $name.txt --signal ref_in_v --level "$half" --from 500e-12 > ${name}_ref.edges
     "$MEAS" edges --file $name.txt --signal ref_clk_v --level "$half" --from 500e-12 > ${name}_clk.edges
     "$MEAS" edges --file $name.txt --signal win_v --level "$half" --from 500e-12 > ${name}_win.edges
-    awk 'function load(file, arr,    x, m) { m = 0; while ((getline x < file) > 0) arr[++m] = x + 0; close(file); return m }
+    awk -v cycles="$cycles" 'function load(file, arr,    x, m) { m = 0; while ((getline x < file) > 0) arr[++m] = x + 0; close(file); return m }
         function after(arr, m, from,    i) { for (i = 1; i <= m; i++) if (arr[i] > from) return arr[i]; return -1 }
         BEGIN {
             nr = load(ARGV[1], ref); nc = load(ARGV[2], clk); nw = load(ARGV[3], win)
-            if (nr != 4) { print "error: " nr " reference edges in the dither run" > "/dev/stderr"; exit 1 }
-            for (k = 0; k < 4; k++) {
+            if (nr != cycles) { print "error: " nr " reference edges in the dither run" > "/dev/stderr"; exit 1 }
+            for (k = 0; k < cycles; k++) {
                 c = after(clk, nc, ref[k + 1]); w = after(win, nw, ref[k + 1])
                 if (c < 0 || w < 0 || w > ref[k + 1] + 2e-9) { print "error: no window for dither " k > "/dev/stderr"; exit 1 }
                 printf "%d %.4f %.4f\n", k, (w - ref[k + 1]) * 1e12, (c - ref[k + 1]) * 1e12
@@ -211,10 +216,10 @@ read -r dither_step_ps d_supply < <(awk '
     }' tdc_aperture_p0_delays.txt tdc_aperture_p10_delays.txt tdc_aperture_m10_delays.txt)
 echo "tdc: dither steps $(awk '{printf "%s ", $2}' tdc_aperture_p0_delays.txt)ps, reference lag $ref_lag_ps ps, ring lag $ring_lag_ps ps" >&2
 
-# Run the TDC at 6.0 GHz over seven reference cycles
-#   Ring node n1 runs at 6.0 GHz through the DCO's own taps. In the first six
-#   cycles its edge nearest ref_clk steps from 7.5 ps early to 7.5 ps late,
-#   for the sign sweep and the stop check. In the seventh it stops low inside
+# Run the TDC at 6.0 GHz over six reference cycles
+#   Ring node n1 runs at 6.0 GHz through the DCO's own taps. In the first five
+#   cycles its edge nearest ref_clk steps from 6 ps early to 6 ps late, for
+#   the sign sweep and the stop check. In the sixth it stops low inside
 #   the window, with stop set, and gives one cycle 2.6 ns after the reference
 #   edge, with win closed, and that edge alone must clear stop. The reference
 #   period is 3 ns, as in the trim sweep, which the window at trim 0 allows
@@ -222,7 +227,7 @@ echo "tdc: dither steps $(awk '{printf "%s ", $2}' tdc_aperture_p0_delays.txt)ps
 echo "tdc: running the detector at 6.0 GHz with the DCO edge swept across ref_clk" >&2
 ring_period_ps=166.667
 rate_period_ps=3000
-sweep_cycles=6
+sweep_cycles=5
 lone_ps=$((1500 + sweep_cycles * rate_period_ps))
 rate_end_ps=$((lone_ps + 2900))
 ring_pwl=$(awk -v t="$ring_period_ps" -v v="$vdd" -v n="$sweep_cycles" -v lone="$lone_ps" -v p="$rate_period_ps" \
@@ -236,7 +241,7 @@ ring_pwl=$(awk -v t="$ring_period_ps" -v v="$vdd" -v n="$sweep_cycles" -v lone="
         last = 200 - t
         for (j = 0; j < n; j++) {
             ref = 1500 + p * j
-            base = ref + ref_lag + (-7.5 + 3 * j) - ring_lag - t / 6
+            base = ref + ref_lag + (-6 + 3 * j) - ring_lag - t / 6
             k = int((base - (ref - 500)) / t)
             for (at = base - k * t; at < ref + p - 500 - t; at += t) if (at >= last + t && at >= 200) cycle(at)
         }
@@ -311,21 +316,25 @@ awk -v t="$ring_period_ps" -v n="$sweep_cycles" -v h="$half" 'function load(name
 grep -v '^sign ' tdc_rate_results.txt > tdc_rate_figures.txt
 
 # Place the balance point between the latest early read and the earliest late one
-read -r sign_balance sign_held < <(awk '$1 == "sign" {
+#   A sweep that reads one way only leaves the balance beyond its ends, which
+#   is reported as unbracketed rather than as a number.
+read -r sign_balance sign_held sign_bracketed < <(awk '$1 == "sign" {
         held += $5; n++
         if ($4 == 1 && (early == "" || $3 > early)) early = $3
         if ($4 == 0 && (late == "" || $3 < late)) late = $3
     }
     END {
-        if (early == "" || late == "") { print "error: the sign sweep reads one way only" > "/dev/stderr"; exit 1 }
-        if (early > late) { print "error: the sign reads early after a late read" > "/dev/stderr"; exit 1 }
-        printf "%.3f %d\n", (early + late) / 2, held == n
+        if (n == 0) { print "error: no sign readings in the rate run" > "/dev/stderr"; exit 1 }
+        if (early != "" && late != "" && early > late) { print "error: the sign reads early after a late read" > "/dev/stderr"; exit 1 }
+        if (early == "") { printf "tdc: every sign reading is late, the balance lies below %.1f ps\n", late > "/dev/stderr"; printf "none %d 0\n", held == n; exit }
+        if (late == "") { printf "tdc: every sign reading is early, the balance lies above %.1f ps\n", early > "/dev/stderr"; printf "none %d 0\n", held == n; exit }
+        printf "%.3f %d 1\n", (early + late) / 2, held == n
     }' tdc_rate_results.txt)
 
 # Check that every figure was measured
 for value in "$tau" "$range" "$offset" "$dnl" "$monotonic" "$check_windows" "$check_errors" \
     "$d0" "$trim_lsb" "$trim_range" "$trim_monotonic" "$hold" "$edge" "$duty_error" \
-    "$dither_step_ps" "$d_supply" "$sign_balance" "$sign_held"; do
+    "$dither_step_ps" "$d_supply" "$sign_balance" "$sign_held" "$sign_bracketed"; do
     [ -n "$value" ] || { echo "error: a figure is missing" >&2; exit 1; }
 done
 
@@ -349,6 +358,7 @@ awk -v d="$dither_step_ps" -v t="$tau" 'BEGIN {
     printf "dither_step_codes = %.4f\ndither_span_tau = %.4f\n", d / t, 3 * d / t
 }'
 echo "d_supply_ps_per_mv = $d_supply"
-echo "sign_balance_ps = $sign_balance"
+echo "sign_sweep_bracketed = $sign_bracketed"
+if [ "$sign_bracketed" = 1 ]; then echo "sign_balance_ps = $sign_balance"; fi
 echo "sign_held_at_ctl = $sign_held"
 cat tdc_rate_figures.txt

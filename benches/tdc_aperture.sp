@@ -6,7 +6,7 @@
 * detector supply, offset from the corner's for the supply sensitivity
 vsup vdd 0 pwl(0 0 100p {vdd + @SUPPLY_OFFSET@})
 
-* reference through 100 ohm, four cycles
+* reference through 100 ohm
 vref ref_src 0 pulse(0 {vdd} 1485p 30p 30p 1970p 4000p)
 rref ref_src ref_in 100
 cref ref_in 0 10f
@@ -50,7 +50,7 @@ cw_tail tail_load 0 {cwire}
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran @TMAX@ 17000p uic
+tran @TMAX@ @END@ uic
 let ref_in_v = v(ref_in)
 let ref_clk_v = v(ref_clk)
 let win_v = v(win)

@@ -13,8 +13,12 @@ Np5 b5 b4 vdd vdd pmos_lvt l=20n nfin=3
 Nn6 out b5 vss vss nmos_lvt l=20n nfin=6 $ 6 fins: aperture, ctl_clk driver and sign latch
 Np6 out b5 vdd vdd pmos_lvt l=20n nfin=6
 
-* arm_n falls five stages ahead of out, which arms the TDC's sign decision
-* with its reset released before ref_clk rises.
+* arming lead
+* b2 and b3 carry capacitors so that arm_n falls about 50 ps ahead of out at
+* ss, which releases the sign latches' reset well before ref_clk rises.
+Cb2 b2 vss {1f*cfac}
+Cb3 b3 vss {1f*cfac}
+
 Cw_arm_n arm_n vss {cwire}
 Cw_b2 b2 vss {cwire}
 Cw_b3 b3 vss {cwire}

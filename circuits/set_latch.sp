@@ -5,8 +5,8 @@
 * A clk high during reset empties m, so a clk already high at release must
 * fall and rise again before q sets. m holds for at most one reference cycle.
 Np1 m clk vdd vdd pmos_lvt l=20n nfin=1
-Nn1 m clk n1 vss nmos_lvt l=20n nfin=1
-Nn2 n1 rst vss vss nmos_lvt l=20n nfin=1
+Nn2 m rst n1 vss nmos_lvt l=20n nfin=1 $ rst next to m, so a released m shares no charge with n1
+Nn1 n1 clk vss vss nmos_lvt l=20n nfin=1
 
 * set on the first clk rise while ready and released
 * rstb sits in the set stack, so no clk edge fights the reset.

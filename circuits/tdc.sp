@@ -194,10 +194,10 @@ Xs51 stop n51 n52 q51 vdd vss sense_latch
 * sign reset
 * rst holds both sign latches clear once win has closed and until arm_n falls,
 * a few stages ahead of ref_clk, so the decision holds past ctl_clk.
-Nnr1 rstb arm_n r2 vss nmos_lvt l=20n nfin=1
-Nnr2 r2 winb vss vss nmos_lvt l=20n nfin=1
-Npr1 rstb arm_n vdd vdd pmos_lvt l=20n nfin=1
-Npr2 rstb winb vdd vdd pmos_lvt l=20n nfin=1
+Nnr1 rstb arm_n r2 vss nmos_lvt l=20n nfin=2
+Nnr2 r2 winb vss vss nmos_lvt l=20n nfin=2
+Npr1 rstb arm_n vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: a fast release drives both set stacks
+Npr2 rstb winb vdd vdd pmos_lvt l=20n nfin=2
 Nnr3 rst rstb vss vss nmos_lvt l=20n nfin=1
 Npr3 rst rstb vdd vdd pmos_lvt l=20n nfin=1
 
