@@ -277,7 +277,7 @@ awk -v t="$ring_period_ps" -v n="$sweep_cycles" -v h="$half" 'function load(name
     }
     NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; next }
     { time[NR] = $1; sign[NR] = $column["sign_v"]; rows = NR }
-    function sample(at,    i) { for (i = 2; i <= rows; i++) if (time[i] >= at) return sign[i]; return -1 }
+    function sample(at,    i) { for (i = 2; i <= rows; i++) if (time[i] >= at) return sign[i]; return "" }
     END {
         if (!column["sign_v"]) { print "error: no sign column in the rate run" > "/dev/stderr"; exit 1 }
         nr = load("tdc_rate_ref_clk_v_rise.edges", ref); nk = load("tdc_rate_ctl_v_rise.edges", ctl)
@@ -297,7 +297,7 @@ awk -v t="$ring_period_ps" -v n="$sweep_cycles" -v h="$half" 'function load(name
                 fall = after(down, nf, x)
                 ok_fall = (closing > 0 && following > 0 && fall > closing && fall < following)
                 c = after(ctl, nk, r); at_ctl = sample(c); later = sample(c + 300e-12)
-                if (c < 0 || at_ctl < 0 || later < 0) { print "error: no sign reading in rate cycle " j > "/dev/stderr"; exit 1 }
+                if (c < 0 || at_ctl == "" || later == "") { print "error: no sign reading in rate cycle " j > "/dev/stderr"; exit 1 }
                 read = (at_ctl > h); held = ((later > h) == read)
                 offset = (nearest(dco, nd, r) - r) * 1e12
                 printf "tdc: cycle %d DCO edge %+.2f ps from ref_clk, sign %d at ctl_clk%s, stop rises %.1f ps after the DCO edge and falls %.1f ps after the first edge past the close\n", j, offset, read, held ? "" : " (not held)", (rise - first) * 1e12, (fall - closing) * 1e12 > "/dev/stderr"

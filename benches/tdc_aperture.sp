@@ -49,7 +49,7 @@ cw_tail tail_load 0 {cwire}
 .control
 set wr_singlescale
 set wr_vecnames
-set numdgt=12
+set numdgt=15
 tran @TMAX@ @END@ uic
 let ref_in_v = v(ref_in)
 let ref_clk_v = v(ref_clk)

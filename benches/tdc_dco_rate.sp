@@ -97,7 +97,7 @@ cq51 q51 0 0.5f
 .control
 set wr_singlescale
 set wr_vecnames
-set numdgt=12
+set numdgt=15
 tran @TMAX@ @END@ uic
 let ref_clk_v = v(ref_clk)
 let win_v = v(win)
