@@ -14,3 +14,8 @@ Fix: each dither unit is a one-fin transmission gate on node a1, which falls on 
 with a load like a TDC line stage, and the gate's own channel is the switched load. Bit 1 is two copies
 of bit 0, so the steps match. A plain 60 aF capacitor behind the gate on the slower node a3 was tried
 first and gave 6.9 ps at tt, far above τ/4.
+
+With this fix the tdc bench measures δ of 3.11 ps at tt, 4.61 ps at ss and 2.18 ps at ff, and 3δ/τ of
+0.82, 0.79 and 0.91. The ff figure is still just above 0.9, because δ/τ is 14% larger at ff than at ss.
+The one-fin gate is the smallest unit, so a further cut needs a node with a stronger driver or a
+fractional unit, and that is not done yet.
