@@ -128,7 +128,7 @@ Actl [ d_boot_clk d_ctl_clk d_sign d_q31 d_q30 d_q29 d_q28 d_q27 d_q26 d_q25 d_q
 + d_q3 d_q2 d_q1 d_q0 d_count11 d_count10 d_count9 d_count8 d_count7 d_count6 d_count5 d_count4
 + d_count3 d_count2 d_count1 d_count0 d_q51 d_q50 d_q49 d_q48 d_q47 d_q46 d_q45 d_q44 d_q43 d_q42
 + d_q41 d_q40 d_q39 d_q38 d_q37 d_q36 d_q35 d_q34 d_q33 d_q32 ]
-+ [ o_refused o_locked o_q_seen5 o_q_seen4 o_q_seen3 o_q_seen2 o_q_seen1 o_q_seen0 o_count_clr o_count_en
++ [ o_refused o_locked o_q_seen5 o_q_seen4 o_q_seen3 o_q_seen2 o_q_seen1 o_q_seen0 o_dither1 o_dither0 o_count_clr o_count_en
 + o_div_ratio1 o_div_ratio0 o_div_en o_dco_en o_trim5 o_trim4 o_trim3 o_trim2 o_trim1 o_trim0
 + o_fine9 o_fine8 o_fine7 o_fine6 o_fine5 o_fine4 o_fine3 o_fine2 o_fine1 o_fine0 o_band6 o_band5
 + o_band4 o_band3 o_band2 o_band1 o_band0 ]

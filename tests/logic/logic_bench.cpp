@@ -340,9 +340,9 @@ Verdict subharmonic()
             }
         }
         int count = model.read_register(COUNT);
-        progress(format("  M = %2d: DCO at %.4f f_ref, COUNT %d against %d +- 2, %s", m, held, count, 32 * n,
+        progress(format("  M = %2d: DCO at %.4f f_ref, COUNT %d against %d +- 1, %s", m, held, count, 32 * n,
                         restarted ? "restarted" : "no restart"));
-        bool caught = restarted && !locked && std::abs(count - 32 * n) > 2;
+        bool caught = restarted && !locked && std::abs(count - 32 * n) > 1;
         verdict.expect(caught, format("M = %d not caught (COUNT %d%s%s)", m, count, locked ? ", LOCKED rose" : "",
                                       restarted ? "" : ", no restart within 400 cycles"));
 

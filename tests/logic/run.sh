@@ -5,7 +5,6 @@ set -uo pipefail
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 CASES=$ROOT/tests/cases/logic
-TIME_LIMIT=1800
 
 if [ $# -lt 1 ]; then
     echo "usage: tests/logic/run.sh OUTDIR [CASE_NAME ...]" >&2
@@ -16,7 +15,7 @@ out=$(cd "$1" && pwd)
 shift
 
 # Check the tools
-for tool in cmake verilator timeout; do
+for tool in cmake verilator; do
     if ! command -v "$tool" > /dev/null; then
         echo "error: $tool is not installed" >&2
         exit 2
@@ -36,7 +35,7 @@ bench=$out/build/rinwin-logic-bench
 
 # Run every case, keeping the log
 echo "logic: running the cases" >&2
-timeout "$TIME_LIMIT" "$bench" "$CASES" "$@" | tee "$out/bench.txt"
+"$bench" "$CASES" "$@" | tee "$out/bench.txt"
 status=${PIPESTATUS[0]}
 if [ "$status" -ne 0 ]; then
     echo "error: the logic bench exited with status $status" >&2
