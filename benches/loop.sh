@@ -12,7 +12,6 @@ JUDGE_FROM=19
 JUDGE_TO=28
 STEP_PS=20
 GAIN_SPAN=16
-TSTEP=3p
 START_STOP=3.6e-9
 MEASURE_FROM=1.6e-9
 FIRST_EDGE=4.0e-9
@@ -22,11 +21,19 @@ HARNESS=$ROOT/build/rtl/loop_harness.so
 [ -f "$HARNESS" ] || { echo "error: $HARNESS is missing, run make first" >&2; exit 2; }
 [ "$CYCLES" -ge 28 ] || { echo "error: the loop is judged over 28 cycles, LOOP_CYCLES is $CYCLES" >&2; exit 2; }
 
-# Run only at tt until ss and ff are mended
-if [ "$SIGNOFF_CORNER" != tt ]; then
-    echo "error: the transistor loop is not run at $SIGNOFF_CORNER yet; at ss the bench's TDC delay measurement fails above trim 0 and at ff the deck stops with timestep too small at 3 ps" >&2
-    exit 1
-fi
+# Take the largest step that converges at the corner
+#   At ff and -40 C Newton fails at a 3 ps step on the DCO's edges into the TDC.
+case "$SIGNOFF_CORNER" in
+    tt) TSTEP=3p ;;
+    ff) TSTEP=2p ;;
+    ss)
+        echo "error: the transistor loop is not run at ss yet, the bench's TDC delay measurement fails above trim 0" >&2
+        exit 1 ;;
+    *)
+        echo "error: no time step for corner $SIGNOFF_CORNER" >&2
+        exit 1 ;;
+esac
+echo "loop: corner $SIGNOFF_CORNER, time step $TSTEP" >&2
 
 # Wait for background runs and fail if any failed
 wait_all() {
@@ -87,7 +94,7 @@ write_deck() {
     cp "$warm_hex" "$folder/warm.hex"
     ln -sf "$HARNESS" "$folder/loop_harness.so"
     sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$ROOT|g" \
-        -e "s|@REF_DELAY@|$ref_delay|" -e "s|@STOP@|$stop|g" -e "s|@STEP@|$TSTEP|" \
+        -e "s|@REF_DELAY@|$ref_delay|" -e "s|@STOP@|$stop|g" -e "s|@STEP@|$TSTEP|g" \
         -e "s|@VDD@|$VDD|g" -e "s|@HALF@|$HALF|g" -e "s|@DATA@|loop.dat|" \
         "$ROOT/benches/loop.sp" > "$folder/loop.sp"
 }

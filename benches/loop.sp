@@ -6,7 +6,9 @@
 .include @ROOT@/circuits/counter.sp
 
 * Supply domains through package and grid
-Vsupply vsupply 0 {vdd}
+* The supply ramps up from zero and the run starts with uic, because at ff and
+* -40 C the operating point of the whole deck does not converge.
+Vsupply vsupply 0 PWL(0 0 400p {vdd})
 Rdco vsupply vdco_l 0.5
 Ldco vdco_l vdd_dco 100p
 Cdco vdd_dco 0 {50p*cfac}
@@ -151,13 +153,10 @@ Bfine fine_code 0 V = (
 + 1*v(fine0)+2*v(fine1)+4*v(fine2)+8*v(fine3)+16*v(fine4)+32*v(fine5)+64*v(fine6)+128*v(fine7)+256*v(fine8)+512*v(fine9))/@VDD@
 Bq q_code 0 V = (1*v(q_seen0)+2*v(q_seen1)+4*v(q_seen2)+8*v(q_seen3)+16*v(q_seen4)+32*v(q_seen5))/@VDD@
 
-* Ring start state
-.ic v(xdco.n1)=0 v(xdco.n2)=@VDD@ v(xdco.n3)=@VDD@
-
 * Give the inner nodes of the off code devices a DC path, without which the
 * operating point fails with every code at zero. 1 TOhm draws under a picoampere.
 .options method=trap rshunt=1e12
-.tran @STEP@ @STOP@
+.tran @STEP@ @STOP@ 0 @STEP@ uic
 .control
 run
 set wr_singlescale
