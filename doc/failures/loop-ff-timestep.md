@@ -1,0 +1,52 @@
+# Transistor loop at ff stopped at its first time point
+
+The whole loop deck at ff (0.735 V, −40 °C) stopped with "Timestep too small; initial timepoint" at a
+3 ps step and also at 2 ps. It never reached the free-running start. The log shows why: dynamic gmin
+stepping, true gmin stepping, source stepping and the transient operating point all failed, with
+singular-matrix warnings on the inner nodes of the aperture's trim capacitors (xaperture.nt8b5,
+nt12b5, nt16b4). The same deck at tt finds its operating point and runs at 3 ps.
+
+Cause: the deck started from an operating point, and at ff and −40 °C ngspice finds none for the
+whole deck, with every code at zero and the 1 TΩ rshunt in place. The DCO and TDC benches had met the
+same failure at −40 °C and start from a powered-down state for that reason. The deck's old `.ic`
+also forced the ring into a state it can't hold (n1 low and n3 high while the enable holds n1 high),
+but it is not what breaks the operating point: without it the operating point at ff still fails.
+
+Fix: the package supply ramps from zero to vdd in 400 ps and the run starts with `uic`, so every node
+and every inductor current starts at zero and the supply network charges the blocks as it would at
+power-up. The `.ic` on the ring is gone. The ring's enable is low until the harness writes the warm
+start at about 0.58 ns, which holds n1 high and n2 low, so the ring starts from that one state when
+dco_en rises. No element was added between the blocks and no block was changed.
+
+## Time step at ff
+
+With the consistent start a 3 ps step still fails at ff, though no longer at the start. Every failure
+seen came right after an accepted step that carried the DCO's tap edge on dco_tdc from 0.02 V to 0.34
+V in one 3 ps step, while the retiming flop's precharged nodes (xtdc.xretime.sn and rn) were pushed
+about 25 mV above the supply by that clock edge. From there every retry returned a NaN solution (with
+`set ngdebug` ngspice reports "non-convergence, node vdco_l is nan"), the step was cut to 3.75e-24 s
+and the run stopped. The same deck with trtol=1 stopped at the same time point. With Gear integration at 3 ps it
+passed that point and reached 4 ns, but with 619 accepted time points a nanosecond against 673 for
+trap at 2 ps it saves little, and the benches keep trap.
+The loop bench therefore takes a 2 ps step at ff and 3 ps at tt.
+
+| Deck | Codes | DCO | 3 ps | 2 ps |
+|---|---|---|---|---|
+| ff loop deck, 28 cycles, ramped start | band 86, fine 569, trim 8 | 4.00 GHz | stops at 1.45 ns, on a dco_tdc edge | see the README |
+
+The free-running decks below ran to 3.6 ns.
+
+| Deck, 3.6 ns free-running | Codes | DCO | 3 ps | 2 ps |
+|---|---|---|---|---|
+| ff, operating-point start | band 42, fine 502 | | stops at 0 s | stops at 0 s |
+| ff, ramped start | band 42, fine 502 | 6.24 GHz | stops at 0.985 ns, on a dco_tdc edge | reaches 3.6 ns, 117 s |
+| ff, ramped start | band 86, fine 525 | 3.98 GHz | reaches 3.6 ns, 123 s | |
+| tt, operating-point start | band 42, fine 502 | 4.00 GHz | reaches 3.6 ns, 124 s | |
+| tt, ramped start | band 42, fine 502 | 4.00 GHz | reaches 3.6 ns, 96 s | |
+
+The CPU times were taken on a loaded machine (load average 10 to 12 on 8 cores) and vary by about
+a third from run to run. At tt the ramped start takes the same number of accepted time points (1,971
+against 1,964) and saves the operating point's gmin stepping, and the DCO's frequency from 1.6 ns
+agrees with the old start within 0.6 MHz, which is about one fine code and the size of the supply's
+ringing after the start. The loop bench recomputes its warm start from the deck's own line in either
+case.
