@@ -22,12 +22,16 @@ HARNESS=$ROOT/build/rtl/loop_harness.so
 [ "$CYCLES" -ge 28 ] || { echo "error: the loop is judged over 28 cycles, LOOP_CYCLES is $CYCLES" >&2; exit 2; }
 
 # Take the largest step that converges at the corner
-#   At ff and -40 C Newton fails at a 3 ps step on the DCO's edges into the TDC.
+#   At ff and -40 C a 3 ps step across the DCO's edge into the TDC leaves Newton
+#   with a NaN solution, and at 2 ps the run stops with timestep too small once the
+#   loop nears lock and the reference and DCO edges meet at the detector.
 case "$SIGNOFF_CORNER" in
     tt) TSTEP=3p ;;
-    ff) TSTEP=2p ;;
     ss)
         echo "error: the transistor loop is not run at ss yet, the bench's TDC delay measurement fails above trim 0" >&2
+        exit 1 ;;
+    ff)
+        echo "error: the transistor loop is not run at ff yet, the whole deck stops with timestep too small at 3 ps in its start and at 2 ps near lock" >&2
         exit 1 ;;
     *)
         echo "error: no time step for corner $SIGNOFF_CORNER" >&2

@@ -153,8 +153,8 @@ Bfine fine_code 0 V = (
 + 1*v(fine0)+2*v(fine1)+4*v(fine2)+8*v(fine3)+16*v(fine4)+32*v(fine5)+64*v(fine6)+128*v(fine7)+256*v(fine8)+512*v(fine9))/@VDD@
 Bq q_code 0 V = (1*v(q_seen0)+2*v(q_seen1)+4*v(q_seen2)+8*v(q_seen3)+16*v(q_seen4)+32*v(q_seen5))/@VDD@
 
-* Give the inner nodes of the off code devices a DC path, without which the
-* operating point fails with every code at zero. 1 TOhm draws under a picoampere.
+* Give the inner nodes of the off code devices a DC path. 1 TOhm draws under a
+* picoampere.
 .options method=trap rshunt=1e12
 .tran @STEP@ @STOP@ 0 @STEP@ uic
 .control

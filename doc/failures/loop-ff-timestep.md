@@ -28,11 +28,20 @@ about 25 mV above the supply by that clock edge. From there every retry returned
 and the run stopped. The same deck with trtol=1 stopped at the same time point. With Gear integration at 3 ps it
 passed that point and reached 4 ns, but with 619 accepted time points a nanosecond against 673 for
 trap at 2 ps it saves little, and the benches keep trap.
-The loop bench therefore takes a 2 ps step at ff and 3 ps at tt.
+
+A 2 ps step carried the whole loop bench at ff through its start and the free-running runs, and the
+phase moved towards zero: it went from −19.8 ps in cycle 1 to −0.02 ps in cycle 13 and +0.45
+ps in cycle 14. At 56.2 ns, in cycle 14, the reference edge at the detector and the DCO's edge on
+dco_tdc rose within the same 2 ps step (ref_clk from 0.23 V to 0.51 V, dco_tdc from 0.15 V to 0.46
+V), and the run stopped with "Timestep too small" and a step of 2.5e-24 s. Once the loop is locked
+the two edges meet there every reference cycle. Up to that point the run took 1,467 s of CPU, 26 s a
+nanosecond or about 105 s a reference cycle. A smaller step was not tried, because at that rate the 28
+cycles would not fit the bench's time limit. The ff corner is therefore still refused by the loop
+bench, with this reason, and tt keeps its 3 ps step.
 
 | Deck | Codes | DCO | 3 ps | 2 ps |
 |---|---|---|---|---|
-| ff loop deck, 28 cycles, ramped start | band 86, fine 569, trim 8 | 4.00 GHz | stops at 1.45 ns, on a dco_tdc edge | see the README |
+| ff loop deck, ramped start | band 86, fine 569, trim 8 | 4.00 GHz | stops at 1.45 ns, on a dco_tdc edge | stops at 56.2 ns, in cycle 14, near lock |
 
 The free-running decks below ran to 3.6 ns.
 
