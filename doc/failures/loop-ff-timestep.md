@@ -25,9 +25,9 @@ seen came right after an accepted step that carried the DCO's tap edge on dco_td
 V in one 3 ps step, while the retiming flop's precharged nodes (xtdc.xretime.sn and rn) were pushed
 about 25 mV above the supply by that clock edge. From there every retry returned a NaN solution (with
 `set ngdebug` ngspice reports "non-convergence, node vdco_l is nan"), the step was cut to 3.75e-24 s
-and the run stopped. The same deck with trtol=1 stopped at the same time point. With Gear integration at 3 ps it
-passed that point and reached 4 ns, but with 619 accepted time points a nanosecond against 673 for
-trap at 2 ps it saves little, and the benches keep trap.
+and the run stopped. The same deck with trtol=1 stopped at the same time point. With Gear integration at 3 ps the
+free-running part passed that point, but the loop deck then stopped at 4.21 ns on another dco_tdc edge
+in the same way, so Gear is no fix either.
 
 A 2 ps step carried the whole loop bench at ff through its start and the free-running runs, and the
 phase moved towards zero: it went from −19.8 ps in cycle 1 to −0.02 ps in cycle 13 and +0.45
