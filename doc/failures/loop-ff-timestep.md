@@ -35,8 +35,11 @@ ps in cycle 14. At 56.2 ns, in cycle 14, the reference edge at the detector and 
 dco_tdc rose within the same 2 ps step (ref_clk from 0.23 V to 0.51 V, dco_tdc from 0.15 V to 0.46
 V), and the run stopped with "Timestep too small" and a step of 2.5e-24 s. Once the loop is locked
 the two edges meet there every reference cycle. Up to that point the run took 1,467 s of CPU, 26 s a
-nanosecond or about 105 s a reference cycle. A smaller step was not tried, because at that rate the 28
-cycles would not fit the bench's time limit. The ff corner is therefore still refused by the loop
+nanosecond or about 105 s a reference cycle. The same loop deck at 1.5 ps ran to 62 ns without a
+stop, at 695 accepted time points a nanosecond against 548 at 2 ps, but its phase reached only −2.0 ps
+by cycle 15 (−6.5 ps in cycle 11 against −2.1 ps at 2 ps), so the edges had not yet met and the run
+does not show that 1.5 ps carries the locked loop. The 4 ps difference in phase between the two steps
+also shows that 2 ps does not resolve the ff loop's phase to within a picosecond. The ff corner is therefore still refused by the loop
 bench, with this reason, and tt keeps its 3 ps step.
 
 | Deck | Codes | DCO | 3 ps | 2 ps |
