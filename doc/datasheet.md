@@ -9,17 +9,18 @@ lines up with the reference edge. The technique follows "Low-Power Dividerless F
 Aperture Phase Detection", sections II-A to II-C, with the charge pump replaced by a TDC and a digital
 filter.
 
-This release is the first closed loop. The warm start is built and locks on transistors at the typical
-corner. The cold start (band search, frequency step and calibration) and the model are not built yet,
-so you must load the warm-start registers yourself.
+Rinwin starts itself. After you enable it with N, the control finds the band with the counter,
+measures the DCO gain, calibrates the detector against the DCO period, centres the window and hands over
+to the PI loop, which dithers the window delay so that the coarse TDC acts as a linear detector. You can
+also load a warm start from the registers.
 
 ## Blocks
 
 | Block | Ports, before vdd vss | Devices | Function |
 |---|---|---|---|
-| ref_buffer | in out | 4 | Even inverter chain that squares the reference |
-| aperture | ref_clk trim0..trim5 win ctl_clk | 48 | win is ref_clk delayed by d = d0 + trim LSB, ctl_clk is ref_clk inverted |
-| tdc | win dco_tdc ref_clk q0..q51 sign | 622 with its leaves | Retiming flop, 52-stage line with sense latches, phase-sign flop |
+| ref_buffer | in out arm_n | 12 | Even inverter chain that squares the reference; arm_n is an early tap that arms the sign decision |
+| aperture | ref_clk trim0..trim5 dither0 dither1 win ctl_clk | 58 | win is ref_clk delayed by d = d0 + trim LSB + k δ, ctl_clk is ref_clk inverted |
+| tdc | win dco_tdc ref_clk arm_n q0..q51 sign | 653 with its leaves | Full-swing retiming flop, 52-stage line with sense latches, sign decision from two set latches and a latched mutual-exclusion element |
 | dco | en band0..band6 fine0..fine9 dco_out dco_tdc dco_div | 67 | Three-stage ring with binary band and fine banks on each node |
 | divider | in en ratio0 ratio1 out | 48 with its flops | TSPC prescaler by 2, 4 or 8, still while en is low |
 | counter | clk en clr q0..q11 | 213 with its flops | 12-bit counter, TSPC for three bits and static above |
@@ -35,10 +36,10 @@ larger fine code is faster and the DCO gain K is positive.
 | clk | in | 1 | ctl_clk from the aperture, 250 MHz |
 | rst_n | in | 1 | Asynchronous reset, released synchronously |
 | tdc_q | in | 52 | Thermometer code from the TDC |
-| tdc_sign | in | 1 | Phase-sign flop |
+| tdc_sign | in | 1 | Phase-sign decision, high when the DCO edge came first |
 | count | in | 12 | Counter value |
 | reg_addr, reg_wdata, reg_write, reg_rdata | in, in, in, out | 4, 16, 1, 16 | Register port in the clk domain |
-| band, fine, trim | out | 7, 10, 6 | DCO and aperture codes |
+| band, fine, trim, dither | out | 7, 10, 6, 2 | DCO and aperture codes |
 | dco_en, div_en, div_ratio, count_en, count_clr | out | 1, 1, 2, 1, 1 | Block enables |
 | locked | out | 1 | Lock indicator |
 
@@ -51,7 +52,7 @@ open for at least 300 ps after ctl_clk rises, which covers the control's clock-t
 | Address | Name | Bits |
 |---|---|---|
 | 0 | CTRL | 0 enable, 1 restart (self-clearing), 2 warm, 3 hold, 8:4 N |
-| 1 | STATUS (read) | 0 locked, 1 cal_fail, 2 lol (sticky, write 1 to clear), 3 n_error, 7:4 state, 8 last sign, 14:9 last q |
+| 1 | STATUS (read) | 0 locked, 1 cal_fail, 2 lol (sticky, write 1 to clear), 3 n_error, 7:4 state, 8 last sign, 14:9 last q, 15 dither step estimate out of range |
 | 2 | BAND | band[6:0] |
 | 3 | FINE | fine[9:0] |
 | 4 | INTEGRATOR | integrator, 10 integer and 6 fractional bits |
@@ -59,32 +60,61 @@ open for at least 300 ps after ctl_clk rises, which covers the control's clock-t
 | 6 | PERIOD | P, the DCO period in TDC codes, 6 integer and 2 fractional bits |
 | 7 | TARGET | q*, 6 integer and 2 fractional bits |
 | 8 | GAIN | K in DCO periods per reference cycle per fine code, 16 fractional bits |
-| 9 | LOOP | 1:0 alpha (0.09, 0.06, 0.12, 0.075), 3:2 damping (1.1, 0.8, 1.4, 1.0) |
+| 9 | LOOP | 1:0 alpha (0.09, 0.06, 0.12, 0.075), 3:2 damping (1.1, 0.8, 1.4, 1.0), 4 dither enable (set after reset) |
 | 10 | COUNT (read) | last count |
+| 11 | DITHER | dither step s in codes, 4 fractional bits (0.25 code after reset) |
 
-BAND to LOOP read their live values while the loop runs and can be written only while the sequencer is
-idle. cal_fail reads 0, because the calibration is not built yet.
+BAND to LOOP and DITHER read their live values while the loop runs and can be written only while the
+sequencer is idle. A CTRL write that changes N clears the warm bit, so a new N always starts cold.
+
+| State | Name | Meaning |
+|---|---|---|
+| 0 | IDLE | stopped, or stopped by a calibration failure (cal_fail set) |
+| 4 | BAND_SEARCH | binary search on band |
+| 5 | BAND_WALK | walk on 64-cycle counts |
+| 6 | GAIN | K from counts at fine 1/4 and 3/4 scale |
+| 7 | FREQUENCY | one proportional fine step |
+| 8 | SWEEP | the two slip sweeps |
+| 9 | BANG_BANG | sign-driven pull onto the reference edge |
+| 10 | TARGET | q* and trim centring |
+| 1 | SCALE | loop gain division |
+| 2 | ACQUIRE | PI loop closed, waiting for lock |
+| 3 | LOCK | locked |
 
 ## Start-up
 
-You start Rinwin with a warm start.
+A cold start needs only CTRL. Release rst_n, then write CTRL with enable set and N between 12 and 24.
 
-1. Release rst_n with the DCO disabled.
-2. Write BAND, FINE, INTEGRATOR, TRIM, PERIOD, TARGET, GAIN and LOOP.
-3. Write CTRL with enable, warm and hold set and N between 12 and 24. The control checks N, enables
-   the DCO and computes the loop gains from P and K in 9 cycles.
-4. Write CTRL again with hold cleared. The PI loop closes at once on e = (q − q*)/P.
+1. The DCO starts on band 64 with fine at mid-scale and trim 0.
+2. A seven-step binary search on band counts DCO/4 over 32 reference cycles against 8N. A walk on
+   64-cycle counts then moves the band one step at a time while the count error shrinks.
+3. K is measured from 64-cycle counts at fine 1/4 and 3/4 scale, and one fine step brings the frequency
+   within about 0.125 DCO period a reference cycle.
+4. Two 64-cycle slip sweeps at fine +Δ and −Δ give P, K and the residual slip, which the fine code then
+   removes. A bang-bang loop on the sign decision pulls the DCO edge onto the reference edge, and q is
+   averaged over 32 cycles to give q*. If q* is not in the middle half of the span of q, trim moves the
+   window and q* is measured again. The sign crossings of the two sweeps must agree with q*, which
+   catches a sign that lags q.
+5. The PI loop closes with its integrator preset and its gains divided by P and K, and a 128-cycle
+   count check runs at once.
+6. LOCKED rises after 16 consecutive cycles with |q + k s − q*| ≤ 2 codes, and only after the count
+   check has passed.
 
-Steps 1 to 4 need no reference edge, so you can run them on the register port's own clock and hand clk
-over to ctl_clk while both are low. The filter then acts on the first ctl_clk edge.
-5. LOCKED rises after 16 consecutive cycles with |q − q*| ≤ 2 codes, about two time constants of the
-   loop.
+The sequencer stops with cal_fail set when P lies outside 8 to 50, when no trim centres q*, when the
+sign never changes or when the sign crossings disagree with q*. Every 4,096 cycles the divider and
+counter run for 128 cycles, and a count outside 32N ± 1 is a false lock. While LOCKED is set, |q − q*|
+> P/4 for 4 cycles, a fine code within 16 codes of a rail or a failed count check clears LOCKED, sets lol
+and restarts the band search. An acquisition time-out of 512 cycles does the same. While locked, q* moves
+a quarter code every 256 cycles towards the sign decision's balance point, and the dither step s is
+refitted from the slope of q against k over 4,096 cycles. An estimate outside 10/64 to 22/64 code sets
+STATUS bit 15 and keeps the last good value. An N outside 12 to 24 sets n_error and leaves the sequencer
+idle.
 
-While LOCKED is set, |q − q*| > P/4 for 4 cycles or a fine code within 16 codes of a rail clears LOCKED,
-sets the sticky lol bit and returns the sequencer to idle with every code held. An acquisition time-out of
-512 cycles without LOCKED does the same. Any write of N clears LOCKED and restarts. An N outside 12 to 24
-sets n_error and leaves the sequencer idle. A request without the warm bit leaves the sequencer idle,
-because the cold start is not built yet.
+A warm start skips steps 1 to 4. Write N with enable clear, then BAND, FINE, INTEGRATOR, TRIM, PERIOD,
+TARGET, GAIN, LOOP and DITHER, then CTRL with enable, warm and hold set, and CTRL again with hold
+cleared. The gain division takes 9 cycles and needs no reference edge, so you can run these writes on the
+register port's own clock and hand clk over to ctl_clk while both are low. A warm start keeps the divider
+and counter off until its first count check, 256 cycles after LOCKED.
 
 ## Loop
 
