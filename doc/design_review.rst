@@ -9,7 +9,8 @@ with the first version's files, logs and short runs of its blocks and loop bench
 R15 to R33.
 
 The table keeps each finding, its severity, the change and the test or run that covers it. Where that
-test is not built yet, the row says so, and the matching item stands in ``signoff/pending``.
+test is not built yet, the row says so, and the matching item stands in ``signoff/pending``. Rows L1 to
+L3 were not found by a review but by the logic bench, and they stand here because each changed the plan.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +22,18 @@ test is not built yet, the row says so, and the matching item stands in ``signof
      - Change
      - Covered by
    * - R1
-     - The frequency step could hand over with up to 0.25 DCO period of slip per reference cycle at
-       N = 24, while the PI loop holds phase only below about 0.05. Starts above 0.13 settled into
-       orbits at (N + 1/M) f_ref with M = 4 to 8 that no detector flagged, and a loss-of-lock check armed
-       during acquisition restarted the search every time.
+     - The frequency step could hand over with up to 0.25 DCO period of slip per reference cycle at N =
+       24, while the PI loop holds phase only below about 0.05. Starts above 0.13 settled into orbits at
+       (N + 1/M) f_ref with M = 4 to 8 that no detector flagged, and a loss-of-lock check armed during
+       acquisition restarted the search every time.
      - serious
-     - The two calibration sweeps measure the residual slip, and fine is corrected by it before
-       handover. Loss of lock is armed only while LOCKED is set. A 512-cycle acquisition time-out, a
-       128-cycle count check at handover and a 32N ± 2 window catch orbits up to M = 15.
-     - Model sweep of the handover residual and a logic-bench case with a forced 1/5 orbit. Not built
-       yet: the cold start, the count check and the model belong to the next stage. The arming rule and
-       the time-out are in the control now.
+     - The two calibration sweeps measure the residual slip, and fine is corrected by it before handover.
+       Loss of lock is armed only while LOCKED is set. A 512-cycle acquisition time-out and a 128-cycle
+       count check at handover catch the orbits. The count window is 32N ± 1, not the 32N ± 2 first
+       planned (L1).
+     - Logic bench case 4 (orbits at M = 2 to 15 from handover, each caught by the count check and
+       relocked) and case 1 (cold starts at N = 12, 16 and 24 with eight start phases in the model
+       bench).
    * - R2
      - q* was known only to the slip of one sample, ±1.5 codes (±21 ps) at N = 24 and ss. Reading a
        synchronised sign beside an unsynchronised q added more.
@@ -39,23 +41,25 @@ test is not built yet, the row says so, and the matching item stands in ``signof
      - A bang-bang loop on the phase-sign flop holds the edge while q is averaged over 32 cycles, so q*
        carries two fractional bits. The control reads q and sign on the same ctl_clk edge of the same
        cycle, with no synchroniser, and both hold until the window closes.
-     - Same-edge sampling is in the control and its filter bench. The calibration, the model case and
-       the mismatch bench are not built yet.
+     - Logic bench case 9 (sign two cycles late, which must stop with CAL_FAIL) and the control's
+       cold-start test at N = 12, 16 and 24. The mismatch bench is not built yet.
    * - R3
      - The ±Δ slip sweeps were assumed to slip in opposite directions. At N = 16, tt, a residual of
        −0.047 with KΔ = 0.047 stalls one sweep and sets CAL_FAIL in an ordinary start.
      - serious
      - Δ is taken from the first K estimate so that KΔ is about 0.25 period a cycle, and each sweep's
        direction comes from the unwrapped dq/dk.
-     - Logic-bench cases over residuals of ±0.15 and K from 0.5 to 2 times. Not built yet (calibration).
+     - Logic bench case 7 (residuals from −0.15 to +0.15 period a cycle, K scaled 0.5 and 2 times, at the
+       tt fit and at scaled ss and ff parameters).
    * - R4
-     - A 16-cycle count at N = 12 resolves 2.1 %, so the chosen band could need fine 6.1 % from
-       mid-scale against ±4.5 % available, and the search then repeated the same band without end.
+     - A 16-cycle count at N = 12 resolves 2.1 %, so the chosen band could need fine 6.1 % from mid-scale
+       against ±4.5 % available, and the search then repeated the same band without end.
      - serious
      - The two neighbours of the searched band are recounted over 64 cycles and the nearer is kept. The
        DCO must reach 6.0 GHz at ss with fine at no more than 3/4 scale, and 3.0 GHz at ff with fine at
        least 1/4 scale.
-     - DCO bench fine margins (built). Model cold start across band edges is not built yet.
+     - DCO bench fine margins, and the band walk of the cold start in the logic bench's cold starts and
+       the model bench.
    * - R5
      - A 40-cycle transistor loop run could not show settling and holding, and its CPU time was not
        credible.
@@ -81,14 +85,15 @@ test is not built yet, the row says so, and the matching item stands in ``signof
      - serious
      - q* carries two fractional bits, and a slow background loop on the phase-sign flop trims q* while
        locked. The budget is 8.5 ps with alignment and 15.5 ps without.
-     - The transistor loop's static phase error at tt (built). Background alignment and the runs with
-       the start state offset by ±τ/2 are not built yet.
+     - The transistor loop's static phase error at each corner it runs. The background alignment is in
+       the control and in the control's cold-start test. The runs with the start offset by ±τ/2 are not
+       built.
    * - R9
      - A TSPC ripple counter left its upper dynamic nodes floating for tens of nanoseconds during the
        count check, long enough at ss and 100 °C to lose a good count.
      - serious
-     - TSPC flops for the first three bits only and static flops above, so the count holds once the
-       gate closes.
+     - TSPC flops for the first three bits only and static flops above, so the count holds once the gate
+       closes.
      - Counter bench: a full 12-bit count and a 10 µs hold.
    * - R10
      - The TDC range left out the stop offset, so at ff and N = 12 the line was one stage short.
@@ -101,13 +106,13 @@ test is not built yet, the row says so, and the matching item stands in ``signof
      - minor
      - q* is centred in the observed span of q, modulo P, with the smallest d that does it. Trim starts
        at 0.
-     - Model calibration at N = 24, ss. Not built yet. The loop bench centres its warm-start trim the
-       same way from the TDC bench's transfer.
+     - The calibration's trim centring, in the logic bench's cold starts and the model bench at every
+       corner.
    * - R12
      - A write of N during lock left LOCKED set at the old frequency for up to 16 µs.
      - minor
      - Any write of N clears LOCKED and restarts the sequence.
-     - Control filter bench case that rewrites N while locked.
+     - Logic bench case 5 (N changed from 16 to 20 while locked, which relocks at 20).
    * - R13
      - Codes were said never to move while a window is open, yet the window stays open past ctl_clk, and
        the sign of K depended on whether a set fine bit adds or removes load.
@@ -119,38 +124,40 @@ test is not built yet, the row says so, and the matching item stands in ``signof
        not 0.8.
      - minor
      - P carries two fractional bits, and the jitter budget uses 1.0 ps (total 2.7 ps).
-     - Model bandwidth over corners and N. Not built yet.
+     - Model bench bandwidth over N = 12 to 24 at every corner.
    * - S1
      - A TDC step of 14 ps against 2.7 ps of budgeted jitter makes the detector nonlinear. With q* on a
        code edge the locked gain is about 2.1 times nominal (near 10 MHz of bandwidth), and with q* mid
        code it is near 0.14. A bandwidth measured with a 20 ps modulation averages over codes and reads
        about 4.8 MHz, so the row could pass while the locked loop misses it.
      - serious
-     - None yet. The model's bandwidth run must keep device noise on, modulate below τ/4 and place q*
-       both on a whole and on a half code. Dithering the window delay by known sub-code steps is the
-       candidate fix.
-     - Not built yet (model). Listed as review_S1 in the pending list.
+     - The window delay is dithered in steps of about τ/4 from a seeded LFSR and the control adds k·s
+       back to q (R18).
+     - Model bench bandwidth and peaking with every noise source on, modulation below τ/4 and q* whole
+       and half-integer. The rows are not met yet at tt, because the TDC's codes alternate in width
+       (tdc_dnl in the pending list).
    * - S2
      - The first K estimate comes from a difference of a few counts. A one-count error halves K and
        doubles Δ, so one slip sweep aliases and the two sweeps look equal, which gives K = 0.
      - serious
-     - None yet. K is to be measured from 64-cycle counts at fine codes of 1/4 and 3/4 scale before the
-       frequency step, aiming at KΔ = 0.2.
-     - Not built yet (cold start). Listed as review_S2.
+     - K is measured from 64-cycle counts at fine 1/4 and 3/4 scale before the frequency step, aiming at
+       KΔ = 0.2.
+     - The control's cold-start test and the logic bench's cold starts.
    * - S3
      - At N = 12 and ff one count of a 16-cycle search is 2.1 % while slow bands are 0.8 % apart, so the
        search can end over two bands away and the −Δ sweep then clips at the fine rail.
      - serious
-     - None yet. Every search step within one count of 4N is to be recounted over 64 cycles, and K and
-       s0 are to be computed from the clamped fine codes actually applied.
-     - Not built yet (cold start). Listed as review_S3.
+     - The binary search ends with a walk of up to four 64-cycle counts, and K and s0 use the clamped
+       fine codes actually applied.
+     - The control's cold-start test with bands 0.65 % apart at N = 12, and logic bench case 8 (the −Δ
+       sweep clamped at fine 0).
    * - S4
      - The TDC outputs were guaranteed only until the window closed, as little as 50 ps after ctl_clk
        rises at the aperture, while the control's flops see ctl_clk only after its clock tree.
      - serious
-     - Fixed in the aperture. The window now closes d after ctl_clk, at least 300 ps, because d0 is
-       about 450 ps at tt. The SDC's input delays must take the measured earliest change and latest
-       arrival once the flow exists.
+     - Fixed in the aperture. The window now closes d after ctl_clk, at least 300 ps, because d0 is about
+       450 ps at tt. The SDC's input delays must take the measured earliest change and latest arrival
+       once the flow exists.
      - TDC bench figure hold_after_ctl_ps, held to at least 300 ps by a row of the project's own
        configuration. The SDC part is not built yet (logic_flow in the pending list).
    * - S5
@@ -162,18 +169,19 @@ test is not built yet, the row says so, and the matching item stands in ``signof
        values.
      - Transistor loop at tt (built). The spur bench, which must use the same network, is not built yet.
    * - R15
-     - The loop run could not fail a broken loop. At tt the 20 ps start is 1.76 codes, inside the
-       ±2-code lock window, so LOCKED rose whatever the loop did, and a fine code that never moved held
-       19.7 ps and passed the 20 ps row. Replaying the first log in a model also needed the DCO gain of
-       the whole deck, not of the dco bench.
+     - The loop run could not fail a broken loop. At tt the 20 ps start is 1.76 codes, inside the ±2-code
+       lock window, so LOCKED rose whatever the loop did, and a fine code that never moved held 19.7 ps
+       and passed the 20 ps row. Replaying the first log in a model also needed the DCO gain of the whole
+       deck, not of the dco bench.
      - serious
      - loop.locked also needs the phase from the waveform to stay within one TDC code of its own mean
        over cycles 19 to 28. The bench measures the free DCO's frequency and gain in the whole deck at
        the warm code and 16 codes either side and takes the warm start from that line.
-     - Loop bench at tt (built). The model run with the fine code held is not built yet.
+     - Loop bench (built). Logic bench case 10 applies the loop bench's criterion to the model with the
+       fine code held, which it judges not locked at all three corners.
    * - R16
-     - The two-run form could pass a loop that fails on transistors, since its behavioural DCO can't
-       see the deck's 0.5 % offset and a ten-cycle check passes ±1 ps a cycle of drift.
+     - The two-run form could pass a loop that fails on transistors, since its behavioural DCO can't see
+       the deck's 0.5 % offset and a ten-cycle check passes ±1 ps a cycle of drift.
      - serious
      - The two-run form is dropped. Every corner runs the whole loop on transistors.
      - Loop bench at tt (built). ss and ff are not run yet (R23, R24).
@@ -186,12 +194,14 @@ test is not built yet, the row says so, and the matching item stands in ``signof
      - rinwin-meas unit tests at −1, 0, +1 ps and either side of ±T/2 (built).
    * - R18
      - The TDC code is far coarser than the loop's noise, so the locked loop is a bang-bang loop whose
-       gain depends on where q* falls in a code, with 4.7 to 5.6 dB of peaking or over 8 MHz of
-       bandwidth at ss, N = 24.
+       gain depends on where q* falls in a code, with 4.7 to 5.6 dB of peaking or over 8 MHz of bandwidth
+       at ss, N = 24.
      - serious
-     - A subtractive dither of the window delay in steps of about τ/4, drawn from a seeded LFSR and
-       added back to q as k·s.
-     - Not built yet (aperture dither ports, control and model). Listed in the pending list.
+     - A subtractive dither of the window delay in steps of about τ/4, drawn from a seeded LFSR and added
+       back to q as k·s.
+     - Aperture dither ports, the control's LFSR and k·s and the model (built). The tdc bench prints the
+       step in codes and 3δ/τ at each corner. 3δ/τ is 0.905 at ff against 0.9 (dither_span_ff in the
+       pending list).
    * - R19
      - The loop benches took about twice their stated CPU, and CI would reach 73 to 91 minutes.
      - serious
@@ -202,45 +212,53 @@ test is not built yet, the row says so, and the matching item stands in ``signof
      - Band-search recounts can fall on every late step at N = 12, ff, taking lock time near 5 µs.
      - minor
      - 32-cycle steps, a walk of at most four 64-cycle counts, LOCKED only after the handover count.
-     - Not built yet (cold start, model).
+     - Control cold-start test and the model bench's worst lock time over N = 12 to 24 and eight start
+       phases.
    * - R21
      - The residual slip s0 is biased when the −Δ sweep clamps at a rail.
      - minor
      - s0 is the +Δ sweep's slip less K times the +Δ actually applied.
-     - Not built yet (calibration, logic bench).
+     - Logic bench case 8 (the −Δ sweep clamped at fine 0).
    * - R22
      - The long window delay moves about 1 ps per mV of detector supply, so supply noise there becomes
        phase noise.
      - minor
      - The tdc bench reports d's supply sensitivity, and the datasheet states it with the decoupling.
-     - Not built yet (tdc bench figure, noise bench).
+     - The tdc bench prints d's supply sensitivity in ps/mV at each corner (0.87 at tt, 1.34 at ss, 0.52
+       at ff in the development runs of the new detector).
    * - R23
-     - At ss the first loop bench's TDC delay measurement found stop already high for every trim above
-       0, because the window glitched at the start and the bench's clearing pulse was too short for the
+     - At ss the first loop bench's TDC delay measurement found stop already high for every trim above 0,
+       because the window glitched at the start and the bench's clearing pulse was too short for the
        retiming flop.
      - serious
-     - Mend the flop (R26) and clear with a DCO cycle at the rate under test.
-     - Not built yet. The loop bench refuses to run at ss.
+     - The retiming flop compares win with its own inverse (R26), and the tdc bench clears stop with one
+       DCO cycle at the rate under test.
+     - The tdc bench's 6.0 GHz case with a lone clearing edge, and its trim delay measurement, which
+       succeeds at ss for every trim tried.
    * - R24
      - At ff the whole deck stopped with "timestep too small" at a 3 ps step, and at 2 ps it cost about
        107 s a reference cycle.
      - serious
-     - Make the start consistent so that the step can stay at tt's, and print the step.
-     - Not built yet. The loop bench refuses to run at ff and prints its step at tt.
+     - The deck starts from a ramped supply with uic, which removes the operating-point failure. A 3 ps
+       step still fails at ff, and a 2 ps step stops when the reference and DCO edges meet at lock.
+     - Not mended. The loop bench refuses ff with this reason, and the failure note on the ff time step
+       records each trial.
    * - R25
      - A 44-cycle run at ff breaks the CI budget.
      - serious
      - LOCKED after 16 good cycles, and a 28-cycle run judged over cycles 19 to 28.
      - Lock detector and loop bench (built); the CPU minutes at tt are in the README.
    * - R26
-     - The retiming flop's low decision rests on an input device biased at mid-rail, and at ss and
-       105 °C it never clears with the 85 ps clock-high phase of a 6.0 GHz DCO.
+     - The retiming flop's low decision rests on an input device biased at mid-rail, and at ss and 105 °C
+       it never clears with the 85 ps clock-high phase of a 6.0 GHz DCO.
      - serious
-     - Make the retiming decision full-swing on both sides and prove it at 6.0 GHz.
-     - Not built yet (tdc bench case at 6.0 GHz).
+     - The retiming flop's decision is full-swing on both sides (win against its own inverse).
+     - tdc bench at every corner with dco_tdc at 6.0 GHz over five reference cycles: stop rises at the
+       first DCO edge after the window opens and falls within one DCO cycle after it closes (built, met
+       at tt, ss and ff).
    * - R27
-     - Each fine bit steps its varactors by the full supply, so the 511/512 carry kicks the ring by
-       1.33 ps at tt.
+     - Each fine bit steps its varactors by the full supply, so the 511/512 carry kicks the ring by 1.33
+       ps at tt.
      - minor
      - Keep the kick below a quarter code at 6.0 GHz, by segmenting the upper bits or balancing the
        drivers.
@@ -250,13 +268,14 @@ test is not built yet, the row says so, and the matching item stands in ``signof
        into the static phase error.
      - serious
      - A sign decision that treats both edges alike (R32).
-     - Not built yet (tdc bench sweep). The warm start takes q* from block measurements, so the loop
-       run does not use the sign decision.
+     - tdc bench sweep at 6.0 GHz: balance point −0.40 ps at tt, −0.42 ps at ss and −0.02 ps at ff in the
+       development runs, held at ctl_clk. The mismatch bench is not built yet.
    * - R29
      - The dither step can't be measured in a slip sweep, because the fit's errors correlate.
      - serious
      - The dither is off during the sweeps and s is refined while locked from 4,096 cycles.
-     - Not built yet (control, model, logic bench).
+     - Control (built) and logic bench case 11 (estimates in and out of range). The model bench's
+       bandwidth runs with s before and after refinement are not separated yet.
    * - R30
      - The 28-cycle run passed a frozen loop whose held code drifted towards lock.
      - serious
@@ -269,15 +288,40 @@ test is not built yet, the row says so, and the matching item stands in ``signof
      - serious
      - The harness loads the warm start, gain division included, on a bench clock before the first
        reference edge, and the first ctl_clk edge runs the filter.
-     - Harness test in Verilator (built), which checks that the first ctl_clk edge moves fine. Loop
-       bench at tt (built).
+     - Harness test in Verilator (built), which checks that the first ctl_clk edge moves fine. Loop bench
+       at tt (built).
    * - R32
      - A mutual-exclusion arbiter on the clock levels loses its decision before ctl_clk reads it.
      - serious
      - Two set-only latches feed the arbiter, whose grant is latched.
-     - Not built yet (tdc sign decision).
+     - tdc bench at every corner: the decision as ctl_clk reads it (sign_held_at_ctl = 1 at tt, ss and
+       ff).
    * - R33
      - A read-modify-write of CTRL at a new N kept the warm bit and raised LOCKED at the old frequency.
      - serious
      - A write that changes N clears the warm bit.
-     - Not built yet (control, logic bench).
+     - Control test and logic bench case 12 (N rewritten by read-modify-write of CTRL while locked, which
+       starts cold).
+   * - L1
+     - Found by the logic bench, not by the review: a DCO held at (N + 1/15) f_ref moves a 128-cycle
+       count by 2.13, and the count read 514 at N = 16, inside 32N ± 2, so the orbit held until the
+       time-out.
+     - serious
+     - The count window is 32N ± 1. At true lock the gate holds exactly 32N periods of DCO/4 and the only
+       error is the asynchronous gate's one count, so every shift of two counts or more (M up to 16)
+       fails the check.
+     - Logic bench case 4 and the control test of the window (32N ± 1 pass, ± 2 fail).
+   * - L2
+     - Found by the logic bench: with the sign decision two cycles late the cold start still calibrated
+       and locked 7.3 ps off, because nothing compared the sign with q of the same cycle.
+     - serious
+     - The calibration records q at each sweep's sign crossing and checks the two crossings against q*,
+       which cancels the bang-bang's own offset. A disagreement stops with CAL_FAIL.
+     - Logic bench case 9 and the control's cold-start test at N = 12, 16 and 24.
+   * - L3
+     - Found by the logic bench: with K halved and a residual of −0.15 the +Δ sweep barely slipped, its
+       span of q was about 7 codes, and every step of the −Δ sweep was taken as a wrap.
+     - serious
+     - The −Δ sweep is replayed and judged against the span of both sweeps, which adds 64 cycles to every
+       cold start.
+     - Logic bench case 7.
