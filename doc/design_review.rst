@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by readers who had no part in it and who received
-only the requirements and the plan. They worked concrete cases through it by hand and reported only
+only the requirements and the plan. They worked concrete cases through it and reported only
 faults they could show. The plan was then changed. No requirement was eased. A second reading of the
 plan, also without simulation, added cases S1 to S5. After the first transistor loop a further review,
 with the first version's files, logs and short runs of its blocks and loop bench at ss and ff, added

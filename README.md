@@ -127,5 +127,5 @@ date and result, failures included.
 
 | Date | Result |
 |---|---|
-| 2026-12-20 | Void. The first version's Icarus co-simulation printed 128 "time reversal" errors from cycle 16 on, and its phase tool stopped at reference edge 60. Read by hand, LOCKED rose in cycle 32 and held. |
+| 2026-12-20 | Void. The first version's Icarus co-simulation printed 128 "time reversal" errors from cycle 16 on, and its phase tool stopped at reference edge 60. The LOCKED waveform in its data file rose in cycle 32 and held. |
 | 2026-12-20 | Locked. Verilator co-simulation, no time reversal. LOCKED rose in cycle 16 and held to cycle 100. From cycle 29 on the phase stayed between −0.60 and +1.05 ps, with the fine code moving among 502, 503 and 504 and q between 13 and 14 against q* = 13.25, and its mean over the last ten cycles was +0.73 ps. The phase tool measured every cycle, including those within 0.01 ps of zero. 115 CPU minutes, 120.5 minutes in all. |
