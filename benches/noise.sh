@@ -250,19 +250,92 @@ awk -v trim="$trim" 'BEGIN { for (k = 0; k < 6; k++) printf ".param trim_bit%d =
 chain_step=2e-12
 [ "$CORNER" = ff ] && chain_step=1e-12
 echo "noise: reference buffer, aperture at trim $trim and TDC line, one edge" >&2
-rm -f noise_chain.txt
+fill "$ROOT/benches/noise_chain_circuit.sp" noise_chain_circuit.sp REF_AT=985e-12 REF_TOP=1015e-12
+holds=$(sed -n 's/^Vhold_\([a-z0-9_]*\) .*/\1/p' noise_chain_circuit.sp)
+
+# Run the edge with every hold open
+{
+    echo ".param hold_resistance = 1e12 ref_level = 0"
+    for node in $holds; do echo ".param hold_$node = 0"; done
+} > noise_chain_open.inc
 fill "$ROOT/benches/noise_chain.sp" noise_chain.sp HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" \
-    TDC="$ROOT/circuits/tdc.sp" TRIM=noise_trim.inc REF_AT=985e-12 REF_TOP=1015e-12 STEP=$chain_step STOP=4.5e-9 \
-    MID="$MID" LOW="$(awk -v v="$VDD" 'BEGIN {printf "%.5f", 0.4 * v}')" HIGH="$(awk -v v="$VDD" 'BEGIN {printf "%.5f", 0.6 * v}')" \
-    PER_DECADE=5 FSTART=$FSTART FSTOP=1e12 DATA=noise_chain.txt
+    TDC="$ROOT/circuits/tdc.sp" TRIM=noise_trim.inc HOLDS=noise_chain_open.inc CIRCUIT=noise_chain_circuit.sp \
+    REF_AT=985e-12 STEP=$chain_step STOP=4.5e-9 DATA=noise_chain_tran.txt \
+    MID="$MID" LOW="$(awk -v v="$VDD" 'BEGIN {printf "%.5f", 0.4 * v}')" HIGH="$(awk -v v="$VDD" 'BEGIN {printf "%.5f", 0.6 * v}')"
+rm -f noise_chain_tran.txt
 run_deck noise_chain.sp noise_chain.log
+grep "^edge " noise_chain.log > noise_chain_times.txt
+[ "$(wc -l < noise_chain_times.txt)" -eq 31 ] || { echo "error: edges missing in noise_chain.log" >&2; exit 1; }
+
+# Write the holds of every stage
+#   Every node is pinned through 1 mOhm to its transient voltage at the stage's
+#   mid-supply crossing. Left free, the latch and flop nodes make the operating
+#   point fail gmin and source stepping at ff and -40 C, and the transient
+#   operating point that follows takes minutes.
+sort -g -k3 noise_chain_times.txt > noise_chain_order.txt
+chained=$(awk '/^Rhold_/ {print $2}' noise_chain_circuit.sp)
+driven=$(awk '/^[VEH]/ {print $2}' noise_chain_circuit.sp)
+awk -v holds="$holds" -v chained="$chained" -v driven="$driven" '
+    FILENAME == ARGV[1] { stage[++n] = $2; at[n] = $3; next }
+    FNR == 1 {
+        for (c = 1; c <= NF; c++) column[$c] = c
+        split(chained " " driven, skip, " ")
+        for (i in skip) skipped[skip[i]] = 1
+        for (c = 2; c <= NF; c++) pin[c] = $c != "time" && $c !~ /#/ && !($c in skipped)
+        count = split(holds, held, " ")
+        for (i = 1; i <= count; i++)
+            if (!("probe_" held[i] in column)) { print "error: no column for " held[i] > "/dev/stderr"; exit 1 }
+        if (!("ref_src" in column)) { print "error: no column for ref_src" > "/dev/stderr"; exit 1 }
+        for (c = 1; c <= NF; c++) name[c] = $c
+        k = 1; next
+    }
+    {
+        while (k <= n && $1 >= at[k] && FNR > 2) {
+            w = (at[k] - previous[1]) / ($1 - previous[1])
+            file = "noise_hold_" stage[k] ".inc"
+            print ".param hold_resistance = 1e-3" > file
+            c = column["ref_src"]
+            printf ".param ref_level = %.9e\n", previous[c] + w * ($c - previous[c]) > file
+            for (i = 1; i <= count; i++) {
+                c = column["probe_" held[i]]
+                printf ".param hold_%s = %.9e\n", held[i], previous[c] + w * ($c - previous[c]) > file
+            }
+            pins = 0
+            for (c = 2; c <= NF; c++) {
+                if (!pin[c]) continue
+                pins++
+                printf "Rpin%d %s pin%d {hold_resistance}\n", pins, name[c], pins > file
+                printf "Vpin%d pin%d 0 %.9e\n", pins, pins, previous[c] + w * ($c - previous[c]) > file
+            }
+            close(file)
+            k++
+        }
+        for (c = 1; c <= NF; c++) previous[c] = $c
+    }
+    END { if (k <= n) { print "error: the transient ends before the edge of " stage[k] > "/dev/stderr"; exit 1 } }' \
+    noise_chain_order.txt noise_chain_tran.txt
+
+# Noise and capacitance of every stage at its held instant
+rm -f noise_chain.txt noise_chain_edges.txt
+while read -r label stage at rate; do
+    echo "noise: stage $stage" >&2
+    fill "$ROOT/benches/noise_stage.sp" "noise_stage_$stage.sp" HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" \
+        TDC="$ROOT/circuits/tdc.sp" TRIM=noise_trim.inc HOLDS="noise_hold_$stage.inc" CIRCUIT=noise_chain_circuit.sp \
+        STAGE="$stage" VDD="$VDD" PER_DECADE=5 FSTART=$FSTART FSTOP=1e12 DATA=noise_stage.txt
+    rm -f noise_stage.txt
+    run_deck "noise_stage_$stage.sp" "noise_stage_$stage.log"
+    cap=$(awk -v stage="$stage" '$1 == "capacitance" && $2 == stage {print $3}' "noise_stage_$stage.log")
+    [ -n "$cap" ] && [ -s noise_stage.txt ] || { echo "error: no noise or capacitance at $stage" >&2; exit 1; }
+    cat noise_stage.txt >> noise_chain.txt
+    echo "$label $stage $at $rate $cap" >> noise_chain_edges.txt
+done < noise_chain_times.txt
+rm -f noise_chain_tran.txt
 
 # Edge jitter of every stage
 #   The node's current noise is integrated from the start of the edge to its
 #   mid-supply crossing, taken as half the supply over the slew rate, and the
 #   charge error becomes time through the switching current (node capacitance
 #   times slew rate).
-grep "^edge " noise_chain.log > noise_chain_edges.txt
 awk -v vdd="$VDD" -v fstart=$FSTART '
     FILENAME == ARGV[1] {
         if (NF != 5 || !($4 > 0) || !($5 > 0)) { print "error: bad edge line: " $0 > "/dev/stderr"; bad = 1; exit 1 }
