@@ -4,4 +4,4 @@ The first noise deck held the three ring nodes at points of the cycle and ran an
 
 Cause: started directly from the previous point's solution, Newton landed on a false solution of the FinFET models with the node held between the rails.
 
-Fix: the noise decks set `.options noopiter`, so every operating point goes through gmin stepping, and each deck stops with an error when a supply carries more than 0.1 A.
+Fix: the ring deck sets `.options noopiter`, so every operating point goes through gmin stepping, and each noise deck stops with an error when a supply carries more than 0.1 A. The detector stage decks pin every node to its transient voltage instead and start with direct Newton, as described in Noise bench operating point at ff, section Fix.
