@@ -16,7 +16,7 @@ A third fault came to light on the way. The line stages n51 and n52 were measure
 
 ## Fix
 
-The bench now runs the edge transient on its own and writes every node voltage. For each stage it writes a hold file with the 77 chain holds and a 1 mΩ pin to the transient voltage on every other node that no source drives. Each stage then runs in its own deck, in which the supply and the reference carry their DC values. With every node pinned, direct Newton converges at once at every corner. No stage deck at tt or ff reaches gmin stepping.
+The bench now runs the edge transient on its own and writes every node voltage. For each stage it writes a hold file with the 77 chain holds and a 1 mΩ pin to the transient voltage on every other node that no source drives. Each stage then runs in its own deck, in which the supply and the reference carry their DC values. With every node pinned, direct Newton converges at once at every corner. No stage deck at tt, ss or ff reaches gmin stepping.
 
 The stage deck fails when the supply carries more than 0.1 A or the supply node is more than 1 mV from its value, so an operating point found at a time-zero source value cannot pass. Each stage's edge is searched from the start of the previous stage's edge, so every line node is measured on the window edge.
 
@@ -26,12 +26,12 @@ Pinning the free nodes leaves the stage figures nearly unchanged. With the suppl
 
 The detector figures at tt moved well beyond run-to-run scatter, because the earlier ones were taken with the supply at 0 V. A repeated tt run gives the same figures to the digit, and the ring figures, which do not depend on the detector part, are unchanged. The detector part now takes about 1.2 CPU minutes at tt and 2.1 at ff.
 
-| Figure | tt before the fix | tt | ff |
-| --- | --- | --- | --- |
-| `ref_buffer_jitter_fs` | 51.6 | 97.5 | 70.4 |
-| `aperture_jitter_fs` | 1246 | 1434 | 935 |
-| `tdc_jitter_fs` | 840 | 883 | 522 |
-| `tdc_stage_jitter_fs` | 149 | 124 | 74.7 |
-| `detector_jitter_fs` | 1503 | 1687 | 1073 |
-| `dco_pn_1mhz_dbc` | -86.67 | -86.67 | -88.40 |
-| `cpu_minutes` | 9.4 | 5.82 | 6.88 |
+| Figure | tt before the fix | tt | ff | ss |
+| --- | --- | --- | --- | --- |
+| `ref_buffer_jitter_fs` | 51.6 | 97.5 | 70.4 | 128.9 |
+| `aperture_jitter_fs` | 1246 | 1434 | 935 | 2274 |
+| `tdc_jitter_fs` | 840 | 883 | 522 | 1501 |
+| `tdc_stage_jitter_fs` | 149 | 124 | 74.7 | 207 |
+| `detector_jitter_fs` | 1503 | 1687 | 1073 | 2728 |
+| `dco_pn_1mhz_dbc` | -86.67 | -86.67 | -88.40 | -85.67 |
+| `cpu_minutes` | 9.4 | 5.82 | 6.88 | 5.85 |
