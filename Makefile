@@ -7,10 +7,10 @@ CORNER ?= tt
 SIGNOFF_CONFIG := signoff/rinwin.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all build meas rtl unit-test rtl-test test signoff blocks loop loop-full counter-full table lock clean
+.PHONY: all build meas rtl unit-test rtl-test logic-test test signoff blocks model loop loop-full counter-full table lock clean
 
-# Run the main job: tt block benches and the transistor loop
-all: build blocks loop table
+# Run the main job: tt block benches, the loop model and the transistor loop
+all: build blocks model loop table
 
 build: meas rtl
 
@@ -32,12 +32,21 @@ unit-test: meas
 rtl-test:
 	bash tests/rtl/run.sh $(BUILD)/rtl
 
+# Close the control's loops around the model
+logic-test:
+	bash tests/logic/run.sh $(BUILD)/logic
+
 # Run the block benches at one corner
 blocks: build
 	mkdir -p $(BUILD)/runs
-	for bench in dco tdc; do \
+	for bench in dco tdc counter noise; do \
 	    signoff sim $(SIGNOFF_CONFIG) $$bench --corner $(CORNER) | tee $(BUILD)/runs/$$bench.$(CORNER).txt || exit 1; \
 	done
+
+# Run the model bench at one corner: characterisation, fit, cold starts, bandwidth, jitter
+model: build
+	mkdir -p $(BUILD)/runs
+	signoff sim $(SIGNOFF_CONFIG) model --corner $(CORNER) | tee $(BUILD)/runs/model.$(CORNER).txt
 
 # Run the 28-cycle transistor loop at tt, as CI does
 loop: build
