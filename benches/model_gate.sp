@@ -5,8 +5,10 @@
 .options method=trap chgtol=1e-16 trtol=1
 
 * Supply and clear
-Vdd vdd 0 {vdd}
-Vclr clr_source 0 pwl(0 {vdd} 300p {vdd} 325p 0)
+* The supply ramps from zero and the run starts with uic, because at ff and -40 C
+* the counters' operating point does not converge.
+Vdd vdd 0 pwl(0 0 200p {vdd})
+Vclr clr_source 0 pwl(0 0 220p 0 245p {vdd} 300p {vdd} 325p 0)
 Rclr clr_source clr 100
 
 * Nine counters, each with its own enable rising through 100 ohm at 600 ps
@@ -66,7 +68,7 @@ Rclk8 clk8_source clk8 100
 Xcounter8 clk8 en8 clr c8_q0 c8_q1 c8_q2 c8_q3 c8_q4 c8_q5 c8_q6 c8_q7 c8_q8 c8_q9 c8_q10 c8_q11 vdd 0 counter
 Cload8 c8_q0 0 1f
 
-.tran 1p 1.2n
+.tran 1p 1.2n uic
 .control
 run
 meas tran bit0 find v(c0_q0) at=1150p
