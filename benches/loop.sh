@@ -16,17 +16,28 @@ TSTEP=3p
 START_STOP=3.6e-9
 MEASURE_FROM=1.6e-9
 FIRST_EDGE=4.0e-9
-WARM=$ROOT/build/bin/rinwin-warm
+MODEL=$ROOT/build/model/rinwin-model
 HARNESS=$ROOT/build/rtl/loop_harness.so
-[ -x "$WARM" ] || { echo "error: $WARM is missing, run make first" >&2; exit 2; }
+FREE_JOBS=${LOOP_FREE_JOBS:-3}
+[ -x "$MODEL" ] || { echo "error: $MODEL is missing, run make first" >&2; exit 2; }
 [ -f "$HARNESS" ] || { echo "error: $HARNESS is missing, run make first" >&2; exit 2; }
 [ "$CYCLES" -ge 28 ] || { echo "error: the loop is judged over 28 cycles, LOOP_CYCLES is $CYCLES" >&2; exit 2; }
+[[ "$FREE_JOBS" =~ ^[1-3]$ ]] || { echo "error: LOOP_FREE_JOBS must be 1 to 3, not $FREE_JOBS" >&2; exit 2; }
 
-# Run only at tt until ss and ff are mended
-if [ "$SIGNOFF_CORNER" != tt ]; then
-    echo "error: the transistor loop is not run at $SIGNOFF_CORNER yet; at ss the bench's TDC delay measurement fails above trim 0 and at ff the deck stops with timestep too small at 3 ps" >&2
+# Run at tt and ss until ff is mended
+if [ "$SIGNOFF_CORNER" != tt ] && [ "$SIGNOFF_CORNER" != ss ]; then
+    echo "error: the transistor loop is not run at $SIGNOFF_CORNER yet; at ff the deck stops with timestep too small at 3 ps" >&2
     exit 1
 fi
+
+# Read one "name = value" figure, failing when it is missing
+#   figure FILE NAME
+figure() {
+    local value
+    value=$(awk -v name="$2" '$1 == name && $2 == "=" {print $3; found = 1} END {exit !found}' "$1") || {
+        echo "error: no $2 in $SIGNOFF_DIR/$1" >&2; return 1; }
+    echo "$value"
+}
 
 # Wait for background runs and fail if any failed
 wait_all() {
@@ -35,45 +46,25 @@ wait_all() {
     [ "$status" -eq 0 ] || { echo "error: a background run failed" >&2; exit 1; }
 }
 
-# Measure the window delay at both trim ends and the coarse band map together
-echo "loop: measuring the DCO bands and the aperture" >&2
-points=()
-for band in $(seq 0 8 127) 127; do points+=("$band 512"); done
-bash "$ROOT/benches/dco_sweep.sh" dco_coarse.txt "${points[@]}" > dco_coarse.log 2>&1 &
-coarse_job=$!
-TDC_DELAYS_ONLY=1 bash "$ROOT/benches/tdc_sweep.sh" tdc_trim0.txt 0 > tdc_trim0.log 2>&1 &
-trim0_job=$!
-TDC_DELAYS_ONLY=1 bash "$ROOT/benches/tdc_sweep.sh" tdc_trim63.txt 63 > tdc_trim63.log 2>&1 &
-trim63_job=$!
-wait_all "$trim0_job" "$trim63_job"
+# Characterise the blocks and fit the model, as the model bench does
+echo "loop: characterising the blocks and fitting the model at $SIGNOFF_CORNER" >&2
+mkdir -p model
+(export SIGNOFF_DIR=$PWD/model MODEL_FIT_ONLY=1 MODEL_FINE_N=$N && bash "$ROOT/benches/model.sh") \
+    > model/out.txt 2> model/run.log || {
+    tail -n 5 model/run.log >&2; echo "error: the characterisation failed, see $SIGNOFF_DIR/model/run.log" >&2; exit 1; }
+PARAMS=$PWD/model/params.txt
+DELAYS=model/tdc_trim32/tdc_trim32.txt.delays
+[ -s "$PARAMS" ] || { echo "error: the fit wrote no params.txt" >&2; exit 1; }
+[ -s "$DELAYS" ] || { echo "error: the characterisation left no $DELAYS" >&2; exit 1; }
+sed 's/^/loop: fit: /' model/out.txt >&2
 
-# Centre the window with the trim, then measure the TDC at that trim
-trim=$("$WARM" trim --delays-low tdc_trim0.txt.delays --delays-high tdc_trim63.txt.delays --n $N --fref $FREF | awk '/^trim =/ {print $3}')
-echo "loop: trim $trim, measuring the TDC" >&2
-TDC_CHECK=0 bash "$ROOT/benches/tdc_sweep.sh" tdc_transfer.txt "$trim" > tdc_transfer.log 2>&1 &
-transfer_job=$!
-wait_all "$coarse_job"
-
-# Find the band for 4N f_ref at mid-scale fine
-coarse=$("$WARM" band --dco dco_coarse.txt --n $N --fref $FREF | awk '/^band =/ {print $3}')
-points=()
-for band in $(seq $((coarse > 8 ? coarse - 8 : 0)) $((coarse < 119 ? coarse + 8 : 127))); do points+=("$band 512"); done
-bash "$ROOT/benches/dco_sweep.sh" dco_fine_band.txt "${points[@]}" > dco_fine_band.log 2>&1
-band=$("$WARM" band --dco dco_fine_band.txt --n $N --fref $FREF | awk '/^band =/ {print $3}')
-
-# Measure fine gain on that band
-echo "loop: measuring fine gain on band $band" >&2
-bash "$ROOT/benches/dco_sweep.sh" dco_gain.txt "$band 384" "$band 512" "$band 640" > dco_gain.log 2>&1
-wait_all "$transfer_job"
-
-# Compute the warm-start registers from the block benches
-warm_codes() {
-    "$WARM" codes --dco dco_gain.txt --tdc tdc_transfer.txt --delays tdc_transfer.txt.delays \
-        --n $N --fref $FREF --band "$band" --trim "$trim" "$@"
-}
-warm_codes --out warm_blocks.hex > warm_blocks.txt
-fine_blocks=$(awk '/^fine =/ {print $3}' warm_blocks.txt)
-echo "loop: warm fine $fine_blocks from the block benches" >&2
+# Cold-start the model at N and let it settle
+echo "loop: settling the model from a cold start at N = $N" >&2
+"$MODEL" settle --params "$PARAMS" --n $N --out settled.hex > settled.txt 2> settled.log || {
+    cat settled.log >&2; echo "error: the model's cold start did not settle" >&2; exit 1; }
+sed 's/^/loop: settled: /' settled.txt >&2
+band=$(figure settled.txt band)
+fine_settled=$(figure settled.txt fine)
 
 VDD=$SIGNOFF_VDD
 HALF=$(awk -v v="$VDD" 'BEGIN {printf "%.4f", v / 2}')
@@ -104,39 +95,45 @@ run_loop() {
 }
 
 # Set the fine code and integrator of a warm start
-#   retune WARM_HEX FINE > HEX
-retune() {
+#   set_fine WARM_HEX FINE > HEX
+set_fine() {
     awk -v fine="$2" 'NR == 3 {printf "%04x\n", fine; next}
                       NR == 4 {printf "%04x\n", fine * 64; next}
                       {print}' "$1"
 }
 
-# Run the free DCO in the whole deck at the warm code and either side of it
+# Run the free DCO in the whole deck at the settled code and either side of it
 #   The reference stays low, so ctl_clk never falls and the control holds its codes.
-echo "loop: free-running DCO in the loop deck at fine $fine_blocks and $GAIN_SPAN codes either side" >&2
+echo "loop: free-running DCO in the loop deck on band $band at fine $fine_settled and $GAIN_SPAN codes either side, $FREE_JOBS at a time" >&2
 jobs_started=()
 for offset in -$GAIN_SPAN 0 $GAIN_SPAN; do
-    code=$((fine_blocks + offset))
-    retune warm_blocks.hex "$code" > "warm_$code.hex"
+    code=$((fine_settled + offset))
+    set_fine settled.hex "$code" > "warm_$code.hex"
     write_deck "free_$code" "warm_$code.hex" 1 "$START_STOP"
+    if [ "${#jobs_started[@]}" -ge "$FREE_JOBS" ]; then
+        wait_all "${jobs_started[@]}"
+        jobs_started=()
+    fi
     run_loop "free_$code" &
     jobs_started+=($!)
 done
 wait_all "${jobs_started[@]}"
 echo "# fine freq_hz, free DCO in the loop deck" > deck_line.txt
 for offset in -$GAIN_SPAN 0 $GAIN_SPAN; do
-    code=$((fine_blocks + offset))
+    code=$((fine_settled + offset))
     hz=$("$MEAS" freq --file "free_$code/loop.dat" --signal 'v(dco_tdc)' --level "$HALF" --from "$MEASURE_FROM" | awk '/^freq_hz =/ {print $3}')
     [ -n "$hz" ] || { echo "error: no DCO frequency at fine $code" >&2; exit 1; }
     echo "$code $hz" >> deck_line.txt
 done
 cat deck_line.txt >&2
 
-# Recompute the warm start from the deck's own line
-warm_codes --deck deck_line.txt --out warm.hex | tee warm.txt >&2
-fine=$(awk '/^fine =/ {print $3}' warm.txt)
-tau_ps=$(awk '/^tau_ps =/ {print $3}' warm.txt)
-deck_gain=$(awk '/^fine_lsb_hz =/ {print $3}' warm.txt)
+# Correct the settled start to the deck's own line
+"$MODEL" retune --params "$PARAMS" --hex settled.hex --deck deck_line.txt --n $N --out warm.hex > warm.txt 2> warm.log || {
+    cat warm.log >&2; echo "error: the warm start could not be retuned to the deck's line" >&2; exit 1; }
+sed 's/^/loop: warm: /' warm.txt >&2
+fine=$(figure warm.txt fine)
+tau_ps=$(figure warm.txt tau_ps)
+deck_gain=$(figure warm.txt deck_gain_hz_per_code)
 
 # Find the DCO edges and the drift at the warm code itself
 write_deck start warm.hex 1 "$START_STOP"
@@ -154,7 +151,7 @@ echo "loop: deck runs at $deck_hz Hz at fine $fine, drift $drift_ps ps a cycle, 
 
 # Place the first reference edge at the detector STEP_PS from a DCO edge
 #   The source edge takes 30 ps, so its half-way point is 15 ps after its delay.
-ref_to_refclk=$(awk '$1 == "ref_to_refclk" {print $2}' tdc_transfer.txt.delays)
+ref_to_refclk=$(awk '$1 == "ref_to_refclk" {print $2}' "$DELAYS")
 [ -n "$ref_to_refclk" ] || { echo "error: no ref_to_refclk delay" >&2; exit 1; }
 ref_delay=$(awk -v step="$STEP_PS" -v side="$side" -v refclk="$ref_to_refclk" -v target="$FIRST_EDGE" \
     -v period="$deck_period" -v last="$(tail -n 1 start_edges.txt)" '
@@ -187,16 +184,58 @@ awk 'NR == FNR {edge[++edges] = $1; next}
      }
      BEGIN {next_edge = 1}' ref_edges.txt loop/loop.dat > codes.txt
 [ "$(wc -l < codes.txt)" -ge $((CYCLES - 1)) ] || { echo "error: codes were not sampled each cycle" >&2; exit 1; }
-awk 'NR == FNR {phase[$2] = $3; next} {printf "loop: cycle %d phase %s ps q %s fine %s\n", $1, phase[$1], $2, $3 > "/dev/stderr"}' \
-    <(grep '^cycle' phase.txt) codes.txt
+
+# Sample the dither code each window used, just after its reference edge
+awk -v level="$HALF" 'NR == FNR {edge[++edges] = $1; next}
+     FNR == 1 {for (i = 1; i <= NF; i++) column[$i] = i
+               if (!column["v(dither0)"] || !column["v(dither1)"]) {print "error: no dither in the loop data" > "/dev/stderr"; exit 1}
+               next}
+     {
+         while (next_edge <= edges && $1 >= edge[next_edge] + 0.1e-9) {
+             printf "%d %d\n", next_edge, ($column["v(dither1)"] > level) * 2 + ($column["v(dither0)"] > level)
+             next_edge++
+         }
+     }
+     BEGIN {next_edge = 1}' ref_edges.txt loop/loop.dat > dither.txt
+[ "$(wc -l < dither.txt)" -ge "$CYCLES" ] || { echo "error: the dither code was not sampled each cycle" >&2; exit 1; }
+
+# Run the model from the same start, and from the deck's own first phase
+deck_first=$(awk '$1 == "cycle" && $2 == 1 {print $3}' phase.txt)
+[ -n "$deck_first" ] || { echo "error: no phase in the first cycle" >&2; exit 1; }
+run_model() {
+    "$MODEL" step --params "$PARAMS" --hex warm.hex --deck deck_line.txt --n $N --start-ps "$1" --cycles "$CYCLES" \
+        > "$2" 2> "${2%.txt}.log" || { cat "${2%.txt}.log" >&2; echo "error: the model's step run failed" >&2; exit 1; }
+}
+run_model "$((side * STEP_PS))" model_step.txt
+run_model "$deck_first" model_step_deck_start.txt
+awk '$1 ~ /^phase_cycle[0-9]+_ps$/ {print substr($1, 12, 2) + 0, $3}' model_step.txt > model_phase.txt
+awk '$1 ~ /^phase_cycle[0-9]+_ps$/ {print substr($1, 12, 2) + 0, $3}' model_step_deck_start.txt > model_phase_deck_start.txt
+awk '$1 ~ /^code_cycle[0-9]+$/ && $5 == "fine" && $7 == "k" {print substr($1, 11, 2) + 0, $3, $6, $8}' model_step.txt > model_codes.txt
+[ "$(wc -l < model_phase.txt)" -eq "$CYCLES" ] && [ "$(wc -l < model_codes.txt)" -eq "$CYCLES" ] &&
+    [ "$(wc -l < model_phase_deck_start.txt)" -eq "$CYCLES" ] || {
+    echo "error: the model did not give a phase and codes for each of $CYCLES cycles" >&2; exit 1; }
+
+# Show each cycle of the deck beside the model
+awk 'FILENAME == "phase.txt" {if ($1 == "cycle") phase[$2] = $3; next}
+     FILENAME == "dither.txt" {k[$1] = $2; next}
+     FILENAME == "model_phase.txt" {model[$1] = $2; next}
+     FILENAME == "model_codes.txt" {model_q[$1] = $2; model_fine[$1] = $3; model_k[$1] = $4; next}
+     {printf "loop: cycle %d phase %s ps q %s fine %s k %s, model phase %s ps q %s fine %s k %s\n",
+             $1, phase[$1], $2, $3, k[$1], model[$1], model_q[$1], model_fine[$1], model_k[$1] > "/dev/stderr"}' \
+    phase.txt dither.txt model_phase.txt model_codes.txt codes.txt
 
 # Report the run
 cpu_seconds=$(awk -F= '/Total analysis time/ {print $2}' loop/loop.log | tail -n 1)
 [ -n "$cpu_seconds" ] || { echo "error: the loop log has no analysis time" >&2; exit 1; }
 awk -v cycles="$CYCLES" -v lock_by=$LOCK_BY -v judge_from=$JUDGE_FROM -v judge_to=$JUDGE_TO -v tau="$tau_ps" \
     -v cpu="$cpu_seconds" -v wall="$(( SECONDS - start_seconds ))" -v tstep="$TSTEP" -v side="$side" \
-    -v drift="$drift_ps" -v deck_hz="$deck_hz" -v deck_gain="$deck_gain" '
+    -v drift="$drift_ps" -v deck_hz="$deck_hz" -v deck_gain="$deck_gain" -v step=$STEP_PS '
     FILENAME == "ref_edges.txt" {ref[++refs] = $1; next}
+    FILENAME == "model_phase.txt" {model[$1] = $2; next}
+    FILENAME == "model_phase_deck_start.txt" {model_deck_start[$1] = $2; next}
+    FILENAME == "model_codes.txt" {model_q[$1] = $2; model_k[$1] = $4; next}
+    FILENAME == "dither.txt" {deck_k[$1] = $2; next}
+    FILENAME == "codes.txt" {deck_q[$1] = $2; next}
     FILENAME == "locked_rise.txt" {rise[++rises] = $1; next}
     FILENAME == "locked_fall.txt" {fall[++falls] = $1; next}
     $1 == "cycle" {phase[$2] = $3; measured = $2}
@@ -250,4 +289,22 @@ awk -v cycles="$CYCLES" -v lock_by=$LOCK_BY -v judge_from=$JUDGE_FROM -v judge_t
         printf "cpu_minutes = %.2f\n", cpu / 60.0
         printf "cpu_seconds_per_cycle = %.1f\n", cpu / cycles
         printf "bench_minutes = %.2f\n", wall / 60.0
-    }' ref_edges.txt locked_rise.txt locked_fall.txt phase.txt
+
+        # Agreement with the model over every cycle, as a share of the start step
+        error = 0; error_deck_start = 0; same_k = 0; same_q = 0; first_k = 0
+        for (k = 1; k <= cycles; k++) {
+            d = phase[k] - model[k]; if (d < 0) d = -d; if (d > error) {error = d; worst = k}
+            d = phase[k] - model_deck_start[k]; if (d < 0) d = -d; if (d > error_deck_start) error_deck_start = d
+            if (deck_k[k] == model_k[k]) same_k++; else if (!first_k) first_k = k
+            if (k in deck_q && deck_q[k] + 0 == model_q[k] + 0) same_q++
+        }
+        printf "model_error_pct = %.1f\n", 100 * error / step
+        printf "model_error_ps = %.3f\n", error
+        printf "model_error_worst_cycle = %d\n", worst
+        printf "model_error_deck_start_pct = %.1f\n", 100 * error_deck_start / step
+        for (k = 1; k <= cycles; k++) printf "model_phase_cycle%02d_ps = %.3f\n", k, model[k]
+        printf "dither_cycles_agreeing = %d\n", same_k
+        printf "dither_first_difference_cycle = %d\n", first_k
+        printf "q_cycles_agreeing = %d\n", same_q
+    }' ref_edges.txt locked_rise.txt locked_fall.txt model_phase.txt model_phase_deck_start.txt model_codes.txt \
+        dither.txt codes.txt phase.txt

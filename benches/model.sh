@@ -11,6 +11,14 @@ FREF=250e6
 JITTER_N=24
 TRIMS=(0 32 63)
 
+# MODEL_FIT_ONLY=1 stops after the fit, without the noise bench, for the loop bench.
+# MODEL_FINE_N picks the N whose band gets the fine sweep.
+FIT_ONLY=${MODEL_FIT_ONLY:-0}
+FINE_N=${MODEL_FINE_N:-$JITTER_N}
+case "$FIT_ONLY" in 0|1) ;; *) echo "error: MODEL_FIT_ONLY takes 0 or 1, not $FIT_ONLY" >&2; exit 2 ;; esac
+[[ "$FINE_N" =~ ^[0-9]+$ ]] && [ "$FINE_N" -ge 12 ] && [ "$FINE_N" -le 24 ] ||
+    { echo "error: MODEL_FINE_N must be 12 to 24, not $FINE_N" >&2; exit 2; }
+
 # Run a script in a run folder of its own, so parallel ngspice runs never share one
 #   in_folder FOLDER COMMAND...  (stdout to FOLDER/out.txt, stderr to FOLDER/run.log)
 in_folder() {
@@ -31,7 +39,7 @@ dco_stream() {
     in_folder dco bash "$ROOT/benches/dco_sweep.sh" dco_coarse.txt "${points[@]}" || return 1
 
     # Pick the band nearest N f_ref at mid-scale by the period, linear in band
-    band=$(awk -v target="$(awk -v n=$JITTER_N -v f=$FREF 'BEGIN {print n * f}')" '
+    band=$(awk -v target="$(awk -v n=$FINE_N -v f=$FREF 'BEGIN {print n * f}')" '
         $2 == 512 {band[++n] = $1; period[n] = 1 / $3}
         END {
             best = -1
@@ -43,10 +51,10 @@ dco_stream() {
                 }
             print pick
         }' dco/dco_coarse.txt)
-    [ -n "$band" ] || { echo "error: no band for N = $JITTER_N" >&2; return 1; }
+    [ -n "$band" ] || { echo "error: no band for N = $FINE_N" >&2; return 1; }
     points=()
     for fine in 0 128 256 384 512 640 768 896 1023; do points+=("$band $fine"); done
-    echo "model: sweeping fine on band $band for N = $JITTER_N" >&2
+    echo "model: sweeping fine on band $band for N = $FINE_N" >&2
     in_folder dco_fine bash "$ROOT/benches/dco_sweep.sh" dco_fine.txt "${points[@]}" || return 1
 
     echo "model: measuring the counter gate" >&2
@@ -99,7 +107,9 @@ echo "model: counter gate setup $gate_setup ps" >&2
 
 # Take the noise figures from the noise bench where it exists
 noise_args=()
-if [ -f "$ROOT/benches/noise.sh" ]; then
+if [ "$FIT_ONLY" = 1 ]; then
+    echo "model: fit only, so the noise bench is not run" >&2
+elif [ -f "$ROOT/benches/noise.sh" ]; then
     echo "model: running the noise bench" >&2
     in_folder noise bash "$ROOT/benches/noise.sh" || exit 1
     noise_args=(--noise noise/out.txt)
@@ -116,6 +126,14 @@ for trim in "${TRIMS[@]}"; do delays+=(--delays "$trim:tdc_trim$trim/tdc_trim$tr
     --out params.txt > fit.txt 2> fit.log || { cat fit.log >&2; echo "error: the fit failed" >&2; exit 1; }
 cat fit.log >&2
 sed 's/^/model: fit: /' fit.txt >&2
+
+# Stop after the fit when asked
+if [ "$FIT_ONLY" = 1 ]; then
+    echo "model: fit only, params.txt written" >&2
+    cat fit.txt
+    echo "bench_minutes = $(awk -v s=$((SECONDS - start_seconds)) 'BEGIN {printf "%.2f", s / 60}')"
+    exit 0
+fi
 
 # Run each model case, keeping going after a failure so every figure prints
 failed=()

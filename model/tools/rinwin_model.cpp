@@ -282,6 +282,42 @@ Parameters load_parameters(const Options& options)
     return Parameters::load(options.get("params"));
 }
 
+// Replace one band's DCO points with the loop deck's free-running line
+std::vector<DcoPoint> take_deck_line(Parameters& p, int band, const std::string& path)
+{
+    std::vector<DcoPoint> kept, line;
+    for (const auto& point : p.dco)
+        if (point.band != band) kept.push_back(point);
+    for (const auto& row : read_rows(path, 2)) {
+        double fine = to_number(row[0], path), hz = to_number(row[1], path);
+        if (fine != std::floor(fine) || fine < 0 || fine > 1023 || hz <= 0) fail(path + ": code or frequency out of range");
+        for (const auto& point : line)
+            if (point.fine == int(fine)) fail(path + ": fine code " + row[0] + " given twice");
+        line.push_back({band, int(fine), hz});
+    }
+    kept.insert(kept.end(), line.begin(), line.end());
+    p.dco = kept;
+    p.check();
+    return line;
+}
+
+// Write the control's registers as the harness's warm start
+WarmStart read_warm_start(LoopModel& model, int n)
+{
+    WarmStart settled;
+    settled.n = n;
+    settled.band = model.read_register(BAND);
+    settled.fine = model.read_register(FINE);
+    settled.integrator = model.read_register(INTEGRATOR);
+    settled.trim = model.read_register(TRIM);
+    settled.period = model.read_register(PERIOD);
+    settled.target = model.read_register(TARGET);
+    settled.gain = model.read_register(GAIN);
+    settled.loop = model.read_register(LOOP) & 0x1f;
+    if (LoopModel::has_dither_port()) settled.dither = model.read_register(DITHER) & 0xff;
+    return settled;
+}
+
 // Phase-step response from a warm start
 int step(const Options& options)
 {
@@ -292,19 +328,7 @@ int step(const Options& options)
                                          : warm_codes(p, options.integer("n", 16));
 
     // Take the band's line from the loop deck's own free-running DCO where given
-    if (options.has("deck")) {
-        std::string path = options.get("deck");
-        std::vector<DcoPoint> kept;
-        for (const auto& point : p.dco)
-            if (point.band != start.band) kept.push_back(point);
-        for (const auto& row : read_rows(path, 2)) {
-            double fine = to_number(row[0], path), hz = to_number(row[1], path);
-            if (fine != std::floor(fine) || fine < 0 || fine > 1023 || hz <= 0) fail(path + ": code or frequency out of range");
-            kept.push_back({start.band, int(fine), hz});
-        }
-        p.dco = kept;
-        p.check();
-    }
+    if (options.has("deck")) take_deck_line(p, start.band, options.get("deck"));
     LoopModel model(p, uint64_t(options.integer("seed", 1)));
     model.set_noise(options.flag("noise", false));
     model.warm_start(start);
@@ -334,16 +358,7 @@ int step(const Options& options)
 
     // Write the settled state as the harness's warm start
     if (options.has("out")) {
-        WarmStart settled = start;
-        settled.band = model.read_register(BAND);
-        settled.fine = model.read_register(FINE);
-        settled.integrator = model.read_register(INTEGRATOR);
-        settled.trim = model.read_register(TRIM);
-        settled.period = model.read_register(PERIOD);
-        settled.target = model.read_register(TARGET);
-        settled.gain = model.read_register(GAIN);
-        settled.loop = model.read_register(LOOP) & 0x1f;
-        if (LoopModel::has_dither_port()) settled.dither = model.read_register(DITHER) & 0xff;
+        WarmStart settled = read_warm_start(model, start.n);
         settled.save_hex(options.get("out"));
         print("settled_fine", settled.fine, "%.0f");
         print("settled_phase_ps", model.trace().back().phase_ps, "%.3f");
@@ -399,6 +414,125 @@ int cold(const Options& options)
     print("lock_time_us", times[worst]);
     print("lock_time_worst_n", cases[worst].first, "%.0f");
     print("lock_time_worst_phase", cases[worst].second, "%.0f");
+    return 0;
+}
+
+// Settled state of a noiseless cold start, as the harness's warm start
+int settle(const Options& options)
+{
+    Parameters p = load_parameters(options);
+    int n = options.integer("n", 16);
+    int limit = options.integer("max-cycles", 5000);
+    int after = options.integer("after", 4400);
+    if (after < 1) fail("--after must be positive");
+    LoopModel model(p, uint64_t(options.integer("seed", 1)));
+    model.set_noise(false);
+    model.set_start_phase(0.0);
+    cold_start(model, n);
+
+    // Run to LOCKED
+    long locked = -1;
+    while (model.cycle() < limit) {
+        model.run(1);
+        if (model.trace().back().locked) {
+            locked = model.cycle();
+            break;
+        }
+    }
+    if (locked < 0)
+        fail("the cold start at N = " + std::to_string(n) + " did not lock in " + std::to_string(limit) +
+             " cycles (STATUS " + std::to_string(model.read_register(STATUS)) + ")");
+    note("cold start at N = " + std::to_string(n) + " locked after " + std::to_string(locked) + " cycles");
+
+    // Hold lock through the background alignment and the dither-step refinement
+    model.clear_trace();
+    model.run(after);
+    for (const auto& row : model.trace())
+        if (!row.locked) fail("lock was lost " + std::to_string(row.cycle - locked) + " cycles after LOCKED rose");
+    int status = model.read_register(STATUS);
+    if (!(status & 0x1) || (status & 0x4)) fail("STATUS " + std::to_string(status) + " after settling: not locked, or lol set");
+
+    WarmStart settled = read_warm_start(model, n);
+    if (!(settled.loop & 0x10)) fail("the settled control has its dither off");
+    settled.save_hex(options.get("out"));
+
+    // Report the settled registers and the last phases
+    double last_phase = 0;
+    for (const auto& row : model.trace()) last_phase = std::max(last_phase, std::fabs(row.phase_ps));
+    print("n", n, "%.0f");
+    print("locked_cycle", double(locked), "%.0f");
+    print("settle_cycles", after, "%.0f");
+    print("band", settled.band, "%.0f");
+    print("fine", settled.fine, "%.0f");
+    print("integrator", settled.integrator, "%.0f");
+    print("trim", settled.trim, "%.0f");
+    print("period", settled.period, "%.0f");
+    print("target", settled.target, "%.0f");
+    print("gain", settled.gain, "%.0f");
+    print("loop", settled.loop, "%.0f");
+    print("dither", settled.dither, "%.0f");
+    print("settled_phase_ps", model.trace().back().phase_ps, "%.3f");
+    print("settled_phase_max_ps", last_phase, "%.3f");
+    return 0;
+}
+
+// Fine code, integrator and gain from the loop deck's own line
+//   The exact code comes from the line as the model interpolates it, so the
+//   model's held code matches the deck's, and K from the least-squares slope.
+int retune(const Options& options)
+{
+    Parameters p = load_parameters(options);
+    int n = options.integer("n", 16);
+    WarmStart start = WarmStart::load_hex(options.get("hex"));
+    if (start.n != n) fail("the warm start is for N = " + std::to_string(start.n) + ", not " + std::to_string(n));
+    std::vector<DcoPoint> line = take_deck_line(p, start.band, options.get("deck"));
+    if (line.size() < 2) fail(options.get("deck") + ": the line needs at least two codes");
+
+    // Slope of the line
+    double mean_fine = 0, mean_hz = 0;
+    for (const auto& point : line) {
+        mean_fine += point.fine;
+        mean_hz += point.hz;
+    }
+    mean_fine /= line.size();
+    mean_hz /= line.size();
+    double sum_xy = 0, sum_xx = 0;
+    for (const auto& point : line) {
+        sum_xy += (point.fine - mean_fine) * (point.hz - mean_hz);
+        sum_xx += (point.fine - mean_fine) * (point.fine - mean_fine);
+    }
+    double slope = sum_xy / sum_xx;
+    if (!(slope > 0)) fail("the deck's line does not rise with the fine code");
+
+    // Exact code for N f_ref by bisection, within 32 codes of the measured span
+    auto [lowest, highest] = std::minmax_element(line.begin(), line.end(),
+                                                 [](const DcoPoint& a, const DcoPoint& b) { return a.fine < b.fine; });
+    double low = std::max(0, lowest->fine - 32), high = std::min(1023, highest->fine + 32);
+    double target_hz = n * p.reference_hz;
+    if (p.dco_hz(start.band, low) > target_hz || p.dco_hz(start.band, high) < target_hz)
+        fail("N f_ref lies more than 32 codes outside the deck's line on band " + std::to_string(start.band));
+    for (int i = 0; i < 60; ++i) {
+        double middle = 0.5 * (low + high);
+        (p.dco_hz(start.band, middle) < target_hz ? low : high) = middle;
+    }
+    double fine_exact = 0.5 * (low + high);
+
+    WarmStart retuned = start;
+    retuned.fine = int(std::lround(fine_exact));
+    retuned.integrator = int(std::lround(fine_exact * 64.0));
+    retuned.gain = int(std::lround(slope / p.reference_hz * 65536.0));
+    if (retuned.gain < 1 || retuned.gain > 0xffff) fail("K outside its register");
+    retuned.save_hex(options.get("out"));
+
+    print("fine_exact", fine_exact, "%.4f");
+    print("fine", retuned.fine, "%.0f");
+    print("integrator", retuned.integrator, "%.0f");
+    print("gain", retuned.gain, "%.0f");
+    print("settled_fine", start.fine, "%.0f");
+    print("settled_gain", start.gain, "%.0f");
+    print("deck_gain_hz_per_code", slope, "%.6e");
+    print("deck_freq_at_fine_hz", p.dco_hz(start.band, retuned.fine), "%.6e");
+    print("tau_ps", p.tau_ps());
     return 0;
 }
 
@@ -591,7 +725,7 @@ int jitter(const Options& options)
 int main(int argc, char** argv)
 {
     try {
-        if (argc < 2) fail("usage: rinwin-model fit|step|cold|bandwidth|jitter|calfail --option value ...");
+        if (argc < 2) fail("usage: rinwin-model fit|step|settle|retune|cold|bandwidth|jitter|calfail --option value ...");
         std::string command = argv[1];
         std::clock_t started = std::clock();
         int status;
@@ -601,6 +735,10 @@ int main(int argc, char** argv)
         else if (command == "step")
             status = step(parse(argc, argv, 2, {"params", "hex", "deck", "n", "start-ps", "cycles", "noise", "seed",
                                                 "hold-fine", "out"}));
+        else if (command == "settle")
+            status = settle(parse(argc, argv, 2, {"params", "n", "max-cycles", "after", "seed", "out"}));
+        else if (command == "retune")
+            status = retune(parse(argc, argv, 2, {"params", "hex", "deck", "n", "out"}));
         else if (command == "cold")
             status = cold(parse(argc, argv, 2, {"params", "max-cycles", "n-low", "n-high", "phases", "noise"}));
         else if (command == "calfail")
