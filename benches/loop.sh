@@ -204,10 +204,12 @@ deck_first=$(awk '$1 == "cycle" && $2 == 1 {print $3}' phase.txt)
 [ -n "$deck_first" ] || { echo "error: no phase in the first cycle" >&2; exit 1; }
 run_model() {
     "$MODEL" step --params "$PARAMS" --hex warm.hex --deck deck_line.txt --n $N --start-ps "$1" --cycles "$CYCLES" \
-        > "$2" 2> "${2%.txt}.log" || { cat "${2%.txt}.log" >&2; echo "error: the model's step run failed" >&2; exit 1; }
+        "${@:3}" > "$2" 2> "${2%.txt}.log" || {
+        cat "${2%.txt}.log" >&2; echo "error: the model's step run failed" >&2; exit 1; }
 }
 run_model "$((side * STEP_PS))" model_step.txt
 run_model "$deck_first" model_step_deck_start.txt
+run_model "$((side * STEP_PS))" model_step_held.txt --hold-fine on
 awk '$1 ~ /^phase_cycle[0-9]+_ps$/ {print substr($1, 12, 2) + 0, $3}' model_step.txt > model_phase.txt
 awk '$1 ~ /^phase_cycle[0-9]+_ps$/ {print substr($1, 12, 2) + 0, $3}' model_step_deck_start.txt > model_phase_deck_start.txt
 awk '$1 ~ /^code_cycle[0-9]+$/ && $5 == "fine" && $7 == "k" {print substr($1, 11, 2) + 0, $3, $6, $8}' model_step.txt > model_codes.txt
@@ -224,12 +226,30 @@ awk 'FILENAME == "phase.txt" {if ($1 == "cycle") phase[$2] = $3; next}
              $1, phase[$1], $2, $3, k[$1], model[$1], model_q[$1], model_fine[$1], model_k[$1] > "/dev/stderr"}' \
     phase.txt dither.txt model_phase.txt model_codes.txt codes.txt
 
+# Judge the model with its fine code held by the bench's own criterion, which must fail it
+held_locked=$(awk -v cycles="$CYCLES" -v lock_by=$LOCK_BY -v judge_from=$JUDGE_FROM -v judge_to=$JUDGE_TO -v tau="$tau_ps" '
+    $1 ~ /^phase_cycle[0-9]+_ps$/ {phase[substr($1, 12, 2) + 0] = $3; phases++}
+    $1 ~ /^code_cycle[0-9]+$/ && $11 == "locked" {locked[substr($1, 11, 2) + 0] = $12; codes++}
+    END {
+        if (phases != cycles || codes != cycles) {print "error: the held model run is incomplete" > "/dev/stderr"; exit 1}
+        rise = -1
+        for (k = 1; k <= cycles; k++) if (locked[k] == 1 && (k == 1 || locked[k - 1] == 0)) rise = k
+        mean = 0
+        for (k = judge_from; k <= judge_to; k++) mean += phase[k]
+        mean /= judge_to - judge_from + 1
+        stray = 0
+        for (k = judge_from; k <= judge_to; k++) {d = phase[k] - mean; if (d < 0) d = -d; if (d > stray) stray = d}
+        start = phase[1] < 0 ? -phase[1] : phase[1]
+        size = mean < 0 ? -mean : mean
+        print (locked[cycles] == 1 && rise >= 1 && rise <= lock_by && stray <= tau && size <= start - tau / 4) ? 1 : 0
+    }' model_step_held.txt) || exit 1
+
 # Report the run
 cpu_seconds=$(awk -F= '/Total analysis time/ {print $2}' loop/loop.log | tail -n 1)
 [ -n "$cpu_seconds" ] || { echo "error: the loop log has no analysis time" >&2; exit 1; }
 awk -v cycles="$CYCLES" -v lock_by=$LOCK_BY -v judge_from=$JUDGE_FROM -v judge_to=$JUDGE_TO -v tau="$tau_ps" \
     -v cpu="$cpu_seconds" -v wall="$(( SECONDS - start_seconds ))" -v tstep="$TSTEP" -v side="$side" \
-    -v drift="$drift_ps" -v deck_hz="$deck_hz" -v deck_gain="$deck_gain" -v step=$STEP_PS '
+    -v drift="$drift_ps" -v deck_hz="$deck_hz" -v deck_gain="$deck_gain" -v step=$STEP_PS -v held_locked="$held_locked" '
     FILENAME == "ref_edges.txt" {ref[++refs] = $1; next}
     FILENAME == "model_phase.txt" {model[$1] = $2; next}
     FILENAME == "model_phase_deck_start.txt" {model_deck_start[$1] = $2; next}
@@ -306,5 +326,12 @@ awk -v cycles="$CYCLES" -v lock_by=$LOCK_BY -v judge_from=$JUDGE_FROM -v judge_t
         printf "dither_cycles_agreeing = %d\n", same_k
         printf "dither_first_difference_cycle = %d\n", first_k
         printf "q_cycles_agreeing = %d\n", same_q
+        printf "model_held_fine_locked = %d\n", held_locked
     }' ref_edges.txt locked_rise.txt locked_fall.txt model_phase.txt model_phase_deck_start.txt model_codes.txt \
         dither.txt codes.txt phase.txt
+
+# Refuse a run whose criterion would pass the model with its fine code held
+if [ "$held_locked" != 0 ]; then
+    echo "error: the criterion passes the model with its fine code held, so this run can't judge the loop" >&2
+    exit 1
+fi

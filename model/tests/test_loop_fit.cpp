@@ -1,6 +1,7 @@
 // Loop model fit and command tests
 #include "test_loop_check.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <map>
@@ -150,6 +151,51 @@ int main(int argc, char** argv)
                   "garbled deck line fails");
     WarmStart settled = WarmStart::load_hex(work + "/settled.hex");
     check::expect(settled.n == 16 && settled.period == 0x53, "settled warm start written");
+
+    // Settled state of a cold start, written as a warm start
+    check::section("settle");
+    Result settle = run("settle" + params + " --n 16 --out " + work + "/cold_settled.hex");
+    check::expect(settle.status == 0, "settle runs");
+    check::expect(settle.figures["locked_cycle"] > 100 && settle.figures["settle_cycles"] == 4400,
+                  "locked after the cold start's steps, then 4,400 cycles more");
+    WarmStart cold_settled = WarmStart::load_hex(work + "/cold_settled.hex");
+    check::expect(cold_settled.n == 16 && cold_settled.loop == int(settle.figures["loop"]) && (cold_settled.loop & 0x10),
+                  "warm start written with the dither enable set");
+    check::expect(cold_settled.fine == int(settle.figures["fine"]) && cold_settled.gain == int(settle.figures["gain"]) &&
+                      cold_settled.target == int(settle.figures["target"]),
+                  "file and figures agree");
+    check::expect(std::fabs(settle.figures["settled_phase_max_ps"]) < 12.0, "settled phase within one code");
+    Result short_run = run("settle" + params + " --n 16 --max-cycles 200 --out " + work + "/unlocked.hex");
+    check::expect(short_run.status != 0 && !short_run.figures.count("fine"), "a cold start that has not locked fails");
+    struct stat unlocked_file;
+    check::expect(stat((work + "/unlocked.hex").c_str(), &unlocked_file) != 0, "and writes no warm start");
+    check::expect(run("settle" + params + " --n 25 --out " + work + "/n25.hex").status != 0, "N = 25 fails");
+
+    // Fine code, integrator and gain from the deck's line, the rest kept
+    //   4.0 GHz lies at code 504.0 on the line, and 20 MHz over 32 codes is K = 163.84.
+    check::section("retune");
+    auto retune = [&](const std::string& deck, const std::string& extra = "") {
+        return run("retune" + params + " --hex " + cases + "/warm_ok.hex --deck " + cases + "/" + deck + " --out " +
+                   work + "/retuned.hex" + extra);
+    };
+    Result retuned = retune("retune_deck.txt", " --n 16");
+    check::expect(retuned.status == 0, "retune runs");
+    check::near(retuned.figures["fine_exact"], 504.0, 0.01, "exact code from the deck's line");
+    check::near(retuned.figures["deck_gain_hz_per_code"], 625e3, 1.0, "slope of the line");
+    WarmStart warm = WarmStart::load_hex(work + "/retuned.hex");
+    check::expect(warm.fine == 504 && warm.integrator == 504 * 64, "fine and integrator at the exact code");
+    check::expect(warm.gain == 164, "K in sixteen fractional bits of a period a cycle a code");
+    check::expect(warm.band == 4 && warm.trim == 11 && warm.period == 0x53 && warm.target == 0x35 && warm.loop == 0 &&
+                      warm.dither == start.dither,
+                  "other words kept");
+    Result reversed = retune("retune_deck_reversed.txt");
+    check::near(reversed.figures["fine_exact"], 504.0, 0.01, "codes in falling order give the same code");
+    check::expect(int(reversed.figures["gain"]) == 164, "and the same K");
+    check::expect(retune("retune_deck_falling.txt").status != 0, "a falling line fails");
+    check::expect(retune("retune_deck_far.txt").status != 0, "a line far from N f_ref fails");
+    check::expect(retune("deck_garbled.txt").status != 0, "a garbled line fails");
+    check::expect(retune("no_such_file.txt").status != 0, "a missing line fails");
+    check::expect(retune("retune_deck.txt", " --n 20").status != 0, "a warm start for another N fails");
 
     return check::finish("loop fit");
 }
