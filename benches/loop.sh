@@ -78,7 +78,7 @@ write_deck() {
     cp "$warm_hex" "$folder/warm.hex"
     ln -sf "$HARNESS" "$folder/loop_harness.so"
     sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$ROOT|g" \
-        -e "s|@REF_DELAY@|$ref_delay|" -e "s|@STOP@|$stop|g" -e "s|@STEP@|$TSTEP|" \
+        -e "s|@REF_DELAY@|$ref_delay|" -e "s|@STOP@|$stop|g" -e "s|@STEP@|$TSTEP|g" \
         -e "s|@VDD@|$VDD|g" -e "s|@HALF@|$HALF|g" -e "s|@DATA@|loop.dat|" \
         "$ROOT/benches/loop.sp" > "$folder/loop.sp"
 }
@@ -86,7 +86,7 @@ write_deck() {
 # Run one deck in its folder and check the harness took the warm start
 #   run_loop FOLDER
 run_loop() {
-    (cd "$1" && run_deck loop.sp loop.log)
+    (cd "$1" && run_deck loop.sp loop.log) || { echo "error: the deck in $1 failed" >&2; return 1; }
     grep -a -q "loop_harness: warm start at the outputs" "$1/loop.log" || {
         echo "error: the harness did not load the warm start in $1, see $SIGNOFF_DIR/$1/loop.log" >&2; return 1; }
     awk -v level="$HALF" 'NR == 1 {for (i = 1; i <= NF; i++) if ($i == "v(refused)") column = i; next}
