@@ -24,14 +24,12 @@ FREE_JOBS=${LOOP_FREE_JOBS:-3}
 [[ "$FREE_JOBS" =~ ^[1-3]$ ]] || { echo "error: LOOP_FREE_JOBS must be 1 to 3, not $FREE_JOBS" >&2; exit 2; }
 
 # Take the largest step that converges at the corner
-#   At ff and -40 C a 3 ps step across the DCO's edge into the TDC leaves Newton
-#   with a NaN solution, and at 2 ps the run stops with timestep too small once the
-#   loop nears lock and the reference and DCO edges meet at the detector.
+#   At ff and -40 C a 3 ps or 2.5 ps step can carry the DCO's edge on dco_tdc so far
+#   that one Newton iterate turns NaN. The kit's FinFET devices then load every retry
+#   from that iterate, so the step collapses. 2 ps follows the edge.
 case "$SIGNOFF_CORNER" in
     tt|ss) TSTEP=3p ;;
-    ff)
-        echo "error: the transistor loop is not run at ff yet, the whole deck stops with timestep too small at 3 ps and at 2 ps near lock" >&2
-        exit 1 ;;
+    ff) TSTEP=2p ;;
     *)
         echo "error: no time step for corner $SIGNOFF_CORNER" >&2
         exit 1 ;;

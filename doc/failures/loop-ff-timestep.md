@@ -39,8 +39,8 @@ nanosecond or about 105 s a reference cycle. The same loop deck at 1.5 ps ran to
 stop, at 695 accepted time points a nanosecond against 548 at 2 ps, but its phase reached only −2.0 ps
 by cycle 15 (−6.5 ps in cycle 11 against −2.1 ps at 2 ps), so the edges had not yet met and the run
 does not show that 1.5 ps carries the locked loop. The 4 ps difference in phase between the two steps
-also shows that 2 ps does not resolve the ff loop's phase to within a picosecond. The ff corner is therefore still refused by the loop
-bench, with this reason, and tt keeps its 3 ps step.
+also shows that 2 ps does not resolve the ff loop's phase to within a picosecond. With the old detector the ff corner was
+refused by the loop bench for this reason, and tt kept its 3 ps step.
 
 | Deck | Codes | DCO | 3 ps | 2 ps |
 |---|---|---|---|---|
@@ -62,3 +62,48 @@ against 1,964) and saves the operating point's gmin stepping, and the DCO's freq
 agrees with the old start within 0.6 MHz, which is about one fine code and the size of the supply's
 ringing after the start. The loop bench recomputes its warm start from the deck's own line in either
 case.
+
+## NaN after a fast dco_tdc edge
+
+The short reproducer is the whole loop deck at ff with the warm start above (band 86, fine 569,
+trim 8) and the new detector, with the reference placed so that ref_clk meets a DCO edge on
+dco_tdc at 4.228 ns. The reference buffer's delay, 29.8 ps from the source's half-way point to
+ref_clk, was measured in the same deck. A trial to 3.2 ns costs about 70 s of CPU.
+
+| Trial, ff loop deck | Step | Result |
+|---|---|---|
+| as the bench writes it | 3 ps | stops at 2.978 ns, on a dco_tdc edge (0.04 V to 0.39 V in one step) |
+| Ldco, Ldet and Lout removed | 3 ps | stops at 2.469 ns, on a dco_tdc edge (0.08 V to 0.46 V) |
+| KLU in place of Sparse | 3 ps | stops at 2.978 ns, as with Sparse |
+| damped trapezoid, xmu = 0.4 | 3 ps | stops at 1.226 ns, on a dco_tdc edge |
+| free-running at fine 541 (bench deck) | 2.5 ps | stops at 0.977 ns, on a dco_tdc edge (0.11 V to 0.46 V) |
+| same, chgtol = 1e-16 | 2.5 ps | reaches 3.6 ns, 160 s against 95 s |
+| same, chgtol = 1e-15 | 3 ps | stops at 0.977 ns, on the same edge |
+| reference on a DCO edge, to 9 ns | 2.5 ps | reaches 9 ns, edges 0.15 ps and 0.92 ps apart at the detector |
+| reference on a DCO edge, to 9 ns | 2 ps | reaches 9 ns, edges 0.49 ps and 0.07 ps apart at the detector |
+
+Every stop has the same form. The accepted step before it carries most of a dco_tdc edge, every
+retry of the next step returns a NaN solution down to a step of 3.75e-24 s, and the run stops with
+"Timestep too small". The package inductors are not the cause, because the deck without them stops
+in the same way. Note that vdco_l is only the first node after the supply source in the deck's
+node order, so "node vdco_l is nan" means that the whole solution is NaN and names no culprit.
+The linear solver is not the cause either, because KLU stops at the same time point.
+
+The step collapses instead of recovering because of how the kit's FinFET model is loaded. An OSDI
+device takes its bias from the previous Newton iterate and, unlike a built-in MOSFET, has no
+predicted state to fall back on when a step is retried. Once one iterate holds a NaN, every retry
+starts from it and fails whatever its size. The kit's BSIM-CMG source has no voltage limiting
+($limit), so nothing bounds a Newton step on a fast edge, and self-heating is off (shmod = 0), so
+no device temperature node can go astray. A single device evaluated at up to ±100 V on its gate
+and drain gives no NaN in its current, so the first NaN is not the model's static current at a
+wild bias. The device that turns it first was not found.
+
+The old detector's stop at lock does not recur. With the new detector a 2 ps step carries the
+reference and DCO edges through the detector within a picosecond of each other in two successive
+cycles. Tighter charge control (chgtol = 1e-16) lets the step follow the edge at 2.5 ps, but at
+1.7 times the CPU, which costs more than a 2 ps step.
+
+The loop bench therefore runs ff at 2 ps, the largest step that carried every dco_tdc edge seen,
+and tt keeps 3 ps. In the reproducer 2 ps costs 24.5 s of CPU a nanosecond and 2.5 ps 21 s, on a
+machine with a load average of about 5 on 8 cores.
+
