@@ -14,13 +14,13 @@ all: build blocks model loop table
 
 build: meas rtl
 
-# Build the C++ measurements
+# Build the C++ measurements and the loop model
 meas:
-	@echo "building rinwin-meas" >&2
+	@echo "building rinwin-meas and rinwin-model" >&2
 	cmake -S model -B $(BUILD)/model -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD)/model -j $(JOBS)
 	mkdir -p $(BUILD)/bin
-	cp $(BUILD)/model/rinwin-meas $(BUILD)/model/rinwin-warm $(BUILD)/bin/
+	cp $(BUILD)/model/rinwin-meas $(BUILD)/model/rinwin-model $(BUILD)/bin/
 
 # Build the control harness for co-simulation
 rtl:
