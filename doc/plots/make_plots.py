@@ -48,33 +48,30 @@ def tuning_curves(spec_folder, label):
     save(figure, "dco_tuning.png", label)
 
 
-# Plot the phase error and codes of the transistor loop
-def lock_transient(loop_folder, label):
-    phase_path = os.path.join(loop_folder, "phase.txt")
-    codes_path = os.path.join(loop_folder, "codes.txt")
-    for path in (phase_path, codes_path):
-        if not os.path.exists(path):
-            sys.exit(f"error: {path} is missing")
-    cycles, phases = [], []
-    for line in open(phase_path):
-        fields = line.split()
-        if fields and fields[0] == "cycle":
-            cycles.append(int(fields[1]))
-            phases.append(float(fields[2]))
-    rows = [line.split() for line in open(codes_path) if line.strip()]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    top.plot(cycles, phases, marker=".", linewidth=1)
-    top.axhline(0, color="grey", linewidth=0.5)
-    top.set_ylabel("DCO edge minus\nreference edge (ps)")
-    top.set_title("Transistor loop at tt, N = 16, DCO edge started 20 ps late")
-    top.grid(alpha=0.3)
-    bottom.plot([int(row[0]) for row in rows], [float(row[2]) for row in rows], label="fine code", linewidth=1)
-    twin = bottom.twinx()
-    twin.plot([int(row[0]) for row in rows], [float(row[1]) for row in rows], color="C1", linewidth=1, label="q")
-    bottom.set_xlabel("reference cycle")
-    bottom.set_ylabel("fine code")
-    twin.set_ylabel("TDC code q", color="C1")
-    bottom.grid(alpha=0.3)
+# Plot the transistor loop's phase against the model's, one corner a colour
+def lock_transient(loop_folders, label):
+    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    for folder in loop_folders:
+        corner = os.path.basename(os.path.normpath(folder))
+        deck_path = os.path.join(folder, "phase.txt")
+        model_path = os.path.join(folder, "model_phase_deck_start.txt")
+        for path in (deck_path, model_path):
+            if not os.path.exists(path):
+                sys.exit(f"error: {path} is missing")
+        deck = [line.split() for line in open(deck_path) if line.startswith("cycle ")]
+        model = [line.split() for line in open(model_path) if line.strip()]
+        if not deck or not model:
+            sys.exit(f"error: no phases in {folder}")
+        line, = axes.plot([int(row[1]) for row in deck], [float(row[2]) for row in deck], marker=".",
+                          linewidth=1, label=f"{corner} transistors")
+        axes.plot([int(row[0]) for row in model], [float(row[1]) for row in model], linestyle="--",
+                  linewidth=1, color=line.get_color(), label=f"{corner} model")
+    axes.axhline(0, color="grey", linewidth=0.5)
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("DCO edge minus reference edge (ps)")
+    axes.set_title("Loop at N = 16 from a 20 ps step, transistors and model")
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3)
     stamp(figure, label)
     save(figure, "lock_transient.png", label)
 
@@ -82,7 +79,7 @@ def lock_transient(loop_folder, label):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--spec", help="a signoff run's spec folder with dco runs")
-    parser.add_argument("--loop", help="a loop bench run folder")
+    parser.add_argument("--loop", nargs="+", help="loop bench run folders, one a corner")
     parser.add_argument("--label", required=True, help="the run the data came from")
     options = parser.parse_args()
     if options.spec:
