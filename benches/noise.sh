@@ -14,6 +14,7 @@ KICK_CHARGE=1.5e-15
 FSTART=1e4
 FSTOP=1e10
 PER_DECADE=10
+LINE_STAGES="1 2 25 26 51 52"
 
 # Fill a deck template
 #   fill TEMPLATE DECK NAME=VALUE ...
@@ -251,6 +252,52 @@ chain_step=2e-12
 [ "$CORNER" = ff ] && chain_step=1e-12
 echo "noise: reference buffer, aperture at trim $trim and TDC line, one edge" >&2
 fill "$ROOT/benches/noise_chain_circuit.sp" noise_chain_circuit.sp REF_AT=985e-12 REF_TOP=1015e-12
+
+# List the chain nodes from the cells
+#   A chain node is the drain of an Nn<k>, Nnh<k> or Nnl<k> inverter of a cell the
+#   bench instantiates, in netlist order. Ports take the bench net, so every
+#   hold lands on a node that exists. The line's end load is held but not timed.
+awk -v line="$LINE_STAGES" '
+    FILENAME == ARGV[1] {
+        if ($1 ~ /^X/) {
+            order[++cells] = $NF; instance[$NF] = tolower($1)
+            for (i = 2; i < NF; i++) net[$NF, i - 1] = $i
+        }
+        next
+    }
+    $1 == ".subckt" {
+        cell = ($2 in instance) ? $2 : ""
+        if (cell != "") { found[cell] = 1; for (i = 3; i <= NF; i++) port[cell, $i] = net[cell, i - 2] }
+        next
+    }
+    $1 == ".ends" { cell = ""; next }
+    cell != "" && $1 ~ /^Nn[hl]?[0-9]+$/ && !((cell, $2) in seen) {
+        seen[cell, $2] = 1
+        node = ((cell, $2) in port) ? port[cell, $2] : instance[cell] "." $2
+        name = node; gsub(/\./, "_", name)
+        timed = cell != "tdc" || $2 !~ /^n[0-9]+$/ || $2 == "n0" || index(" " line " ", " " substr($2, 2) " ")
+        list[cell, ++count[cell]] = cell " " node " " name " " timed
+    }
+    END {
+        for (c = 1; c <= cells; c++) {
+            cell = order[c]
+            if (!found[cell] || !count[cell]) { print "error: no chain nodes of " cell " in the netlist" > "/dev/stderr"; exit 1 }
+            for (i = 1; i <= count[cell]; i++) print list[cell, i]
+        }
+    }' noise_chain_circuit.sp "$SIGNOFF_NETLIST" "$ROOT/circuits/tdc.sp" > noise_chain_nodes.txt
+awk '$4 {print $1, $3}' noise_chain_nodes.txt > noise_chain_stages.txt
+stages=$(cut -d' ' -f2 noise_chain_stages.txt | tr '\n' ' ')
+stage_count=$(wc -l < noise_chain_stages.txt)
+[ "$(awk '$1 == "tdc" && $2 ~ /^xtdc_n[1-9]/' noise_chain_stages.txt | wc -l)" -eq "$(echo $LINE_STAGES | wc -w)" ] \
+    || { echo "error: line stages $LINE_STAGES not all in the TDC" >&2; exit 1; }
+echo "noise: $(wc -l < noise_chain_nodes.txt) chain nodes held, $stage_count timed" >&2
+
+# Append a probe and hold for every chain node
+while read -r cell node name timed; do
+    fill "$ROOT/benches/noise_hold.sp" noise_hold_node.sp NODE="$node" NAME="$name"
+    tail -n +2 noise_hold_node.sp >> noise_chain_circuit.sp
+done < noise_chain_nodes.txt
+rm -f noise_hold_node.sp
 holds=$(sed -n 's/^Vhold_\([a-z0-9_]*\) .*/\1/p' noise_chain_circuit.sp)
 
 # Run the edge with every hold open
@@ -260,12 +307,12 @@ holds=$(sed -n 's/^Vhold_\([a-z0-9_]*\) .*/\1/p' noise_chain_circuit.sp)
 } > noise_chain_open.inc
 fill "$ROOT/benches/noise_chain.sp" noise_chain.sp HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" \
     TDC="$ROOT/circuits/tdc.sp" TRIM=noise_trim.inc HOLDS=noise_chain_open.inc CIRCUIT=noise_chain_circuit.sp \
-    REF_AT=985e-12 STEP=$chain_step STOP=4.5e-9 DATA=noise_chain_tran.txt \
+    REF_AT=985e-12 STEP=$chain_step STOP=4.5e-9 DATA=noise_chain_tran.txt STAGES="$stages" \
     MID="$MID" LOW="$(awk -v v="$VDD" 'BEGIN {printf "%.5f", 0.4 * v}')" HIGH="$(awk -v v="$VDD" 'BEGIN {printf "%.5f", 0.6 * v}')"
 rm -f noise_chain_tran.txt
 run_deck noise_chain.sp noise_chain.log
 grep "^edge " noise_chain.log > noise_chain_times.txt
-[ "$(wc -l < noise_chain_times.txt)" -eq 31 ] || { echo "error: edges missing in noise_chain.log" >&2; exit 1; }
+[ "$(wc -l < noise_chain_times.txt)" -eq "$stage_count" ] || { echo "error: edges missing in noise_chain.log" >&2; exit 1; }
 
 # Write the holds of every stage
 #   Every node is pinned through 1 mOhm to its transient voltage at the stage's
@@ -336,7 +383,7 @@ rm -f noise_chain_tran.txt
 #   mid-supply crossing, taken as half the supply over the slew rate, and the
 #   charge error becomes time through the switching current (node capacitance
 #   times slew rate).
-awk -v vdd="$VDD" -v fstart=$FSTART '
+awk -v vdd="$VDD" -v fstart=$FSTART -v expected="$stage_count" '
     FILENAME == ARGV[1] {
         if (NF != 5 || !($4 > 0) || !($5 > 0)) { print "error: bad edge line: " $0 > "/dev/stderr"; bad = 1; exit 1 }
         name[++n] = $2; rate[n] = $4; cap[n] = $5; next
@@ -345,7 +392,7 @@ awk -v vdd="$VDD" -v fstart=$FSTART '
     { j++; f[s, j] = $1; d[s, j] = $2; nf[s] = j }
     END {
         if (bad) exit 1
-        if (s != n || n != 31) { print "error: " n " edges and " s " spectra, 31 expected" > "/dev/stderr"; exit 1 }
+        if (s != n || n != expected) { print "error: " n " edges and " s " spectra, " expected " expected" > "/dev/stderr"; exit 1 }
         pi = 3.14159265358979
         for (i = 1; i <= n; i++) {
             width = 0.5 * vdd / rate[i]; charge = 0
@@ -360,26 +407,28 @@ awk -v vdd="$VDD" -v fstart=$FSTART '
     }' noise_chain_edges.txt noise_chain.txt > noise_stage_jitter.txt
 
 # Sum the stages of each block
-#   The line's 52 stages are alike, so three rising and three falling stages
-#   (n1, n25, n51 and n2, n26, n52) stand for their halves of the line.
+#   The line's 52 stages are alike, so the timed rising and falling stages
+#   stand for their halves of the line.
 awk '
-    $1 == "xbuf_mid" || $1 == "ref_clk" { buffer += $2 ^ 2 }
-    $1 ~ /^xap_a/ || $1 == "win" { aperture += $2 ^ 2 }
-    $1 ~ /^xtdc_h/ || $1 == "xtdc_n0" { head += $2 ^ 2 }
-    $1 ~ /^xtdc_n/ && $1 != "xtdc_n0" {
+    FILENAME == ARGV[1] { block[$2] = $1; next }
+    !($1 in block) { print "error: stage " $1 " belongs to no block" > "/dev/stderr"; exit 1 }
+    block[$1] == "ref_buffer" { buffer += $2 ^ 2 }
+    block[$1] == "aperture" { aperture += $2 ^ 2 }
+    block[$1] == "tdc" && ($1 !~ /^xtdc_n[0-9]+$/ || $1 == "xtdc_n0") { head += $2 ^ 2 }
+    block[$1] == "tdc" && $1 ~ /^xtdc_n[0-9]+$/ && $1 != "xtdc_n0" {
         k = substr($1, 7) + 0
         if (k % 2) { odd += $2 ^ 2; n_odd++ } else { even += $2 ^ 2; n_even++ }
         if ($2 > stage) stage = $2
     }
     END {
-        if (n_odd != 3 || n_even != 3) { print "error: line stages missing" > "/dev/stderr"; exit 1 }
+        if (!n_odd || !n_even) { print "error: line stages missing" > "/dev/stderr"; exit 1 }
         line = head + 26 * odd / n_odd + 26 * even / n_even
         printf "ref_buffer_jitter_fs = %.2f\n", sqrt(buffer) * 1e15
         printf "aperture_jitter_fs = %.2f\n", sqrt(aperture) * 1e15
         printf "tdc_jitter_fs = %.2f\n", sqrt(line) * 1e15
         printf "tdc_stage_jitter_fs = %.2f\n", stage * 1e15
         printf "detector_jitter_fs = %.2f\n", sqrt(buffer + aperture + line) * 1e15
-    }' noise_stage_jitter.txt > noise_chain.figures
+    }' noise_chain_stages.txt noise_stage_jitter.txt > noise_chain.figures
 
 # Report
 cat noise_dco.figures noise_chain.figures

@@ -22,7 +22,7 @@ end
 * Line nodes still ripple from the supply ramp after the reference edge, and
 * the last ones cross mid-supply before the window edge reaches them.
 let from = @REF_AT@
-foreach stage xbuf_mid ref_clk xap_a1 xap_a2 xap_a3 xap_a4 xap_a5 xap_a6 xap_a7 xap_a8 xap_a9 xap_a10 xap_a11 xap_a12 xap_a13 xap_a14 xap_a15 xap_a16 xap_a17 win xtdc_h1 xtdc_h2 xtdc_h3 xtdc_h4 xtdc_n0 xtdc_n1 xtdc_n2 xtdc_n25 xtdc_n26 xtdc_n51 xtdc_n52
+foreach stage @STAGES@
   let crossing = -1
   let early = -1
   let late = -1
