@@ -30,7 +30,7 @@ The set latches, the mutual-exclusion element and the retiming flop with its `wi
 
 The reference buffer figure grows with the arming lead, because the buffer now has six stages and the loaded `b2` and `b3` edges are slow (about 40 V/ns at tt). The aperture and TDC figures move little, since those chains are unchanged apart from the dither load on `a1` and the `winb` load on `win`. Note that every figure is an estimate from simulated sensitivities and device noise.
 
-No stage deck at tt, ss or ff reaches gmin stepping. The four extra buffer stages add about 0.4 CPU minutes at tt and ss. At ff the bench takes 8.4 CPU minutes, more than the 7 minutes it should stay near, and still has to be brought back.
+No stage deck at tt, ss or ff reaches gmin stepping. The detector part alone takes 1.6 CPU minutes at tt against 1.2 before, and the whole bench takes 1.2 to 1.5 CPU minutes more at every corner. At ff it takes 8.4 CPU minutes, more than the 7 minutes it should stay near, and still has to be brought back.
 
 | Figure | tt before | tt | ss before | ss | ff before | ff |
 | --- | --- | --- | --- | --- | --- | --- |
