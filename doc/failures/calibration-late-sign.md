@@ -9,6 +9,6 @@ Cause: the sign is used only after the residual slip has been removed, by the ba
 crossing, and the step ends on the first change of sign, which a late sign still gives. Nothing in
 the sequence compares the sign with q of the same cycle.
 
-Fix: not applied. A check that the sign changes where q crosses q* during the slip sweeps, or that
-the bang-bang step toggles on successive cycles, would expose a delayed sign. The case stays in the
-logic bench as a listed miss.
+Fix: the calibration now compares each slip sweep's sign crossing with q* and stops with CAL_FAIL
+when they disagree, as the note "Sign crossing check in the calibration" describes. The logic bench's
+case with the sign two cycles late now ends with CAL_FAIL.
