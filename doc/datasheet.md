@@ -121,20 +121,37 @@ and counter off until its first count check, 256 cycles after LOCKED.
 The filter computes fine = I + Kp e and I ← I + Ki e once a reference cycle, with e in DCO periods,
 Kp = α/K and Ki = ρ/K. The default selects give α = 0.09 and ρ = 0.00167, so the damping α/(2√ρ) is 1.1
 and the natural frequency √ρ f_ref is about 10 MHz. By the loop equations this puts the −3 dB bandwidth
-near 4.8 MHz with about 1.1 dB of peaking. These are design values, because the model that will measure
-bandwidth and peaking is not built yet.
+near 4.8 MHz with about 1.1 dB of peaking.
+
+The model bench measures the loop with the control's own RTL and every noise source on, from the
+schematic benches' characterisation (development runs of 2026-12-21). The TDC's codes alternate in
+width, so the detector's gain, and with it the bandwidth, depends on where q* falls, and the bandwidth
+rows are not met yet.
+
+| Figure, model | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Cold-start lock time, worst of N = 12 to 24 and eight start phases | 4.3 µs | a start at N = 22 stopped with CAL_FAIL | 4.48 µs | 5 µs |
+| −3 dB bandwidth over N = 12 to 24 | 1.87 to 9.26 MHz | not measured | 1.89 to 9.62 MHz | 3 to 8 MHz |
+| Peaking, largest | 2.76 dB | not measured | 3.12 dB | 2 dB |
+| Random jitter at 6.0 GHz, 10 kHz to 100 MHz, estimate | 2.91 ps | not measured | 1.70 ps | 5.0 ps |
+| CAL_FAIL when d can't be centred | set | not measured | set | set |
+
+The jitter figures are estimates from simulated sensitivities and device noise.
 
 ## Supply network
 
 The loop deck feeds three domains from one source, the DCO, the detector (reference buffer, aperture,
 TDC, divider and counter) and the output buffer. Each domain connects through 0.5 Ω and 100 pH and
 carries 50 pF of decoupling. Your floorplan must give each domain at least this decoupling and no more
-shared impedance.
+shared impedance. The window delay d moves 0.87 ps per mV of detector supply at tt and 1.34 ps per mV at
+ss, so ripple on the detector domain reaches the loop as phase error.
 
 ## Characterisation
 
-The figures come from the block benches on transistor-level schematics, without extraction, through the
-sign-off run of 2026-12-20. The DCO bench runs at each corner at −40 and 105 °C.
+The figures come from the block benches on transistor-level schematics, without extraction. The DCO
+and output buffer rows are from the sign-off run of 2026-12-20, where the DCO bench runs at each corner
+at −40 and 105 °C. The detector rows are from the tdc bench's development runs of 2026-12-21 on the
+present detector, and the phase noise from the noise bench's runs of the same day.
 
 | Figure | tt 25 °C | ss 105 °C | ff −40 °C |
 |---|---|---|---|
@@ -144,12 +161,16 @@ sign-off run of 2026-12-20. The DCO bench runs at each corner at −40 and 105 �
 | Fine LSB near 6 GHz | 1.55 MHz | 1.47 MHz | 1.58 MHz |
 | DCO power near 6 GHz | 1.16 mW | 0.73 mW | 1.81 mW |
 | Output buffer edge, far end of the spine | 14.0 ps | 22.8 ps | 8.8 ps |
-| TDC τ | 11.3 ps | 17.5 ps | 7.2 ps |
-| TDC range, stop offset excluded | 561 ps | 869 ps | 352 ps |
-| TDC stop offset | 32.4 ps | 45.6 ps | 26.3 ps |
-| Aperture d0 at trim 0 | 448 ps | 634 ps | 314 ps |
-| Trim LSB, largest | 12.0 ps | 16.3 ps | 10.1 ps |
-| Window open after ctl_clk | 459 ps | 621 ps | 335 ps |
+| TDC τ | 11.35 ps | 17.48 ps | 7.23 ps |
+| TDC range, stop offset excluded | 559 ps | 869 ps | 352 ps |
+| TDC stop offset | 40.3 ps | 55.3 ps | 30.0 ps |
+| Aperture d0 at trim 0 | 449 ps | 636 ps | 315 ps |
+| Trim LSB | 10.6 ps | 13.2 ps | 9.6 ps |
+| Window open after ctl_clk | 461 ps | 625 ps | 337 ps |
+| Dither step δ, in TDC codes | 0.274 | 0.264 | 0.302 |
+| d's supply sensitivity | 0.87 ps/mV | 1.34 ps/mV | 0.52 ps/mV |
+| Sign decision balance against ref_clk | −0.40 ps | −0.42 ps | −0.02 ps |
+| DCO phase noise at 1 MHz from 6.0 GHz, estimate | −86.7 dBc/Hz | −85.7 dBc/Hz | −88.4 dBc/Hz |
 
 The tt column of the DCO is taken at 25 °C from the development runs, and the sign-off runs at −40 and
 105 °C bracket it. How each margin moves when the wire loads double is not reported yet.
