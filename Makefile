@@ -7,7 +7,7 @@ CORNER ?= tt
 SIGNOFF_CONFIG := signoff/rinwin.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all build meas rtl unit-test rtl-test logic-test test signoff blocks model loop loop-full counter-full table lock clean
+.PHONY: all build meas rtl unit-test rtl-test logic-test test signoff blocks model loop loop-full loop-ff counter-full table lock clean
 
 # Run the main job: tt block benches, the loop model and the transistor loop
 all: build blocks model loop table
@@ -57,6 +57,11 @@ loop: build
 loop-full: build
 	mkdir -p $(BUILD)/runs
 	LOOP_CYCLES=100 signoff sim benches/loop_full.toml loop --corner tt | tee $(BUILD)/runs/loop-full.tt.txt
+
+# Run the 28-cycle transistor loop at ff at a 2 ps step, about 70 minutes, outside CI
+loop-ff: build
+	mkdir -p $(BUILD)/runs
+	LOOP_FF=1 signoff sim $(SIGNOFF_CONFIG) loop --corner ff | tee $(BUILD)/runs/loop.ff.txt
 
 # Run the full 12-bit count and hold at ss, about 50 minutes
 counter-full: build
