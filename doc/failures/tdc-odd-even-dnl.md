@@ -66,4 +66,10 @@ wider stop buffer.
 The two-half latch is not in the released TDC. It takes the latch from 9 to 26 devices and the TDC from
 653 to 1,537, which adds about 880 devices to the whole loop deck, whose CPU time grows with its device
 count and already sets CI's length. The first-cut latch stays, and the DNL stands in the pending list.
-@DNL_MODEL@
+
+The model bench at tt was run once on the third attempt's TDC (development run of 2026-12-21, with
+set_latch in the model bench's cells). It gave a bandwidth of 3.02 to 7.48 MHz, inside the
+specification's 3 to 8 MHz, and 2.27 dB of peaking against 2 dB, where the released TDC gives 1.87 to
+9.26 MHz and 2.76 dB. Lock time (4.3 µs), jitter (2.98 ps, an estimate) and the calibration failure
+case were unchanged in verdict. A latch that keeps the first cut's size but balances the two crossings
+is the next attempt.
