@@ -352,8 +352,8 @@ awk -v cycles="$CYCLES" -v lock_by=$LOCK_BY -v judge_from=$JUDGE_FROM -v judge_t
             if (deck_k[k] == model_k[k]) same_k++; else if (!first_k) first_k = k
             if (k in deck_q && deck_q[k] + 0 == model_q[k] + 0) same_q++
         }
-        # Judge the model from the deck's own first phase, so the bench's placement of
-        # the first edge does not count as a model error
+        # Judge the model from the first phase of the deck, so the placement of
+        # the first edge by the bench does not count as a model error
         printf "model_error_pct = %.1f\n", 100 * error_deck_start / step
         printf "model_error_ps = %.3f\n", error_deck_start
         printf "model_error_worst_cycle = %d\n", worst
