@@ -7,66 +7,81 @@ steps, on the ASAP7 low-threshold FinFET models at 0.7 V ±5 % from −40 to 105
 Its phase detector is an aperture detector. Once per reference cycle a window opens a trimmed delay d
 after the reference edge, and a delay-line TDC times the first DCO edge inside that window. No divider
 runs in lock. A PI filter at the reference rate moves the DCO's fine code to hold the TDC code at a
-calibrated target q*, where the DCO edge lines up with the reference edge. The technique follows
-"Low-Power Dividerless Frequency Synthesis Using Aperture Phase Detection" (sections II-A to II-D), with
-the charge pump replaced by a TDC and a digital filter.
+calibrated target q*, where the DCO edge lines up with the reference edge. The window delay is dithered
+in steps of about a quarter of a TDC code and the dither is added back to the code, so the coarse TDC
+acts as a linear detector. The technique follows "Low-Power Dividerless Frequency Synthesis Using
+Aperture Phase Detection" (sections II-A to II-D), with the charge pump replaced by a TDC and a digital
+filter.
 
-This version closes the loop on transistors from a warm start at the typical corner. The cold start
-(band search, frequency step and calibration), the dither of the detector, the loop model, the spur,
-noise, mismatch and power benches and the control's layout flow are not built yet, and every row that
-waits for them stands in `signoff/pending` with its reason.
+The control starts the loop by itself: a band search with the divider and counter, a gain measurement,
+a calibration of the detector against the DCO period, trim centring and the handover to the PI loop,
+with lock, loss-of-lock and false-lock detection. An event-driven C++ model runs the same control,
+Verilated from the same RTL, against blocks fitted at each corner. The spur, mismatch and power benches,
+the control's layout flow and the planted faults are not built yet, and every row that waits for them
+stands in `signoff/pending` with its reason.
 
 ```
  ref_in ─► ref_buffer ─ref_clk─┬─► aperture ─win────────────► tdc ─q[51:0], sign─┐
-                               │      ▲ trim[5:0]  ctl_clk   ▲ ▲                 ▼
-                               │      │               │      │ └─ dco_tdc    rinwin_control
-                               └──────┼───────────────┼──────┘               PI filter, warm start,
-                                      └─ trim ◄───────┴────────────────────── lock detection, registers
-                 ┌───────────────────── band[6:0], fine[9:0], dco_en ◄──────────────────┘    ▲
-                 ▼                                                                           │
-                dco ─dco_div─► divider ─► counter ─count[11:0] (gated off in lock) ──────────┘
+              │ arm_n          │   ▲ trim[5:0], dither[1:0] ▲ ▲ ▲                 ▼
+              └────────────────┼───┼─────────────────────────┘ │ └─ dco_tdc  rinwin_control
+                               └───┼──────────── ctl_clk ───────┘             PI filter, cold start,
+                                   └─ trim, dither ◄─────────────────────── calibration, dither,
+                 ┌───────────────────── band[6:0], fine[9:0], dco_en ◄───── lock detection, registers
+                 ▼                                                                           ▲
+                dco ─dco_div─► divider ─► counter ─count[11:0] (gated on for counts) ────────┘
                  └─dco_out─► output_buffer ─► clk_out (1 mm clock spine)
 ```
 
 ## Results
 
-Every figure below comes from transistor-level schematics (no extraction) of the first-cut blocks. The
-run column names the bench, its corner and the run that made the figure. Limits are the
-specification's.
+Figures come from transistor-level schematics (no extraction) or from the model, as the run column
+says. Limits are the specification's. The loop, model, tdc, noise and counter figures come from development runs through `signoff sim` on 2026-12-21 of the sources in this commit, and the DCO figures from the sign-off run of 2026-12-20, since the DCO has not changed.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Lock at tt (lock_typical) | locked | locked, LOCKED from cycle 16 | loop bench, tt, transistors, clean-clone CI run of 2026-12-20 |
-| Static phase error at tt | ≤ 20 ps | 0.43 ps | loop bench, tt, transistors, clean-clone CI run of 2026-12-20 |
-| Lock and static phase error at ss and ff | | not run yet, see `signoff/pending` | loop bench |
+| Lock at tt (lock_typical) | locked | locked, LOCKED from cycle 16 | loop bench, tt, transistors, development run through `signoff sim` of 2026-12-21 |
+| Lock at every corner (lock) | locked | tt and ss locked from cycle 16; ff not run in CI | loop bench, transistors, development run through `signoff sim` of 2026-12-21 |
+| Static phase error | ≤ 20 ps | 8.23 ps tt, 7.61 ps ss; ff not run in CI | loop bench, transistors, development run through `signoff sim` of 2026-12-21 |
+| Model agreement | ≤ 20 % | 70.2 % tt, 36.0 % ss (miss) | loop bench, model against transistors, development run through `signoff sim` of 2026-12-21 |
+| Lock time from cold start | ≤ 5 µs | 4.3 µs tt, 4.48 µs ff; at ss the start at N = 22 stopped with CAL_FAIL (miss) | model bench, model, development run through `signoff sim` of 2026-12-21 |
+| Bandwidth | 3–8 MHz | 1.87–9.26 MHz tt, 1.89–9.62 MHz ff (miss); ss not measured | model bench, model, development run through `signoff sim` of 2026-12-21 |
+| Peaking | ≤ 2 dB | 2.76 dB tt, 3.12 dB ff (miss); ss not measured | model bench, model, development run through `signoff sim` of 2026-12-21 |
+| Random jitter at 6.0 GHz, estimate | ≤ 5.0 ps (4.0 stretch) | 2.91 ps tt, 1.70 ps ff; ss not measured | model bench, model from simulated sensitivities and device noise, development run through `signoff sim` of 2026-12-21 |
+| Calibration failure flagged | set | set at tt and ff; ss not measured | model bench, model, development run through `signoff sim` of 2026-12-21 |
+| Logic bench (logic_bench, logic_cases) | 0 failures, ≥ 6 cases | 0 failures in 13 cases | logic bench, model with the Verilated control, development run through `signoff sim` of 2026-12-21 |
+| Control reset (logic_reset) | 0 unknown outputs | 0 | logic bench, Icarus, development run through `signoff sim` of 2026-12-21 |
+| Counter 16-cycle gate (own row) | no count error | 0 at tt, ss and ff | counter bench, transistors, development run through `signoff sim` of 2026-12-21 |
 | Lowest frequency (range_low) | ≤ 3.0 GHz | 2.80 GHz (worst, ff −40 °C) | dco bench, every corner at −40 and 105 °C, sign-off run of 2026-12-20 |
 | Highest frequency (range_high) | ≥ 6.0 GHz | 6.95 GHz (worst, ss 105 °C) | dco bench, as above |
 | Band overlap (band_overlap) | ≥ 5 % | 9.75 % (worst, tt −40 °C) | dco bench, as above |
-| TDC range (tdc_range) | ≥ 333.4 ps | 561 ps tt, 869 ps ss, 352 ps ff | tdc bench, sign-off run of 2026-12-20 |
-| Window open after ctl_clk (own row) | ≥ 300 ps | 459 ps tt, 621 ps ss, 335 ps ff | tdc bench, sign-off run of 2026-12-20 |
-| Control reset (logic_reset) | 0 unknown outputs | 0 | logic bench, Icarus |
-| Everything else | | not built yet, see `signoff/pending` | |
+| TDC range (tdc_range) | ≥ 333.4 ps | 559 ps tt, 869 ps ss, 352 ps ff | tdc bench, transistors, development run through `signoff sim` of 2026-12-21 |
+| Window open after ctl_clk (own row) | ≥ 300 ps | 461 ps tt, 625 ps ss, 337 ps ff | tdc bench, transistors, development run through `signoff sim` of 2026-12-21 |
+| Spur, mismatch, power, flow | | not built yet, see `signoff/pending` | |
 
-Block figures against the plan's first-cut budgets, at tt 25 °C unless named, from the sign-off run of
-2026-12-20:
+Block figures against the plan's first-cut budgets:
 
 | Figure | Budget | Result | Run |
 |---|---|---|---|
-| DCO band step | ≤ 4 % | 2.59 % worst (ss 105 °C) | dco bench |
-| DCO fine range, least | ≥ step + 5.5 % | 10.9 % (tt −40 °C) | dco bench |
-| DCO fine LSB near 6 GHz | ≤ 2 MHz | 1.69 MHz worst (ff 105 °C) | dco bench |
-| DCO power near 6 GHz | ≤ 4 mW | 1.23 mW (tt −40 °C) | dco bench |
-| Output buffer edge at the far end of the spine | ≤ 25 ps | 22.8 ps worst (ss 105 °C) | dco bench |
-| Output buffer duty | 45–55 % | 47.1–49.0 % | dco bench |
-| Output buffer power | ≤ 2 mW | 0.81 mW | dco bench |
-| TDC τ | 8–14 ps | 11.3 ps tt, 17.5 ps ss and 7.2 ps ff (both miss) | tdc bench |
-| TDC DNL | ≤ 0.5 LSB | 0.69 LSB tt, 0.72 ss, 0.62 ff (all miss) | tdc bench |
-| TDC stop offset | ≤ 40 ps | 32.4 ps tt, 45.6 ps ss (misses) | tdc bench |
-| Aperture d0 and trim LSB | LSB ≤ 16 ps, range ≥ 380 ps | d0 448 ps, LSB 12.0 ps, range 527 ps, monotonic | tdc bench |
-| Reference buffer edge, duty error | ≤ 15 ps, ≤ 2 % | 5.4 ps, 0.03 % | tdc bench |
-| Counter full count and 10 µs hold | no error | 0 count errors over 4,096 states at 1.7 GHz, 0 hold errors, divider right at 6.5 GHz, 0.21 µW held | counter bench (make counter-full, about an hour), ss 105 °C |
+| DCO band step | ≤ 4 % | 2.59 % worst (ss 105 °C) | dco bench, sign-off run of 2026-12-20 |
+| DCO fine range, least | ≥ step + 5.5 % | 10.9 % (tt −40 °C) | dco bench, sign-off run of 2026-12-20 |
+| DCO fine LSB near 6 GHz | ≤ 2 MHz | 1.69 MHz worst (ff 105 °C) | dco bench, sign-off run of 2026-12-20 |
+| DCO power near 6 GHz | ≤ 4 mW | 1.23 mW (tt −40 °C) | dco bench, sign-off run of 2026-12-20 |
+| DCO phase noise at 1 MHz from 6.0 GHz, estimate | ≤ −85 dBc/Hz | −86.7 tt, −85.7 ss, −88.4 ff | noise bench, development runs of 2026-12-21 |
+| Reference buffer, aperture and TDC jitter, estimate | ≤ 0.6 ps | 1.69 ps tt, 2.74 ps ss, 1.07 ps ff (miss) | noise bench, development runs of 2026-12-21 |
+| Output buffer edge at the far end of the spine | ≤ 25 ps | 22.8 ps worst (ss 105 °C) | dco bench, sign-off run of 2026-12-20 |
+| TDC τ | 8–14 ps | 11.35 ps tt, 17.48 ps ss and 7.23 ps ff (both miss) | tdc bench, development runs of 2026-12-21 |
+| TDC DNL | ≤ 0.5 LSB | 0.69 LSB tt, 0.72 ss, 0.62 ff (all miss) | tdc bench, development runs of 2026-12-21 |
+| TDC stop offset | ≤ 40 ps | 40.3 ps tt, 55.3 ps ss (both miss), 30.0 ps ff | tdc bench, development runs of 2026-12-21 |
+| Dither span 3δ/τ | 0.6–0.9 | 0.82 tt, 0.79 ss, 0.905 ff (miss) | tdc bench, development runs of 2026-12-21 |
+| d's supply sensitivity | stated | 0.87 ps/mV tt, 1.34 ss, 0.52 ff | tdc bench, development runs of 2026-12-21 |
+| Sign decision balance, held at ctl_clk | within ±3 ps | −0.40 ps tt, −0.42 ps ss, −0.02 ps ff, held | tdc bench at 6.0 GHz, development runs of 2026-12-21 |
+| Stop at 6.0 GHz | rises at the first DCO edge, falls within one DCO cycle | every cycle at tt, ss and ff | tdc bench, development runs of 2026-12-21 |
+| Counter, 16-cycle gate at 6.5 GHz | no count error | 0 at tt, ss and ff | counter bench, development runs of 2026-12-21 |
+| Counter full count and 10 µs hold | no error | 0 count errors over 4,096 states at 1.7 GHz, 0 hold errors | counter bench (`make counter-full`), ss 105 °C, 2026-12-20 |
 
 ![DCO band tuning at every corner, dco bench](doc/plots/dco_tuning.png)
+
+![Loop phase from a 20 ps step, transistors and model](doc/plots/lock_transient.png)
 
 ## Using the project
 
@@ -77,55 +92,84 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | Command | What it runs |
 |---|---|
-| `make` | the main job: the tt block benches and the 28-cycle transistor loop at tt, then prints their figures |
-| `make test` | the unit tests of the measurements, the logic tests and `signoff run signoff/rinwin.toml` |
+| `make` | the main job: the tt block benches, the model bench and the 28-cycle transistor loop at tt, then prints their figures |
+| `make test` | the unit tests of the measurements and the model, the logic tests and `signoff run signoff/rinwin.toml` |
+| `make logic-test` | the logic bench around the model alone |
 | `make loop-full` | the 100-cycle transistor loop at tt, outside CI |
 | `make counter-full` | the full 12-bit count and 10 µs hold at ss, outside CI |
 
-`.ci/run` installs the build packages and runs `make test`.
+`.ci/run` installs the build packages and runs `make test`. The datasheet (`doc/datasheet.md`)
+describes the ports, the register map and the start-up sequence. The model's own guide is in
+`model/loop/README.md`.
+
+## The model and the logic bench
+
+The model bench characterises the blocks at its corner (17 bands at three fine codes and a fine sweep,
+the TDC's code edges, d at three trims, the counter's gate), runs the noise bench for the DCO's phase
+noise and the detector's edge jitter, fits the model and runs it: the worst cold-start lock time over
+N = 12 to 24 and eight start phases, the bandwidth and peaking over every N from reference phase
+modulation with every noise source on, the jitter at 6.0 GHz from 10 kHz to 100 MHz, and a case in
+which d can't be centred. The jitter is an estimate from simulated sensitivities and device noise.
+
+The logic bench closes the control's loops around the model in 13 cases: cold starts at N = 12, 16
+and 24 with each corner's parameters, the calibration failure, a false lock at K ≠ N, subharmonic
+orbits up to M = 15, N written while locked, N out of range, handover residuals with K scaled 0.5 and
+2 times, the −Δ sweep clamped at a rail, a sign two cycles late, the fine code held, an out-of-range
+dither step, N rewritten by read-modify-write while locked, and a frequency step that only the
+integrator can remove. In the development run of 2026-12-21 every case passed. Three faults of the control were found this way and mended: the count window is 32N ± 1, the calibration compares the sign crossings of its sweeps with q*, and the −Δ sweep is judged against the span of both sweeps (design review rows L1 to L3).
 
 ## The transistor loop
 
-The loop bench measures the blocks at its corner (17 coarse bands, the band around 4N f_ref, the fine
-gain, the window delay at both trim ends and the TDC at the chosen trim) and computes the warm-start
-registers for N = 16. It then runs the free DCO in the whole loop deck at the warm fine code and 16
-codes either side, because the deck's taps, supplies and code drivers move the DCO from the dco bench,
-and recomputes the warm start from that line. A fourth short run at the final code gives the DCO's
-edges and its drift with the code held. The loop run starts with the first reference edge at the
-detector 20 ps from a DCO edge, on the side towards which the held code drifts, so a loop whose fine
-code stays still moves away from lock.
+The loop bench characterises the blocks as the model bench does, cold-starts the model at N = 16 and
+lets it settle, and takes the settled registers as the warm start. It then runs the free DCO in the
+whole loop deck at the settled fine code and 16 codes either side, because the deck's taps, supplies
+and code drivers move the DCO from the dco bench, and retunes the fine code, the integrator and K to
+the deck's own line. Where the retuned code lies more than four codes from the settled one, it
+measures the line again around the retuned code. A short run at the final code gives the DCO's drift
+with the code held, and the loop run starts with the first reference edge at the detector 20 ps from a
+DCO edge, on the side towards which the held code drifts, so a loop whose fine code stays still moves
+away from lock.
 
 Every analog block is a transistor subcircuit, the divider and counter are present and gated off, and
-the three supply domains each connect through 0.5 Ω and 100 pH with 50 pF of decoupling. The control
-is co-simulated through ngspice's d_cosim as a Verilator build of rinwin_control inside a harness. The
-harness loads the warm start, gain division included, on 40 pulses of a bench clock before the first
-reference edge, so the first ctl_clk edge already runs the filter.
+the three supply domains each connect through 0.5 Ω and 100 pH with 50 pF of decoupling, ramped from
+zero at the start. The control is co-simulated through ngspice's d_cosim as a Verilator build of
+rinwin_control inside a harness, which loads the warm start, gain division included, before the first
+reference edge, and the control dithers from its fixed seed. The model then runs from the deck's own
+first phase with the same dither sequence.
 
 loop.locked is 1 only when LOCKED rises by cycle 24 and holds to cycle 28, the phase measured from the
 waveform stays within one TDC code (τ) of its own mean over cycles 19 to 28, and that mean is smaller
 than the start by at least a quarter code. The static phase error is the magnitude of that mean. The
-phase is the signed offset of the nearest DCO edge from the reference edge at the detector.
+model's agreement is the largest difference between the deck's and the model's DCO edge phase over the
+28 cycles, as a share of the 20 ps step. The bench also runs the model with its fine code held and
+fails if its own criterion would pass that run.
 
-In the clean-clone CI run of 2026-12-20 the loop bench measured the deck's DCO at 3.9998 GHz on band 42
-at fine 502, 0.58 MHz a code, with the held code drifting 0.18 ps a cycle late. The first DCO edge came
-19.8 ps after its reference edge. The fine code rose to 505 on the first ctl_clk edge and 506 on the
-second, the phase fell to 4.8 ps by cycle 10 and 0.16 ps by cycle 16, and LOCKED rose in cycle 16 and
-held. Over cycles 19 to 28 the phase stayed within 1.02 ps of its mean of −0.43 ps, against a τ of
-11.35 ps, with fine at 502 and 503. A development run of the same commit through `signoff sim` gave the
-same figures.
+| Loop run, 2026-12-21, development runs through `signoff sim` | tt | ss |
+|---|---|---|
+| Model's settled state, N = 16 | band 42, fine 479, trim 21, q* 13.25 | band 18, fine 526, trim 0 |
+| Warm start retuned to the deck's line | fine 501, 0.585 MHz a code | fine 534, 0.628 MHz a code |
+| Start | −19.3 ps | −19.8 ps |
+| LOCKED | cycle 16, held | cycle 16, held |
+| Mean phase, cycles 19 to 28, and stray | +8.23 ps, 0.86 ps (τ 11.34 ps) | −7.61 ps, 1.51 ps (τ 17.47 ps) |
+| Model agreement | 70.2 % | 36.0 % |
+| Time step | 3 ps | 3 ps |
+| Loop deck CPU | 42.7 minutes | 36.8 minutes |
+| Whole bench | 50.5 minutes | 44.7 minutes |
 
-The loop run took 35.6 CPU minutes at a largest step of 3 ps, 76 s a reference cycle with the 4 ns
-before the first reference edge included, and the whole loop bench 39.9 minutes. The whole CI run
-(`bash .ci/run` on a clean clone with an empty HOME) took 43.8 minutes on this 8-core machine on
-2026-12-20, while a 100-cycle loop run used one more core, and ended in SIGNOFF OPEN. The loop bench
-sets CI's length, so its own limit is 80 minutes.
+Both corners lock, but the deck and the model settle at different phases: at tt the deck reads about
+one TDC code more than the model for the same phase, so the model misses its agreement row. The failure
+note on the model and the transistor loop settling at different phases gives the figures and the first
+suspect.
+
+At ff a 3 ps or 2.5 ps step can carry a fast DCO edge so far that one Newton iterate turns NaN, and
+the kit's FinFET devices then start every retry from that iterate, so the ff deck runs at 2 ps. A whole ff run costs about 50 CPU minutes for the loop deck alone, and none has yet passed inside the bench, so CI runs the loop at tt and ss and `make loop-ff` runs ff outside CI.
 
 ## Long runs
 
-`make loop-full` runs the same bench for 100 reference cycles at tt. Each run is recorded here with its
+`make loop-full` runs the loop bench for 100 reference cycles at tt. Each run is recorded here with its
 date and result, failures included.
 
 | Date | Result |
 |---|---|
 | 2026-12-20 | Void. The first version's Icarus co-simulation printed 128 "time reversal" errors from cycle 16 on, and its phase tool stopped at reference edge 60. The LOCKED waveform in its data file rose in cycle 32 and held. |
-| 2026-12-20 | Locked. Verilator co-simulation, no time reversal. LOCKED rose in cycle 16 and held to cycle 100. From cycle 29 on the phase stayed between −0.60 and +1.05 ps, with the fine code moving among 502, 503 and 504 and q between 13 and 14 against q* = 13.25, and its mean over the last ten cycles was +0.73 ps. The phase tool measured every cycle, including those within 0.01 ps of zero. 115 CPU minutes, 120.5 minutes in all. |
+| 2026-12-20 | Locked. Verilator co-simulation, no time reversal. LOCKED rose in cycle 16 and held to cycle 100. From cycle 29 on the phase stayed between −0.60 and +1.05 ps, with the fine code moving among 502, 503 and 504 and q between 13 and 14 against q* = 13.25, and its mean over the last ten cycles was +0.73 ps. The phase tool measured every cycle, including those within 0.01 ps of zero. 115 CPU minutes, 120.5 minutes in all. This run predates the dither, the new detector and the start from the model. |
