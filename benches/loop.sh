@@ -27,14 +27,14 @@ FREE_JOBS=${LOOP_FREE_JOBS:-3}
 #   At ff and -40 C a 3 ps or 2.5 ps step can carry the DCO's edge on dco_tdc so far
 #   that one Newton iterate turns NaN. The kit's FinFET devices then load every retry
 #   from that iterate, so the step collapses. 2 ps follows the edge.
-#   A whole ff run at 2 ps, its characterisation included, has not yet finished
-#   inside the bench, so CI refuses ff until one has. LOOP_FF=1 runs it outside CI.
+#   CI leaves ff out until it has taken in the bench's first whole 2 ps run, which
+#   passed outside CI. LOOP_FF=1 runs it.
 case "$SIGNOFF_CORNER" in
     tt|ss) TSTEP=3p ;;
     ff)
         TSTEP=2p
         if [ "${LOOP_FF:-0}" != 1 ]; then
-            echo "error: the transistor loop at ff runs only with LOOP_FF=1 until a whole 2 ps run has passed in the bench" >&2
+            echo "error: the transistor loop at ff runs only with LOOP_FF=1, outside CI" >&2
             exit 1
         fi ;;
     *)

@@ -35,14 +35,14 @@ stands in `signoff/pending` with its reason.
 ## Results
 
 Figures come from transistor-level schematics (no extraction) or from the model, as the run column
-says. Limits are the specification's. The loop, model, tdc, noise and counter figures come from development runs through `signoff sim` on 2026-12-21 of the sources in this commit, and the DCO figures from the sign-off run of 2026-12-20, since the DCO has not changed.
+says. Limits are the specification's. The loop, model, tdc, noise and counter figures come from development runs through `signoff sim` on 2026-12-21 of the sources in this commit (the closing CI run repeated the tt and ss loop, model, logic and counter figures exactly), and the DCO figures from the sign-off run of 2026-12-20, since the DCO has not changed.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | Lock at tt (lock_typical) | locked | locked, LOCKED from cycle 16 | loop bench, tt, transistors, development run through `signoff sim` of 2026-12-21 |
-| Lock at every corner (lock) | locked | tt and ss locked from cycle 16; ff not run in CI | loop bench, transistors, development run through `signoff sim` of 2026-12-21 |
-| Static phase error | ≤ 20 ps | 8.23 ps tt, 7.61 ps ss; ff not run in CI | loop bench, transistors, development run through `signoff sim` of 2026-12-21 |
-| Model agreement | ≤ 20 % | 70.2 % tt, 36.0 % ss (miss) | loop bench, model against transistors, development run through `signoff sim` of 2026-12-21 |
+| Lock at every corner (lock) | locked | tt and ss locked from cycle 16 (also in CI); ff locked from cycle 21 in a run outside CI (`make loop-ff`) | loop bench, transistors, development run through `signoff sim` of 2026-12-21 |
+| Static phase error | ≤ 20 ps | 8.23 ps tt, 7.61 ps ss; 0.59 ps ff outside CI | loop bench, transistors, development run through `signoff sim` of 2026-12-21 |
+| Model agreement | ≤ 20 % | 70.2 % tt, 36.0 % ss (miss); 6.2 % ff outside CI | loop bench, model against transistors, development run through `signoff sim` of 2026-12-21 |
 | Lock time from cold start | ≤ 5 µs | 4.3 µs tt, 4.48 µs ff; at ss the start at N = 22 stopped with CAL_FAIL (miss) | model bench, model, development run through `signoff sim` of 2026-12-21 |
 | Bandwidth | 3–8 MHz | 1.87–9.26 MHz tt, 1.89–9.62 MHz ff (miss); ss not measured | model bench, model, development run through `signoff sim` of 2026-12-21 |
 | Peaking | ≤ 2 dB | 2.76 dB tt, 3.12 dB ff (miss); ss not measured | model bench, model, development run through `signoff sim` of 2026-12-21 |
@@ -144,25 +144,26 @@ model's agreement is the largest difference between the deck's and the model's D
 28 cycles, as a share of the 20 ps step. The bench also runs the model with its fine code held and
 fails if its own criterion would pass that run.
 
-| Loop run, 2026-12-21, development runs through `signoff sim` | tt | ss |
-|---|---|---|
-| Model's settled state, N = 16 | band 42, fine 479, trim 21, q* 13.25 | band 18, fine 526, trim 0 |
-| Warm start retuned to the deck's line | fine 501, 0.585 MHz a code | fine 534, 0.628 MHz a code |
-| Start | −19.3 ps | −19.8 ps |
-| LOCKED | cycle 16, held | cycle 16, held |
-| Mean phase, cycles 19 to 28, and stray | +8.23 ps, 0.86 ps (τ 11.34 ps) | −7.61 ps, 1.51 ps (τ 17.47 ps) |
-| Model agreement | 70.2 % | 36.0 % |
-| Time step | 3 ps | 3 ps |
-| Loop deck CPU | 42.7 minutes | 36.8 minutes |
-| Whole bench | 50.5 minutes | 44.7 minutes |
+| Loop run, 2026-12-21, development runs through `signoff sim` | tt | ss | ff (LOOP_FF=1) |
+|---|---|---|---|
+| Model's settled state, N = 16 | band 42, fine 479, trim 21, q* 13.25 | band 18, fine 526, trim 0 | band 86, fine 528, trim 0 |
+| Warm start retuned to the deck's line | fine 501, 0.585 MHz a code | fine 534, 0.628 MHz a code | fine 570 |
+| Start | −19.3 ps | −19.8 ps | −19.7 ps |
+| LOCKED | cycle 16, held | cycle 16, held | cycle 21, held |
+| Mean phase, cycles 19 to 28, and stray | +8.23 ps, 0.86 ps (τ 11.34 ps) | −7.61 ps, 1.51 ps (τ 17.47 ps) | +0.59 ps, 1.17 ps (τ 7.23 ps) |
+| Model agreement | 70.2 % | 36.0 % | 6.2 % |
+| Time step | 3 ps | 3 ps | 2 ps |
+| Loop deck CPU | 42.7 minutes (38.8 in the closing CI run) | 36.8 minutes (34.5 in CI) | 59.4 minutes |
+| Whole bench | 50.5 minutes (50.1 in CI) | 44.7 minutes (45.8 in CI) | 69 minutes |
 
-Both corners lock, but the deck and the model settle at different phases: at tt the deck reads about
-one TDC code more than the model for the same phase, so the model misses its agreement row. The failure
+Every corner locks. At ff the model follows the deck within 1.2 ps, but at tt and ss the deck and the
+model settle at different phases: at tt the deck reads about one TDC code more than the model for the
+same phase, so the model misses its agreement row. The failure
 note on the model and the transistor loop settling at different phases gives the figures and the first
 suspect.
 
 At ff a 3 ps or 2.5 ps step can carry a fast DCO edge so far that one Newton iterate turns NaN, and
-the kit's FinFET devices then start every retry from that iterate, so the ff deck runs at 2 ps. A whole ff run costs about 50 CPU minutes for the loop deck alone, and none has yet passed inside the bench, so CI runs the loop at tt and ss and `make loop-ff` runs ff outside CI.
+the kit's FinFET devices then start every retry from that iterate, so the ff deck runs at 2 ps. The first whole ff run inside the bench (above, 59 CPU minutes for the loop deck) finished after the closing CI run of this version had started, so CI runs the loop at tt and ss, and `make loop-ff` runs ff outside CI until CI takes it in. The closing CI run of this version (`bash .ci/run` on a clean clone with an empty HOME, commit b34efca, 2026-12-21) took 58 minutes on this 8-core machine, ended in SIGNOFF OPEN, and gave the same tt and ss loop figures as the development runs.
 
 ## Long runs
 

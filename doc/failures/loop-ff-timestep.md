@@ -107,3 +107,8 @@ The loop bench therefore runs ff at 2 ps, the largest step that carried every dc
 and tt keeps 3 ps. In the reproducer 2 ps costs 24.5 s of CPU a nanosecond and 2.5 ps 21 s, on a
 machine with a load average of about 5 on 8 cores.
 
+The first whole loop bench at ff at 2 ps (development run of 2026-12-21, LOOP_FF=1, with the model's
+settled start) ran its 28 cycles through lock with no "timestep too small" message. LOCKED rose in
+cycle 21 and held, the mean phase over cycles 19 to 28 was +0.59 ps with 1.17 ps of stray against a τ
+of 7.23 ps, and the model agreed within 6.2 %. The loop deck took 59.4 CPU minutes and the whole bench
+69 minutes on a loaded machine.
