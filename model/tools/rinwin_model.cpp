@@ -376,6 +376,16 @@ void cold_start(LoopModel& model, int n)
              " (the sequencer stays idle), so this case can't be judged");
 }
 
+// Run until LOCKED rises, giving its cycle, or -1 after limit cycles
+long run_to_lock(LoopModel& model, long limit)
+{
+    while (model.cycle() < limit) {
+        model.run(1);
+        if (model.trace().back().locked) return model.cycle();
+    }
+    return -1;
+}
+
 // Worst cold-start lock time over N and start phase
 int cold(const Options& options)
 {
@@ -391,14 +401,7 @@ int cold(const Options& options)
             model.set_noise(options.flag("noise", p.noise_known()));
             model.set_start_phase(phase * 1e12 / (n * p.reference_hz) / phases);
             cold_start(model, n);
-            long locked = -1;
-            while (model.cycle() < limit) {
-                model.run(1);
-                if (model.trace().back().locked) {
-                    locked = model.cycle();
-                    break;
-                }
-            }
+            long locked = run_to_lock(model, limit);
             if (locked < 0) {
                 int status = model.read_register(STATUS);
                 fail("N = " + std::to_string(n) + ", start phase " + std::to_string(phase) + " did not lock in " +
@@ -431,14 +434,7 @@ int settle(const Options& options)
     cold_start(model, n);
 
     // Run to LOCKED
-    long locked = -1;
-    while (model.cycle() < limit) {
-        model.run(1);
-        if (model.trace().back().locked) {
-            locked = model.cycle();
-            break;
-        }
-    }
+    long locked = run_to_lock(model, limit);
     if (locked < 0)
         fail("the cold start at N = " + std::to_string(n) + " did not lock in " + std::to_string(limit) +
              " cycles (STATUS " + std::to_string(model.read_register(STATUS)) + ")");
