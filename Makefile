@@ -7,7 +7,7 @@ CORNER ?= tt
 SIGNOFF_CONFIG := signoff/rinwin.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all build meas rtl unit-test rtl-test logic-test test signoff blocks model loop loop-full loop-ff counter-full table lock clean
+.PHONY: all build meas rtl unit-test rtl-test logic-test test signoff blocks model loop loop-full counter-full table lock clean
 
 # Run the main job: tt block benches, the loop model and the transistor loop
 all: build blocks model loop table
@@ -48,20 +48,15 @@ model: build
 	mkdir -p $(BUILD)/runs
 	signoff sim $(SIGNOFF_CONFIG) model --corner $(CORNER) | tee $(BUILD)/runs/model.$(CORNER).txt
 
-# Run the 28-cycle transistor loop at tt, as CI does
+# Run the 28-cycle transistor loop at one corner, as CI does at each
 loop: build
 	mkdir -p $(BUILD)/runs
-	signoff sim $(SIGNOFF_CONFIG) loop --corner tt | tee $(BUILD)/runs/loop.tt.txt
+	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) | tee $(BUILD)/runs/loop.$(CORNER).txt
 
 # Run the 100-cycle transistor loop at tt, about two hours, with doubled time-outs
 loop-full: build
 	mkdir -p $(BUILD)/runs
 	LOOP_CYCLES=100 signoff sim benches/loop_full.toml loop --corner tt | tee $(BUILD)/runs/loop-full.tt.txt
-
-# Run the 28-cycle transistor loop at ff at a 2 ps step, about 70 minutes, outside CI
-loop-ff: build
-	mkdir -p $(BUILD)/runs
-	LOOP_FF=1 signoff sim $(SIGNOFF_CONFIG) loop --corner ff | tee $(BUILD)/runs/loop.ff.txt
 
 # Run the full 12-bit count and hold at ss, about 50 minutes
 counter-full: build

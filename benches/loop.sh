@@ -12,8 +12,12 @@ JUDGE_FROM=19
 JUDGE_TO=28
 STEP_PS=20
 GAIN_SPAN=16
-START_STOP=3.6e-9
-MEASURE_FROM=1.6e-9
+# The free-running decks run to FREE_STOP and are timed from FREE_FROM: the ring
+# and its supply network ring for about 2.5 ns after the supply ramp, and a line
+# timed from 1.6 ns read 1 to 2 codes off the loop's own (failure note on the
+# model and the transistor loop settling at different phases).
+FREE_STOP=6.6e-9
+FREE_FROM=3.1e-9
 FIRST_EDGE=4.0e-9
 MODEL=$ROOT/build/model/rinwin-model
 HARNESS=$ROOT/build/rtl/loop_harness.so
@@ -27,16 +31,9 @@ FREE_JOBS=${LOOP_FREE_JOBS:-3}
 #   At ff and -40 C a 3 ps or 2.5 ps step can carry the DCO's edge on dco_tdc so far
 #   that one Newton iterate turns NaN. The kit's FinFET devices then load every retry
 #   from that iterate, so the step collapses. 2 ps follows the edge.
-#   CI leaves ff out until it has taken in the bench's first whole 2 ps run, which
-#   passed outside CI. LOOP_FF=1 runs it.
 case "$SIGNOFF_CORNER" in
     tt|ss) TSTEP=3p ;;
-    ff)
-        TSTEP=2p
-        if [ "${LOOP_FF:-0}" != 1 ]; then
-            echo "error: the transistor loop at ff runs only with LOOP_FF=1, outside CI" >&2
-            exit 1
-        fi ;;
+    ff) TSTEP=2p ;;
     *)
         echo "error: no time step for corner $SIGNOFF_CORNER" >&2
         exit 1 ;;
@@ -125,7 +122,7 @@ free_line() {
         code=$((centre + offset))
         [ -d "free_$code" ] && continue
         set_fine settled.hex "$code" > "warm_$code.hex"
-        write_deck "free_$code" "warm_$code.hex" 1 "$START_STOP"
+        write_deck "free_$code" "warm_$code.hex" 1 "$FREE_STOP"
         if [ "${#jobs_started[@]}" -ge "$FREE_JOBS" ]; then
             wait_all "${jobs_started[@]}"
             jobs_started=()
@@ -137,7 +134,7 @@ free_line() {
     echo "# fine freq_hz, free DCO in the loop deck" > "$line"
     for offset in -$GAIN_SPAN 0 $GAIN_SPAN; do
         code=$((centre + offset))
-        hz=$("$MEAS" freq --file "free_$code/loop.dat" --signal 'v(dco_tdc)' --level "$HALF" --from "$MEASURE_FROM" | awk '/^freq_hz =/ {print $3}')
+        hz=$("$MEAS" freq --file "free_$code/loop.dat" --signal 'v(dco_tdc)' --level "$HALF" --from "$FREE_FROM" | awk '/^freq_hz =/ {print $3}')
         [ -n "$hz" ] || { echo "error: no DCO frequency at fine $code" >&2; exit 1; }
         echo "$code $hz" >> "$line"
     done
@@ -170,9 +167,9 @@ tau_ps=$(figure warm.txt tau_ps)
 deck_gain=$(figure warm.txt deck_gain_hz_per_code)
 
 # Find the DCO edges and the drift at the warm code itself
-write_deck start warm.hex 1 "$START_STOP"
+write_deck start warm.hex 1 "$FREE_STOP"
 run_loop start
-"$MEAS" edges --file start/loop.dat --signal 'v(dco_tdc)' --level "$HALF" --from "$MEASURE_FROM" > start_edges.txt
+"$MEAS" edges --file start/loop.dat --signal 'v(dco_tdc)' --level "$HALF" --from "$FREE_FROM" > start_edges.txt
 [ "$(wc -l < start_edges.txt)" -ge 3 ] || { echo "error: the DCO did not start" >&2; exit 1; }
 read -r deck_period deck_hz drift_ps < <(awk -v n=$N -v tref=$REF_PERIOD '
     {edge[NR] = $1}
@@ -184,15 +181,16 @@ side=$(awk -v d="$drift_ps" 'BEGIN {print (d >= 0) ? 1 : -1}')
 echo "loop: deck runs at $deck_hz Hz at fine $fine, drift $drift_ps ps a cycle, start $((side * STEP_PS)) ps" >&2
 
 # Place the first reference edge at the detector STEP_PS from a DCO edge
+#   The start deck runs past FIRST_EDGE, and the loop deck is the same deck until
+#   its first reference edge, so the DCO edge is taken from it directly: the first
+#   one 100 ps or more after FIRST_EDGE, which keeps the source edge after FIRST_EDGE.
 #   The source edge takes 30 ps, so its half-way point is 15 ps after its delay.
 ref_to_refclk=$(awk '$1 == "ref_to_refclk" {print $2}' "$DELAYS")
 [ -n "$ref_to_refclk" ] || { echo "error: no ref_to_refclk delay" >&2; exit 1; }
-ref_delay=$(awk -v step="$STEP_PS" -v side="$side" -v refclk="$ref_to_refclk" -v target="$FIRST_EDGE" \
-    -v period="$deck_period" -v last="$(tail -n 1 start_edges.txt)" '
-    BEGIN {
-        k = int((target - last) / period) + 1
-        printf "%.6e", last + k * period - side * step * 1e-12 - refclk - 15e-12
-    }')
+anchor=$(awk -v target="$FIRST_EDGE" '$1 >= target + 100e-12 {print $1; exit}' start_edges.txt)
+[ -n "$anchor" ] || { echo "error: the start deck has no DCO edge after $FIRST_EDGE s" >&2; exit 1; }
+ref_delay=$(awk -v step="$STEP_PS" -v side="$side" -v refclk="$ref_to_refclk" -v anchor="$anchor" '
+    BEGIN { printf "%.6e", anchor - side * step * 1e-12 - refclk - 15e-12 }')
 
 # Run the loop for the requested reference cycles
 stop=$(awk -v d="$ref_delay" -v c="$CYCLES" -v t="$REF_PERIOD" 'BEGIN {printf "%.6e", d + (c + 0.5) * t}')

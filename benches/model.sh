@@ -105,16 +105,15 @@ gate_setup=$(awk -v half="$(awk -v v="$SIGNOFF_VDD" 'BEGIN {print v / 2}')" '
 echo "gate_setup_ps = $gate_setup" > gate/gate.txt
 echo "model: counter gate setup $gate_setup ps" >&2
 
-# Take the noise figures from the noise bench where it exists
+# Take the noise figures from the noise bench
 noise_args=()
 if [ "$FIT_ONLY" = 1 ]; then
     echo "model: fit only, so the noise bench is not run" >&2
-elif [ -f "$ROOT/benches/noise.sh" ]; then
+else
+    [ -f "$ROOT/benches/noise.sh" ] || { echo "error: benches/noise.sh is missing" >&2; exit 1; }
     echo "model: running the noise bench" >&2
     in_folder noise bash "$ROOT/benches/noise.sh" || exit 1
     noise_args=(--noise noise/out.txt)
-else
-    echo "model: benches/noise.sh does not exist yet, so the model has no device noise and jitter is not estimated" >&2
 fi
 
 # Fit the model
@@ -149,14 +148,8 @@ run_case() {
     fi
 }
 run_case cold cold
-if [ ${#noise_args[@]} -gt 0 ]; then
-    run_case bandwidth bandwidth
-    run_case jitter jitter
-else
-    run_case bandwidth bandwidth --noise off
-    failed+=(bandwidth jitter)
-    echo "error: bandwidth and peaking need every noise source on, and jitter needs the noise figures" >&2
-fi
+run_case bandwidth bandwidth
+run_case jitter jitter
 run_case calfail calfail
 
 # Report the CPU time, ngspice and model together

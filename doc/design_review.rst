@@ -10,7 +10,7 @@ R15 to R33.
 
 The table keeps each finding, its severity, the change and the test or run that covers it. Where that
 test is not built yet, the row says so, and the matching item stands in ``signoff/pending``. Rows L1 to
-L3 were not found by a review but by the logic bench, and they stand here because each changed the plan.
+L5 were not found by a review but by the logic and model benches, and they stand here because each changed the plan.
 
 .. list-table::
    :header-rows: 1
@@ -325,3 +325,17 @@ L3 were not found by a review but by the logic bench, and they stand here becaus
      - The −Δ sweep is replayed and judged against the span of both sweeps, which adds 64 cycles to every
        cold start.
      - Logic bench case 7.
+   * - L4
+     - Found by the model bench at ss with every noise source on: the noisy sweeps left a residual of 6
+       codes against a bang-bang step of 12, the early edge slipped only 4.5 ps a cycle towards the
+       reference, and the 32-cycle wait for the sign ran out at N = 22 (CAL_FAIL).
+     - serious
+     - The wait allows 63 cycles, and the bang-bang step doubles after 32 and 48 cycles without a change
+       of sign, up to Δ, returning to Δ/4 when the sign changes.
+     - Logic bench case 14 (cold starts at N = 12 to 24, eight phases, ss fit with noise on).
+   * - L5
+     - Found after L4 was mended, at ss, N = 24: q* lay at 3 to 5 with wrapped samples at 11, and the
+       unwrap's fixed cut at half the span split the cluster, so the target was refused (CAL_FAIL).
+     - serious
+     - Each sample of the q* measurement is unwrapped modulo P against the measurement's first sample.
+     - Logic bench case 14.

@@ -36,7 +36,7 @@ module cold_start (
 
     localparam int SWEEP_SAMPLES = 64;
     localparam int AVERAGE_SAMPLES = 32;
-    localparam int SIGN_LIMIT = 32;
+    localparam int SIGN_LIMIT = 63;
     localparam int WALK_MOVES = 4;
     localparam int TRIM_TRIAL = 8;
     localparam int CROSSING_MARGIN = 6;
@@ -228,28 +228,40 @@ module cold_start (
     logic       crossing_checked;
 
     // Unwrapped sum of q for a measurement that straddles the wrap
-    // Samples in the lower half of the span are raised by P, so the average stays whole.
+    // Each sample is unwrapped against the measurement's first one: a sample more than half
+    // the span below it is raised by P, one half the span or more above it is lowered by P,
+    // and every sample carries one P more so that none goes below zero. A fixed cut at half
+    // the span split a q* that sat near it (a cold start at ss, N = 24, whose q lay at 3 to
+    // 5 with its wrapped samples at 11, against a cut at 5).
     logic [16:0] unwrapped_sum;
     logic [11:0] unwrapped;
     logic [11:0] unwrapped_sample;
-    logic [6:0]  unwrapped_code;
-    logic [6:0]  unwrapped_min;
-    logic [6:0]  unwrapped_max;
-    logic        raised;
+    logic [7:0]  unwrapped_code;
+    logic [7:0]  unwrapped_min;
+    logic [7:0]  unwrapped_max;
+    logic [5:0]  measure_first;
+    logic [5:0]  unwrap_reference;
+    logic signed [7:0] unwrap_offset;
+    logic [1:0]  unwrap_periods;
 
-    assign raised           = {1'b0, q} < 7'(span_both >> 1);
-    assign unwrapped_sample = raised ? 12'(q_dithered) + 12'({period, 2'b00}) : 12'(q_dithered);
-    assign unwrapped_code   = raised ? 7'(q) + 7'(period >> 2) : 7'(q);
+    assign unwrap_reference = sample_count == 7'd0 ? q : measure_first;
+    assign unwrap_offset    = $signed({2'b00, q}) - $signed({2'b00, unwrap_reference});
+    assign unwrap_periods   = unwrap_offset < -$signed({1'b0, span_both >> 1}) ? 2'd2 :
+                              unwrap_offset >= $signed({1'b0, span_both >> 1}) ? 2'd0 : 2'd1;
+    assign unwrapped_sample = 12'(q_dithered) + 12'(unwrap_periods) * 12'({period, 2'b00});
+    assign unwrapped_code   = 8'(q) + 8'(unwrap_periods) * 8'(period >> 2);
 
     // Refuse a q* that is spread over half the span either way
     // A sign that lags q widens the bang-bang swing until no average of it means anything.
     logic target_valid;
-    assign target_valid = !measure_wrapped || unwrapped_max - unwrapped_min <= 7'(span_both >> 1);
+    assign target_valid = !measure_wrapped || unwrapped_max - unwrapped_min <= 8'(span_both >> 1);
 
     // Take q* at trim 0 in quarter codes, modulo P
+    logic [11:0] unwrapped_reduced;
     logic [10:0] crossing_target;
-    assign crossing_target = !measure_wrapped ? 11'(measured) :
-                             11'(unwrapped >= 12'(period) ? unwrapped - 12'(period) : unwrapped);
+    assign unwrapped_reduced = unwrapped >= 12'({period, 1'b0}) ? unwrapped - 12'({period, 1'b0}) :
+                               unwrapped >= 12'(period) ? unwrapped - 12'(period) : unwrapped;
+    assign crossing_target   = !measure_wrapped ? 11'(measured) : 11'(unwrapped_reduced);
 
     // Find where each sweep crossed the reference edge
     // The sign turns early where the DCO edge passes the reference edge going earlier, which is
@@ -380,6 +392,7 @@ module cold_start (
             unwrapped <= '0;
             unwrapped_min <= '0;
             unwrapped_max <= '0;
+            measure_first <= '0;
         end else begin
             done <= 1'b0;
             fail <= 1'b0;
@@ -684,16 +697,26 @@ module cold_start (
                         end
 
                     // Pull the DCO edge onto the reference edge and wait for the sign to change
+                    // The sign reads late for every edge more than the arming time early, so
+                    // the edge may have to slip most of a period, about 20 cycles at the step's
+                    // 0.05 period a cycle. The residual that the correction leaves slows one
+                    // direction of the pull, so the step doubles after 32 and after 48 cycles
+                    // without a change, up to delta, and returns to delta / 4 once the sign
+                    // changes, so that the bang-bang swing stays inside the arming time.
                     BANG_WAIT: begin
                         sign_cycles <= sign_cycles + 6'd1;
                         sign_previous <= sign;
                         if (sign_cycles != 6'd0 && sign != sign_previous) begin
+                            bang_step <= delta >> 2 == 10'd0 ? 10'd1 : delta >> 2;
                             step <= STEP_TARGET;
                             phase <= MEASURE_SETTLE;
                         end else if (sign_cycles == 6'(SIGN_LIMIT)) begin
                             fail <= 1'b1;
                             busy <= 1'b0;
                             phase <= IDLE;
+                        end else if (sign_cycles[3:0] == 4'hF && sign_cycles[5:4] != 2'b00 &&
+                                     {1'b0, bang_step} << 1 <= 11'(delta)) begin
+                            bang_step <= bang_step << 1;
                         end
                     end
 
@@ -703,12 +726,14 @@ module cold_start (
                         average_sum <= '0;
                         unwrapped_sum <= '0;
                         measure_min <= 6'd63;
-                        unwrapped_min <= 7'd127;
-                        unwrapped_max <= 7'd0;
+                        unwrapped_min <= 8'd255;
+                        unwrapped_max <= 8'd0;
                         measure_max <= 6'd0;
                         phase <= MEASURE;
                     end
                     MEASURE: begin
+                        if (sample_count == 7'd0)
+                            measure_first <= q;
                         average_sum <= average_sum + 16'(q_dithered);
                         unwrapped_sum <= unwrapped_sum + 17'(unwrapped_sample);
                         if (unwrapped_code < unwrapped_min)

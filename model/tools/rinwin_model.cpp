@@ -386,6 +386,19 @@ long run_to_lock(LoopModel& model, long limit)
     return -1;
 }
 
+// Write every cycle of a cold start, for a case that failed
+void write_cold_trace(const std::string& path, LoopModel& model)
+{
+    FILE* file = std::fopen(path.c_str(), "w");
+    if (!file) fail("cannot write " + path);
+    std::fprintf(file, "# cycle state phase_ps q k sign sign_seen band fine trim count locked dco_hz\n");
+    for (const auto& row : model.trace())
+        std::fprintf(file, "%ld %d %.3f %d %d %d %d %d %d %d %d %d %.6e\n", row.cycle, row.state, row.phase_ps, row.q,
+                     row.k, row.sign ? 1 : 0, row.sign_seen ? 1 : 0, row.band, row.fine, row.trim, row.count,
+                     row.locked ? 1 : 0, row.dco_hz);
+    std::fclose(file);
+}
+
 // Worst cold-start lock time over N and start phase
 int cold(const Options& options)
 {
@@ -404,6 +417,7 @@ int cold(const Options& options)
             long locked = run_to_lock(model, limit);
             if (locked < 0) {
                 int status = model.read_register(STATUS);
+                if (options.has("trace")) write_cold_trace(options.get("trace"), model);
                 fail("N = " + std::to_string(n) + ", start phase " + std::to_string(phase) + " did not lock in " +
                      std::to_string(limit) + " cycles (STATUS " + std::to_string(status) + ")");
             }
@@ -736,7 +750,7 @@ int main(int argc, char** argv)
         else if (command == "retune")
             status = retune(parse(argc, argv, 2, {"params", "hex", "deck", "n", "out"}));
         else if (command == "cold")
-            status = cold(parse(argc, argv, 2, {"params", "max-cycles", "n-low", "n-high", "phases", "noise"}));
+            status = cold(parse(argc, argv, 2, {"params", "max-cycles", "n-low", "n-high", "phases", "noise", "trace"}));
         else if (command == "calfail")
             status = calfail(parse(argc, argv, 2, {"params", "n", "max-cycles", "noise"}));
         else if (command == "bandwidth")

@@ -236,6 +236,28 @@ Verdict cold_starts()
     return verdict;
 }
 
+// Cold starts with every noise source on, at the fitted ss corner
+//   The ss fit's detector jitter (3.3 ps) once stopped the bang-bang wait at N = 22 and split
+//   the q* measurement at its wrap at N = 24; the seeds are the model bench's.
+Verdict noisy_cold_starts()
+{
+    Verdict verdict;
+    const Parameters& p = corner("ss_fitted");
+    if (!p.noise_known()) throw Refused("the fitted ss parameters carry no noise figures");
+    for (int n = 12; n <= 24; ++n) {
+        for (int phase = 0; phase < 8; ++phase) {
+            std::string label = format("ss fitted N = %d, start phase %d/8", n, phase);
+            LoopModel model(p, uint64_t(1000 + n * 16 + phase));
+            model.set_noise(true);
+            model.set_start_phase(phase * 1e12 / (n * p.reference_hz) / 8);
+            cold_start(model, n);
+            judge_lock(verdict, model, n, 0, LOCK_LIMIT, label);
+            verdict.expect(!(status(model) & CAL_FAIL_BIT), label + ": CAL_FAIL set");
+        }
+    }
+    return verdict;
+}
+
 // Calibration failure, step 4
 Verdict calibration_failure()
 {
@@ -745,7 +767,7 @@ int main(int argc, char** argv)
 
     // Load every corner's parameters
     try {
-        for (const char* name : {"tt", "ss", "ff"}) {
+        for (const char* name : {"tt", "ss", "ff", "ss_fitted"}) {
             corners[name] = Parameters::load(folder + "/" + name + ".txt");
             progress(format("parameters %s: tau %.2f ps, dither step %.2f ps", name, corners[name].tau_ps(),
                             corners[name].dither_step_ps));
@@ -770,6 +792,7 @@ int main(int argc, char** argv)
         {11, "dither_estimate", dither_estimate},
         {12, "rewritten_n", rewritten_n},
         {13, "integral_path", integral_path},
+        {14, "noisy_cold_start", noisy_cold_starts},
     };
 
     int failures = 0, finished = 0;

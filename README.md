@@ -35,21 +35,21 @@ stands in `signoff/pending` with its reason.
 ## Results
 
 Figures come from transistor-level schematics (no extraction) or from the model, as the run column
-says. Limits are the specification's. The loop, model, tdc, noise and counter figures come from development runs through `signoff sim` on 2026-12-21 of the sources in this commit (the closing CI run repeated the tt and ss loop, model, logic and counter figures exactly), and the DCO figures from the sign-off run of 2026-12-20, since the DCO has not changed.
+says. Limits are the specification's. The loop, model, tdc, noise and counter figures come from development runs through `signoff sim` on 2026-12-21, and the DCO figures from the sign-off run of 2026-12-20, since the DCO has not changed. The loop runs and the ss model run used the sources in this commit. The tt and ff model runs came before the cold-start fixes of design review rows L4 and L5, and `rinwin-model` gave the same lock time, bandwidth, peaking, jitter and calibration failure again with the fixed control on their fits.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | Lock at tt (lock_typical) | locked | locked, LOCKED from cycle 16 | loop bench, tt, transistors, development run through `signoff sim` of 2026-12-21 |
-| Lock at every corner (lock) | locked | tt and ss locked from cycle 16 (also in CI); ff locked from cycle 21 in a run outside CI (`make loop-ff`) | loop bench, transistors, development run through `signoff sim` of 2026-12-21 |
-| Static phase error | ≤ 20 ps | 8.23 ps tt, 7.61 ps ss; 0.59 ps ff outside CI | loop bench, transistors, development run through `signoff sim` of 2026-12-21 |
-| Model agreement | ≤ 20 % | 70.2 % tt, 36.0 % ss (miss); 6.2 % ff outside CI | loop bench, model against transistors, development run through `signoff sim` of 2026-12-21 |
-| Lock time from cold start | ≤ 5 µs | 4.3 µs tt, 4.48 µs ff; at ss the start at N = 22 stopped with CAL_FAIL (miss) | model bench, model, development run through `signoff sim` of 2026-12-21 |
-| Bandwidth | 3–8 MHz | 1.87–9.26 MHz tt, 1.89–9.62 MHz ff (miss); ss not measured | model bench, model, development run through `signoff sim` of 2026-12-21 |
-| Peaking | ≤ 2 dB | 2.76 dB tt, 3.12 dB ff (miss); ss not measured | model bench, model, development run through `signoff sim` of 2026-12-21 |
-| Random jitter at 6.0 GHz, estimate | ≤ 5.0 ps (4.0 stretch) | 2.91 ps tt, 1.70 ps ff; ss not measured | model bench, model from simulated sensitivities and device noise, development run through `signoff sim` of 2026-12-21 |
-| Calibration failure flagged | set | set at tt and ff; ss not measured | model bench, model, development run through `signoff sim` of 2026-12-21 |
-| Logic bench (logic_bench, logic_cases) | 0 failures, ≥ 6 cases | 0 failures in 13 cases | logic bench, model with the Verilated control, development run through `signoff sim` of 2026-12-21 |
-| Control reset (logic_reset) | 0 unknown outputs | 0 | logic bench, Icarus, development run through `signoff sim` of 2026-12-21 |
+| Lock at every corner (lock) | locked | tt and ss locked from cycle 16, ff from cycle 21 | loop bench, transistors, development runs through `signoff sim` of 2026-12-21 |
+| Static phase error | ≤ 20 ps | 5.63 ps tt, 3.57 ps ss, 0.57 ps ff | loop bench, transistors, development runs through `signoff sim` of 2026-12-21 |
+| Model agreement | ≤ 20 % | 10.3 % tt, 19.9 % ss, 7.6 % ff | loop bench, model against transistors, development runs through `signoff sim` of 2026-12-21 |
+| Lock time from cold start | ≤ 5 µs | 4.3 µs tt, 4.5 µs ss, 4.48 µs ff | model bench, model, development runs through `signoff sim` of 2026-12-21 |
+| Bandwidth | 3–8 MHz | 1.87–9.26 MHz tt, 1.80–9.45 MHz ss, 1.89–9.62 MHz ff (miss) | model bench, model, development runs through `signoff sim` of 2026-12-21 |
+| Peaking | ≤ 2 dB | 2.76 dB tt, 3.90 dB ss, 3.12 dB ff (miss) | model bench, model, development runs through `signoff sim` of 2026-12-21 |
+| Random jitter at 6.0 GHz, estimate | ≤ 5.0 ps (4.0 stretch) | 2.91 ps tt, 3.42 ps ss, 1.70 ps ff | model bench, model from simulated sensitivities and device noise, development runs through `signoff sim` of 2026-12-21 |
+| Calibration failure flagged | set | set at tt, ss and ff | model bench, model, development runs through `signoff sim` of 2026-12-21 |
+| Logic bench (logic_bench, logic_cases) | 0 failures, ≥ 6 cases | 0 failures in 14 cases | logic bench, model with the Verilated control, development run (`make logic-test`) of 2026-12-21 |
+| Control reset (logic_reset) | 0 unknown outputs | 0 | logic tests, Icarus, development run (`make rtl-test`) of 2026-12-21 |
 | Counter 16-cycle gate (own row) | no count error | 0 at tt, ss and ff | counter bench, transistors, development run through `signoff sim` of 2026-12-21 |
 | Lowest frequency (range_low) | ≤ 3.0 GHz | 2.80 GHz (worst, ff −40 °C) | dco bench, every corner at −40 and 105 °C, sign-off run of 2026-12-20 |
 | Highest frequency (range_high) | ≥ 6.0 GHz | 6.95 GHz (worst, ss 105 °C) | dco bench, as above |
@@ -94,6 +94,7 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 |---|---|
 | `make` | the main job: the tt block benches, the model bench and the 28-cycle transistor loop at tt, then prints their figures |
 | `make test` | the unit tests of the measurements and the model, the logic tests and `signoff run signoff/rinwin.toml` |
+| `make loop CORNER=ss` | the 28-cycle transistor loop at one corner (tt by default), as CI runs it at each |
 | `make logic-test` | the logic bench around the model alone |
 | `make loop-full` | the 100-cycle transistor loop at tt, outside CI |
 | `make counter-full` | the full 12-bit count and 10 µs hold at ss, outside CI |
@@ -111,12 +112,18 @@ N = 12 to 24 and eight start phases, the bandwidth and peaking over every N from
 modulation with every noise source on, the jitter at 6.0 GHz from 10 kHz to 100 MHz, and a case in
 which d can't be centred. The jitter is an estimate from simulated sensitivities and device noise.
 
-The logic bench closes the control's loops around the model in 13 cases: cold starts at N = 12, 16
+The logic bench closes the control's loops around the model in 14 cases: cold starts at N = 12, 16
 and 24 with each corner's parameters, the calibration failure, a false lock at K ≠ N, subharmonic
 orbits up to M = 15, N written while locked, N out of range, handover residuals with K scaled 0.5 and
 2 times, the −Δ sweep clamped at a rail, a sign two cycles late, the fine code held, an out-of-range
-dither step, N rewritten by read-modify-write while locked, and a frequency step that only the
-integrator can remove. In the development run of 2026-12-21 every case passed. Three faults of the control were found this way and mended: the count window is 32N ± 1, the calibration compares the sign crossings of its sweeps with q*, and the −Δ sweep is judged against the span of both sweeps (design review rows L1 to L3).
+dither step, N rewritten by read-modify-write while locked, a frequency step that only the integrator
+can remove, and cold starts at every N and eight phases with every noise source on, from the ss fit. In
+the development run of 2026-12-21 every case passed. Three faults of the control were found this way
+and mended: the count window is 32N ± 1, the calibration compares the sign crossings of its sweeps with
+q*, and the −Δ sweep is judged against the span of both sweeps (design review rows L1 to L3). Two more
+were found by the model bench at ss with the noise on and mended: the bang-bang wait gives the edge up
+to 63 cycles with a step that doubles after 32, and the q* measurement unwraps its samples against its
+first one (L4 and L5).
 
 ## The transistor loop
 
@@ -144,26 +151,28 @@ model's agreement is the largest difference between the deck's and the model's D
 28 cycles, as a share of the 20 ps step. The bench also runs the model with its fine code held and
 fails if its own criterion would pass that run.
 
-| Loop run, 2026-12-21, development runs through `signoff sim` | tt | ss | ff (LOOP_FF=1) |
+| Loop run, 2026-12-21, development runs through `signoff sim` | tt | ss | ff |
 |---|---|---|---|
 | Model's settled state, N = 16 | band 42, fine 479, trim 21, q* 13.25 | band 18, fine 526, trim 0 | band 86, fine 528, trim 0 |
-| Warm start retuned to the deck's line | fine 501, 0.585 MHz a code | fine 534, 0.628 MHz a code | fine 570 |
-| Start | −19.3 ps | −19.8 ps | −19.7 ps |
+| Warm start retuned to the deck's line | fine 503, 0.580 MHz a code | fine 533, 0.631 MHz a code | fine 570, 0.555 MHz a code |
+| Drift with the warm code held | −0.18 ps a cycle | −0.24 ps a cycle | −0.07 ps a cycle |
+| Start | −19.4 ps | −19.7 ps | −19.7 ps |
 | LOCKED | cycle 16, held | cycle 16, held | cycle 21, held |
-| Mean phase, cycles 19 to 28, and stray | +8.23 ps, 0.86 ps (τ 11.34 ps) | −7.61 ps, 1.51 ps (τ 17.47 ps) | +0.59 ps, 1.17 ps (τ 7.23 ps) |
-| Model agreement | 70.2 % | 36.0 % | 6.2 % |
+| Mean phase, cycles 19 to 28, and stray | −5.63 ps, 1.76 ps (τ 11.34 ps) | −3.57 ps, 1.41 ps (τ 17.47 ps) | +0.57 ps, 1.16 ps (τ 7.23 ps) |
+| Model agreement | 10.3 % | 19.9 % | 7.6 % |
 | Time step | 3 ps | 3 ps | 2 ps |
-| Loop deck CPU | 42.7 minutes (38.8 in the closing CI run) | 36.8 minutes (34.5 in CI) | 59.4 minutes |
-| Whole bench | 50.5 minutes (50.1 in CI) | 44.7 minutes (45.8 in CI) | 69 minutes |
+| Loop deck CPU | 32.9 minutes | 28.0 minutes | 45.4 minutes |
+| Whole bench | 44.9 minutes | 39.6 minutes | 60.6 minutes |
 
-Every corner locks. At ff the model follows the deck within 1.2 ps, but at tt and ss the deck and the
-model settle at different phases: at tt the deck reads about one TDC code more than the model for the
-same phase, so the model misses its agreement row. The failure
-note on the model and the transistor loop settling at different phases gives the figures and the first
-suspect.
+Every corner locks and the model follows the deck within the specification's 20 %, though at ss only
+just. The free-running line was first timed from 1.6 ns, while the ring was still settling after the
+supply ramp, and it put the model 1 to 2 ps a cycle off the deck (70.2 % at tt and 36.0 % at ss). It is
+now timed from 3.1 ns to 6.6 ns. At ss the deck's DCO still creeps by about 50 ppm over the run, because
+the plates of its open band bits charge slowly through their 10 MΩ resistors after the start from zero.
+The failure note on the model and the transistor loop settling at different phases gives the figures.
 
 At ff a 3 ps or 2.5 ps step can carry a fast DCO edge so far that one Newton iterate turns NaN, and
-the kit's FinFET devices then start every retry from that iterate, so the ff deck runs at 2 ps. The first whole ff run inside the bench (above, 59 CPU minutes for the loop deck) finished after the closing CI run of this version had started, so CI runs the loop at tt and ss, and `make loop-ff` runs ff outside CI until CI takes it in. The closing CI run of this version (`bash .ci/run` on a clean clone with an empty HOME, commit b34efca, 2026-12-21) took 58 minutes on this 8-core machine, ended in SIGNOFF OPEN, and gave the same tt and ss loop figures as the development runs.
+the kit's FinFET devices then start every retry from that iterate, so the ff deck runs at 2 ps.
 
 ## Long runs
 

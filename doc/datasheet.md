@@ -91,8 +91,10 @@ A cold start needs only CTRL. Release rst_n, then write CTRL with enable set and
 3. K is measured from 64-cycle counts at fine 1/4 and 3/4 scale, and one fine step brings the frequency
    within about 0.125 DCO period a reference cycle.
 4. Two 64-cycle slip sweeps at fine +Δ and −Δ give P, K and the residual slip, which the fine code then
-   removes. A bang-bang loop on the sign decision pulls the DCO edge onto the reference edge, and q is
-   averaged over 32 cycles to give q*. If q* is not in the middle half of the span of q, trim moves the
+   removes. A bang-bang loop on the sign decision pulls the DCO edge onto the reference edge, with a step
+   of Δ/4 that doubles after 32 and after 48 cycles without a change of sign (up to Δ) and returns to
+   Δ/4 once the sign changes; no change in 63 cycles stops with CAL_FAIL. q is then averaged over 32
+   cycles to give q*, each sample unwrapped modulo P against the first one. If q* is not in the middle half of the span of q, trim moves the
    window and q* is measured again. The sign crossings of the two sweeps must agree with q*, which
    catches a sign that lags q.
 5. The PI loop closes with its integrator preset and its gains divided by P and K, and a 128-cycle
@@ -124,17 +126,17 @@ and the natural frequency √ρ f_ref is about 10 MHz. By the loop equations thi
 near 4.8 MHz with about 1.1 dB of peaking.
 
 The model bench measures the loop with the control's own RTL and every noise source on, from the
-schematic benches' characterisation (development runs of 2026-12-21). The TDC's codes alternate in
-width, so the detector's gain, and with it the bandwidth, depends on where q* falls, and the bandwidth
-rows are not met yet.
+schematic benches' characterisation (development runs of 2026-12-21, the ss run after the cold-start
+fixes of design review rows L4 and L5). The TDC's codes alternate in width, so the detector's gain, and
+with it the bandwidth, depends on where q* falls, and the bandwidth rows are not met yet.
 
 | Figure, model | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Cold-start lock time, worst of N = 12 to 24 and eight start phases | 4.3 µs | a start at N = 22 stopped with CAL_FAIL | 4.48 µs | 5 µs |
-| −3 dB bandwidth over N = 12 to 24 | 1.87 to 9.26 MHz | not measured | 1.89 to 9.62 MHz | 3 to 8 MHz |
-| Peaking, largest | 2.76 dB | not measured | 3.12 dB | 2 dB |
-| Random jitter at 6.0 GHz, 10 kHz to 100 MHz, estimate | 2.91 ps | not measured | 1.70 ps | 5.0 ps |
-| CAL_FAIL when d can't be centred | set | not measured | set | set |
+| Cold-start lock time, worst of N = 12 to 24 and eight start phases | 4.3 µs | 4.5 µs | 4.48 µs | 5 µs |
+| −3 dB bandwidth over N = 12 to 24 | 1.87 to 9.26 MHz | 1.80 to 9.45 MHz | 1.89 to 9.62 MHz | 3 to 8 MHz |
+| Peaking, largest | 2.76 dB | 3.90 dB | 3.12 dB | 2 dB |
+| Random jitter at 6.0 GHz, 10 kHz to 100 MHz, estimate | 2.91 ps | 3.42 ps | 1.70 ps | 5.0 ps |
+| CAL_FAIL when d can't be centred | set | set | set | set |
 
 The jitter figures are estimates from simulated sensitivities and device noise.
 

@@ -112,3 +112,7 @@ settled start) ran its 28 cycles through lock with no "timestep too small" messa
 cycle 21 and held, the mean phase over cycles 19 to 28 was +0.59 ps with 1.17 ps of stray against a τ
 of 7.23 ps, and the model agreed within 6.2 %. The loop deck took 59.4 CPU minutes and the whole bench
 69 minutes on a loaded machine.
+
+The loop bench now runs ff in CI at 2 ps. Its development run of 2026-12-21 with the free-running line
+timed from 3.1 ns locked from cycle 21 with +0.57 ps and 7.6 % model agreement, in 45.4 CPU minutes for
+the loop deck and 60.6 minutes for the whole bench.

@@ -63,7 +63,7 @@ Each command prints `name = value` lines and exits non-zero on any error.
 |---|---|
 | `fit` | the parameter file, and tau_ps, window_lsb_ps and the other fitted figures |
 | `step` | a warm start at N = 16 (or from `--hex`) with the edge `--start-ps` off: phase_cycleNN_ps every cycle; `--deck` takes the band's line from the loop deck's own fine and frequency rows, and `--out` writes the end state as a warm.hex |
-| `cold` | lock_time_us, the worst cold start over N = 12 to 24 and eight start phases |
+| `cold` | lock_time_us, the worst cold start over N = 12 to 24 and eight start phases; `--trace` writes every cycle of a start that fails |
 | `bandwidth` | bandwidth_min_mhz, bandwidth_max_mhz and peaking_max_db over every N with q* whole and half-integer |
 | `jitter` | jitter_rms_ps at 6.0 GHz from 10 kHz to 100 MHz, an estimate from simulated sensitivities and device noise |
 | `calfail` | calibration_failure_flagged, 1 only if the sequencer stops with CAL_FAIL set when d can't be centred |
