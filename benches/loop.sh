@@ -242,9 +242,9 @@ run_model() {
 run_model "$((side * STEP_PS))" model_step.txt
 run_model "$deck_first" model_step_deck_start.txt
 run_model "$((side * STEP_PS))" model_step_held.txt --hold-fine on
-awk '$1 ~ /^phase_cycle[0-9]+_ps$/ {print substr($1, 12, 2) + 0, $3}' model_step.txt > model_phase.txt
-awk '$1 ~ /^phase_cycle[0-9]+_ps$/ {print substr($1, 12, 2) + 0, $3}' model_step_deck_start.txt > model_phase_deck_start.txt
-awk '$1 ~ /^code_cycle[0-9]+$/ && $5 == "fine" && $7 == "k" {print substr($1, 11, 2) + 0, $3, $6, $8}' model_step.txt > model_codes.txt
+awk '$1 ~ /^phase_cycle[0-9]+_ps$/ {print substr($1, 12) + 0, $3}' model_step.txt > model_phase.txt
+awk '$1 ~ /^phase_cycle[0-9]+_ps$/ {print substr($1, 12) + 0, $3}' model_step_deck_start.txt > model_phase_deck_start.txt
+awk '$1 ~ /^code_cycle[0-9]+$/ && $5 == "fine" && $7 == "k" {print substr($1, 11) + 0, $3, $6, $8}' model_step.txt > model_codes.txt
 [ "$(wc -l < model_phase.txt)" -eq "$CYCLES" ] && [ "$(wc -l < model_codes.txt)" -eq "$CYCLES" ] &&
     [ "$(wc -l < model_phase_deck_start.txt)" -eq "$CYCLES" ] || {
     echo "error: the model did not give a phase and codes for each of $CYCLES cycles" >&2; exit 1; }
@@ -260,8 +260,8 @@ awk 'FILENAME == "phase.txt" {if ($1 == "cycle") phase[$2] = $3; next}
 
 # Judge the model with its fine code held by the bench's own criterion, which must fail it
 held_locked=$(awk -v cycles="$CYCLES" -v lock_by=$LOCK_BY -v judge_from=$JUDGE_FROM -v judge_to=$JUDGE_TO -v tau="$tau_ps" '
-    $1 ~ /^phase_cycle[0-9]+_ps$/ {phase[substr($1, 12, 2) + 0] = $3; phases++}
-    $1 ~ /^code_cycle[0-9]+$/ && $11 == "locked" {locked[substr($1, 11, 2) + 0] = $12; codes++}
+    $1 ~ /^phase_cycle[0-9]+_ps$/ {phase[substr($1, 12) + 0] = $3; phases++}
+    $1 ~ /^code_cycle[0-9]+$/ && $11 == "locked" {locked[substr($1, 11) + 0] = $12; codes++}
     END {
         if (phases != cycles || codes != cycles) {print "error: the held model run is incomplete" > "/dev/stderr"; exit 1}
         rise = -1

@@ -174,6 +174,13 @@ The failure note on the model and the transistor loop settling at different phas
 At ff a 3 ps or 2.5 ps step can carry a fast DCO edge so far that one Newton iterate turns NaN, and
 the kit's FinFET devices then start every retry from that iterate, so the ff deck runs at 2 ps.
 
+The closing CI run of this version (`bash .ci/run` on a clean clone with an empty HOME and CI=true,
+commit e979294, 2026-12-21) took 78 minutes on this 8-core machine and ended in SIGNOFF OPEN. It
+repeated the loop and model figures above exactly. In it the loop decks took 34.4 CPU minutes at tt,
+30.8 at ss and 51.3 at ff, and the loop benches 51.9, 46.6 and 72.1 minutes, which sets CI's length.
+After that run only the loop bench's reading of cycle numbers of 100 and above, this README and one
+failure note changed.
+
 ## Long runs
 
 `make loop-full` runs the loop bench for 100 reference cycles at tt. Each run is recorded here with its
@@ -183,3 +190,4 @@ date and result, failures included.
 |---|---|
 | 2026-12-20 | Void. The first version's Icarus co-simulation printed 128 "time reversal" errors from cycle 16 on, and its phase tool stopped at reference edge 60. The LOCKED waveform in its data file rose in cycle 32 and held. |
 | 2026-12-20 | Locked. Verilator co-simulation, no time reversal. LOCKED rose in cycle 16 and held to cycle 100. From cycle 29 on the phase stayed between −0.60 and +1.05 ps, with the fine code moving among 502, 503 and 504 and q between 13 and 14 against q* = 13.25, and its mean over the last ten cycles was +0.73 ps. The phase tool measured every cycle, including those within 0.01 ps of zero. 115 CPU minutes, 120.5 minutes in all. This run predates the dither, the new detector and the start from the model. |
+| 2026-12-21 | Locked. The present detector with the dither, started from the model's settled state as in CI. LOCKED rose in cycle 16 and held to cycle 100. From cycle 29 on the phase stayed between −4.39 and +1.51 ps with q at 13 in every cycle against q* = 13.25 and the fine code among 502, 503 and 504, and its mean over the last ten cycles was −1.57 ps. The bench printed a model agreement of 60.2 %, which was wrong: it read the model's cycle 100 as cycle 10 (failure note on the loop bench misreading cycle 100, now mended). From the same files the model follows the deck within 10.3 % over the first 28 cycles and 25.9 % over all 100. 128 CPU minutes, 138.6 minutes in all, on a machine shared with the other loop runs and CI. |
