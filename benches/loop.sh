@@ -171,9 +171,9 @@ write_deck start warm.hex 1 "$FREE_STOP"
 run_loop start
 "$MEAS" edges --file start/loop.dat --signal 'v(dco_tdc)' --level "$HALF" --from "$FREE_FROM" > start_edges.txt
 [ "$(wc -l < start_edges.txt)" -ge 3 ] || { echo "error: the DCO did not start" >&2; exit 1; }
-read -r deck_period deck_hz drift_ps < <(awk -v n=$N -v tref=$REF_PERIOD '
+read -r deck_hz drift_ps < <(awk -v n=$N -v tref=$REF_PERIOD '
     {edge[NR] = $1}
-    END {period = (edge[NR] - edge[1]) / (NR - 1); printf "%.9e %.6e %.4f\n", period, 1 / period, (n * period - tref) * 1e12}' start_edges.txt)
+    END {period = (edge[NR] - edge[1]) / (NR - 1); printf "%.6e %.4f\n", 1 / period, (n * period - tref) * 1e12}' start_edges.txt)
 
 # Start on the side towards which the held code drifts, so a loop whose fine
 # code stays still moves away from lock

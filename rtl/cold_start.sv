@@ -105,7 +105,11 @@ module cold_start (
     logic [9:0]  fine_minus;
     logic [9:0]  fine_corrected;
     logic [9:0]  bang_step;
+    logic [9:0]  bang_base;
     logic [15:0] gain_estimate;
+
+    // Bang-bang step of delta / 4, at least one code
+    assign bang_base = delta >> 2 == 10'd0 ? 10'd1 : delta >> 2;
 
     // Clamp a signed code to the fine range
     function automatic logic [9:0] clamp_fine(input logic signed [12:0] code);
@@ -688,7 +692,7 @@ module cold_start (
                                 fine_corrected <= clamp_fine($signed({3'b000, fine_plus}) - $signed({2'b00, correction}));
                             else
                                 fine_corrected <= clamp_fine($signed({3'b000, fine_plus}) + $signed({2'b00, correction}));
-                            bang_step <= delta >> 2 == 10'd0 ? 10'd1 : delta >> 2;
+                            bang_step <= bang_base;
                             sign_cycles <= '0;
                             sign_previous <= sign;
                             previous_valid <= 1'b0;
@@ -707,7 +711,7 @@ module cold_start (
                         sign_cycles <= sign_cycles + 6'd1;
                         sign_previous <= sign;
                         if (sign_cycles != 6'd0 && sign != sign_previous) begin
-                            bang_step <= delta >> 2 == 10'd0 ? 10'd1 : delta >> 2;
+                            bang_step <= bang_base;
                             step <= STEP_TARGET;
                             phase <= MEASURE_SETTLE;
                         end else if (sign_cycles == 6'(SIGN_LIMIT)) begin

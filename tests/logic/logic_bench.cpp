@@ -217,22 +217,27 @@ long run_to_state(LoopModel& model, int wanted, long limit)
     return -1;
 }
 
+// Judge one cold start from a start phase of phase / phases DCO periods
+void judge_cold_start(Verdict& verdict, const Parameters& p, int n, int phase, int phases, uint64_t seed, bool noise,
+                      const std::string& label)
+{
+    LoopModel model(p, seed);
+    if (noise) model.set_noise(true);
+    model.set_start_phase(phase * 1e12 / (n * p.reference_hz) / phases);
+    cold_start(model, n);
+    judge_lock(verdict, model, n, 0, LOCK_LIMIT, label);
+    verdict.expect(!(status(model) & CAL_FAIL_BIT), label + ": CAL_FAIL set");
+}
+
 // Cold start, steps 1 to 6
 Verdict cold_starts()
 {
     Verdict verdict;
-    for (const char* name : {"tt", "ss", "ff"}) {
-        for (int n : {12, 16, 24}) {
-            for (int phase = 0; phase < 4; ++phase) {
-                std::string label = format("%s N = %d, start phase %d/4", name, n, phase);
-                LoopModel model(corner(name), uint64_t(100 + 4 * n + phase));
-                model.set_start_phase(phase * 1e12 / (n * corner(name).reference_hz) / 4);
-                cold_start(model, n);
-                judge_lock(verdict, model, n, 0, LOCK_LIMIT, label);
-                verdict.expect(!(status(model) & CAL_FAIL_BIT), label + ": CAL_FAIL set");
-            }
-        }
-    }
+    for (const char* name : {"tt", "ss", "ff"})
+        for (int n : {12, 16, 24})
+            for (int phase = 0; phase < 4; ++phase)
+                judge_cold_start(verdict, corner(name), n, phase, 4, uint64_t(100 + 4 * n + phase), false,
+                                 format("%s N = %d, start phase %d/4", name, n, phase));
     return verdict;
 }
 
@@ -244,17 +249,10 @@ Verdict noisy_cold_starts()
     Verdict verdict;
     const Parameters& p = corner("ss_fitted");
     if (!p.noise_known()) throw Refused("the fitted ss parameters carry no noise figures");
-    for (int n = 12; n <= 24; ++n) {
-        for (int phase = 0; phase < 8; ++phase) {
-            std::string label = format("ss fitted N = %d, start phase %d/8", n, phase);
-            LoopModel model(p, uint64_t(1000 + n * 16 + phase));
-            model.set_noise(true);
-            model.set_start_phase(phase * 1e12 / (n * p.reference_hz) / 8);
-            cold_start(model, n);
-            judge_lock(verdict, model, n, 0, LOCK_LIMIT, label);
-            verdict.expect(!(status(model) & CAL_FAIL_BIT), label + ": CAL_FAIL set");
-        }
-    }
+    for (int n = 12; n <= 24; ++n)
+        for (int phase = 0; phase < 8; ++phase)
+            judge_cold_start(verdict, p, n, phase, 8, uint64_t(1000 + n * 16 + phase), true,
+                             format("ss fitted N = %d, start phase %d/8", n, phase));
     return verdict;
 }
 
