@@ -175,11 +175,10 @@ At ff a 3 ps or 2.5 ps step can carry a fast DCO edge so far that one Newton ite
 the kit's FinFET devices then start every retry from that iterate, so the ff deck runs at 2 ps.
 
 The closing CI run of this version (`bash .ci/run` on a clean clone with an empty HOME and CI=true,
-commit e979294, 2026-12-21) took 78 minutes on this 8-core machine and ended in SIGNOFF OPEN. It
-repeated the loop and model figures above exactly. In it the loop decks took 34.4 CPU minutes at tt,
-30.8 at ss and 51.3 at ff, and the loop benches 51.9, 46.6 and 72.1 minutes, which sets CI's length.
-After that run only the loop bench's reading of cycle numbers of 100 and above, this README and one
-failure note changed.
+commit 7ae42ec, 2026-12-21) took 68 minutes on this 8-core machine and ended in SIGNOFF OPEN. It
+repeated the loop and model figures above exactly. In it the loop decks took 34.3 CPU minutes at tt,
+30.4 at ss and 43.2 at ff, and the loop benches 49.4, 45.1 and 61.5 minutes, which sets CI's length.
+An earlier CI run of commit e979294 took 78 minutes on a machine shared with the 100-cycle run.
 
 ## Long runs
 
