@@ -286,7 +286,7 @@ sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@R
 run_deck tdc_rate.sp tdc_rate.log
 
 # Find the edges of the rate run
-for signal in ref_clk_v win_v ctl_v dco_v stop_v; do
+for signal in ref_clk_v win_v ctl_v dco_v stop_v sign_v; do
     "$MEAS" edges --file tdc_rate.txt --signal $signal --level "$half" --from 500e-12 > tdc_rate_${signal}_rise.edges
     "$MEAS" edges --file tdc_rate.txt --signal $signal --level "$half" --from 500e-12 --fall > tdc_rate_${signal}_fall.edges
 done
@@ -345,8 +345,6 @@ awk -v t="$ring_period_ps" -v n="$sweep_cycles" -v h="$half" 'function load(name
 grep -v '^sign ' tdc_rate_results.txt > tdc_rate_figures.txt
 
 # Time the latest sign change before ctl_clk in the sweep cycles
-"$MEAS" edges --file tdc_rate.txt --signal sign_v --level "$half" --from 500e-12 > tdc_rate_sign_v_rise.edges
-"$MEAS" edges --file tdc_rate.txt --signal sign_v --level "$half" --from 500e-12 --fall > tdc_rate_sign_v_fall.edges
 sign_before_ctl=$(awk -v n="$sweep_cycles" 'function load(file, arr,    x, m) {
         m = 0; while ((getline x < file) > 0) arr[++m] = x + 0; close(file); return m
     }

@@ -22,7 +22,6 @@ for tool in cmake verilator; do
     fi
 done
 
-# Build the bench with the Verilated control
 # Drop a build folder that CMake made for another checkout
 #   signoff's fault runs copy the project together with its build folder, and CMake refuses a
 #   cache whose source folder differs, so the copy builds afresh.
@@ -32,6 +31,7 @@ if [ -f "$cache" ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$ROOT/model" "$c
     rm -rf "$out/build"
 fi
 
+# Build the bench with the Verilated control
 echo "logic: building the bench in $out/build" >&2
 if ! cmake -S "$ROOT/model" -B "$out/build" -DCMAKE_BUILD_TYPE=Release > "$out/build.log" 2>&1 ||
    ! cmake --build "$out/build" --target rinwin-logic-bench -j 2 >> "$out/build.log" 2>&1; then
