@@ -109,8 +109,10 @@ module cold_start (
     logic [9:0]  bang_base;
     logic [15:0] gain_estimate;
 
-    // Bang-bang step of delta / 4, at least one code
-    assign bang_base = delta >> 2 == 10'd0 ? 10'd1 : delta >> 2;
+    // Bang-bang step of delta / 8, at least one code
+    // The sign reaches the code 1.5 cycles after its window, so the bang-bang swing spans about
+    // three steps; delta / 4 carried it past the arming point at ff, 19.8 ps ahead of the edge.
+    assign bang_base = delta >> 3 == 10'd0 ? 10'd1 : delta >> 3;
 
     // Clamp a signed code to the fine range
     function automatic logic [9:0] clamp_fine(input logic signed [12:0] code);
@@ -598,7 +600,9 @@ module cold_start (
                         end
 
                         // Take the second half on the edge that leaves 31 slip steps in each
-                        if (sample_count == 7'(SWEEP_SAMPLES / 2 - 1))
+                        // A sample reaches this logic a cycle after its window, so the code
+                        // changes on the edge of sample 30 and first acts on sample 32.
+                        if (sample_count == 7'(SWEEP_SAMPLES / 2 - 2))
                             fine <= fine_plus + split;
                         if (sample_count == 7'(SWEEP_SAMPLES - 1)) begin
                             fine <= minus_code;
@@ -652,7 +656,7 @@ module cold_start (
                                 steps_plus <= steps_plus + 7'd1;
                             end
                         end
-                        if (sample_count == 7'(SWEEP_SAMPLES / 2 - 1))
+                        if (sample_count == 7'(SWEEP_SAMPLES / 2 - 2))
                             fine <= fine_minus - split;
                         if (sample_count == 7'(SWEEP_SAMPLES - 1)) begin
                             sweeping <= 1'b0;
@@ -759,10 +763,10 @@ module cold_start (
 
                     // Pull the DCO edge onto the reference edge and wait for the sign to change
                     // The sign reads late for every edge more than the arming time early, so
-                    // the edge may have to slip most of a period, about 20 cycles at the step's
-                    // 0.05 period a cycle. The residual that the correction leaves slows one
+                    // the edge may have to slip most of a period, about 40 cycles at the step's
+                    // 0.025 period a cycle. The residual that the correction leaves slows one
                     // direction of the pull, so the step doubles after 32 and after 48 cycles
-                    // without a change, up to delta, and returns to delta / 4 once the sign
+                    // without a change, up to delta, and returns to delta / 8 once the sign
                     // changes, so that the bang-bang swing stays inside the arming time.
                     BANG_WAIT: begin
                         sign_cycles <= sign_cycles + 6'd1;

@@ -64,8 +64,6 @@ module control_registers (
     logic        warm;
     logic        lol;
     logic        n_error;
-    logic [5:0]  q_sample;
-    logic        sign_sample;
     logic [11:0] count_sample;
 
     // Decode a control write
@@ -160,24 +158,20 @@ module control_registers (
             lol <= 1'b0;
     end
 
-    // Sample the phase and the counter
+    // Sample the counter
+    // q and sign come from the control's input flops, so they are read as they are.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            q_sample <= '0;
-            sign_sample <= 1'b0;
+        if (!rst_n)
             count_sample <= '0;
-        end else begin
-            q_sample <= q;
-            sign_sample <= sign;
+        else
             count_sample <= count;
-        end
     end
 
     // Read back the registers
     always_comb begin
         case (reg_addr)
             CTRL:       reg_rdata = {7'd0, n, hold, warm, 1'b0, enable};
-            STATUS:     reg_rdata = {1'b0, q_sample, sign_sample, state, n_error, lol, cal_fail, locked};
+            STATUS:     reg_rdata = {1'b0, q, sign, state, n_error, lol, cal_fail, locked};
             BAND:       reg_rdata = {9'd0, band};
             FINE:       reg_rdata = {6'd0, fine};
             INTEGRATOR: reg_rdata = integrator_word;

@@ -35,12 +35,39 @@ module rinwin_control (
 
     assign reset_n = reset_sync[1];
 
+    // Take the TDC into flops
+    // q and sign hold until the window closes, so they need no synchroniser, but q settles only
+    // about 330 ps before this edge at the latest window, far too late for the decode and filter
+    // (about 2.6 ns at the slow corner). They are taken into flops with no logic ahead of them,
+    // and the decode, the filter, the calibration and the lock detector work on them in the next
+    // cycle, so a code reaches the DCO 1.5 reference cycles after its window rather than 0.5.
+    // The dither code and the loop's run go with them, so that each sample is judged with the k
+    // of its own window and the filter starts on the first sample taken with the loop closed.
+    logic [51:0] tdc_q_sampled;
+    logic        sign_sampled;
+    logic [1:0]  dither_sampled;
+    logic        loop_running;
+    logic        loop_sampled;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            tdc_q_sampled <= '0;
+            sign_sampled <= 1'b0;
+            dither_sampled <= 2'd0;
+            loop_sampled <= 1'b0;
+        end else begin
+            tdc_q_sampled <= tdc_q;
+            sign_sampled <= tdc_sign;
+            dither_sampled <= dither;
+            loop_sampled <= loop_running;
+        end
+    end
+
     // Decode the TDC
-    // q and sign hold until the window closes, so both are taken on this edge without a synchroniser.
     logic [5:0] q;
 
     tdc_decoder decoder (
-        .thermometer (tdc_q),
+        .thermometer (tdc_q_sampled),
         .code        (q)
     );
 
@@ -92,7 +119,7 @@ module rinwin_control (
         .reg_rdata        (reg_rdata),
         .count            (count),
         .q                (q),
-        .sign             (tdc_sign),
+        .sign             (sign_sampled),
         .state            (state),
         .locked           (locked),
         .lol_event        (lol_event),
@@ -128,12 +155,12 @@ module rinwin_control (
 
     // Form the phase error in sixteenths of a code
     // The error adds back k times s for the k that this window used, which is the dither code
-    // still on the output at this edge.
+    // that was on the output when the sample was taken.
     logic [10:0]        dither_offset;
     logic [10:0]        q_dithered;
     logic signed [11:0] dithered_error;
 
-    assign dither_offset  = 11'(dither) * 11'(dither_step);
+    assign dither_offset  = 11'(dither_sampled) * 11'(dither_step);
     assign q_dithered     = {1'b0, q, 4'b0000} + dither_offset;
     assign dithered_error = $signed({1'b0, q_dithered}) - $signed({2'b00, target});
 
@@ -214,7 +241,7 @@ module rinwin_control (
         .n            (n),
         .q            (q),
         .q_dithered   (q_dithered),
-        .sign         (tdc_sign),
+        .sign         (sign_sampled),
         .count_done   (count_done),
         .count_value  (count_value),
         .count_start  (cold_count_start),
@@ -244,7 +271,7 @@ module rinwin_control (
         .loop_select      (loop_select),
         .scale_start      (scale_start),
         .scale_done       (scale_done),
-        .run              (loop_closed && !hold),
+        .run              (loop_running && loop_sampled),
         .fine_write       (fine_write),
         .integrator_write (integrator_write),
         .preset           (cold_done),
@@ -253,6 +280,9 @@ module rinwin_control (
         .fine             (filter_fine),
         .integrator_word  (integrator_word)
     );
+
+    // Run the filter on samples taken with the loop closed and not held
+    assign loop_running = loop_closed && !hold;
 
     // Drive the codes from the calibration until its handover
     assign band = cold_busy || cold_done ? cold_band : register_band;
@@ -280,7 +310,7 @@ module rinwin_control (
         .clk         (clk),
         .rst_n       (reset_n),
         .run         (locked && !hold),
-        .sign        (tdc_sign),
+        .sign        (sign_sampled),
         .target_up   (target_up),
         .target_down (target_down)
     );

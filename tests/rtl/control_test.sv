@@ -169,6 +169,7 @@ module control_test;
 
     logic [15:0] word;
     logic [1:0]  expected;
+    logic [1:0]  dither_before;
     int          errors;
 
     initial begin
@@ -265,11 +266,14 @@ module control_test;
         reference_lfsr = 15'h1D2B;
         errors = 0;
         check(dither == 2'd0, "no dither on the first loop cycle");
+        // The control judges each code on the edge after the one that samples it, with the k
+        // that was on the output while it was sampled
         for (int i = 0; i < 200; i++) begin
             set_code(8 + i % 7);
             #0.1;
-            if (dut.dithered_error != 12'(16 * (8 + i % 7) + 5 * dither) - 12'(176))
+            if (i > 0 && dut.dithered_error != 12'(16 * (8 + (i - 1) % 7) + 5 * dither_before) - 12'(176))
                 errors++;
+            dither_before = dither;
             expected = reference_step();
             cycles(1);
             if (dither != expected)
@@ -302,13 +306,14 @@ module control_test;
             cycles(1);
         end
         check(locked && !dut.registers.lol, "lock held with q - q* six codes low and k s added back");
-        for (int i = 0; i < 4; i++) begin
+        for (int i = 0; i < 5; i++) begin
             check(locked, $sformatf("lock kept for %0d cycles beyond P/4", i));
             set_code(4 - int'(dither));
             cycles(1);
         end
         read_register(STATUS, word);
-        check(!locked && word[2] == 1'b1, "lock lost on the fourth cycle with q + k s - q* beyond P/4");
+        check(!locked && word[2] == 1'b1,
+              "lock lost on the edge that judges the fourth sample with q + k s - q* beyond P/4");
 
         // Move q* a sixteenth only after four windows past the dead band on one side
         reset_control("background alignment");

@@ -70,6 +70,8 @@ module filter_test;
     real    target_codes;
     real    period_codes;
     int     q_driven;
+    int     q_sampled = 0;
+    logic   runs_sampled = 1'b0;
     int     bubble_phase = 0;
     logic   dco_running = 1'b0;
     logic   q_checked = 1'b0;
@@ -107,14 +109,21 @@ module filter_test;
     endtask
 
     // Run one clock with an optional register write, then check the filter
+    //   The control takes q into flops on each edge and decodes and filters it on the next, so
+    //   STATUS shows the code just driven, while this edge's filter step comes from the code
+    //   driven a cycle before, and the filter steps only when the loop ran on both edges.
     task automatic cycle(input logic write, input logic [3:0] address, input logic [15:0] data);
         logic runs;
+        logic runs_before;
         int   q_sent;
         real  error;
         @(negedge clk);
         drive_code();
-        q_sent = q_driven;
+        q_sent = q_sampled;
+        runs_before = runs_sampled;
+        q_sampled = q_driven;
         runs = (state_now == ACQUIRE || state_now == LOCK) && !hold_set;
+        runs_sampled = runs;
         reg_write = write;
         reg_addr = write ? address : STATUS;
         reg_wdata = data;
@@ -127,11 +136,11 @@ module filter_test;
         state_now = int'(reg_rdata[7:4]);
 
         // Compare the decoder and filter with the model
-        if (q_checked && reg_rdata[14:9] != 6'(q_sent)) begin
+        if (q_checked && reg_rdata[14:9] != 6'(q_driven)) begin
             model_errors++;
-            check(1'b0, $sformatf("decoded q %0d, driven %0d", reg_rdata[14:9], q_sent));
+            check(1'b0, $sformatf("decoded q %0d, driven %0d", reg_rdata[14:9], q_driven));
         end
-        if (runs) begin
+        if (runs && runs_before) begin
             error = (4.0 * q_sent - target_codes * 4.0) / (period_codes * 4.0);
             model_sum = model_integrator + alpha / register_gain * error + model_residue;
             model_fine = clamp($floor(model_sum + 0.5), 0.0, 1023.0);
@@ -187,6 +196,7 @@ module filter_test;
         hold_set = 1'b0;
         dco_running = 1'b0;
         q_checked = 1'b0;
+        runs_sampled = 1'b0;
         state_now = IDLE;
         model_errors = 0;
         #1 rst_n = 1'b1;
@@ -231,6 +241,7 @@ module filter_test;
                                input real start_phase, input int fine_code, input real centre);
         int  lock_cycle;
         int  first_fine;
+        int  closed_edges;
         int  lock_drops;
         real phase_sum;
         start_case(name, period_word, target_word, gain_word, loop_word, gain_error, start_phase,
@@ -238,6 +249,7 @@ module filter_test;
         lock_cycle = -1;
         first_fine = -1;
         lock_drops = 0;
+        closed_edges = 0;
         phase_sum = 0.0;
         for (int k = 0; k < 400; k++) begin
             logic was_locked;
@@ -245,7 +257,10 @@ module filter_test;
             was_locked = locked;
             was_closed = state_now == ACQUIRE || state_now == LOCK;
             idle_cycles(1);
-            if (was_closed && first_fine < 0)
+            // The first closed edge only samples q; the second one filters it
+            if (was_closed)
+                closed_edges++;
+            if (closed_edges == 2 && first_fine < 0)
                 first_fine = fine;
             if (locked && lock_cycle < 0)
                 lock_cycle = k;
@@ -270,6 +285,7 @@ module filter_test;
     logic [15:0] word;
     int          fine_before;
     int          handover;
+    int          restart_cycles;
 
     initial begin
         // Closed loops over period, gain, gain error and loop select
@@ -341,15 +357,22 @@ module filter_test;
         check(word == {7'd0, 5'd17, 4'b0001}, "warm cleared by the new N");
         write_register(CTRL, {7'd0, 5'd17, 4'b0111});
         check(state_now == SCALE, "warm restart at the new N");
-        idle_cycles(12);
+        // The filter's first step comes two edges after the loop closes and follows the phase
+        // that drifted during the band search, so the live code is judged as the loop closes
+        restart_cycles = 0;
+        while (state_now != ACQUIRE && restart_cycles < 24) begin
+            idle_cycles(1);
+            restart_cycles++;
+        end
         check(state_now == ACQUIRE, "loop closed again");
-        check(fine >= fine_before - 2 && fine <= fine_before + 2, "filter resumes from the live codes");
+        check(fine == fine_before,
+              $sformatf("filter resumes from the live code (fine %0d, %0d before)", fine, fine_before));
         idle_cycles(60);
         check(locked == 1'b1, "locked again at the new N");
         check(status_word[2] == 1'b0, "no loss of lock reported");
         check(model_errors == 0, "filter agrees with the model");
 
-        // A phase step beyond a quarter period drops lock on the fourth cycle
+        // A phase step beyond a quarter period drops lock on the fourth sample, judged a cycle later
         start_case("phase step while locked", 8'd91, 10'd180, 16'd524, 4'h0, 1.0, 0.0, 500, 500.0, 5'd16, 1'b1);
         while (state_now != ACQUIRE)
             idle_cycles(1);
@@ -360,8 +383,8 @@ module filter_test;
         idle_cycles(20);
         check(locked == 1'b1, "locked before the step");
         phase = phase + 0.45;
-        idle_cycles(3);
-        check(locked == 1'b1, "lock kept for three cycles");
+        idle_cycles(4);
+        check(locked == 1'b1, "lock kept for four cycles");
         idle_cycles(1);
         check(locked == 1'b0 && status_word[2] == 1'b1 && state_now == BAND_SEARCH,
               "lock lost, lol set, band search");

@@ -101,22 +101,24 @@ module harness_test;
         check(harness.control.state == 4'd2 && !harness.control.hold, "loop closed before the first reference edge");
         check(dout_debug[7] == 1'b0, "warm start accepted");
 
-        // The first ctl_clk edge already runs the filter
+        // The first ctl_clk edge samples q and the second filters it
         $fdisplay(STDERR, "harness_test: first reference cycle five codes late");
         #(REFERENCE_PERIOD / 2) ctl_clk = 1'b0;
         set_code(target_code + 5);
         fine_before = fine;
         cycles(1);
-        check(fine > fine_before, "fine rises on the first ctl_clk edge");
+        check(fine == fine_before, "fine holds on the first ctl_clk edge, which only samples q");
         check(q_out == 6'(target_code + 5), "decoded q follows the bubbled code");
+        cycles(1);
+        check(fine > fine_before, "fine rises on the second ctl_clk edge");
 
         // Hold phase at q* and wait for lock
         $fdisplay(STDERR, "harness_test: holding q at q* = %0d", target_code);
         set_code(target_code);
-        cycles(15);
-        check(locked == 1'b0, "locked low after 15 good cycles");
+        cycles(16);
+        check(locked == 1'b0, "locked low after 15 good samples judged");
         cycles(1);
-        check(locked == 1'b1, "locked after 16 good cycles");
+        check(locked == 1'b1, "locked after 16 good samples judged");
 
         // Late DCO edge moves fine up
         $fdisplay(STDERR, "harness_test: q five codes above q*");
@@ -130,18 +132,18 @@ module harness_test;
         $fdisplay(STDERR, "harness_test: q five codes below q*");
         fine_before = fine;
         set_code(target_code - 5);
-        cycles(1);
-        check(fine < fine_before, "fine falls on the first early sample");
+        cycles(2);
+        check(fine < fine_before, "fine falls on the edge that judges the first early sample");
         cycles(40);
         check(fine < warm[2][9:0], "fine ends below the warm code for an early edge");
 
-        // Large error drops lock after four cycles and holds the code
+        // Large error drops lock on the fourth bad sample, judged a cycle after it is taken
         $fdisplay(STDERR, "harness_test: q beyond a quarter period");
         set_code(target_code + 12);
-        cycles(3);
-        check(locked == 1'b1, "lock kept for three bad cycles");
+        cycles(4);
+        check(locked == 1'b1, "lock kept for four cycles, three bad samples judged");
         cycles(1);
-        check(locked == 1'b0, "lock lost on the fourth bad cycle");
+        check(locked == 1'b0, "lock lost on the edge that judges the fourth bad sample");
         cycles(5);
         check(band == 7'd64 && fine == 10'd512 && trim == 6'd0, "band search restarts after loss of lock");
         check(dout_codes[24] && dout_codes[27], "divider and counter run for the band search");
