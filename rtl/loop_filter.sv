@@ -10,6 +10,7 @@ module loop_filter (
     input  logic              scale_start,
     output logic              scale_done,
     input  logic              run,
+    input  logic              acquiring,
     input  logic              fine_write,
     input  logic              integrator_write,
     input  logic              preset,
@@ -103,7 +104,15 @@ module loop_filter (
     logic signed [18:0] residue_next;
     logic signed [29:0] integrator_next;
 
-    assign proportional_term = phase_error * $signed({1'b0, proportional_gain});
+    // Raise the proportional gain by half while the loop acquires
+    // The input flops put 1.5 reference cycles between a window and its code, which slows the
+    // pull from a start error; the raised gain makes that up. LOCKED, and so every locked figure
+    // (bandwidth, peaking, jitter), is judged at the plain gain.
+    logic [20:0] proportional_applied;
+    assign proportional_applied = acquiring ? 21'(proportional_gain) + 21'(proportional_gain >> 1)
+                                            : 21'(proportional_gain);
+
+    assign proportional_term = phase_error * $signed({1'b0, proportional_applied});
     assign integral_step     = phase_error * $signed({1'b0, integral_gain});
     assign fine_sum          = 36'(integrator) + proportional_term + 36'(residue);
     assign fine_rounded      = (fine_sum + 36'sd131072) >>> FRACTION;

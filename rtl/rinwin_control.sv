@@ -272,6 +272,7 @@ module rinwin_control (
         .scale_start      (scale_start),
         .scale_done       (scale_done),
         .run              (loop_running && loop_sampled),
+        .acquiring        (acquiring),
         .fine_write       (fine_write),
         .integrator_write (integrator_write),
         .preset           (cold_done),

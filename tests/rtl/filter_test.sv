@@ -78,6 +78,7 @@ module filter_test;
 
     // Reference filter
     real    alpha;
+    real    alpha_acquiring;
     real    rho;
     real    model_integrator;
     real    model_fine;
@@ -142,7 +143,9 @@ module filter_test;
         end
         if (runs && runs_before) begin
             error = (4.0 * q_sent - target_codes * 4.0) / (period_codes * 4.0);
-            model_sum = model_integrator + alpha / register_gain * error + model_residue;
+            // The proportional gain is raised by half while the loop acquires
+            model_sum = model_integrator + (state_now == ACQUIRE ? alpha_acquiring : alpha) / register_gain * error +
+                        model_residue;
             model_fine = clamp($floor(model_sum + 0.5), 0.0, 1023.0);
             model_residue = model_sum < -0.5 || model_sum >= 1023.5 ? 0.0 : model_sum - model_fine;
             model_integrator = clamp(model_integrator + rho / register_gain * error, 0.0, 1024.0 - 1.0 / 65536.0);
@@ -210,6 +213,8 @@ module filter_test;
         proportional_quotient = alpha_words[loop_word[1:0]] * 65536 / (longint'(period_word) * longint'(gain_word));
         integral_quotient = rho_words[loop_word] * 256 / (longint'(period_word) * longint'(gain_word));
         alpha = real'(proportional_quotient) * real'(period_word) * register_gain / 65536.0;
+        alpha_acquiring = real'(proportional_quotient + proportional_quotient / 2) * real'(period_word) *
+                          register_gain / 65536.0;
         rho = real'(integral_quotient) * real'(period_word) * register_gain / 65536.0;
         phase = start_phase;
         centre_code = centre;
@@ -286,6 +291,7 @@ module filter_test;
     int          fine_before;
     int          handover;
     int          restart_cycles;
+    int          fine_live;
 
     initial begin
         // Closed loops over period, gain, gain error and loop select
@@ -350,9 +356,10 @@ module filter_test;
         start_case("N written while locked", 8'd91, 10'd180, 16'd524, 4'h0, 1.0, 0.05, 500, 500.3, 5'd16, 1'b1);
         idle_cycles(80);
         check(locked == 1'b1, "locked before the write");
-        fine_before = fine;
         write_register(CTRL, {7'd0, 5'd17, 4'b0101});
         check(locked == 1'b0 && state_now == BAND_SEARCH, "lock cleared and cold start begun by the new N");
+        // The write's edge still runs the filter once, so the live code is the filter's after it
+        fine_live = int'(dut.filter_fine);
         read_register(CTRL, word);
         check(word == {7'd0, 5'd17, 4'b0001}, "warm cleared by the new N");
         write_register(CTRL, {7'd0, 5'd17, 4'b0111});
@@ -365,8 +372,8 @@ module filter_test;
             restart_cycles++;
         end
         check(state_now == ACQUIRE, "loop closed again");
-        check(fine == fine_before,
-              $sformatf("filter resumes from the live code (fine %0d, %0d before)", fine, fine_before));
+        check(fine == fine_live,
+              $sformatf("filter resumes from the live code (fine %0d, %0d live)", fine, fine_live));
         idle_cycles(60);
         check(locked == 1'b1, "locked again at the new N");
         check(status_word[2] == 1'b0, "no loss of lock reported");
