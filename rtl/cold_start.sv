@@ -105,13 +105,12 @@ module cold_start (
     logic [9:0]  fine_plus;
     logic [9:0]  fine_minus;
     logic [9:0]  fine_corrected;
-    logic [9:0]  bang_step;
     logic [9:0]  bang_base;
     logic [15:0] gain_estimate;
 
     // Bang-bang step of delta / 8, at least one code
-    // The sign reaches the code 1.5 cycles after its window, so the bang-bang swing spans about
-    // three steps; delta / 4 carried it past the arming point at ff, 19.8 ps ahead of the edge.
+    // A code acts 1.5 cycles after its window, which widens the bang-bang swing, and delta / 4
+    // carried the edge past the arming point at ff, 19.8 ps ahead of the reference.
     assign bang_base = delta >> 3 == 10'd0 ? 10'd1 : delta >> 3;
 
     // Clamp a signed code to the fine range
@@ -397,7 +396,6 @@ module cold_start (
             fine_minus <= '0;
             fine_corrected <= '0;
             split <= '0;
-            bang_step <= '0;
             gain_estimate <= '0;
             for (int i = 0; i < SWEEP_SAMPLES; i++)
                 samples[i] <= '0;
@@ -753,7 +751,6 @@ module cold_start (
                                 fine_corrected <= clamp_fine($signed({3'b000, fine_plus}) - $signed({2'b00, correction}));
                             else
                                 fine_corrected <= clamp_fine($signed({3'b000, fine_plus}) + $signed({2'b00, correction}));
-                            bang_step <= bang_base;
                             sign_cycles <= '0;
                             sign_previous <= sign;
                             previous_valid <= 1'b0;
@@ -764,15 +761,13 @@ module cold_start (
                     // Pull the DCO edge onto the reference edge and wait for the sign to change
                     // The sign reads late for every edge more than the arming time early, so
                     // the edge may have to slip most of a period, about 40 cycles at the step's
-                    // 0.025 period a cycle. The residual that the correction leaves slows one
-                    // direction of the pull, so the step doubles after 32 and after 48 cycles
-                    // without a change, up to delta, and returns to delta / 8 once the sign
-                    // changes, so that the bang-bang swing stays inside the arming time.
+                    // 0.025 period a cycle. The step never grows while it waits: a code acts 1.5
+                    // cycles after its window, so a doubled step carried the edge past the arming
+                    // point before the sign could turn it (N = 12 to 15 at ff).
                     BANG_WAIT: begin
                         sign_cycles <= sign_cycles + 6'd1;
                         sign_previous <= sign;
                         if (sign_cycles != 6'd0 && sign != sign_previous) begin
-                            bang_step <= bang_base;
                             sign_run <= '0;
                             step <= STEP_TARGET;
                             phase <= MEASURE_SETTLE;
@@ -780,9 +775,6 @@ module cold_start (
                             fail <= 1'b1;
                             busy <= 1'b0;
                             phase <= IDLE;
-                        end else if (sign_cycles[3:0] == 4'hF && sign_cycles[5:4] != 2'b00 &&
-                                     {1'b0, bang_step} << 1 <= 11'(delta)) begin
-                            bang_step <= bang_step << 1;
                         end
                     end
 
@@ -826,7 +818,6 @@ module cold_start (
                             sign_run == 3'(SIGN_RUN_LIMIT - 2)) begin
                             rewaited <= 1'b1;
                             sign_cycles <= '0;
-                            bang_step <= bang_base;
                             step <= STEP_BANG_BANG;
                             phase <= BANG_WAIT;
                         end else if (sample_count == 7'(AVERAGE_SAMPLES - 1)) begin
@@ -920,8 +911,8 @@ module cold_start (
                 if (phase == BANG_WAIT || phase == MEASURE_SETTLE || phase == MEASURE ||
                     phase == MEASURE_DECIDE || phase == CROSSING_CHECK || phase == TRIM_APPLY || phase == SHIFT_DIVIDE ||
                     phase == TRIM_DIVIDE)
-                    fine <= sign ? clamp_fine($signed({3'b000, fine_corrected}) - $signed({3'b000, bang_step}))
-                                 : clamp_fine($signed({3'b000, fine_corrected}) + $signed({3'b000, bang_step}));
+                    fine <= sign ? clamp_fine($signed({3'b000, fine_corrected}) - $signed({3'b000, bang_base}))
+                                 : clamp_fine($signed({3'b000, fine_corrected}) + $signed({3'b000, bang_base}));
             end
         end
     end

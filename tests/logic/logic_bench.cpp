@@ -513,6 +513,37 @@ Verdict residual_and_gain()
     return verdict;
 }
 
+// Bang-bang pull across the arming point at ff, step 4
+//   A code acts 1.5 cycles after its window, so a bang-bang step of delta/4 carries the edge
+//   past the arming point, 19.8 ps ahead of the reference at ff, before the sign can turn it.
+//   The 32 start phases and the halved K put the pull on every side of it at N = 12 to 15.
+Verdict bang_bang_pull()
+{
+    Verdict verdict;
+    const Parameters& p = corner("ff");
+    for (double scale : {1.0, 0.5}) {
+        int failed = 0;
+        for (int n = 12; n <= 15; ++n) {
+            for (int phase = 0; phase < 32; ++phase) {
+                std::string label = format("ff N = %d, K x %.1f, start phase %d/32", n, scale, phase);
+                LoopModel model(p, uint64_t(2000 + 64 * n + phase));
+                model.knobs().gain_scale = scale;
+                model.set_start_phase(phase * 1e12 / (n * p.reference_hz) / 32);
+                cold_start(model, n);
+                Verdict one;
+                judge_lock(one, model, n, 0, LOCK_LIMIT, label);
+                one.expect(!(status(model) & CAL_FAIL_BIT), label + ": CAL_FAIL set");
+                if (!one.passed) {
+                    ++failed;
+                    verdict.expect(false, one.reason);
+                }
+            }
+        }
+        progress(format("  ff, K x %.1f: %d of 128 cold starts at N = 12 to 15 did not lock", scale, failed));
+    }
+    return verdict;
+}
+
 // Clamped sweep, step 4 (R21)
 Verdict clamped_sweep()
 {
@@ -981,6 +1012,7 @@ int main(int argc, char** argv)
         {16, "alignment_rest", alignment_rest},
         {17, "arming_point", arming_point},
         {18, "alignment_slope", alignment_slope},
+        {19, "bang_bang_pull", bang_bang_pull},
     };
 
     int failures = 0, finished = 0;
