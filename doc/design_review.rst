@@ -13,7 +13,10 @@ decision and the DCO's fine carry, and added R34 to R51.
 The table keeps each finding, its severity, the change and the test or run that covers it. Where that
 test is not built yet, the row says so, and the matching item stands in ``signoff/pending``. Rows L1 to
 L10 were not found by a review but by the logic and model benches, and rows W1 to W3 by the doubled-wire
-configuration and the mismatch bench. They stand here because each changed the plan or stands open.
+configuration and the mismatch bench. Row F1 was found by the control's flow, and its change moves the
+plan's loop delay, so it was read again in the same way, with the model's command line at all three
+corners and the logic tests, which added F2 and F3. They stand here because each changed the plan or
+stands open.
 
 .. list-table::
    :header-rows: 1
@@ -549,3 +552,32 @@ configuration and the mismatch bench. They stand here because each changed the p
      - None yet. The static phase error of every sample is at most 4.9 ps against 20 ps, and both items
        stand in ``signoff/pending``.
      - Mismatch bench in both configurations.
+   * - F1
+     - Found by the control's flow: the routed control missed setup from tdc_q by 2,259.6 ps at the
+       slow corner and 913.9 ps at the fast corner. It decoded and filtered q in the ctl_clk cycle that
+       sampled it, while q settles only 331 ps before ctl_clk at the latest window.
+     - serious
+     - tdc_q, tdc_sign, the window's dither code and the loop's run go into flops with no logic ahead
+       of them, and everything else works on them on the next edge, so a code acts 1.5 reference cycles
+       after its window instead of 0.5. The filter raises Kp by half while it acquires, which keeps
+       LOCKED within the loop bench's 24 cycles at ff. The sweeps change code on sample 30 and the
+       bang-bang step is delta/8 (failure note on the control's TDC input timing).
+     - ``make flow`` and the flow bench (outside CI), the model bench's bandwidth and peaking and the
+       loop bench at every corner, the logic bench's held_fine and the logic tests.
+   * - F2
+     - The bang-bang wait still doubled its step after 32 and 48 cycles without a change of sign. With
+       the longer delay the doubled step, delta/4, carried the edge past the arming point at ff before
+       the code turned, and the cold start ended in CAL_FAIL at N = 12 to 15 (1 of 128 starts with the
+       DCO's own K and 10 of 128 with K halved, over 32 start phases).
+     - serious
+     - The step holds at delta/8 for the whole wait.
+     - Logic bench case bang_bang_pull.
+   * - F3
+     - With 1.5 cycles of delay the linear model of the sampled loop gives 8.55 MHz for a gain K
+       measured 1.5 times too high, beyond the specification's 8 MHz. The plan's earlier statement
+       that K errors of 0.6 to 1.5 times stay within 3.0 to 7.2 MHz no longer holds.
+     - minor
+     - None. Within the 25 % that the gain measurement keeps, the same model gives 3.9 to 6.8 MHz and at
+       most 1.54 dB of peaking.
+     - Logic bench residual_and_gain, which checks the measured K within 25 % at every corner with the
+       DCO's K halved and doubled.

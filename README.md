@@ -18,9 +18,9 @@ a calibration of the detector against the DCO period, trim centring and the hand
 with lock, loss-of-lock and false-lock detection. An event-driven C++ model runs the same control,
 Verilated from the same RTL, against blocks fitted at each corner. Nothing analog is drawn, so a
 second sign-off configuration reruns every block bench with doubled wire loads in place of extraction.
-The control goes through the kit's stock OpenROAD flow (`make flow`), but it misses setup from the
-TDC's code, so the flow runs outside CI for now, and the flow and power rows stand in
-`signoff/pending` with their figures and reasons.
+The control goes through the kit's stock OpenROAD flow (`make flow`) and meets setup and hold at the
+slow and fast corners, but the flow takes about 50 minutes on two cores, so it runs outside CI for now,
+and the flow and power rows stand in `signoff/pending` with their figures and reasons.
 
 ```
  ref_in ─► ref_buffer ─ref_clk─┬─► aperture ─win────────────► tdc ─q[51:0], sign─┐
@@ -74,8 +74,8 @@ decision's arming point moved, by up to 0.54 ps, with the model bench's shorter 
 | Dither steps of every mismatch sample, 2δ/τ (own rows) | 0.85–1.15 | 0.852–1.122 | mismatch bench, tt |
 | Reference spur at 6.0 GHz (reference_spur) | ≤ −35 dBc | −76.7 dBc tt, −74.7 dBc ss, −75.8 dBc ff | spur bench, transistors |
 | Power at 6.0 GHz (power) | ≤ 32 mW | 20.78 mW, of which the control 18.81 mW (an overestimate, see below) | power bench, tt, development run of 2026-12-22 at commit 29dac81; no figure in CI, where the flow does not run (pending) |
-| Routed control, setup slack at slow and fast (flow_setup_slow, flow_setup_fast) | ≥ 0 ps | −2260 ps slow, −914 ps fast (miss) | `make flow` and flow bench, development run of 2026-12-22 at commit 29dac81; the flow runs outside CI (pending) |
-| Routed control, hold slack at slow and fast (flow_hold_slow, flow_hold_fast) | ≥ 0 ps | 50.9 ps slow, 1.3 ps fast | as above |
+| Routed control, setup slack at slow and fast (flow_setup_slow, flow_setup_fast) | ≥ 0 ps | 18.1 ps slow, 373.2 ps fast | `make flow` and flow bench, development run of 2026-12-22 at commit 10a7b48; the flow runs outside CI (pending) |
+| Routed control, hold slack at slow and fast (flow_hold_slow, flow_hold_fast) | ≥ 0 ps | 58.7 ps slow, 15.9 ps fast | as above |
 | Routed control, derate and route violations (flow_derate, flow_route) | ≥ 5 %, 0 | 5 %, 0 | as above |
 
 With doubled wire loads every row of the block benches keeps its limit, with two exceptions that stand
@@ -109,7 +109,7 @@ Block figures against the plan's first-cut budgets:
 
 ![DCO band tuning at every corner, dco bench in the clean-clone CI run of commit a6e815e](doc/plots/dco_tuning.png)
 
-![Loop phase from a 20 ps step, transistors and model, loop bench in the clean-clone CI run of commit a6e815e](doc/plots/lock_transient.png)
+![Loop phase from a 20 ps step, transistors and model, loop bench in development runs of 2026-12-22 at commit 10a7b48](doc/plots/lock_transient.png)
 
 ## The control's layout
 
@@ -119,19 +119,15 @@ the routed design and its extraction with one corner's Liberty at a time and the
 SDC takes the TDC's input delays from the tdc bench, worst of tt, ss and ff: q settles 330.9 ps and
 sign 1447 ps before ctl_clk (ss), and both hold 338.3 ps after it (ff).
 
-The routed control has 23,400 cells on an 85 µm square and routes with no violation, and hold is met at
-both corners. Setup is missed by 2.26 ns at slow and 0.91 ns at fast, because the control takes q into
-its registers on the same ctl_clk edge that reads it, while the decoder, the dithered error, the
-filter's products and most of the calibration take about 2.6 ns after q settles. Every path from the
-other inputs or between registers meets. The flow took 50 minutes on two cores, 35 of them in detailed
-routing.
-
-The mend is a rank of flops on tdc_q and tdc_sign with no logic ahead of them, with either a reference
-cycle more of loop delay, which the peaking and bandwidth rows must then be checked against at every
-corner, or a filter that precomputes the code for every q in the cycle before, which keeps the loop's
-delay. It is not built yet, and the failure note on the control's TDC input timing gives the figures.
-Until it is, the flow runs as `make flow` outside CI, because with the setup repair working on the miss
-it takes 50 minutes on two cores, so in CI the flow and power benches find no reports and their rows
+The control takes tdc_q and tdc_sign into flops with no logic ahead of them and decodes and filters
+them on the next edge, so a code acts 1.5 reference cycles after its window. The first routed control
+decoded and filtered q in the cycle that sampled it and missed setup by 2.26 ns at slow, and the
+failure note on the control's TDC input timing gives the change and what it cost the loop. The routed
+control of commit 10a7b48 has 23,170 cells on an 85 µm square and routes with no violation. Its worst
+setup slack is 18.1 ps at slow and 373.2 ps at fast, from reg_addr to reg_rdata through the read
+multiplexer at slow and from tdc_q into its flops at fast, and its worst hold slack is 58.7 ps at slow
+and 15.9 ps at fast. The flow took 42 minutes on two cores, most of them in detailed routing, so it
+runs as `make flow` outside CI, and in CI the flow and power benches find no reports and their rows
 stand in `signoff/pending`. The figures in this section come from the development run named below the
 plot and from the flow bench on its reports.
 
@@ -140,7 +136,7 @@ only the 136 port pins of the routed netlist, so OpenSTA propagates its default 
 other 87,811 pins. With every flop annotated from the same VCD, in a trial outside the bench, it read
 6.3 mW, of which the clock tree and the flops take 0.8 mW, against the plan's budget of 0.5 mW.
 
-![Routing layers of the control (M2 blue, M3 green, M4 orange, M5 red, M6 purple), make flow at commit 29dac81, 2026-12-22](doc/plots/control_layout.png)
+![Routing layers of the control (M2 blue, M3 green, M4 orange, M5 red, M6 purple), make flow at commit 10a7b48, 2026-12-22](doc/plots/control_layout.png)
 
 ## Using the project
 

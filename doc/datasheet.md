@@ -45,8 +45,10 @@ ground, so the DCO needs no settling time after power-up beyond the ring's own.
 | dco_en, div_en, div_ratio, count_en, count_clr | out | 1, 1, 2, 1, 1 | Block enables |
 | locked | out | 1 | Lock indicator |
 
-The control reads tdc_q and tdc_sign on the clk rising edge and updates fine on the same edge, so a
-code changes after the cycle's first DCO edge and settles well before the next window. The window stays
+The control takes tdc_q and tdc_sign into flops on the clk rising edge, with no logic ahead of them,
+together with the dither code of the window that they come from, and decodes and filters them on the
+next rising edge. A fine code therefore changes 1.5 reference cycles after the window that measured
+it, after that cycle's first DCO edge, and settles well before the next window. The window stays
 open for at least 300 ps after ctl_clk rises, which covers the control's clock-tree delay.
 
 ## Register map
@@ -54,7 +56,7 @@ open for at least 300 ps after ctl_clk rises, which covers the control's clock-t
 | Address | Name | Bits |
 |---|---|---|
 | 0 | CTRL | 0 enable, 1 restart (self-clearing), 2 warm, 3 hold, 8:4 N |
-| 1 | STATUS (read) | 0 locked, 1 cal_fail, 2 lol (sticky, write 1 to clear), 3 n_error, 7:4 state, 8 last sign, 14:9 last q, 15 reads 0 |
+| 1 | STATUS (read) | 0 locked, 1 cal_fail, 2 lol (sticky, write 1 to clear), 3 n_error, 7:4 state, 8 last sign, 14:9 last q (both as sampled by the last clk edge), 15 reads 0 |
 | 2 | BAND | band[6:0] |
 | 3 | FINE | fine[9:0] |
 | 4 | INTEGRATOR | integrator, 10 integer and 6 fractional bits |
@@ -110,15 +112,15 @@ A cold start needs only CTRL. Release rst_n, then write CTRL with enable set and
 
 A cold start at N = 24 in the model at tt without noise takes these reference cycles from the CTRL
 write (the cold-start plot, with parameters fitted in the development run of 2026-12-22 at commit
-2b7ffa2 and rinwin-model at commit b908433):
+10a7b48 and rinwin-model at the same commit):
 
 | Phase | States | Cycles |
 |---|---|---|
 | Band search and walk | BAND_SEARCH, BAND_WALK | 379 |
 | Gain and frequency step | GAIN, FREQUENCY | 155 |
-| Calibration | SWEEP, BANG_BANG, TARGET | 368 |
+| Calibration | SWEEP, BANG_BANG, TARGET | 292 |
 | Handover | SCALE, ACQUIRE | 140 |
-| LOCKED rises | | cycle 1,043 (4.17 µs) |
+| LOCKED rises | | cycle 967 (3.87 µs) |
 
 The band search takes 7 counts of 32 cycles and the walk one count of 64 cycles a step, the gain two
 64-cycle counts, and each slip sweep 64 cycles, so most of the spread between N and start phases lies
@@ -149,10 +151,18 @@ and counter off until its first count check, 256 cycles after LOCKED.
 
 The filter computes fine = I + Kp e and I ← I + Ki e once a reference cycle, with e in DCO periods,
 Kp = α/K and Ki = ρ/K. The default selects give α = 0.09 and ρ = 0.00167, so the damping α/(2√ρ) is 1.1
-and the natural frequency √ρ f_ref is about 10 MHz. By the loop equations this puts the −3 dB bandwidth
-near 4.7 MHz with about 1.2 dB of peaking, with half a reference cycle from the detector to the code.
+and the natural frequency √ρ f_ref is about 10 MHz. A linear model of the sampled loop, in which the
+DCO integrates the fine code into phase and a code acts 1.5 reference cycles after its window, puts the
+−3 dB bandwidth near 5.2 MHz with about 1.3 dB of peaking. With half a cycle, which the control can't
+meet in timing, it gave 4.7 MHz and 1.2 dB. A gain K measured 25 % high or low moves the same model's
+bandwidth to 6.8 or 3.9 MHz, with at most 1.5 dB of peaking. The model bench, which runs the control's RTL
+against the quantised, dithered detector, measures the figures below.
 The fine code is the rounded sum, and the rounding error is carried into the next cycle's sum, so a
 proportional step smaller than one fine code still reaches the phase.
+
+While the sequencer acquires, the filter raises Kp by half (Kp + Kp/2, truncated), which makes up the
+slower pull from a start error that the 1.5-cycle delay causes. It returns to the plain Kp once LOCKED
+is set, so the bandwidth, peaking and jitter below are those of the plain loop.
 
 The window delay steps by half a TDC code for each dither code k, so the four windows cover one even
 and one odd code, and the control adds k s back to q with s = 8/16 code. The TDC's codes alternate in
@@ -187,12 +197,12 @@ The whole loop also runs as transistors, with the Verilated control in a co-simu
 reference cycles at N = 16 from a 20 ps start at each corner (the loop bench). The plot shows its
 phase against the model's at each corner.
 
-![Loop phase from a 20 ps step, transistors and model, loop bench in the clean-clone CI run of commit a6e815e](plots/lock_transient.png)
+![Loop phase from a 20 ps step, transistors and model, loop bench in development runs of 2026-12-22 at commit 10a7b48](plots/lock_transient.png)
 
 The phase noise plot splits the output noise at 6.0 GHz by source in the model at tt. Each curve is
-one locked run with the named sources on. The quantisation and dither floor (1.27 ps) is the largest
-part, and it sits at the same offsets as the loop's bandwidth. The DCO alone gives 1.60 ps and the
-detector alone 1.24 ps. Each run includes the deterministic part, so the parts don't add as powers,
+one locked run with the named sources on (parameters fitted in the development run of 2026-12-22 at
+commit 10a7b48). The quantisation and dither floor (1.33 ps) is the largest part, and it sits at the
+same offsets as the loop's bandwidth. The DCO alone gives 1.67 ps and the detector alone 1.30 ps. Each run includes the deterministic part, so the parts don't add as powers,
 and the DCO-alone run differs from the all-sources run by its seed.
 
 ![Output phase noise at 6.0 GHz by source, loop model at tt](plots/phase_noise.png)
@@ -212,12 +222,13 @@ times are against ctl_clk at the control's clk pin.
 | rst_n | not timed | asserted asynchronously, released through a two-flop synchroniser |
 
 The q settling figure places the latest window at trim 63 and dither code 3, with the first DCO edge
-one 2.9 GHz period after it. The routed control misses this budget (setup slack −2,259.6 ps at the
-slow corner and −913.9 ps at the fast corner in the development flow run of 2026-12-22), because it
-decodes and filters q in the cycle that samples it. Until the input flops are built, the control
-meets its function only in simulation, and the flow rows stand in the pending list.
+one 2.9 GHz period after it. The control meets it because tdc_q and tdc_sign reach nothing but a rank
+of flops. The routed control of commit 10a7b48 meets setup with 18.1 ps of slack at the
+slow corner and 373.2 ps at the fast corner, and hold with 58.7 and 15.9 ps
+(`make flow`, development run of 2026-12-22). The worst setup path runs from reg_addr to reg_rdata,
+through the read multiplexer, in the 800 ps that the register port's 40 % budgets on either side leave.
 
-![Routed control, make flow at commit 29dac81, 2026-12-22](plots/control_layout.png)
+![Routed control, make flow at commit 10a7b48, 2026-12-22](plots/control_layout.png)
 
 ## Power
 
