@@ -570,8 +570,9 @@ stands open.
        the code turned, and the cold start ended in CAL_FAIL at N = 12 to 15 (1 of 128 starts with the
        DCO's own K and 10 of 128 with K halved, over 32 start phases).
      - serious
-     - The step holds at delta/8 for the whole wait.
-     - Logic bench case bang_bang_pull.
+     - The step holds at delta/8 for the whole wait, in place of the doubling of L4. L4's own case, the
+       noisy cold starts at ss, still locks every start.
+     - Logic bench cases bang_bang_pull and noisy_cold_start.
    * - F3
      - With 1.5 cycles of delay the linear model of the sampled loop gives 8.55 MHz for a gain K
        measured 1.5 times too high, beyond the specification's 8 MHz. The plan's earlier statement

@@ -38,27 +38,26 @@ and the flow and power rows stand in `signoff/pending` with their figures and re
 
 Figures come from transistor-level schematics (no extraction) or from the model, as the run column
 says. Limits are the specification's, except the rows marked as the project's own. Every figure is from
-the clean-clone CI run of 2026-12-21 at commit a6e815e, in its main configuration, except the power
-and flow rows, whose run column names a later development run. The closing CI run of commit 5e6e57b
-(CI paragraph below) printed the same figures as this table for the dco, tdc, model, spur, mismatch
-and loop benches at every corner (compared figure by figure from the benches' logs), so the table
-holds for this version too. Only the sign
-decision's arming point moved, by up to 0.54 ps, with the model bench's shorter sweep. The datasheet's margin table gives every row again with doubled wire loads.
+the clean-clone CI run of 2026-12-22 at commit 1a277c0, in its main configuration, except the power
+and flow rows, whose run column names a development run. No circuit changed since the CI run of
+2026-12-21 at commit a6e815e, and the block rows (dco, tdc, counter, spur and the mismatch bench's range
+and dither steps) read the same in both. The control's input flops moved the model, loop and logic
+rows. The datasheet's margin table gives every row again with doubled wire loads.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Lock at tt (lock_typical) | locked | locked, LOCKED from cycle 19 | loop bench, tt, transistors |
-| Lock at every corner (lock) | locked | tt locked from cycle 19, ss from cycle 16, ff from cycle 23 | loop bench, transistors |
-| Static phase error | ≤ 20 ps | 2.23 ps tt, 1.60 ps ss, 0.31 ps ff | loop bench, transistors |
-| Model agreement | ≤ 20 % | 13.1 % tt, 1.9 % ss, 1.9 % ff | loop bench, model against transistors |
+| Lock at tt (lock_typical) | locked | locked, LOCKED from cycle 20 | loop bench, tt, transistors |
+| Lock at every corner (lock) | locked | tt locked from cycle 20, ss from cycle 17, ff from cycle 23 | loop bench, transistors |
+| Static phase error | ≤ 20 ps | 1.56 ps tt, 1.25 ps ss, 1.13 ps ff | loop bench, transistors |
+| Model agreement | ≤ 20 % | 9.8 % tt, 14.2 % ss, 4.6 % ff | loop bench, model against transistors |
 | Co-simulation lead (own row) | ≤ 1 ps | 0.86 ps tt, 0.84 ps ss, 0.85 ps ff | loop bench |
-| Lock time from cold start | ≤ 5 µs | 4.42 µs tt, 4.48 µs ss, 4.32 µs ff | model bench, model |
-| Bandwidth | 3–8 MHz | 4.31–4.99 MHz tt, 4.23–4.95 MHz ss, 4.31–5.14 MHz ff | model bench, model |
-| Peaking | ≤ 2 dB | 1.38 dB tt, 1.31 dB ss, 1.51 dB ff (each ± 0.09 dB) | model bench, model |
-| Random jitter at 6.0 GHz, estimate, worst of eight seeds | ≤ 5.0 ps (4.0 stretch) | 1.55 ps tt, 2.39 ps ss, 1.09 ps ff | model bench, model from simulated sensitivities and device noise |
-| Alignment tone, noiseless (own row) | ≤ −40 dBc | −52.2 dBc tt, −46.0 dBc ss, −56.0 dBc ff | model bench, model, every noise source off |
+| Lock time from cold start | ≤ 5 µs | 4.48 µs tt, 4.54 µs ss, 4.43 µs ff | model bench, model |
+| Bandwidth | 3–8 MHz | 4.80–5.60 MHz tt, 4.63–5.65 MHz ss, 4.84–5.66 MHz ff | model bench, model |
+| Peaking | ≤ 2 dB | 1.47 dB tt, 1.38 dB ss, 1.56 dB ff (each ± 0.09 dB) | model bench, model |
+| Random jitter at 6.0 GHz, estimate, worst of eight seeds | ≤ 5.0 ps (4.0 stretch) | 1.63 ps tt, 2.48 ps ss, 1.15 ps ff | model bench, model from simulated sensitivities and device noise |
+| Alignment tone, noiseless (own row) | ≤ −40 dBc | −51.8 dBc tt, −47.0 dBc ss, −53.0 dBc ff | model bench, model, every noise source off |
 | Calibration failure flagged | set | set at tt, ss and ff | model bench, model |
-| Logic bench (logic_bench, logic_cases) | 0 failures, ≥ 6 cases | 0 failures in 18 cases | logic bench, model with the Verilated control (`make logic-test`) |
+| Logic bench (logic_bench, logic_cases) | 0 failures, ≥ 6 cases | 0 failures in 19 cases | logic bench, model with the Verilated control (`make logic-test`) |
 | Control reset (logic_reset) | 0 unknown outputs | 0 | logic tests, Icarus (`make rtl-test`) |
 | Counter 16-cycle gate (own row) | no count error | 0 at tt, ss and ff | counter bench, transistors |
 | Lowest frequency (range_low) | ≤ 3.0 GHz | 2.81 GHz (worst, ff −40 °C) | dco bench, every corner at −40 and 105 °C |
@@ -70,7 +69,7 @@ decision's arming point moved, by up to 0.54 ps, with the model bench's shorter 
 | Window open after ctl_clk (own row) | ≥ 300 ps | 463 ps tt, 629 ps ss, 338 ps ff | tdc bench, transistors |
 | Dither step, 2δ/τ (own row) | 0.85–1.15 | 1.002 tt, 1.001 ss, 1.023 ff | tdc bench, transistors |
 | TDC range, worst of eight mismatch samples (tdc_range_mismatch) | ≥ 333.4 ps | 551.1 ps | mismatch bench, tt, transistors |
-| Static phase error, worst of eight mismatch samples (static_phase_error_mismatch) | ≤ 20 ps | 4.61 ps | mismatch bench, tt, model fitted to each sample |
+| Static phase error, worst of eight mismatch samples (static_phase_error_mismatch) | ≤ 20 ps | 4.54 ps | mismatch bench, tt, model fitted to each sample |
 | Dither steps of every mismatch sample, 2δ/τ (own rows) | 0.85–1.15 | 0.852–1.122 | mismatch bench, tt |
 | Reference spur at 6.0 GHz (reference_spur) | ≤ −35 dBc | −76.7 dBc tt, −74.7 dBc ss, −75.8 dBc ff | spur bench, transistors |
 | Power at 6.0 GHz (power) | ≤ 32 mW | 20.78 mW, of which the control 18.81 mW (an overestimate, see below) | power bench, tt, development run of 2026-12-22 at commit 29dac81; no figure in CI, where the flow does not run (pending) |
@@ -83,7 +82,7 @@ in `signoff/pending` under `rinwin-wires`. One mismatch sample's dither step fal
 against the own row's 0.85 (design review W3), and the model bench gives no figure at ss, where τ grows
 to 21.6 ps, so that a 6.0 GHz period spans only 7.7 codes (the pending row tdc_tau). The whole loop at tt
 with doubled loads (`make loop-wires`, outside CI) locked from cycle 16 with a static phase error of
-1.68 ps.
+1.68 ps at commit 6a18592, before the control's input flops, and has not been run since.
 
 Block figures against the plan's first-cut budgets:
 
@@ -191,7 +190,7 @@ can't be centred. The characterisation also measures the aperture's four dither 
 decision's arming point, and the fit refuses to run without them. The random jitter is an estimate from
 simulated sensitivities and device noise.
 
-The logic bench closes the control's loops around the model in 18 cases: cold starts at N = 12, 16
+The logic bench closes the control's loops around the model in 19 cases: cold starts at N = 12, 16
 and 24 with each corner's parameters, the calibration failure, a false lock at K ≠ N, subharmonic
 orbits up to M = 15, N written while locked, N out of range, handover residuals with K scaled 0.5 and
 2 times, the −Δ sweep clamped at a rail, a sign two cycles late, the fine code held, the dither step
@@ -199,18 +198,22 @@ held at its design value of half a code, N rewritten by read-modify-write while 
 that only the integrator can remove, cold starts at every N and eight phases with every noise source on
 from the ss fit, a locked loop at ss and N = 24 with a half-integer q* that holds LOCKED for 65,536
 cycles with every noise source on, a converged alignment that holds q* still for 16 windows at tt, ss
-and ff, cold starts at ff with the DCO edge either side of the sign's arming point, and the alignment's
-count against q*. In the development run of 2026-12-21 every case passed. Three faults of the control were found this way
+and ff, cold starts at ff with the DCO edge either side of the sign's arming point, the alignment's
+count against q*, and cold starts at ff, N = 12 to 15, from 32 start phases with the DCO's own K and
+with K halved. In the development run of 2026-12-22 at commit 10a7b48 every case passed. Three faults of the control were found this way
 and mended: the count window is 32N ± 1, the calibration compares the sign crossings of its sweeps with
 q*, and the −Δ sweep is judged against the span of both sweeps (design review rows L1 to L3). Two more
 were found by the model bench at ss with the noise on and mended: the bang-bang wait gives the edge up
-to 63 cycles with a step that doubles after 32, and the q* measurement unwraps its samples against its
+to 63 cycles, and the q* measurement unwraps its samples against its
 first one (L4 and L5). The half-code dither step and the measured arming point brought four more,
 each mended (L6 to L9): the bang-bang wait could end at the arming point, slip sweeps near a simple
 fraction of a period could miss the sign's early window, the centring judged q* with the dither's
 spread in it, and a late sign could wrap back inside the crossing sum. The model bench found a fifth
 (L10): rounding the fine code each cycle took away most of a sub-code proportional step, which put 2.8 dB
-of peaking on the loop at tt, and the filter now carries the rounding error into the next cycle.
+of peaking on the loop at tt, and the filter now carries the rounding error into the next cycle. The
+control's flow found that the control could not meet setup from tdc_q, and the input flops that mend
+it moved the loop's delay from 0.5 to 1.5 cycles (F1). A further reading of that change found that the
+bang-bang wait's doubled step crossed the arming point at ff (F2), and the step now holds at delta/8.
 
 ## The transistor loop
 
@@ -238,18 +241,18 @@ model's agreement is the largest difference between the deck's and the model's D
 28 cycles, as a share of the 20 ps step. The bench also runs the model with its fine code held and
 fails if its own criterion would pass that run.
 
-| Loop run, clean-clone CI run of 2026-12-21 at commit a6e815e | tt | ss | ff |
+| Loop run, clean-clone CI run of 2026-12-22 at commit 1a277c0 | tt | ss | ff |
 |---|---|---|---|
-| Model's settled state, N = 16 | band 42, fine 475, trim 19, q* 15.25 | band 18, fine 518, trim 0, q* 8.94 | band 86, fine 538, trim 0, q* 29.0 |
-| Warm start retuned to the deck's line | fine 476, 0.586 MHz a code | fine 518, 0.631 MHz a code | fine 534, 0.556 MHz a code |
+| Model's settled state, N = 16 | band 42, fine 477, trim 19, q* 15.25 | band 18, fine 517, trim 0, q* 8.94 | band 86, fine 538, trim 0, q* 28.94 |
+| Warm start retuned to the deck's line | fine 476, 0.585 MHz a code | fine 518, 0.629 MHz a code | fine 534, 0.556 MHz a code |
 | Drift with the warm code held | −0.02 ps a cycle | −0.31 ps a cycle | −0.35 ps a cycle |
 | Start | −19.4 ps | −19.7 ps | −19.8 ps |
-| LOCKED | cycle 19, held | cycle 16, held | cycle 23, held |
-| Mean phase, cycles 19 to 28, and stray | −2.23 ps, 1.69 ps (τ 11.34 ps) | −1.60 ps, 1.35 ps (τ 17.47 ps) | +0.31 ps, 0.93 ps (τ 7.23 ps) |
-| Model agreement | 13.1 % | 1.9 % | 1.9 % |
-| Co-simulation time-behind messages, largest lead | 4, 0.86 ps | 9, 0.84 ps | 3, 0.85 ps |
+| LOCKED | cycle 20, held | cycle 17, held | cycle 23, held |
+| Mean phase, cycles 19 to 28, and stray | −1.56 ps, 0.86 ps (τ 11.34 ps) | −1.25 ps, 1.85 ps (τ 17.47 ps) | +1.13 ps, 0.66 ps (τ 7.23 ps) |
+| Model agreement | 9.8 % | 14.2 % | 4.6 % |
+| Co-simulation time-behind messages, largest lead | 4, 0.86 ps | 16, 0.84 ps | 8, 0.86 ps |
 | Time step | 3 ps | 3 ps | 2 ps |
-| Loop deck CPU | 5.2 minutes | 5.2 minutes | 7.6 minutes |
+| Loop bench CPU (its cpu_minutes) | 22.5 minutes | 19.9 minutes | 25.5 minutes |
 | Whole bench, beside the other benches | 11.1 minutes | 10.1 minutes | 14.7 minutes |
 
 Every corner locks and the model follows the deck within the specification's 20 %. The free-running
@@ -290,32 +293,29 @@ main configuration's loop benches leave idle. On fewer cores they run one after 
 lower-priority benches would otherwise wait past their time limits. `make test` fails if either run
 fails. The specification aims at 30 minutes for CI, and CI misses that aim.
 
-The closing CI run of this version (`bash .ci/run` on a clean clone of commit 5e6e57b with an empty
-HOME and CI=true, 2026-12-22, this 8-core machine) took 88.1 minutes and exited 2. The doubled-wire configuration ended in SIGNOFF OPEN, and every failed
-item of it is in `signoff/pending`. The main configuration's spec check was OPEN in the same way, but
-the configuration ended in SIGNOFF FAIL on its faults check, because the handover fault was not caught
-in its copy (see Planted faults below). That is mended, and the sign fault, whose rerun of the mismatch
-bench took most of the 13-minute faults check after the main configuration's own runs, now runs with
-`--release` only. The mended version was not run through CI again before this landing.
+The closing CI run of this version (`bash .ci/run` on a clean clone of commit 1a277c0 with an empty
+HOME and CI=true, 2026-12-22, this 8-core machine) took 60.5 minutes (3,630 s) and exited 0. Both
+configurations ended in SIGNOFF OPEN, with every failed item in `signoff/pending` (the power and flow
+rows, which find no flow reports in CI, and the doubled-wire rows listed there), and the main
+configuration's faults check passed 2 of 2. The unit tests passed 14 of 14 and the logic bench 19 of
+19 cases.
 
 | Bench | Main configuration, each run | Doubled wires, each run | Limit (`minutes`) |
 |---|---|---|---|
-| dco, at −40 and 105 °C | 13.6 to 20.6 minutes | 59.3 to 61.4 minutes, at the lower priority, without the drift run | 95 |
-| tdc | 5.9 to 11.7 minutes | 11.6 to 52.2 minutes | 95 |
-| counter | 3.5 to 4.2 minutes | 3.3 to 4.9 minutes | 95 |
-| model, with the noise bench inside it | 15.8 to 23.5 minutes (11.6 to 14.3 CPU minutes) | 8.5 to 13.8 minutes | 95 |
-| spur | 18.4 to 31.6 minutes (14.6 to 28.6 CPU minutes) | 4.7 to 14.4 minutes, without the idle run | 95 |
-| mismatch, tt only | 29.7 minutes (26.5 CPU minutes) | 19.9 minutes (24.8 CPU minutes) | 95 |
-| loop | 42.7, 37.7 and 53.7 minutes at tt, ss and ff (25.7, 23.6 and 29.8 CPU minutes) | not in this configuration | 95 |
-| logic | 2.5 minutes | not in this configuration | 95 |
+| dco, at −40 and 105 °C | 8.9 to 13.8 minutes | 43.2 to 45.1 minutes, at the lower priority, without the drift run | 95 |
+| tdc | 3.5 to 7.7 minutes | 10.9 to 36.6 minutes | 95 |
+| counter | 2.8 to 3.7 minutes | 2.8 to 4.0 minutes | 95 |
+| model, with the noise bench inside it | 12.6 to 16.2 minutes (11.6 to 14.1 CPU minutes) | 11.5 to 13.6 minutes | 95 |
+| spur | 11.9 to 22.4 minutes (12.2 to 26.0 CPU minutes) | 9.2 to 15.9 minutes, without the idle run | 95 |
+| mismatch, tt only | 18.4 minutes (22.5 CPU minutes) | 17.6 minutes (21.5 CPU minutes) | 95 |
+| loop | 33.2, 28.2 and 41.9 minutes at tt, ss and ff (22.5, 19.9 and 25.5 CPU minutes) | not in this configuration | 95 |
+| logic | 1.8 minutes | not in this configuration | 95 |
 | power and flow | stop at once, with no flow output in CI | power stops at once | 30 and 2 |
 
 The times are wall times beside the other benches, from the benches' own prints where they give one
-and from their run folders otherwise. This machine ran about three times slower on the day than in
-the closing run of commit 5258ab6, whose dco runs took 2.4 to 2.8 minutes, and the doubled-wire benches
-wait at the lower priority until the main configuration's loops finish, so the longest waits reach 61
-minutes. Each limit of 95 minutes therefore stops only a bench that has hung, inside CI's hard limit of
-120 minutes, and is no longer twice the longest time here (design review R48). The noise bench has no
+and from the first and last files of their run folders otherwise. The doubled-wire benches wait at the
+lower priority until the main configuration's loops finish. Each limit of 95 minutes stops only a
+bench that has hung, inside CI's hard limit of 120 minutes (design review R48). The noise bench has no
 row of its own in CI, because the model bench runs it at each corner.
 
 ## Planted faults

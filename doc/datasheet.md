@@ -107,8 +107,8 @@ A cold start needs only CTRL. Release rst_n, then write CTRL with enable set and
    simple fraction of a period still carries the edge through the sign's early window.
 5. The PI loop closes with its integrator preset and its gains divided by P and K, and a 128-cycle
    count check runs at once.
-6. LOCKED rises after 16 consecutive cycles with |q + k s − q*| ≤ 2 codes, and only after the count
-   check has passed.
+6. LOCKED rises after 16 consecutive cycles with |q + k s − q*| ≤ 2 codes, each judged on the edge
+   after the one that samples it, and only after the count check has passed.
 
 A cold start at N = 24 in the model at tt without noise takes these reference cycles from the CTRL
 write (the cold-start plot, with parameters fitted in the development run of 2026-12-22 at commit
@@ -170,21 +170,21 @@ width (about 19 and 4 ps at tt), and averaged over the four windows the detector
 eight steps every two codes whatever the two widths are.
 
 The model bench measures the loop with the control's own RTL and every noise source on, from the
-schematic benches' characterisation at each corner (the clean-clone CI run of 2026-12-21 at commit
-a6e815e). Each bandwidth tone's transfer is averaged over records until its standard
+schematic benches' characterisation at each corner (the clean-clone CI run of 2026-12-22 at commit
+1a277c0). Each bandwidth tone's transfer is averaged over records until its standard
 error is below 0.09 dB, with 0.2 τ of sinusoidal reference phase modulation, at every N from 12 to 24
 with q* whole and half-integer.
 
 | Figure, model | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Cold-start lock time, worst of N = 12 to 24 and eight start phases | 4.42 µs | 4.48 µs | 4.32 µs | 5 µs |
-| −3 dB bandwidth over N = 12 to 24 | 4.31 to 4.99 MHz | 4.23 to 4.95 MHz | 4.31 to 5.14 MHz | 3 to 8 MHz |
-| Peaking, largest | 1.38 dB | 1.31 dB | 1.51 dB | 2 dB |
+| Cold-start lock time, worst of N = 12 to 24 and eight start phases | 4.48 µs | 4.54 µs | 4.43 µs | 5 µs |
+| −3 dB bandwidth over N = 12 to 24 | 4.80 to 5.60 MHz | 4.63 to 5.65 MHz | 4.84 to 5.66 MHz | 3 to 8 MHz |
+| Peaking, largest | 1.47 dB | 1.38 dB | 1.56 dB | 2 dB |
 | Largest standard error of a tone | 0.09 dB | 0.09 dB | 0.09 dB | |
-| Random jitter at 6.0 GHz, 10 kHz to 100 MHz, estimate, worst of eight seeds | 1.55 ps | 2.39 ps | 1.09 ps | 5.0 ps (4.0 stretch) |
-| The same, least of the eight seeds | 1.50 ps | 2.32 ps | 1.06 ps | |
-| Deterministic jitter, every noise source off | 1.27 ps | 2.04 ps | 0.71 ps | |
-| Largest output tone below 10 MHz, every noise source off | −52.2 dBc at 1.32 MHz | −46.0 dBc at 0.62 MHz | −56.0 dBc at 0.40 MHz | −40 dBc (own row) |
+| Random jitter at 6.0 GHz, 10 kHz to 100 MHz, estimate, worst of eight seeds | 1.63 ps | 2.48 ps | 1.15 ps | 5.0 ps (4.0 stretch) |
+| The same, least of the eight seeds | 1.58 ps | 2.42 ps | 1.11 ps | |
+| Deterministic jitter, every noise source off | 1.33 ps | 2.04 ps | 0.77 ps | |
+| Largest output tone below 10 MHz, every noise source off | −51.8 dBc at 1.66 MHz | −47.0 dBc at 1.34 MHz | −53.0 dBc at 2.6 kHz | −40 dBc (own row) |
 | CAL_FAIL when d can't be centred | set | set | set | set |
 
 The random jitter figures are estimates from simulated sensitivities and device noise (the noise bench's
@@ -377,17 +377,18 @@ the transfer's check windows are not run.
 
 | Seed | TDC range | τ | Sign balance | Dither offsets 1, 2, 3 | Steps over τ/2 | Static phase error |
 |---|---|---|---|---|---|---|
-| 1001 | 557.9 ps | 11.35 ps | −0.98 ps | 5.43, 11.58, 17.55 ps | 0.957, 1.084, 1.051 | −2.36 ps (N = 16) |
-| 1002 | 551.1 ps | 11.20 ps | −3.19 ps | 5.52, 11.30, 17.11 ps | 0.986, 1.032, 1.037 | −4.61 ps (N = 15) |
-| 1003 | 560.9 ps | 11.37 ps | −0.22 ps | 4.84, 10.50, 15.86 ps | 0.852, 0.996, 0.942 | −1.43 ps (N = 15) |
-| 1004 | 563.6 ps | 11.43 ps | −2.55 ps | 5.62, 11.77, 18.05 ps | 0.983, 1.077, 1.099 | −3.52 ps (N = 13) |
-| 1005 | 557.4 ps | 11.26 ps | −0.56 ps | 5.82, 12.13, 18.42 ps | 1.034, 1.122, 1.117 | −1.46 ps (N = 15) |
-| 1006 | 555.4 ps | 11.22 ps | +0.12 ps | 5.32, 11.06, 16.69 ps | 0.948, 1.024, 1.004 | +1.05 ps (N = 14) |
-| 1007 | 564.9 ps | 11.46 ps | −0.01 ps | 5.25, 11.06, 16.73 ps | 0.916, 1.014, 0.989 | −0.70 ps (N = 23) |
-| 1008 | 557.4 ps | 11.32 ps | +0.98 ps | 5.67, 11.70, 17.86 ps | 1.002, 1.065, 1.087 | +1.72 ps (N = 17) |
+| 1001 | 557.9 ps | 11.35 ps | −0.98 ps | 5.43, 11.58, 17.55 ps | 0.957, 1.084, 1.051 | −2.20 ps (N = 15) |
+| 1002 | 551.1 ps | 11.20 ps | −3.19 ps | 5.52, 11.30, 17.11 ps | 0.986, 1.032, 1.037 | −4.54 ps (N = 15) |
+| 1003 | 560.9 ps | 11.37 ps | −0.22 ps | 4.84, 10.50, 15.86 ps | 0.852, 0.996, 0.942 | −1.09 ps (N = 21) |
+| 1004 | 563.6 ps | 11.43 ps | −2.55 ps | 5.62, 11.77, 18.05 ps | 0.983, 1.077, 1.099 | −3.41 ps (N = 13) |
+| 1005 | 557.4 ps | 11.26 ps | −0.56 ps | 5.82, 12.13, 18.42 ps | 1.034, 1.122, 1.117 | −1.54 ps (N = 20) |
+| 1006 | 555.4 ps | 11.22 ps | +0.12 ps | 5.32, 11.06, 16.69 ps | 0.948, 1.024, 1.004 | +0.83 ps (N = 20) |
+| 1007 | 564.9 ps | 11.46 ps | −0.01 ps | 5.25, 11.06, 16.73 ps | 0.916, 1.014, 0.989 | −0.78 ps (N = 19) |
+| 1008 | 557.4 ps | 11.32 ps | +0.98 ps | 5.67, 11.70, 17.86 ps | 1.002, 1.065, 1.087 | +1.97 ps (N = 17) |
 
-The figures are from the mismatch bench at tt in the clean-clone CI run of 2026-12-21 at commit a6e815e.
-The least TDC range is 551.1 ps against 333.4 ps and the largest static phase error 4.61 ps against
+The figures are from the mismatch bench at tt in the clean-clone CI run of 2026-12-22 at commit 1a277c0,
+whose transistor figures match those of the run of 2026-12-21 at commit a6e815e.
+The least TDC range is 551.1 ps against 333.4 ps and the largest static phase error 4.54 ps against
 20 ps. Every dither step lies within 0.852 to 1.122 of τ/2, against the 0.85 to 1.15 that the bandwidth
 needs. Spaced equally, the four windows would sit at 0, δ, 2δ and 3δ with δ a third of the third
 offset, and no window departs from that by more than 0.039 code. The sign balance point spreads over
@@ -425,22 +426,22 @@ is recorded here with its date and result, failures included.
 | band_overlap | ≥ 5 | % | 9.763 (tt temp=-40) | 4.763 | 9.703 (tt temp=-40) | 4.703 | −0.06059 |
 | tdc_range | ≥ 333.4 | ps | 352.1 (ff) | 18.73 | 423.9 (ff) | 90.48 | 71.75 |
 | tdc_range_mismatch | ≥ 333.4 | ps | 551.1 (tt) | 217.7 | 674.4 (tt) | 341 | 123.2 |
-| static_phase_error_mismatch | ≤ 20 | ps | 4.605 (tt) | 15.39 | 4.636 (tt) | 15.36 | −0.031 |
+| static_phase_error_mismatch | ≤ 20 | ps | 4.539 (tt) | 15.46 | 4.35 (tt) | 15.65 | 0.189 |
 | reference_spur | ≤ −35 | dBc | −74.68 (ss) | 39.68 | −74.81 (ss) | 39.81 | 0.13 |
 | lock_typical | ≥ 1 |  | 1 (tt) | 0 | not in this run |  |  |
 | lock | ≥ 1 |  | 1 (tt) | 0 | not in this run |  |  |
-| static_phase_error | ≤ 20 | ps | 2.227 (tt) | 17.77 | not in this run |  |  |
-| model_agreement | ≤ 20 | % | 13.1 (tt) | 6.9 | not in this run |  |  |
-| lock_time | ≤ 5 | us | 4.48 (ss) | 0.52 | no figure |  |  |
-| bandwidth_low | ≥ 3 | MHz | 4.234 (ss) | 1.234 | no figure |  |  |
-| bandwidth_high | ≤ 8 | MHz | 5.141 (ff) | 2.859 | no figure |  |  |
-| peaking | ≤ 2 | dB | 1.508 (ff) | 0.4923 | no figure |  |  |
-| jitter | ≤ 5 | ps | 2.385 (ss) | 2.615 | no figure |  |  |
-| jitter_stretch (stretch) | ≤ 4 | ps | 2.385 (ss) | 1.615 | no figure |  |  |
+| static_phase_error | ≤ 20 | ps | 1.562 (tt) | 18.44 | not in this run |  |  |
+| model_agreement | ≤ 20 | % | 14.2 (ss) | 5.8 | not in this run |  |  |
+| lock_time | ≤ 5 | us | 4.536 (ss) | 0.464 | no figure |  |  |
+| bandwidth_low | ≥ 3 | MHz | 4.635 (ss) | 1.635 | no figure |  |  |
+| bandwidth_high | ≤ 8 | MHz | 5.663 (ff) | 2.337 | no figure |  |  |
+| peaking | ≤ 2 | dB | 1.565 (ff) | 0.4351 | no figure |  |  |
+| jitter | ≤ 5 | ps | 2.484 (ss) | 2.516 | no figure |  |  |
+| jitter_stretch (stretch) | ≤ 4 | ps | 2.484 (ss) | 1.516 | no figure |  |  |
 | calibration_failure | ≥ 1 |  | 1 (tt) | 0 | no figure |  |  |
 | power | ≤ 32 | mW | no figure |  | no figure |  |  |
 | logic_bench | ≤ 0 |  | 0 (tt) | 0 | not in this run |  |  |
-| logic_cases | ≥ 6 |  | 18 (tt) | 12 | not in this run |  |  |
+| logic_cases | ≥ 6 |  | 19 (tt) | 13 | not in this run |  |  |
 | logic_reset | ≤ 0 |  | 0 (tt) | 0 | not in this run |  |  |
 | flow_setup_slow | ≥ 0 | ps | no figure |  | not in this run |  |  |
 | flow_hold_slow | ≥ 0 | ps | no figure |  | not in this run |  |  |
@@ -449,7 +450,7 @@ is recorded here with its date and result, failures included.
 | flow_derate | ≥ 5 | % | no figure |  | not in this run |  |  |
 | flow_route | ≤ 0 |  | no figure |  | not in this run |  |  |
 | cosim_lead (own) | ≤ 1 | ps | 0.8582 (tt) | 0.1418 | not in this run |  |  |
-| alignment_tone (own) | ≤ −40 | dBc | −46.02 (ss) | 6.02 | no figure |  |  |
+| alignment_tone (own) | ≤ −40 | dBc | −46.96 (ss) | 6.96 | no figure |  |  |
 | fine_carry_monotonic (own) | ≥ 1 |  | 1 (tt temp=-40) | 0 | 1 (tt temp=-40) | 0 | 0 |
 | fine_carry_kick (own) | ≤ 1.8 | ps | 0.5143 (ss temp=105) | 1.286 | 0.4197 (ss temp=-40) | 1.38 | 0.0946 |
 | tdc_hold_after_ctl (own) | ≥ 300 | ps | 338.3 (ff) | 38.3 | 373.5 (ff) | 73.5 | 35.21 |
@@ -458,7 +459,7 @@ is recorded here with its date and result, failures included.
 | dither_step_mismatch_high (own) | ≤ 1.15 |  | 1.122 (tt) | 0.0276 | 1.107 (tt) | 0.0426 | 0.015 |
 | counter_gate16 (own) | ≤ 0 |  | 0 (tt) | 0 | 0 (tt) | 0 | 0 |
 
-Generated by doc/margins.py from the spec/values.csv of both configurations in the clean-clone CI run of 2026-12-22 at commit 5e6e57b. The figure is
+Generated by doc/margins.py from the spec/values.csv of both configurations in the clean-clone CI run of 2026-12-22 at commit 1a277c0. The figure is
 the worst over the corners (and temperatures) at which the row is judged, the margin is its distance
 from the limit (negative where the row is missed), and the change is the double-wire margin less the
 single-wire one. Rows of the whole loop, the logic and the flow are not in the doubled-wire
