@@ -72,7 +72,7 @@ rows. The datasheet's margin table gives every row again with doubled wire loads
 | Static phase error, worst of eight mismatch samples (static_phase_error_mismatch) | ≤ 20 ps | 4.54 ps | mismatch bench, tt, model fitted to each sample |
 | Dither steps of every mismatch sample, 2δ/τ (own rows) | 0.85–1.15 | 0.852–1.122 | mismatch bench, tt |
 | Reference spur at 6.0 GHz (reference_spur) | ≤ −35 dBc | −76.7 dBc tt, −74.7 dBc ss, −75.8 dBc ff | spur bench, transistors |
-| Power at 6.0 GHz (power) | ≤ 32 mW | 20.78 mW, of which the control 18.81 mW (an overestimate, see below) | power bench, tt, development run of 2026-12-22 at commit 29dac81; no figure in CI, where the flow does not run (pending) |
+| Power at 6.0 GHz (power) | ≤ 32 mW | 4.94 mW, of which the control 2.97 mW (not from simulated activity, see below) | power bench, tt, development run of 2026-12-22 at commit 10a7b48; no figure in CI, where the flow does not run (pending) |
 | Routed control, setup slack at slow and fast (flow_setup_slow, flow_setup_fast) | ≥ 0 ps | 18.1 ps slow, 373.2 ps fast | `make flow` and flow bench, development run of 2026-12-22 at commit 10a7b48; the flow runs outside CI (pending) |
 | Routed control, hold slack at slow and fast (flow_hold_slow, flow_hold_fast) | ≥ 0 ps | 58.7 ps slow, 15.9 ps fast | as above |
 | Routed control, derate and route violations (flow_derate, flow_route) | ≥ 5 %, 0 | 5 %, 0 | as above |
@@ -130,10 +130,13 @@ runs as `make flow` outside CI, and in CI the flow and power benches find no rep
 stand in `signoff/pending`. The figures in this section come from the development run named below the
 plot and from the flow bench on its reports.
 
-The control's 18.81 mW in the power bench is not from simulated activity: the VCD of the RTL matches
-only the 136 port pins of the routed netlist, so OpenSTA propagates its default activity through the
-other 87,811 pins. With every flop annotated from the same VCD, in a trial outside the bench, it read
-6.3 mW, of which the clock tree and the flops take 0.8 mW, against the plan's budget of 0.5 mW.
+The control's 2.97 mW in the power bench (development run of 2026-12-22 at commit 10a7b48) is not from
+simulated activity: the VCD of the RTL matches only the 136 port pins of the routed netlist, so
+OpenSTA propagates its default activity through the other 83,091 pins. On the routed netlist of commit
+29dac81, before the input flops, the bench gave the control 18.81 mW, and with every flop annotated
+from the same VCD, in a trial outside the bench, 6.3 mW, of which the clock tree and the flops took
+0.8 mW. Either figure misses the plan's budget of 0.5 mW. Of the control's 1,656 flops, 1,141 are in
+the cold start, which is idle once the loop is locked.
 
 ![Routing layers of the control (M2 blue, M3 green, M4 orange, M5 red, M6 purple), make flow at commit 10a7b48, 2026-12-22](doc/plots/control_layout.png)
 
@@ -277,10 +280,11 @@ control's power comes from OpenSTA on the routed netlist and its parasitics at t
 Verilator run of the control locked at N = 24 over one count check period.
 
 On the routed netlist and its parasitics (`signoff sim` of the power bench at tt on the flow run of
-commit 29dac81, 2026-12-22) the total was 20.78 mW against the specification's 32 mW: DCO 1.146 mW,
-output buffer 0.795 mW, detector 0.030 mW, divider and counter 0.0005 mW and control 18.81 mW. With
-doubled wire loads the total was 20.79 mW. The control's figure is an overestimate, because the RTL's
-VCD reaches only the routed netlist's ports (see The control's layout above). In CI the bench finds no
+commit 10a7b48, 2026-12-22) the total was 4.94 mW against the specification's 32 mW: DCO 1.146 mW,
+output buffer 0.795 mW, detector 0.030 mW, divider and counter 0.0005 mW and control 2.97 mW. The
+control's figure is not from simulated activity, because the RTL's VCD reaches only the routed
+netlist's ports (see The control's layout above). The doubled-wire configuration was not run on this
+netlist. In CI the bench finds no
 routed netlist, because the flow runs outside CI, so the power row is pending.
 
 ## CI

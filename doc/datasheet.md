@@ -243,11 +243,12 @@ through the read multiplexer, in the 800 ps that the register port's 40 % budget
 
 The figures are from the power bench in a development run of 2026-12-22 at commit ba79e43, with the
 control's synthesised netlist and pin loads only. The divider and counter run for 130 of every 4,226
-reference cycles. On the routed netlist with its wires (the flow run of commit 29dac81) the bench gave
-20.78 mW, of which the control took 18.81 mW, but there the RTL's activity reaches only the netlist's
-ports and OpenSTA's default activity drives every inner pin. With each flop annotated from the RTL's
-activity the control read 6.3 mW in a trial outside the bench. Either way the control exceeds the
-plan's 0.5 mW budget, because its 1,617 flops and their clock tree alone take 0.8 mW.
+reference cycles. On the routed netlist with its wires (the flow run of commit 10a7b48) the bench gave
+4.94 mW, of which the control took 2.97 mW, but there the RTL's activity reaches only the netlist's
+ports and OpenSTA's default activity drives every inner pin. On an earlier routed netlist (commit
+29dac81), with each flop annotated from the RTL's activity, the control read 6.3 mW in a trial outside
+the bench, of which its flops and their clock tree took 0.8 mW. Either way the control exceeds the
+plan's 0.5 mW budget.
 
 ## Supply network
 
