@@ -19,7 +19,7 @@ with lock, loss-of-lock and false-lock detection. An event-driven C++ model runs
 Verilated from the same RTL, against blocks fitted at each corner. Nothing analog is drawn, so a
 second sign-off configuration reruns every block bench with doubled wire loads in place of extraction.
 The control goes through the kit's stock OpenROAD flow (`make flow`) and meets setup and hold at the
-slow and fast corners, but the flow takes about 50 minutes on two cores, so it runs outside CI for now,
+slow and fast corners, but the flow takes about 42 minutes on two cores, so it runs outside CI for now,
 and the flow and power rows stand in `signoff/pending` with their figures and reasons.
 
 ```
@@ -81,8 +81,8 @@ With doubled wire loads every row of the block benches keeps its limit, with two
 in `signoff/pending` under `rinwin-wires`. One mismatch sample's dither step falls to 0.840 of τ/2
 against the own row's 0.85 (design review W3), and the model bench gives no figure at ss, where τ grows
 to 21.6 ps, so that a 6.0 GHz period spans only 7.7 codes (the pending row tdc_tau). The whole loop at tt
-with doubled loads (`make loop-wires`, outside CI) locked from cycle 16 with a static phase error of
-1.68 ps at commit 6a18592, before the control's input flops, and has not been run since.
+with doubled loads (`make loop-wires`, outside CI) locked from cycle 17 with a static phase error of
+1.88 ps at commit 38fd680 (2026-12-22), with the control's input flops.
 
 Block figures against the plan's first-cut budgets:
 
