@@ -221,9 +221,10 @@ long run_to_state(LoopModel& model, int wanted, long limit)
 
 // Judge one cold start from a start phase of phase / phases DCO periods
 void judge_cold_start(Verdict& verdict, const Parameters& p, int n, int phase, int phases, uint64_t seed, bool noise,
-                      const std::string& label)
+                      const std::string& label, double gain_scale = 1.0)
 {
     LoopModel model(p, seed);
+    model.knobs().gain_scale = gain_scale;
     if (noise) model.set_noise(true);
     model.set_start_phase(phase * 1e12 / (n * p.reference_hz) / phases);
     cold_start(model, n);
@@ -525,14 +526,9 @@ Verdict bang_bang_pull()
         int failed = 0;
         for (int n = 12; n <= 15; ++n) {
             for (int phase = 0; phase < 32; ++phase) {
-                std::string label = format("ff N = %d, K x %.1f, start phase %d/32", n, scale, phase);
-                LoopModel model(p, uint64_t(2000 + 64 * n + phase));
-                model.knobs().gain_scale = scale;
-                model.set_start_phase(phase * 1e12 / (n * p.reference_hz) / 32);
-                cold_start(model, n);
                 Verdict one;
-                judge_lock(one, model, n, 0, LOCK_LIMIT, label);
-                one.expect(!(status(model) & CAL_FAIL_BIT), label + ": CAL_FAIL set");
+                judge_cold_start(one, p, n, phase, 32, uint64_t(2000 + 64 * n + phase), false,
+                                 format("ff N = %d, K x %.1f, start phase %d/32", n, scale, phase), scale);
                 if (!one.passed) {
                     ++failed;
                     verdict.expect(false, one.reason);
