@@ -2,75 +2,75 @@
 .subckt aperture ref_clk trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 win ctl_clk vdd vss
 
 * control clock
-Nnc ctl_clk ref_clk vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drives the 5 fF control clock tree
-Npc ctl_clk ref_clk vdd vdd pmos_lvt l=20n nfin=4
+Nnc ctl_clk ref_clk vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: drives the 5 fF control clock tree
+Npc ctl_clk ref_clk vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
 
 * delay chain
-Nn1 a1 ref_clk vss vss nmos_lvt l=20n nfin=2 $ 2 fins: half a line stage's drive, so a dither unit loads a1 like a line node
-Np1 a1 ref_clk vdd vdd pmos_lvt l=40n nfin=1 $ 40 nm: a slow rise on the odd nodes holds win open past ctl_clk
-Nn2 a2 a1 vss vss nmos_lvt l=20n nfin=1
-Np2 a2 a1 vdd vdd pmos_lvt l=20n nfin=1
-Nn3 a3 a2 vss vss nmos_lvt l=20n nfin=1
-Np3 a3 a2 vdd vdd pmos_lvt l=40n nfin=1
-Nn4 a4 a3 vss vss nmos_lvt l=20n nfin=1
-Np4 a4 a3 vdd vdd pmos_lvt l=20n nfin=1
-Nn5 a5 a4 vss vss nmos_lvt l=20n nfin=1
-Np5 a5 a4 vdd vdd pmos_lvt l=40n nfin=1
-Nn6 a6 a5 vss vss nmos_lvt l=20n nfin=1
-Np6 a6 a5 vdd vdd pmos_lvt l=20n nfin=1
-Nn7 a7 a6 vss vss nmos_lvt l=20n nfin=1
-Np7 a7 a6 vdd vdd pmos_lvt l=40n nfin=1
-Nn8 a8 a7 vss vss nmos_lvt l=20n nfin=1
-Np8 a8 a7 vdd vdd pmos_lvt l=20n nfin=1
-Nn9 a9 a8 vss vss nmos_lvt l=20n nfin=1
-Np9 a9 a8 vdd vdd pmos_lvt l=40n nfin=1
-Nn10 a10 a9 vss vss nmos_lvt l=20n nfin=1
-Np10 a10 a9 vdd vdd pmos_lvt l=20n nfin=1
-Nn11 a11 a10 vss vss nmos_lvt l=20n nfin=1
-Np11 a11 a10 vdd vdd pmos_lvt l=40n nfin=1
-Nn12 a12 a11 vss vss nmos_lvt l=20n nfin=1
-Np12 a12 a11 vdd vdd pmos_lvt l=20n nfin=1
-Nn13 a13 a12 vss vss nmos_lvt l=20n nfin=1
-Np13 a13 a12 vdd vdd pmos_lvt l=40n nfin=1
-Nn14 a14 a13 vss vss nmos_lvt l=20n nfin=1
-Np14 a14 a13 vdd vdd pmos_lvt l=20n nfin=1
-Nn15 a15 a14 vss vss nmos_lvt l=20n nfin=1
-Np15 a15 a14 vdd vdd pmos_lvt l=40n nfin=1
-Nn16 a16 a15 vss vss nmos_lvt l=20n nfin=1
-Np16 a16 a15 vdd vdd pmos_lvt l=20n nfin=1
-Nn17 a17 a16 vss vss nmos_lvt l=20n nfin=1
-Np17 a17 a16 vdd vdd pmos_lvt l=40n nfin=1
-Nn18 win a17 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the line head and the retiming flop
-Np18 win a17 vdd vdd pmos_lvt l=20n nfin=2
+Nn1 a1 ref_clk vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: half a line stage's drive, so a dither unit loads a1 like a line node
+Np1 a1 ref_clk vdd vdd pmos_lvt l=40n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter} $ 40 nm: a slow rise on the odd nodes holds win open past ctl_clk
+Nn2 a2 a1 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Np2 a2 a1 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nn3 a3 a2 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Np3 a3 a2 vdd vdd pmos_lvt l=40n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nn4 a4 a3 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Np4 a4 a3 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nn5 a5 a4 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Np5 a5 a4 vdd vdd pmos_lvt l=40n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nn6 a6 a5 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Np6 a6 a5 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nn7 a7 a6 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Np7 a7 a6 vdd vdd pmos_lvt l=40n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nn8 a8 a7 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Np8 a8 a7 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nn9 a9 a8 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Np9 a9 a8 vdd vdd pmos_lvt l=40n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nn10 a10 a9 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Np10 a10 a9 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nn11 a11 a10 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Np11 a11 a10 vdd vdd pmos_lvt l=40n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nn12 a12 a11 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Np12 a12 a11 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nn13 a13 a12 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Np13 a13 a12 vdd vdd pmos_lvt l=40n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nn14 a14 a13 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Np14 a14 a13 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nn15 a15 a14 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Np15 a15 a14 vdd vdd pmos_lvt l=40n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nn16 a16 a15 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Np16 a16 a15 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nn17 a17 a16 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Np17 a17 a16 vdd vdd pmos_lvt l=40n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nn18 win a17 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: drives the line head and the retiming flop
+Np18 win a17 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 
 * trim loads on the rising nodes
 * A set bit ties the capacitor's channel to vdd, so it inverts through most of the rising edge.
-Nt2b3 a2 trim3 a2 vss nmos_lvt l=20n nfin=168 $ 21 fins a unit: about 8 ps at tt
-Nt4b2 a4 trim2 a4 vss nmos_lvt l=20n nfin=84
-Nt4b1 a4 trim1 a4 vss nmos_lvt l=20n nfin=42
-Nt4b0 a4 trim0 a4 vss nmos_lvt l=20n nfin=21
-Nt6b5 a6 trim5 a6 vss nmos_lvt l=20n nfin=168
-Nt8b5 a8 trim5 a8 vss nmos_lvt l=20n nfin=168
-Nt10b5 a10 trim5 a10 vss nmos_lvt l=20n nfin=168
-Nt12b5 a12 trim5 a12 vss nmos_lvt l=20n nfin=168
-Nt14b4 a14 trim4 a14 vss nmos_lvt l=20n nfin=168
-Nt16b4 a16 trim4 a16 vss nmos_lvt l=20n nfin=168
+Nt2b3 a2 trim3 a2 vss nmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter} $ 21 fins a unit: about 8 ps at tt
+Nt4b2 a4 trim2 a4 vss nmos_lvt l=20n nfin=84 asej={84*fin_area} adej={84*fin_area} psej={84*fin_perimeter} pdej={84*fin_perimeter}
+Nt4b1 a4 trim1 a4 vss nmos_lvt l=20n nfin=42 asej={42*fin_area} adej={42*fin_area} psej={42*fin_perimeter} pdej={42*fin_perimeter}
+Nt4b0 a4 trim0 a4 vss nmos_lvt l=20n nfin=21 asej={21*fin_area} adej={21*fin_area} psej={21*fin_perimeter} pdej={21*fin_perimeter}
+Nt6b5 a6 trim5 a6 vss nmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
+Nt8b5 a8 trim5 a8 vss nmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
+Nt10b5 a10 trim5 a10 vss nmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
+Nt12b5 a12 trim5 a12 vss nmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
+Nt14b4 a14 trim4 a14 vss nmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
+Nt16b4 a16 trim4 a16 vss nmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
 
 * dither loads
 * A conducting unit adds a transmission gate and a designed capacitor to node a1, which falls
 * on the sharp ref_clk edge. Each unit carries about a TDC line node's load, channel, {cfac}
 * and wire in the same shares, behind half the line's drive resistance. The step then follows
 * tau across the corners and the wire load, since each unit's own net carries a whole {cwire}.
-Nd0i dither0_n dither0 vss vss nmos_lvt l=20n nfin=1
-Nd0ip dither0_n dither0 vdd vdd pmos_lvt l=20n nfin=1
-Nd0n a1 dither0 d0c vss nmos_lvt l=20n nfin=2 $ 2 fins: passes the larger unit capacitor within the edge
-Nd0p a1 dither0_n d0c vdd pmos_lvt l=20n nfin=2
-Nd1i dither1_n dither1 vss vss nmos_lvt l=20n nfin=1
-Nd1ip dither1_n dither1 vdd vdd pmos_lvt l=20n nfin=1
-Nd1n a1 dither1 d1c vss nmos_lvt l=20n nfin=2 $ bit 1 is two copies of bit 0, so the steps match
-Nd1p a1 dither1_n d1c vdd pmos_lvt l=20n nfin=2
-Nd2n a1 dither1 d2c vss nmos_lvt l=20n nfin=2
-Nd2p a1 dither1_n d2c vdd pmos_lvt l=20n nfin=2
+Nd0i dither0_n dither0 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nd0ip dither0_n dither0 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nd0n a1 dither0 d0c vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: passes the larger unit capacitor within the edge
+Nd0p a1 dither0_n d0c vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd1i dither1_n dither1 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nd1ip dither1_n dither1 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nd1n a1 dither1 d1c vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ bit 1 is two copies of bit 0, so the steps match
+Nd1p a1 dither1_n d1c vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd2n a1 dither1 d2c vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd2p a1 dither1_n d2c vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cd0 d0c vss {0.53f*cfac} $ 0.53 fF: with the gate and wire, half a TDC code a step
 Cd1 d1c vss {0.53f*cfac}
 Cd2 d2c vss {0.53f*cfac}

@@ -3,138 +3,138 @@
 
 * line head
 * Five inverters hold the line back by part of the stop delay, which trims the stop offset.
-Nnh1 h1 win vss vss nmos_lvt l=20n nfin=1 $ 1 fin: n0 sees the same edge as every later node
-Nph1 h1 win vdd vdd pmos_lvt l=20n nfin=1
-Nnh2 h2 h1 vss vss nmos_lvt l=20n nfin=1
-Nph2 h2 h1 vdd vdd pmos_lvt l=20n nfin=1
-Nnh3 h3 h2 vss vss nmos_lvt l=20n nfin=1
-Nph3 h3 h2 vdd vdd pmos_lvt l=20n nfin=1
-Nnh4 h4 h3 vss vss nmos_lvt l=20n nfin=1
-Nph4 h4 h3 vdd vdd pmos_lvt l=20n nfin=1
-Nnh5 n0 h4 vss vss nmos_lvt l=20n nfin=1
-Nph5 n0 h4 vdd vdd pmos_lvt l=20n nfin=1
+Nnh1 h1 win vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter} $ 1 fin: n0 sees the same edge as every later node
+Nph1 h1 win vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnh2 h2 h1 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nph2 h2 h1 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnh3 h3 h2 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nph3 h3 h2 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnh4 h4 h3 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nph4 h4 h3 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnh5 n0 h4 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nph5 n0 h4 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
 
 * delay line
 * n0 falls when win rises, so even nodes fall and odd nodes rise on the window edge.
-Nnl0 n1 n0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: the line capacitors set tau
-Npl0 n1 n0 vdd vdd pmos_lvt l=20n nfin=1
-Nnl1 n2 n1 vss vss nmos_lvt l=20n nfin=1
-Npl1 n2 n1 vdd vdd pmos_lvt l=20n nfin=1
-Nnl2 n3 n2 vss vss nmos_lvt l=20n nfin=1
-Npl2 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
-Nnl3 n4 n3 vss vss nmos_lvt l=20n nfin=1
-Npl3 n4 n3 vdd vdd pmos_lvt l=20n nfin=1
-Nnl4 n5 n4 vss vss nmos_lvt l=20n nfin=1
-Npl4 n5 n4 vdd vdd pmos_lvt l=20n nfin=1
-Nnl5 n6 n5 vss vss nmos_lvt l=20n nfin=1
-Npl5 n6 n5 vdd vdd pmos_lvt l=20n nfin=1
-Nnl6 n7 n6 vss vss nmos_lvt l=20n nfin=1
-Npl6 n7 n6 vdd vdd pmos_lvt l=20n nfin=1
-Nnl7 n8 n7 vss vss nmos_lvt l=20n nfin=1
-Npl7 n8 n7 vdd vdd pmos_lvt l=20n nfin=1
-Nnl8 n9 n8 vss vss nmos_lvt l=20n nfin=1
-Npl8 n9 n8 vdd vdd pmos_lvt l=20n nfin=1
-Nnl9 n10 n9 vss vss nmos_lvt l=20n nfin=1
-Npl9 n10 n9 vdd vdd pmos_lvt l=20n nfin=1
-Nnl10 n11 n10 vss vss nmos_lvt l=20n nfin=1
-Npl10 n11 n10 vdd vdd pmos_lvt l=20n nfin=1
-Nnl11 n12 n11 vss vss nmos_lvt l=20n nfin=1
-Npl11 n12 n11 vdd vdd pmos_lvt l=20n nfin=1
-Nnl12 n13 n12 vss vss nmos_lvt l=20n nfin=1
-Npl12 n13 n12 vdd vdd pmos_lvt l=20n nfin=1
-Nnl13 n14 n13 vss vss nmos_lvt l=20n nfin=1
-Npl13 n14 n13 vdd vdd pmos_lvt l=20n nfin=1
-Nnl14 n15 n14 vss vss nmos_lvt l=20n nfin=1
-Npl14 n15 n14 vdd vdd pmos_lvt l=20n nfin=1
-Nnl15 n16 n15 vss vss nmos_lvt l=20n nfin=1
-Npl15 n16 n15 vdd vdd pmos_lvt l=20n nfin=1
-Nnl16 n17 n16 vss vss nmos_lvt l=20n nfin=1
-Npl16 n17 n16 vdd vdd pmos_lvt l=20n nfin=1
-Nnl17 n18 n17 vss vss nmos_lvt l=20n nfin=1
-Npl17 n18 n17 vdd vdd pmos_lvt l=20n nfin=1
-Nnl18 n19 n18 vss vss nmos_lvt l=20n nfin=1
-Npl18 n19 n18 vdd vdd pmos_lvt l=20n nfin=1
-Nnl19 n20 n19 vss vss nmos_lvt l=20n nfin=1
-Npl19 n20 n19 vdd vdd pmos_lvt l=20n nfin=1
-Nnl20 n21 n20 vss vss nmos_lvt l=20n nfin=1
-Npl20 n21 n20 vdd vdd pmos_lvt l=20n nfin=1
-Nnl21 n22 n21 vss vss nmos_lvt l=20n nfin=1
-Npl21 n22 n21 vdd vdd pmos_lvt l=20n nfin=1
-Nnl22 n23 n22 vss vss nmos_lvt l=20n nfin=1
-Npl22 n23 n22 vdd vdd pmos_lvt l=20n nfin=1
-Nnl23 n24 n23 vss vss nmos_lvt l=20n nfin=1
-Npl23 n24 n23 vdd vdd pmos_lvt l=20n nfin=1
-Nnl24 n25 n24 vss vss nmos_lvt l=20n nfin=1
-Npl24 n25 n24 vdd vdd pmos_lvt l=20n nfin=1
-Nnl25 n26 n25 vss vss nmos_lvt l=20n nfin=1
-Npl25 n26 n25 vdd vdd pmos_lvt l=20n nfin=1
-Nnl26 n27 n26 vss vss nmos_lvt l=20n nfin=1
-Npl26 n27 n26 vdd vdd pmos_lvt l=20n nfin=1
-Nnl27 n28 n27 vss vss nmos_lvt l=20n nfin=1
-Npl27 n28 n27 vdd vdd pmos_lvt l=20n nfin=1
-Nnl28 n29 n28 vss vss nmos_lvt l=20n nfin=1
-Npl28 n29 n28 vdd vdd pmos_lvt l=20n nfin=1
-Nnl29 n30 n29 vss vss nmos_lvt l=20n nfin=1
-Npl29 n30 n29 vdd vdd pmos_lvt l=20n nfin=1
-Nnl30 n31 n30 vss vss nmos_lvt l=20n nfin=1
-Npl30 n31 n30 vdd vdd pmos_lvt l=20n nfin=1
-Nnl31 n32 n31 vss vss nmos_lvt l=20n nfin=1
-Npl31 n32 n31 vdd vdd pmos_lvt l=20n nfin=1
-Nnl32 n33 n32 vss vss nmos_lvt l=20n nfin=1
-Npl32 n33 n32 vdd vdd pmos_lvt l=20n nfin=1
-Nnl33 n34 n33 vss vss nmos_lvt l=20n nfin=1
-Npl33 n34 n33 vdd vdd pmos_lvt l=20n nfin=1
-Nnl34 n35 n34 vss vss nmos_lvt l=20n nfin=1
-Npl34 n35 n34 vdd vdd pmos_lvt l=20n nfin=1
-Nnl35 n36 n35 vss vss nmos_lvt l=20n nfin=1
-Npl35 n36 n35 vdd vdd pmos_lvt l=20n nfin=1
-Nnl36 n37 n36 vss vss nmos_lvt l=20n nfin=1
-Npl36 n37 n36 vdd vdd pmos_lvt l=20n nfin=1
-Nnl37 n38 n37 vss vss nmos_lvt l=20n nfin=1
-Npl37 n38 n37 vdd vdd pmos_lvt l=20n nfin=1
-Nnl38 n39 n38 vss vss nmos_lvt l=20n nfin=1
-Npl38 n39 n38 vdd vdd pmos_lvt l=20n nfin=1
-Nnl39 n40 n39 vss vss nmos_lvt l=20n nfin=1
-Npl39 n40 n39 vdd vdd pmos_lvt l=20n nfin=1
-Nnl40 n41 n40 vss vss nmos_lvt l=20n nfin=1
-Npl40 n41 n40 vdd vdd pmos_lvt l=20n nfin=1
-Nnl41 n42 n41 vss vss nmos_lvt l=20n nfin=1
-Npl41 n42 n41 vdd vdd pmos_lvt l=20n nfin=1
-Nnl42 n43 n42 vss vss nmos_lvt l=20n nfin=1
-Npl42 n43 n42 vdd vdd pmos_lvt l=20n nfin=1
-Nnl43 n44 n43 vss vss nmos_lvt l=20n nfin=1
-Npl43 n44 n43 vdd vdd pmos_lvt l=20n nfin=1
-Nnl44 n45 n44 vss vss nmos_lvt l=20n nfin=1
-Npl44 n45 n44 vdd vdd pmos_lvt l=20n nfin=1
-Nnl45 n46 n45 vss vss nmos_lvt l=20n nfin=1
-Npl45 n46 n45 vdd vdd pmos_lvt l=20n nfin=1
-Nnl46 n47 n46 vss vss nmos_lvt l=20n nfin=1
-Npl46 n47 n46 vdd vdd pmos_lvt l=20n nfin=1
-Nnl47 n48 n47 vss vss nmos_lvt l=20n nfin=1
-Npl47 n48 n47 vdd vdd pmos_lvt l=20n nfin=1
-Nnl48 n49 n48 vss vss nmos_lvt l=20n nfin=1
-Npl48 n49 n48 vdd vdd pmos_lvt l=20n nfin=1
-Nnl49 n50 n49 vss vss nmos_lvt l=20n nfin=1
-Npl49 n50 n49 vdd vdd pmos_lvt l=20n nfin=1
-Nnl50 n51 n50 vss vss nmos_lvt l=20n nfin=1
-Npl50 n51 n50 vdd vdd pmos_lvt l=20n nfin=1
-Nnl51 n52 n51 vss vss nmos_lvt l=20n nfin=1
-Npl51 n52 n51 vdd vdd pmos_lvt l=20n nfin=1
+Nnl0 n1 n0 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter} $ 1 fin: the line capacitors set tau
+Npl0 n1 n0 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl1 n2 n1 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl1 n2 n1 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl2 n3 n2 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl2 n3 n2 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl3 n4 n3 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl3 n4 n3 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl4 n5 n4 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl4 n5 n4 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl5 n6 n5 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl5 n6 n5 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl6 n7 n6 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl6 n7 n6 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl7 n8 n7 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl7 n8 n7 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl8 n9 n8 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl8 n9 n8 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl9 n10 n9 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl9 n10 n9 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl10 n11 n10 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl10 n11 n10 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl11 n12 n11 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl11 n12 n11 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl12 n13 n12 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl12 n13 n12 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl13 n14 n13 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl13 n14 n13 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl14 n15 n14 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl14 n15 n14 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl15 n16 n15 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl15 n16 n15 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl16 n17 n16 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl16 n17 n16 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl17 n18 n17 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl17 n18 n17 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl18 n19 n18 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl18 n19 n18 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl19 n20 n19 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl19 n20 n19 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl20 n21 n20 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl20 n21 n20 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl21 n22 n21 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl21 n22 n21 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl22 n23 n22 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl22 n23 n22 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl23 n24 n23 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl23 n24 n23 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl24 n25 n24 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl24 n25 n24 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl25 n26 n25 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl25 n26 n25 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl26 n27 n26 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl26 n27 n26 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl27 n28 n27 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl27 n28 n27 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl28 n29 n28 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl28 n29 n28 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl29 n30 n29 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl29 n30 n29 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl30 n31 n30 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl30 n31 n30 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl31 n32 n31 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl31 n32 n31 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl32 n33 n32 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl32 n33 n32 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl33 n34 n33 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl33 n34 n33 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl34 n35 n34 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl34 n35 n34 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl35 n36 n35 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl35 n36 n35 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl36 n37 n36 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl36 n37 n36 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl37 n38 n37 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl37 n38 n37 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl38 n39 n38 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl38 n39 n38 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl39 n40 n39 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl39 n40 n39 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl40 n41 n40 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl40 n41 n40 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl41 n42 n41 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl41 n42 n41 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl42 n43 n42 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl42 n43 n42 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl43 n44 n43 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl43 n44 n43 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl44 n45 n44 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl44 n45 n44 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl45 n46 n45 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl45 n46 n45 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl46 n47 n46 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl46 n47 n46 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl47 n48 n47 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl47 n48 n47 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl48 n49 n48 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl48 n49 n48 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl49 n50 n49 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl49 n50 n49 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl50 n51 n50 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl50 n51 n50 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnl51 n52 n51 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npl51 n52 n51 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
 
 * end load
-Nnl52 n53 n52 vss vss nmos_lvt l=20n nfin=1 $ gives n52 the edge of an inner node
-Npl52 n53 n52 vdd vdd pmos_lvt l=20n nfin=1
+Nnl52 n53 n52 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter} $ gives n52 the edge of an inner node
+Npl52 n53 n52 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
 
 * stop, the window retimed to the DCO
 * The flop compares win with its own inverse, so a closed window
 * is a full-swing decision that clears stop within a 6 GHz clock-high phase at ss.
-Nnwb winb win vss vss nmos_lvt l=20n nfin=1 $ 1 fin: drives one flop input
-Npwb winb win vdd vdd pmos_lvt l=20n nfin=1
+Nnwb winb win vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter} $ 1 fin: drives one flop input
+Npwb winb win vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
 Xretime dco_tdc win winb stop_q stop_qn vdd vss sense_amp_flop
-Nnb1 stop_b stop_q vss vss nmos_lvt l=20n nfin=4 $ 4 fins: fanout of four into the stop driver
-Npb1 stop_b stop_q vdd vdd pmos_lvt l=20n nfin=4
-Nnb2 stop stop_b vss vss nmos_lvt l=20n nfin=16 $ 16 fins: 52 latch clocks
-Npb2 stop stop_b vdd vdd pmos_lvt l=20n nfin=16
+Nnb1 stop_b stop_q vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: fanout of four into the stop driver
+Npb1 stop_b stop_q vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Nnb2 stop stop_b vss vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ 16 fins: 52 latch clocks
+Npb2 stop stop_b vdd vdd pmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}
 
 * line samplers
 * Inputs swap on alternate stages, so q is a plain thermometer code.
@@ -194,12 +194,12 @@ Xs51 stop n51 n52 q51 vdd vss sense_latch
 * sign reset
 * rst holds both sign latches clear once win has closed and until arm_n falls,
 * a few stages ahead of ref_clk, so the decision holds past ctl_clk.
-Nnr1 rstb arm_n r2 vss nmos_lvt l=20n nfin=2
-Nnr2 r2 winb vss vss nmos_lvt l=20n nfin=2
-Npr1 rstb arm_n vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: a fast release drives both set stacks
-Npr2 rstb winb vdd vdd pmos_lvt l=20n nfin=2
-Nnr3 rst rstb vss vss nmos_lvt l=20n nfin=1
-Npr3 rst rstb vdd vdd pmos_lvt l=20n nfin=1
+Nnr1 rstb arm_n r2 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nnr2 r2 winb vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej=0 psej={2*fin_perimeter} pdej=0
+Npr1 rstb arm_n vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: a fast release drives both set stacks
+Npr2 rstb winb vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nnr3 rst rstb vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npr3 rst rstb vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
 
 * sign requests, set by the first rising edge of each clock after arming
 * A DCO edge before arm_n falls leaves the DCO latch to the next edge, which reads as late.
@@ -208,28 +208,28 @@ Xreq_dco dco_tdc rst rstb req_dco vdd vss set_latch
 
 * mutual exclusion of the requests
 * The requests hold until rst, so the grant holds with them.
-Nnm1 g_ref_n req_ref na1 vss nmos_lvt l=20n nfin=2
-Nnm2 na1 g_dco_n vss vss nmos_lvt l=20n nfin=2
-Npm1 g_ref_n req_ref vdd vdd pmos_lvt l=20n nfin=1
-Npm2 g_ref_n g_dco_n vdd vdd pmos_lvt l=20n nfin=1
-Nnm3 g_dco_n req_dco nb1 vss nmos_lvt l=20n nfin=2
-Nnm4 nb1 g_ref_n vss vss nmos_lvt l=20n nfin=2
-Npm3 g_dco_n req_dco vdd vdd pmos_lvt l=20n nfin=1
-Npm4 g_dco_n g_ref_n vdd vdd pmos_lvt l=20n nfin=1
+Nnm1 g_ref_n req_ref na1 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nnm2 na1 g_dco_n vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej=0 psej={2*fin_perimeter} pdej=0
+Npm1 g_ref_n req_ref vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npm2 g_ref_n g_dco_n vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnm3 g_dco_n req_dco nb1 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nnm4 nb1 g_ref_n vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej=0 psej={2*fin_perimeter} pdej=0
+Npm3 g_dco_n req_dco vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npm4 g_dco_n g_ref_n vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
 
 * metastability filter, a grant passes only once the pair has split
-Npf1 g_ref g_ref_n g_dco_n vdd pmos_lvt l=20n nfin=1
-Nnf1 g_ref g_ref_n vss vss nmos_lvt l=20n nfin=1
-Npf2 g_dco g_dco_n g_ref_n vdd pmos_lvt l=20n nfin=1
-Nnf2 g_dco g_dco_n vss vss nmos_lvt l=20n nfin=1
+Npf1 g_ref g_ref_n g_dco_n vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnf1 g_ref g_ref_n vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npf2 g_dco g_dco_n g_ref_n vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nnf2 g_dco g_dco_n vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
 
 * sign output, high when the DCO edge came first
-Nno1 sign_n g_dco vss vss nmos_lvt l=20n nfin=1
-Npo1 sign_n g_dco vdd vdd pmos_lvt l=20n nfin=1
-Nno2 sign sign_n vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the control's input
-Npo2 sign sign_n vdd vdd pmos_lvt l=20n nfin=2
-Nno3 ref_n g_ref vss vss nmos_lvt l=20n nfin=1 $ matches the sign inverter's load on the other grant
-Npo3 ref_n g_ref vdd vdd pmos_lvt l=20n nfin=1
+Nno1 sign_n g_dco vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Npo1 sign_n g_dco vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nno2 sign sign_n vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: drives the control's input
+Npo2 sign sign_n vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nno3 ref_n g_ref vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter} $ matches the sign inverter's load on the other grant
+Npo3 ref_n g_ref vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
 
 Cw_h1 h1 vss {cwire}
 Cw_h2 h2 vss {cwire}
