@@ -142,9 +142,12 @@ plan_points() {
 
 # Lay out one group as back-to-back segments
 #   write_segments PLAN GROUP SEGS  (SEGS rows: start stop band fine index)
+#   The first segment starts at 1.5 ns. The ring starts from zero with its closed band plates
+#   at 0 V, and runs fast for about the first nanosecond while they charge through their
+#   switches; a group that started at 0.3 ns on band 61 read 10 % fast at ss and -40 C.
 write_segments() {
     awk -v group="$2" -v periods="$PERIODS" '
-        BEGIN { t = 0.3e-9 }
+        BEGIN { t = 1.5e-9 }
         $1 == group {
             length_s = 60e-12 + (periods + 0.2) * $5 * 1.08
             printf "%.6e %.6e %d %d %d\n", t, t + length_s, $3, $4, $2

@@ -8,7 +8,7 @@ Np1a n1 n3 vdd vdd pmos_lvt l=20n nfin=70 asej={70*fin_area} adej={70*fin_area} 
 Np1b n1 en vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ only holds n1 high while stopped
 
 * Ring inverters
-Nn2 n2 n1 vss vss nmos_lvt l=20n nfin=70 asej={70*fin_area} adej={70*fin_area} psej={70*fin_perimeter} pdej={70*fin_perimeter} $ 6.9 GHz on band 0 at ss with about 90 fF a node
+Nn2 n2 n1 vss vss nmos_lvt l=20n nfin=70 asej={70*fin_area} adej={70*fin_area} psej={70*fin_perimeter} pdej={70*fin_perimeter} $ 8.45 GHz on band 0 at fine 768 at ss 105 C, with no fixed capacitor
 Np2 n2 n1 vdd vdd pmos_lvt l=20n nfin=70 asej={70*fin_area} adej={70*fin_area} psej={70*fin_perimeter} pdej={70*fin_perimeter}
 Nn3 n3 n2 vss vss nmos_lvt l=20n nfin=70 asej={70*fin_area} adej={70*fin_area} psej={70*fin_perimeter} pdej={70*fin_perimeter}
 Np3 n3 n2 vdd vdd pmos_lvt l=20n nfin=70 asej={70*fin_area} adej={70*fin_area} psej={70*fin_perimeter} pdej={70*fin_perimeter}
@@ -27,24 +27,24 @@ Nbd1 band_drive1 band_inv1 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej=
 Npbd1 band_drive1 band_inv1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Nbi2 band_inv2 band2 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
 Npbi2 band_inv2 band2 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
-Nbd2 band_drive2 band_inv2 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
-Npbd2 band_drive2 band_inv2 vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
+Nbd2 band_drive2 band_inv2 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Npbd2 band_drive2 band_inv2 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
 Nbi3 band_inv3 band3 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Npbi3 band_inv3 band3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nbd3 band_drive3 band_inv3 vss vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}
-Npbd3 band_drive3 band_inv3 vdd vdd pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}
-Nbi4 band_inv4 band4 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
-Npbi4 band_inv4 band4 vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
-Nbd4 band_drive4 band_inv4 vss vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}
-Npbd4 band_drive4 band_inv4 vdd vdd pmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}
-Nbi5 band_inv5 band5 vss vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}
-Npbi5 band_inv5 band5 vdd vdd pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}
-Nbd5 band_drive5 band_inv5 vss vss nmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter}
-Npbd5 band_drive5 band_inv5 vdd vdd pmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter}
-Nbi6 band_inv6 band6 vss vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ a quarter of the second stage
-Npbi6 band_inv6 band6 vdd vdd pmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}
-Nbd6 band_drive6 band_inv6 vss vss nmos_lvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter} $ a fin per 12 fins of switch gate
-Npbd6 band_drive6 band_inv6 vdd vdd pmos_lvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter}
+Nbd3 band_drive3 band_inv3 vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Npbd3 band_drive3 band_inv3 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Nbi4 band_inv4 band4 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Npbi4 band_inv4 band4 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Nbd4 band_drive4 band_inv4 vss vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}
+Npbd4 band_drive4 band_inv4 vdd vdd pmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}
+Nbi5 band_inv5 band5 vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Npbi5 band_inv5 band5 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Nbd5 band_drive5 band_inv5 vss vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter}
+Npbd5 band_drive5 band_inv5 vdd vdd pmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter}
+Nbi6 band_inv6 band6 vss vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ a quarter of the second stage
+Npbi6 band_inv6 band6 vdd vdd pmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}
+Nbd6 band_drive6 band_inv6 vss vss nmos_lvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter} $ a fin per 12 fins of switch gate
+Npbd6 band_drive6 band_inv6 vdd vdd pmos_lvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter}
 
 * Fine code drivers
 * Every output stage has one nmos fin per 6 fins of varactor, so each net
@@ -95,32 +95,33 @@ Nfd9 fine_drive9 fine_inv9 vss vss nmos_lvt l=20n nfin=256 asej={256*fin_area} a
 Npfd9 fine_drive9 fine_inv9 vdd vdd pmos_lvt l=20n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} $ half the nmos
 
 * Node n1 loads
-Cfix1 n1 vss {5f*cfac} $ the band switches' diffusion now pads the node, see doc/failures/dco-band-junctions.md
-* Band bit k is 4.4 fF behind 3 fins, times 2^k, for 127 steps of at most about 3%. An open
-* switch loads the node with its junction, so the switch has the fewest fins that keep
-* the fine range above the band step
+* No fixed capacitor: the junctions of the band switches, inverters and enable NAND pad the
+* node instead, see doc/failures/dco-band-junctions.md
+* Band bit k is 4.0 fF behind 4 fins, times 2^k. An open switch loads the node with its
+* junction, so the switch is small; with fewer fins its resistance damps the ring and it
+* stops at mid-rail on some codes (3 fins per 4.4 fF stopped at ss on band 25, fine 1023)
 * An open bit's plate is held at vss, so it has its level from the start
-Nb1_0 n1 band_drive0 sb1_0 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
-Cb1_0 sb1_0 vss {4.4f*cfac}
+Nb1_0 n1 band_drive0 sb1_0 vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Cb1_0 sb1_0 vss {4f*cfac}
 Nbg1_0 sb1_0 band_inv0 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej=0 psej={fin_perimeter} pdej=0
-Nb1_1 n1 band_drive1 sb1_1 vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}
-Cb1_1 sb1_1 vss {8.8f*cfac}
+Nb1_1 n1 band_drive1 sb1_1 vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Cb1_1 sb1_1 vss {8f*cfac}
 Nbg1_1 sb1_1 band_inv1 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej=0 psej={fin_perimeter} pdej=0
-Nb1_2 n1 band_drive2 sb1_2 vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}
-Cb1_2 sb1_2 vss {17.6f*cfac}
+Nb1_2 n1 band_drive2 sb1_2 vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}
+Cb1_2 sb1_2 vss {16f*cfac}
 Nbg1_2 sb1_2 band_inv2 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej=0 psej={fin_perimeter} pdej=0
-Nb1_3 n1 band_drive3 sb1_3 vss nmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter}
-Cb1_3 sb1_3 vss {35.2f*cfac}
+Nb1_3 n1 band_drive3 sb1_3 vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter}
+Cb1_3 sb1_3 vss {32f*cfac}
 Nbg1_3 sb1_3 band_inv3 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej=0 psej={2*fin_perimeter} pdej=0
-Nb1_4 n1 band_drive4 sb1_4 vss nmos_lvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter}
-Cb1_4 sb1_4 vss {70.4f*cfac}
+Nb1_4 n1 band_drive4 sb1_4 vss nmos_lvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter}
+Cb1_4 sb1_4 vss {64f*cfac}
 Nbg1_4 sb1_4 band_inv4 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej=0 psej={3*fin_perimeter} pdej=0
-Nb1_5 n1 band_drive5 sb1_5 vss nmos_lvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}
-Cb1_5 sb1_5 vss {140.8f*cfac}
+Nb1_5 n1 band_drive5 sb1_5 vss nmos_lvt l=20n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter}
+Cb1_5 sb1_5 vss {128f*cfac}
 Nbg1_5 sb1_5 band_inv5 vss vss nmos_lvt l=20n nfin=5 asej={5*fin_area} adej=0 psej={5*fin_perimeter} pdej=0
-Nb1_6 n1 band_drive6 sb1_6 vss nmos_lvt l=20n nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perimeter} pdej={192*fin_perimeter}
-Cb1_6 sb1_6 vss {281.6f*cfac}
-Nbg1_6 sb1_6 band_inv6 vss vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej=0 psej={10*fin_perimeter} pdej=0 $ 0.26 ns time constant on the 338 fF plate at ss
+Nb1_6 n1 band_drive6 sb1_6 vss nmos_lvt l=20n nfin=256 asej={256*fin_area} adej={256*fin_area} psej={256*fin_perimeter} pdej={256*fin_perimeter}
+Cb1_6 sb1_6 vss {256f*cfac}
+Nbg1_6 sb1_6 band_inv6 vss vss nmos_lvt l=20n nfin=9 asej={9*fin_area} adej=0 psej={9*fin_perimeter} pdej=0 $ 0.26 ns time constant on the 307 fF plate at ss
 * Fine bit k is a varactor of 2^k fins, a set bit lifts its source and drain to vdd and removes the channel charge
 Nf1_0 fine_drive0 n1 fine_drive0 vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
 Nf1_1 fine_drive1 n1 fine_drive1 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
@@ -134,32 +135,31 @@ Nf1_8 fine_drive8 n1 fine_drive8 vss nmos_lvt l=20n nfin=256 asej={256*fin_area}
 Nf1_9 fine_drive9 n1 fine_drive9 vss nmos_lvt l=20n nfin=512 asej={512*fin_area} adej={512*fin_area} psej={512*fin_perimeter} pdej={512*fin_perimeter}
 
 * Node n2 loads
-Cfix2 n2 vss {5f*cfac}
-* Band bit k is 4.4 fF behind 3 fins, times 2^k, for 127 steps of at most about 3%. An open
-* switch loads the node with its junction, so the switch has the fewest fins that keep
-* the fine range above the band step
+* Band bit k is 4.0 fF behind 4 fins, times 2^k. An open switch loads the node with its
+* junction, so the switch is small; with fewer fins its resistance damps the ring and it
+* stops at mid-rail on some codes (3 fins per 4.4 fF stopped at ss on band 25, fine 1023)
 * An open bit's plate is held at vss, so it has its level from the start
-Nb2_0 n2 band_drive0 sb2_0 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
-Cb2_0 sb2_0 vss {4.4f*cfac}
+Nb2_0 n2 band_drive0 sb2_0 vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Cb2_0 sb2_0 vss {4f*cfac}
 Nbg2_0 sb2_0 band_inv0 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej=0 psej={fin_perimeter} pdej=0
-Nb2_1 n2 band_drive1 sb2_1 vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}
-Cb2_1 sb2_1 vss {8.8f*cfac}
+Nb2_1 n2 band_drive1 sb2_1 vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Cb2_1 sb2_1 vss {8f*cfac}
 Nbg2_1 sb2_1 band_inv1 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej=0 psej={fin_perimeter} pdej=0
-Nb2_2 n2 band_drive2 sb2_2 vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}
-Cb2_2 sb2_2 vss {17.6f*cfac}
+Nb2_2 n2 band_drive2 sb2_2 vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}
+Cb2_2 sb2_2 vss {16f*cfac}
 Nbg2_2 sb2_2 band_inv2 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej=0 psej={fin_perimeter} pdej=0
-Nb2_3 n2 band_drive3 sb2_3 vss nmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter}
-Cb2_3 sb2_3 vss {35.2f*cfac}
+Nb2_3 n2 band_drive3 sb2_3 vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter}
+Cb2_3 sb2_3 vss {32f*cfac}
 Nbg2_3 sb2_3 band_inv3 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej=0 psej={2*fin_perimeter} pdej=0
-Nb2_4 n2 band_drive4 sb2_4 vss nmos_lvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter}
-Cb2_4 sb2_4 vss {70.4f*cfac}
+Nb2_4 n2 band_drive4 sb2_4 vss nmos_lvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter}
+Cb2_4 sb2_4 vss {64f*cfac}
 Nbg2_4 sb2_4 band_inv4 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej=0 psej={3*fin_perimeter} pdej=0
-Nb2_5 n2 band_drive5 sb2_5 vss nmos_lvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}
-Cb2_5 sb2_5 vss {140.8f*cfac}
+Nb2_5 n2 band_drive5 sb2_5 vss nmos_lvt l=20n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter}
+Cb2_5 sb2_5 vss {128f*cfac}
 Nbg2_5 sb2_5 band_inv5 vss vss nmos_lvt l=20n nfin=5 asej={5*fin_area} adej=0 psej={5*fin_perimeter} pdej=0
-Nb2_6 n2 band_drive6 sb2_6 vss nmos_lvt l=20n nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perimeter} pdej={192*fin_perimeter}
-Cb2_6 sb2_6 vss {281.6f*cfac}
-Nbg2_6 sb2_6 band_inv6 vss vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej=0 psej={10*fin_perimeter} pdej=0 $ 0.26 ns time constant on the 338 fF plate at ss
+Nb2_6 n2 band_drive6 sb2_6 vss nmos_lvt l=20n nfin=256 asej={256*fin_area} adej={256*fin_area} psej={256*fin_perimeter} pdej={256*fin_perimeter}
+Cb2_6 sb2_6 vss {256f*cfac}
+Nbg2_6 sb2_6 band_inv6 vss vss nmos_lvt l=20n nfin=9 asej={9*fin_area} adej=0 psej={9*fin_perimeter} pdej=0 $ 0.26 ns time constant on the 307 fF plate at ss
 * Fine bit k is a varactor of 2^k fins, a set bit lifts its source and drain to vdd and removes the channel charge
 Nf2_0 fine_drive0 n2 fine_drive0 vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
 Nf2_1 fine_drive1 n2 fine_drive1 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
@@ -173,32 +173,31 @@ Nf2_8 fine_drive8 n2 fine_drive8 vss nmos_lvt l=20n nfin=256 asej={256*fin_area}
 Nf2_9 fine_drive9 n2 fine_drive9 vss nmos_lvt l=20n nfin=512 asej={512*fin_area} adej={512*fin_area} psej={512*fin_perimeter} pdej={512*fin_perimeter}
 
 * Node n3 loads
-Cfix3 n3 vss {5f*cfac}
-* Band bit k is 4.4 fF behind 3 fins, times 2^k, for 127 steps of at most about 3%. An open
-* switch loads the node with its junction, so the switch has the fewest fins that keep
-* the fine range above the band step
+* Band bit k is 4.0 fF behind 4 fins, times 2^k. An open switch loads the node with its
+* junction, so the switch is small; with fewer fins its resistance damps the ring and it
+* stops at mid-rail on some codes (3 fins per 4.4 fF stopped at ss on band 25, fine 1023)
 * An open bit's plate is held at vss, so it has its level from the start
-Nb3_0 n3 band_drive0 sb3_0 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
-Cb3_0 sb3_0 vss {4.4f*cfac}
+Nb3_0 n3 band_drive0 sb3_0 vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Cb3_0 sb3_0 vss {4f*cfac}
 Nbg3_0 sb3_0 band_inv0 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej=0 psej={fin_perimeter} pdej=0
-Nb3_1 n3 band_drive1 sb3_1 vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}
-Cb3_1 sb3_1 vss {8.8f*cfac}
+Nb3_1 n3 band_drive1 sb3_1 vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Cb3_1 sb3_1 vss {8f*cfac}
 Nbg3_1 sb3_1 band_inv1 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej=0 psej={fin_perimeter} pdej=0
-Nb3_2 n3 band_drive2 sb3_2 vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}
-Cb3_2 sb3_2 vss {17.6f*cfac}
+Nb3_2 n3 band_drive2 sb3_2 vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}
+Cb3_2 sb3_2 vss {16f*cfac}
 Nbg3_2 sb3_2 band_inv2 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej=0 psej={fin_perimeter} pdej=0
-Nb3_3 n3 band_drive3 sb3_3 vss nmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter}
-Cb3_3 sb3_3 vss {35.2f*cfac}
+Nb3_3 n3 band_drive3 sb3_3 vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter}
+Cb3_3 sb3_3 vss {32f*cfac}
 Nbg3_3 sb3_3 band_inv3 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej=0 psej={2*fin_perimeter} pdej=0
-Nb3_4 n3 band_drive4 sb3_4 vss nmos_lvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter}
-Cb3_4 sb3_4 vss {70.4f*cfac}
+Nb3_4 n3 band_drive4 sb3_4 vss nmos_lvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter}
+Cb3_4 sb3_4 vss {64f*cfac}
 Nbg3_4 sb3_4 band_inv4 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej=0 psej={3*fin_perimeter} pdej=0
-Nb3_5 n3 band_drive5 sb3_5 vss nmos_lvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}
-Cb3_5 sb3_5 vss {140.8f*cfac}
+Nb3_5 n3 band_drive5 sb3_5 vss nmos_lvt l=20n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter}
+Cb3_5 sb3_5 vss {128f*cfac}
 Nbg3_5 sb3_5 band_inv5 vss vss nmos_lvt l=20n nfin=5 asej={5*fin_area} adej=0 psej={5*fin_perimeter} pdej=0
-Nb3_6 n3 band_drive6 sb3_6 vss nmos_lvt l=20n nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perimeter} pdej={192*fin_perimeter}
-Cb3_6 sb3_6 vss {281.6f*cfac}
-Nbg3_6 sb3_6 band_inv6 vss vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej=0 psej={10*fin_perimeter} pdej=0 $ 0.26 ns time constant on the 338 fF plate at ss
+Nb3_6 n3 band_drive6 sb3_6 vss nmos_lvt l=20n nfin=256 asej={256*fin_area} adej={256*fin_area} psej={256*fin_perimeter} pdej={256*fin_perimeter}
+Cb3_6 sb3_6 vss {256f*cfac}
+Nbg3_6 sb3_6 band_inv6 vss vss nmos_lvt l=20n nfin=9 asej={9*fin_area} adej=0 psej={9*fin_perimeter} pdej=0 $ 0.26 ns time constant on the 307 fF plate at ss
 * Fine bit k is a varactor of 2^k fins, a set bit lifts its source and drain to vdd and removes the channel charge
 Nf3_0 fine_drive0 n3 fine_drive0 vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
 Nf3_1 fine_drive1 n3 fine_drive1 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
