@@ -96,7 +96,7 @@ Npfd9 fine_drive9 fine_inv9 vdd vdd pmos_lvt l=20n nfin=128 asej={128*fin_area} 
 
 * Node n1 loads
 * No fixed capacitor: the junctions of the band switches, inverters and enable NAND pad the
-* node instead, see doc/failures/dco-band-junctions.md
+* node instead, see the failure note on the band bank's junctions
 * Band bit k is 4.0 fF behind 4 fins, times 2^k. An open switch loads the node with its
 * junction, so the switch is small; with fewer fins its resistance damps the ring and it
 * stops at mid-rail on some codes (3 fins per 4.4 fF stopped at ss on band 25, fine 1023)
