@@ -29,7 +29,7 @@ The dco bench on the kept bank (signoff sim at each corner on this branch, both 
 | tt | 1.89–13.26 / 1.50–11.82 GHz | 10.79 % | 12.02 % | not run (ss only) |
 | ss | 1.29–10.20 / 1.01–9.11 GHz | 11.61 % | 13.29 % | 8.46 / 10.14 / 6.36 GHz |
 | ff | 2.77–16.95 / 2.25–15.08 GHz | 10.89 % | 11.67 % | not run (ss only) |
-| ss, doubled wires | 1.29–10.17 / 1.01–9.08 GHz | 11.55 % | — | 8.43 / 10.10 / 6.34 GHz |
+| ss, doubled wires | 1.29–10.17 / 1.01–9.08 GHz | 11.55 % | 13.21 % | 8.43 / 10.10 / 6.34 GHz |
 
 The lowest frequency at ff and −40 °C, 2.77 GHz against range_low's 3.0 GHz, keeps 8 % of margin, and
 the fine carry's phase kick rose with the smaller node to 1.39 ps at ss and 105 °C (0.51 ps before),
