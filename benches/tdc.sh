@@ -21,18 +21,19 @@ rate_tmax=$(ring_step)
 
 # Trim sweep timing
 #   One aperture steps through the 64 codes, one code a cycle. The cycle is
-#   3 ns, not 4 ns, which the chain allows: at ss and trim 63 win opens 1.24 ns
-#   after ref_clk rises and closes 0.86 ns after ctl_clk, so each edge still
-#   meets a settled chain. The code changes 300 ps before each rising reference
-#   edge, after win has closed, on 100 ps ramps that keep the kick small.
+#   3 ns, not 4 ns, which the chain allows: at ss and trim 63 win opens about
+#   1.3 ns after ref_clk rises and closes about 0.9 ns after ctl_clk, so each
+#   edge still meets a settled chain. The code changes 300 ps after ctl_clk
+#   rises, as the control's does, on 100 ps ramps, and the aperture's drivers
+#   settle it before the next reference edge.
 period_ps=${TRIM_PERIOD_PS:-3000}
 first_ps=1500
 high_ps=$((period_ps / 2 - 30))
+change_ps=$((period_ps / 2 + 300))
 end_ps=$((first_ps + 63 * period_ps + period_ps - 100))
 
 # Write one PWL source for each trim bit
-#   Each drives its gates through 100 ohm and 10 fF. Ideal sources on the large
-#   trim capacitors stop ff at -40 C on "timestep too small".
+#   Each drives its input inverter through 100 ohm and 10 fF.
 trim_sources() {
     local bit code points value last
     for bit in 0 1 2 3 4 5; do
@@ -41,8 +42,8 @@ trim_sources() {
         for code in $(seq 1 63); do
             value=$(( (code >> bit) & 1 ))
             [ "$value" = "$last" ] && continue
-            points+=" $((first_ps + code * period_ps - 300))p $( [ "$last" = 1 ] && echo "$vdd" || echo 0)"
-            points+=" $((first_ps + code * period_ps - 200))p $( [ "$value" = 1 ] && echo "$vdd" || echo 0)"
+            points+=" $((first_ps + (code - 1) * period_ps + change_ps))p $( [ "$last" = 1 ] && echo "$vdd" || echo 0)"
+            points+=" $((first_ps + (code - 1) * period_ps + change_ps + 100))p $( [ "$value" = 1 ] && echo "$vdd" || echo 0)"
             last=$value
         done
         echo "vtrim$bit trim_src$bit 0 pwl($points)"
@@ -216,25 +217,65 @@ read -r q_settle q_last_change q_open_to_ctl q_windows < <(awk 'function load(fi
     }' $check_wave)
 [ -n "$q_windows" ] || { echo "error: no q settling time from the check run" >&2; exit 1; }
 
-# Run d at 10 mV either side of the supply, at dither code 0
-echo "tdc: measuring d at 10 mV either side of the supply" >&2
-for supply in 0.01 -0.01; do
-    name=tdc_aperture_$(awk -v s="$supply" 'BEGIN {printf "%+d", s * 1000}' | tr '+-' 'pm')
+# Run d at 10 mV either side of each supply, at trims 0, 32 and 63
+#   The detector supply feeds the reference buffer, the aperture and its trim
+#   drivers. The control's supply sets the level of the trim and dither inputs.
+#   Each deck moves one supply, holds the other at the corner's, and steps the
+#   trim through 0, 32 and 63 in three 4 ns cycles at dither code 0.
+echo "tdc: measuring d at 10 mV either side of the detector and control supplies" >&2
+supply_trims="0 32 63"
+for run in detector_p10 detector_m10 control_p10 control_m10; do
+    case $run in
+        detector_p10) detector=0.01; control=0 ;;
+        detector_m10) detector=-0.01; control=0 ;;
+        control_p10) detector=0; control=0.01 ;;
+        control_m10) detector=0; control=-0.01 ;;
+    esac
+    name=tdc_supply_$run
     sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$ROOT|" \
-        -e "s|@SUPPLY_OFFSET@|$supply|" -e "s|@TMAX@|$rate_tmax|" -e "s|@OUT@|$name.txt|" \
-        -e "s|@END@|5000p|" \
+        -e "s|@SUPPLY_OFFSET@|$detector|" -e "s|@CONTROL_OFFSET@|$control|" -e "s|@DITHER_STEP@|0|" -e "s|@TRIM_STEP@|1|" \
+        -e "s|@TMAX@|$rate_tmax|" -e "s|@OUT@|$name.txt|" -e "s|@END@|11800p|" \
         "$ROOT/benches/tdc_aperture.sp" > $name.sp
     run_deck $name.sp $name.log
 
-    # Measure d from ref_in
+    # Measure d from ref_in in each of the three cycles
     "$MEAS" edges --file $name.txt --signal ref_in_v --level "$half" --from 500e-12 > ${name}_ref.edges
     "$MEAS" edges --file $name.txt --signal win_v --level "$half" --from 500e-12 > ${name}_win.edges
-    awk 'NR == FNR { if (!ref) ref = $1 + 0; next }
-        $1 + 0 > ref && !found { printf "%.4f\n", ($1 - ref) * 1e12; found = 1 }
-        END { if (!ref || !found) { print "error: no window in the supply run" > "/dev/stderr"; exit 1 } }' \
-        ${name}_ref.edges ${name}_win.edges > ${name}_delay.txt
+    awk -v trims="$supply_trims" 'function load(file, arr,    x, m) { m = 0; while ((getline x < file) > 0) arr[++m] = x + 0; close(file); return m }
+        function after(arr, m, from,    i) { for (i = 1; i <= m; i++) if (arr[i] > from) return arr[i]; return -1 }
+        BEGIN {
+            n = split(trims, code, " ")
+            nr = load(ARGV[1], ref); nw = load(ARGV[2], win)
+            if (nr != n) { print "error: " nr " reference edges in the supply run, not " n > "/dev/stderr"; exit 1 }
+            for (k = 1; k <= n; k++) {
+                w = after(win, nw, ref[k])
+                if (w < 0 || w > ref[k] + 2e-9) { print "error: no window at trim " code[k] " in the supply run" > "/dev/stderr"; exit 1 }
+                printf "%d %.4f\n", code[k], (w - ref[k]) * 1e12
+            }
+        }' ${name}_ref.edges ${name}_win.edges > ${name}_delay.txt
 done
-d_supply=$(awk 'NR == FNR { up = $1; next } { printf "%.4f", ($1 - up) / 20 }' tdc_aperture_p10_delay.txt tdc_aperture_m10_delay.txt)
+
+# Take each sensitivity as the shortening of d per mV of supply rise
+#   The worst is the largest magnitude over the three trims.
+awk 'function load(file, arr,    c, d) { while ((getline < file) > 0) arr[$1] = $2; close(file) }
+    BEGIN {
+        load("tdc_supply_detector_p10_delay.txt", dp); load("tdc_supply_detector_m10_delay.txt", dm)
+        load("tdc_supply_control_p10_delay.txt", cp); load("tdc_supply_control_m10_delay.txt", cm)
+        split("0 32 63", codes, " "); worst_d = -1; worst_c = -1
+        for (k = 1; k <= 3; k++) {
+            t = codes[k]
+            if (!(t in dp) || !(t in dm) || !(t in cp) || !(t in cm)) { print "error: no supply delay at trim " t > "/dev/stderr"; exit 1 }
+            sd = (dm[t] - dp[t]) / 20; sc = (cm[t] - cp[t]) / 20
+            printf "d_detector_supply_trim%d_ps_per_mv = %.4f\n", t, sd
+            printf "d_control_supply_trim%d_ps_per_mv = %.4f\n", t, sc
+            if ((sd < 0 ? -sd : sd) > worst_d) worst_d = (sd < 0 ? -sd : sd)
+            if ((sc < 0 ? -sc : sc) > worst_c) worst_c = (sc < 0 ? -sc : sc)
+        }
+        printf "d_detector_supply_worst_ps_per_mv = %.4f\n", worst_d
+        printf "d_control_supply_worst_ps_per_mv = %.4f\n", worst_c
+    }' > tdc_supply_figures.txt
+d_supply=$(figure tdc_supply_figures.txt d_detector_supply_trim0_ps_per_mv)
+echo "tdc: d moves $(figure tdc_supply_figures.txt d_detector_supply_worst_ps_per_mv) ps/mV with the detector supply and $(figure tdc_supply_figures.txt d_control_supply_worst_ps_per_mv) ps/mV with the control's, at worst" >&2
 
 # Take the reference and ring lags for the sign sweep from the dither run
 "$MEAS" edges --file tdc_dither_wave.txt --signal ring_v --level "$half" --from 500e-12 | head -1 > tdc_ring.edges
@@ -428,6 +469,7 @@ awk -v d="$dither_step_ps" -v t="$tau" 'BEGIN {
     printf "dither_step_codes = %.4f\ndither_two_steps_tau = %.4f\n", d / t, 2 * d / t
 }'
 echo "d_supply_ps_per_mv = $d_supply"
+cat tdc_supply_figures.txt
 echo "sign_sweep_bracketed = $sign_bracketed"
 if [ "$sign_bracketed" = 1 ]; then
     echo "sign_balance_ps = $sign_balance"

@@ -22,14 +22,14 @@ rring ring_src ring 100
 cring ring 0 10f
 
 * DCO taps as in the ring, with the output tap and its buffer input as load
-Nta n_tap ring 0 0 nmos_lvt l=20n nfin=4
-Npta n_tap ring vdd vdd pmos_lvt l=20n nfin=4
-Nto dco_out n_tap 0 0 nmos_lvt l=20n nfin=6
-Npto dco_out n_tap vdd vdd pmos_lvt l=20n nfin=6
-Ntt dco_tdc n_tap 0 0 nmos_lvt l=20n nfin=8
-Nptt dco_tdc n_tap vdd vdd pmos_lvt l=20n nfin=8
-Nbo out_b dco_out 0 0 nmos_lvt l=20n nfin=2
-Npbo out_b dco_out vdd vdd pmos_lvt l=20n nfin=2
+Nta n_tap ring 0 0 nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Npta n_tap ring vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Nto dco_out n_tap 0 0 nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}
+Npto dco_out n_tap vdd vdd pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}
+Ntt dco_tdc n_tap 0 0 nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Nptt dco_tdc n_tap vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Nbo out_b dco_out 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Npbo out_b dco_out vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 cw_tap n_tap 0 {cwire}
 cw_out dco_out 0 {cwire}
 cw_tdc dco_tdc 0 {cwire}

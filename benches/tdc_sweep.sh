@@ -92,8 +92,8 @@ EOF
 vdco dco_src 0 pwl($pwl)
 rdco dco_src dco_in 100
 cdco_in dco_in 0 10f
-Ntap1 dco_tdc dco_in 0 0 nmos_lvt l=20n nfin=3
-Ntap2 dco_tdc dco_in vdd vdd pmos_lvt l=20n nfin=3
+Ntap1 dco_tdc dco_in 0 0 nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
+Ntap2 dco_tdc dco_in vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
 cdco dco_tdc 0 {cwire}
 EOF
 }

@@ -43,18 +43,64 @@ Np17 a17 a16 vdd vdd pmos_lvt l=40n nfin=1 asej={fin_area} adej={fin_area} psej=
 Nn18 win a17 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: drives the line head and the retiming flop
 Np18 win a17 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 
+* trim drivers on the detector supply
+* A set bit lifts its drive net, which the rising nodes hold low between windows through the
+* inverted capacitors. Each drive net therefore settles through a resistor into a capacitor
+* of 1 fF per fin of trim capacitor, on a 150 ps time constant, so the coupled nodes stay
+* well below the next stage's threshold, and a node's edge moves its drive net by only
+* a few percent of the swing. Each output stage has one fin per 12 fins of trim capacitor.
+Ntin0 trim_inv0 trim0 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter} $ 1 fin: a small gate input for the control
+Ntip0 trim_inv0 trim0 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Ntdn0 trim_out0 trim_inv0 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: 21 fins of trim capacitor
+Ntdp0 trim_out0 trim_inv0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Rts0 trim_out0 trim_drive0 {7143*rfac} $ 150 ps into the bit's capacitor
+Cts0 trim_drive0 vss {21f*cfac}
+Ntin1 trim_inv1 trim1 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Ntip1 trim_inv1 trim1 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Ntdn1 trim_out1 trim_inv1 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: 42 fins of trim capacitor
+Ntdp1 trim_out1 trim_inv1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Rts1 trim_out1 trim_drive1 {3571*rfac}
+Cts1 trim_drive1 vss {42f*cfac}
+Ntin2 trim_inv2 trim2 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Ntip2 trim_inv2 trim2 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Ntdn2 trim_out2 trim_inv2 vss vss nmos_lvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perimeter} pdej={7*fin_perimeter} $ 7 fins: 84 fins of trim capacitor
+Ntdp2 trim_out2 trim_inv2 vdd vdd pmos_lvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perimeter} pdej={7*fin_perimeter}
+Rts2 trim_out2 trim_drive2 {1786*rfac}
+Cts2 trim_drive2 vss {84f*cfac}
+Ntin3 trim_inv3 trim3 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Ntip3 trim_inv3 trim3 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Ntdn3 trim_out3 trim_inv3 vss vss nmos_lvt l=20n nfin=14 asej={14*fin_area} adej={14*fin_area} psej={14*fin_perimeter} pdej={14*fin_perimeter} $ 14 fins: 168 fins of trim capacitor
+Ntdp3 trim_out3 trim_inv3 vdd vdd pmos_lvt l=20n nfin=14 asej={14*fin_area} adej={14*fin_area} psej={14*fin_perimeter} pdej={14*fin_perimeter}
+Rts3 trim_out3 trim_drive3 {893*rfac}
+Cts3 trim_drive3 vss {168f*cfac}
+Ntin4 trim_inv4 trim4 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Ntip4 trim_inv4 trim4 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Ntdn4 trim_out4 trim_inv4 vss vss nmos_lvt l=20n nfin=28 asej={28*fin_area} adej={28*fin_area} psej={28*fin_perimeter} pdej={28*fin_perimeter} $ 28 fins: 336 fins of trim capacitor
+Ntdp4 trim_out4 trim_inv4 vdd vdd pmos_lvt l=20n nfin=28 asej={28*fin_area} adej={28*fin_area} psej={28*fin_perimeter} pdej={28*fin_perimeter}
+Rts4 trim_out4 trim_drive4 {446*rfac}
+Cts4 trim_drive4 vss {336f*cfac}
+Ntin5 trim_inv5 trim5 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Ntip5 trim_inv5 trim5 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Ntdn5 trim_out5 trim_inv5 vss vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_perimeter} pdej={56*fin_perimeter} $ 56 fins: 672 fins of trim capacitor
+Ntdp5 trim_out5 trim_inv5 vdd vdd pmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_perimeter} pdej={56*fin_perimeter}
+Rts5 trim_out5 trim_drive5 {223*rfac}
+Cts5 trim_drive5 vss {672f*cfac}
+
 * trim loads on the rising nodes
-* A set bit ties the capacitor's channel to vdd, so it inverts through most of the rising edge.
-Nt2b3 a2 trim3 a2 vss nmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter} $ 21 fins a unit: about 8 ps at tt
-Nt4b2 a4 trim2 a4 vss nmos_lvt l=20n nfin=84 asej={84*fin_area} adej={84*fin_area} psej={84*fin_perimeter} pdej={84*fin_perimeter}
-Nt4b1 a4 trim1 a4 vss nmos_lvt l=20n nfin=42 asej={42*fin_area} adej={42*fin_area} psej={42*fin_perimeter} pdej={42*fin_perimeter}
-Nt4b0 a4 trim0 a4 vss nmos_lvt l=20n nfin=21 asej={21*fin_area} adej={21*fin_area} psej={21*fin_perimeter} pdej={21*fin_perimeter}
-Nt6b5 a6 trim5 a6 vss nmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
-Nt8b5 a8 trim5 a8 vss nmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
-Nt10b5 a10 trim5 a10 vss nmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
-Nt12b5 a12 trim5 a12 vss nmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
-Nt14b4 a14 trim4 a14 vss nmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
-Nt16b4 a16 trim4 a16 vss nmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
+* Each load is a pmos capacitor with its gate on the node and its channel on a drive net, so its
+* junctions sit on the driven net. A set bit lifts the channel to vdd, so the capacitor inverts
+* through most of the rising edge.
+Nt2b3 trim_drive3 a2 trim_drive3 vdd pmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter} $ 21 fins a unit
+Nt4b2 trim_drive2 a4 trim_drive2 vdd pmos_lvt l=20n nfin=84 asej={84*fin_area} adej={84*fin_area} psej={84*fin_perimeter} pdej={84*fin_perimeter}
+Nt4b1 trim_drive1 a4 trim_drive1 vdd pmos_lvt l=20n nfin=42 asej={42*fin_area} adej={42*fin_area} psej={42*fin_perimeter} pdej={42*fin_perimeter}
+Nt4b0 trim_drive0 a4 trim_drive0 vdd pmos_lvt l=20n nfin=21 asej={21*fin_area} adej={21*fin_area} psej={21*fin_perimeter} pdej={21*fin_perimeter}
+Nt6b5 trim_drive5 a6 trim_drive5 vdd pmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
+Nt8b5 trim_drive5 a8 trim_drive5 vdd pmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
+Nt10b5 trim_drive5 a10 trim_drive5 vdd pmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
+Nt12b5 trim_drive5 a12 trim_drive5 vdd pmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
+Nt14b4 trim_drive4 a14 trim_drive4 vdd pmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
+Nt16b4 trim_drive4 a16 trim_drive4 vdd pmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
+
 
 * dither loads
 * A conducting unit adds a transmission gate and a designed capacitor to node a1, which falls
@@ -71,9 +117,9 @@ Nd1n a1 dither1 d1c vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area
 Nd1p a1 dither1_n d1c vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Nd2n a1 dither1 d2c vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Nd2p a1 dither1_n d2c vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Cd0 d0c vss {0.53f*cfac} $ 0.53 fF: with the gate and wire, half a TDC code a step
-Cd1 d1c vss {0.53f*cfac}
-Cd2 d2c vss {0.53f*cfac}
+Cd0 d0c vss {0.41f*cfac} $ 0.41 fF: with the gate, junctions and wire, half a TDC code a step
+Cd1 d1c vss {0.41f*cfac}
+Cd2 d2c vss {0.41f*cfac}
 
 Cw_ctl_clk ctl_clk vss {cwire}
 Cw_win win vss {cwire}
@@ -99,4 +145,22 @@ Cw_dither1_n dither1_n vss {cwire}
 Cw_d0c d0c vss {cwire}
 Cw_d1c d1c vss {cwire}
 Cw_d2c d2c vss {cwire}
+Cw_trim_inv0 trim_inv0 vss {cwire}
+Cw_trim_out0 trim_out0 vss {cwire}
+Cw_trim_drive0 trim_drive0 vss {cwire}
+Cw_trim_inv1 trim_inv1 vss {cwire}
+Cw_trim_out1 trim_out1 vss {cwire}
+Cw_trim_drive1 trim_drive1 vss {cwire}
+Cw_trim_inv2 trim_inv2 vss {cwire}
+Cw_trim_out2 trim_out2 vss {cwire}
+Cw_trim_drive2 trim_drive2 vss {cwire}
+Cw_trim_inv3 trim_inv3 vss {cwire}
+Cw_trim_out3 trim_out3 vss {cwire}
+Cw_trim_drive3 trim_drive3 vss {cwire}
+Cw_trim_inv4 trim_inv4 vss {cwire}
+Cw_trim_out4 trim_out4 vss {cwire}
+Cw_trim_drive4 trim_drive4 vss {cwire}
+Cw_trim_inv5 trim_inv5 vss {cwire}
+Cw_trim_out5 trim_out5 vss {cwire}
+Cw_trim_drive5 trim_drive5 vss {cwire}
 .ends aperture

@@ -310,57 +310,57 @@ Cw_ref_n ref_n vss {cwire}
 
 * line loads
 * The latch inputs add little load while their tails float, so a small capacitor sets tau.
-Cl_n0 n0 vss {0.26f*cfac} $ 0.26 fF: about 7.5 ps a stage at ff
-Cl_n1 n1 vss {0.26f*cfac}
-Cl_n2 n2 vss {0.26f*cfac}
-Cl_n3 n3 vss {0.26f*cfac}
-Cl_n4 n4 vss {0.26f*cfac}
-Cl_n5 n5 vss {0.26f*cfac}
-Cl_n6 n6 vss {0.26f*cfac}
-Cl_n7 n7 vss {0.26f*cfac}
-Cl_n8 n8 vss {0.26f*cfac}
-Cl_n9 n9 vss {0.26f*cfac}
-Cl_n10 n10 vss {0.26f*cfac}
-Cl_n11 n11 vss {0.26f*cfac}
-Cl_n12 n12 vss {0.26f*cfac}
-Cl_n13 n13 vss {0.26f*cfac}
-Cl_n14 n14 vss {0.26f*cfac}
-Cl_n15 n15 vss {0.26f*cfac}
-Cl_n16 n16 vss {0.26f*cfac}
-Cl_n17 n17 vss {0.26f*cfac}
-Cl_n18 n18 vss {0.26f*cfac}
-Cl_n19 n19 vss {0.26f*cfac}
-Cl_n20 n20 vss {0.26f*cfac}
-Cl_n21 n21 vss {0.26f*cfac}
-Cl_n22 n22 vss {0.26f*cfac}
-Cl_n23 n23 vss {0.26f*cfac}
-Cl_n24 n24 vss {0.26f*cfac}
-Cl_n25 n25 vss {0.26f*cfac}
-Cl_n26 n26 vss {0.26f*cfac}
-Cl_n27 n27 vss {0.26f*cfac}
-Cl_n28 n28 vss {0.26f*cfac}
-Cl_n29 n29 vss {0.26f*cfac}
-Cl_n30 n30 vss {0.26f*cfac}
-Cl_n31 n31 vss {0.26f*cfac}
-Cl_n32 n32 vss {0.26f*cfac}
-Cl_n33 n33 vss {0.26f*cfac}
-Cl_n34 n34 vss {0.26f*cfac}
-Cl_n35 n35 vss {0.26f*cfac}
-Cl_n36 n36 vss {0.26f*cfac}
-Cl_n37 n37 vss {0.26f*cfac}
-Cl_n38 n38 vss {0.26f*cfac}
-Cl_n39 n39 vss {0.26f*cfac}
-Cl_n40 n40 vss {0.26f*cfac}
-Cl_n41 n41 vss {0.26f*cfac}
-Cl_n42 n42 vss {0.26f*cfac}
-Cl_n43 n43 vss {0.26f*cfac}
-Cl_n44 n44 vss {0.26f*cfac}
-Cl_n45 n45 vss {0.26f*cfac}
-Cl_n46 n46 vss {0.26f*cfac}
-Cl_n47 n47 vss {0.26f*cfac}
-Cl_n48 n48 vss {0.26f*cfac}
-Cl_n49 n49 vss {0.26f*cfac}
-Cl_n50 n50 vss {0.26f*cfac}
-Cl_n51 n51 vss {0.26f*cfac}
-Cl_n52 n52 vss {0.26f*cfac}
+Cl_n0 n0 vss {0.20f*cfac} $ 0.20 fF: with the stage's 0.06 fF of drain junction, about 7.2 ps a stage at ff
+Cl_n1 n1 vss {0.20f*cfac}
+Cl_n2 n2 vss {0.20f*cfac}
+Cl_n3 n3 vss {0.20f*cfac}
+Cl_n4 n4 vss {0.20f*cfac}
+Cl_n5 n5 vss {0.20f*cfac}
+Cl_n6 n6 vss {0.20f*cfac}
+Cl_n7 n7 vss {0.20f*cfac}
+Cl_n8 n8 vss {0.20f*cfac}
+Cl_n9 n9 vss {0.20f*cfac}
+Cl_n10 n10 vss {0.20f*cfac}
+Cl_n11 n11 vss {0.20f*cfac}
+Cl_n12 n12 vss {0.20f*cfac}
+Cl_n13 n13 vss {0.20f*cfac}
+Cl_n14 n14 vss {0.20f*cfac}
+Cl_n15 n15 vss {0.20f*cfac}
+Cl_n16 n16 vss {0.20f*cfac}
+Cl_n17 n17 vss {0.20f*cfac}
+Cl_n18 n18 vss {0.20f*cfac}
+Cl_n19 n19 vss {0.20f*cfac}
+Cl_n20 n20 vss {0.20f*cfac}
+Cl_n21 n21 vss {0.20f*cfac}
+Cl_n22 n22 vss {0.20f*cfac}
+Cl_n23 n23 vss {0.20f*cfac}
+Cl_n24 n24 vss {0.20f*cfac}
+Cl_n25 n25 vss {0.20f*cfac}
+Cl_n26 n26 vss {0.20f*cfac}
+Cl_n27 n27 vss {0.20f*cfac}
+Cl_n28 n28 vss {0.20f*cfac}
+Cl_n29 n29 vss {0.20f*cfac}
+Cl_n30 n30 vss {0.20f*cfac}
+Cl_n31 n31 vss {0.20f*cfac}
+Cl_n32 n32 vss {0.20f*cfac}
+Cl_n33 n33 vss {0.20f*cfac}
+Cl_n34 n34 vss {0.20f*cfac}
+Cl_n35 n35 vss {0.20f*cfac}
+Cl_n36 n36 vss {0.20f*cfac}
+Cl_n37 n37 vss {0.20f*cfac}
+Cl_n38 n38 vss {0.20f*cfac}
+Cl_n39 n39 vss {0.20f*cfac}
+Cl_n40 n40 vss {0.20f*cfac}
+Cl_n41 n41 vss {0.20f*cfac}
+Cl_n42 n42 vss {0.20f*cfac}
+Cl_n43 n43 vss {0.20f*cfac}
+Cl_n44 n44 vss {0.20f*cfac}
+Cl_n45 n45 vss {0.20f*cfac}
+Cl_n46 n46 vss {0.20f*cfac}
+Cl_n47 n47 vss {0.20f*cfac}
+Cl_n48 n48 vss {0.20f*cfac}
+Cl_n49 n49 vss {0.20f*cfac}
+Cl_n50 n50 vss {0.20f*cfac}
+Cl_n51 n51 vss {0.20f*cfac}
+Cl_n52 n52 vss {0.20f*cfac}
 .ends tdc
