@@ -8,11 +8,13 @@ process=${SIGNOFF_PROCESS:-tt}
 level() { awk -v v="$vdd" -v f="$1" 'BEGIN {printf "%.5f", v * f}'; }
 half=$(level 0.5)
 
-# Cap the time step at 2 ps at ff
-#   With 5 ps the trapezoidal rule stops on "timestep too small" at ff and -40 C.
+# Cap the time step at 1 ps at ff
+#   With 5 ps the trapezoidal rule stops on "timestep too small" at ff and -40 C,
+#   and with 2 ps it stops at the sixth reference edge of the trim sweep, since
+#   the aperture holds its own trim drivers.
 tmax=${TDC_TMAX:-5p}
 if [ "$process" = ff ] && [ -z "${TDC_TMAX:-}" ]; then
-    tmax=2p
+    tmax=1p
 fi
 
 # Take the ring decks' step from the corner's devices and temperature
