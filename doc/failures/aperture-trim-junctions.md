@@ -28,8 +28,8 @@ chain at tt, ss and ff, d0 of 469, 666 and 329 ps, and a mean LSB of 8.5, 9.9 an
 nets need about 1.2 ns at ss to settle after a code change, which the control's update right after
 ctl_clk allows.
 
-In the tdc bench at tt (commit 7c0b0a0 onwards, schematic) the kept design gave d0 = 470.2 ps, a trim
-range of 536.3 ps, a largest step of 13.07 ps and a monotonic sweep. At ff the trim sweep gave d0 =
+In the tdc bench at tt (commit fa8cdc7, schematic) the kept design gave d0 = 470.2 ps, a trim
+range of 536.3 ps, a largest step of 13.07 ps and a monotonic sweep. At ff (same commit) the trim sweep gave d0 =
 329.1 ps, a range of 478.2 ps and a monotonic sweep, but its largest step, at the 31 to 32 carry, was
 16.14 ps against the 16 ps bound, because bit 5 weighs relatively more at ff (247 ps against 231 ps for
 bits 0 to 4). Trimming each bit 5 capacitor from 168 to 164 fins should bring that step to about 10 ps
