@@ -22,13 +22,13 @@ fi
 rate_tmax=$(ring_step)
 
 # Trim sweep timing
-#   One aperture steps through the 64 codes, one code a cycle. The cycle is
-#   3 ns, not 4 ns, which the chain allows: at ss and trim 63 win opens about
-#   1.3 ns after ref_clk rises and closes about 0.9 ns after ctl_clk, so each
-#   edge still meets a settled chain. The code changes 300 ps after ctl_clk
-#   rises, as the control's does, on 100 ps ramps, and the aperture's drivers
-#   settle it before the next reference edge.
-period_ps=${TRIM_PERIOD_PS:-3000}
+#   One aperture steps through the 64 codes, one code a reference cycle of 4 ns.
+#   The code changes 300 ps after ctl_clk rises, as the control's does, on 100 ps
+#   ramps, and the aperture's drivers settle it before the next reference edge,
+#   which takes about 1.2 ns at ss. A 3 ns cycle left them 0.9 ns, so each big
+#   carry read low in its first cycle (31 to 32 fell back 3 ps at ss) and made up
+#   for it in the next.
+period_ps=${TRIM_PERIOD_PS:-4000}
 first_ps=1500
 high_ps=$((period_ps / 2 - 30))
 change_ps=$((period_ps / 2 + 300))

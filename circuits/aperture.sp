@@ -90,16 +90,34 @@ Cts5 trim_drive5 vss {672f*cfac}
 * Each load is a pmos capacitor with its gate on the node and its channel on a drive net, so its
 * junctions sit on the driven net. A set bit lifts the channel to vdd, so the capacitor inverts
 * through most of the rising edge.
-Nt2b3 trim_drive3 a2 trim_drive3 vdd pmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter} $ 21 fins a unit
-Nt4b2 trim_drive2 a4 trim_drive2 vdd pmos_lvt l=20n nfin=84 asej={84*fin_area} adej={84*fin_area} psej={84*fin_perimeter} pdej={84*fin_perimeter}
+* Bits 0 to 2 sit on a4. Bits 3, 4 and 5 are spread over the seven other rising nodes in
+* the same 1:2:4 shares on each, so their ratios hold at every corner; with a node a bit,
+* the nodes' weights differed by up to 12 % between ss and ff and the 31/32 carry fell
+* back 9 ps at ss while it rose 16 ps at ff.
+Nt4b2 trim_drive2 a4 trim_drive2 vdd pmos_lvt l=20n nfin=84 asej={84*fin_area} adej={84*fin_area} psej={84*fin_perimeter} pdej={84*fin_perimeter} $ 21 fins a unit: about 9 ps at tt
 Nt4b1 trim_drive1 a4 trim_drive1 vdd pmos_lvt l=20n nfin=42 asej={42*fin_area} adej={42*fin_area} psej={42*fin_perimeter} pdej={42*fin_perimeter}
 Nt4b0 trim_drive0 a4 trim_drive0 vdd pmos_lvt l=20n nfin=21 asej={21*fin_area} adej={21*fin_area} psej={21*fin_perimeter} pdej={21*fin_perimeter}
-Nt6b5 trim_drive5 a6 trim_drive5 vdd pmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
-Nt8b5 trim_drive5 a8 trim_drive5 vdd pmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
-Nt10b5 trim_drive5 a10 trim_drive5 vdd pmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
-Nt12b5 trim_drive5 a12 trim_drive5 vdd pmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
-Nt14b4 trim_drive4 a14 trim_drive4 vdd pmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
-Nt16b4 trim_drive4 a16 trim_drive4 vdd pmos_lvt l=20n nfin=168 asej={168*fin_area} adej={168*fin_area} psej={168*fin_perimeter} pdej={168*fin_perimeter}
+Nt2b3 trim_drive3 a2 trim_drive3 vdd pmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ 24 fins on each of seven nodes: bit 3 is 168 fins, 8 units
+Nt2b4 trim_drive4 a2 trim_drive4 vdd pmos_lvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter}
+Nt2b5 trim_drive5 a2 trim_drive5 vdd pmos_lvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}
+Nt6b3 trim_drive3 a6 trim_drive3 vdd pmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter}
+Nt6b4 trim_drive4 a6 trim_drive4 vdd pmos_lvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter}
+Nt6b5 trim_drive5 a6 trim_drive5 vdd pmos_lvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}
+Nt8b3 trim_drive3 a8 trim_drive3 vdd pmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter}
+Nt8b4 trim_drive4 a8 trim_drive4 vdd pmos_lvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter}
+Nt8b5 trim_drive5 a8 trim_drive5 vdd pmos_lvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}
+Nt10b3 trim_drive3 a10 trim_drive3 vdd pmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter}
+Nt10b4 trim_drive4 a10 trim_drive4 vdd pmos_lvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter}
+Nt10b5 trim_drive5 a10 trim_drive5 vdd pmos_lvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}
+Nt12b3 trim_drive3 a12 trim_drive3 vdd pmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter}
+Nt12b4 trim_drive4 a12 trim_drive4 vdd pmos_lvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter}
+Nt12b5 trim_drive5 a12 trim_drive5 vdd pmos_lvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}
+Nt14b3 trim_drive3 a14 trim_drive3 vdd pmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter}
+Nt14b4 trim_drive4 a14 trim_drive4 vdd pmos_lvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter}
+Nt14b5 trim_drive5 a14 trim_drive5 vdd pmos_lvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}
+Nt16b3 trim_drive3 a16 trim_drive3 vdd pmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter}
+Nt16b4 trim_drive4 a16 trim_drive4 vdd pmos_lvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter}
+Nt16b5 trim_drive5 a16 trim_drive5 vdd pmos_lvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}
 
 
 * dither loads
