@@ -28,9 +28,35 @@ chain at tt, ss and ff, d0 of 469, 666 and 329 ps, and a mean LSB of 8.5, 9.9 an
 nets need about 1.2 ns at ss to settle after a code change, which the control's update right after
 ctl_clk allows.
 
-In the tdc bench at tt (commit fa8cdc7, schematic) the kept design gave d0 = 470.2 ps, a trim
-range of 536.3 ps, a largest step of 13.07 ps and a monotonic sweep. At ff (same commit) the trim sweep gave d0 =
-329.1 ps, a range of 478.2 ps and a monotonic sweep, but its largest step, at the 31 to 32 carry, was
-16.14 ps against the 16 ps bound, because bit 5 weighs relatively more at ff (247 ps against 231 ps for
-bits 0 to 4). Trimming each bit 5 capacitor from 168 to 164 fins should bring that step to about 10 ps
-at ff and 5 ps at tt. It has not been run yet.
+In the tdc bench at tt (commit fa8cdc7, schematic) that design gave d0 = 470.2 ps, a trim range of
+536.3 ps, a largest step of 13.07 ps and a monotonic sweep. At ff (same commit) the sweep was monotonic
+with a range of 478.2 ps, but its largest step, at the 31 to 32 carry, was 16.14 ps against the plan's
+16 ps, because bit 5 weighed relatively more at ff (247 ps against 231 ps for bits 0 to 4).
+
+## The carries over the corners
+
+Each upper bit then sat on nodes of its own: bit 3 on a2, bit 4 on a14 and a16, bit 5 on a6 to a12.
+Trimming each bit 5 capacitor from 168 to 164 fins took the ff step down, but at ss the sweep fell
+back 9.0 ps at the 31 to 32 carry and rose only 0.4 ps at 7 to 8 (tdc bench at ss and ff on this
+branch). From the same sweeps a 168-fin unit weighed 1.01 (a2), 1.12 (a6 to a12) and 1.14 (a14, a16)
+times bits 0 to 2 together at ss, and 1.13, 1.21 and 1.18 times at ff: a node's weight moves with its
+edge, and by up to 12 % between the corners, so no fin count holds a carry on one node against bits on
+another.
+
+Fix: bits 0 to 2 stay on a4, and bits 3, 4 and 5 are spread over the seven other rising nodes, 24, 48
+and 96 fins on each, so the three bits keep 1:2:4 on every node and every upper carry steps by the
+same margin of bit 3 over bits 0 to 2.
+
+The tdc bench's sweep also stepped the code every 3 ns, which left the drivers 0.9 ns to settle. On the
+spread design at ss the 31 to 32 carry then read 3.0 ps low in its first cycle and 25.8 ps high in the
+next, where the static step is about 13 ps. The bench now steps at the chip's 4 ns reference period,
+with the code changed 300 ps after ctl_clk as the control does.
+
+| Corner | d0 | Trim range | Largest step | Monotonic | d against the detector supply, worst of trims 0, 32 and 63 |
+|---|---|---|---|---|---|
+| tt | 472.6 ps | 545.8 ps | 12.46 ps | yes | 1.50 ps/mV |
+| ss | 669.1 ps | 649.5 ps | 14.98 ps | yes | 2.30 ps/mV |
+| ff | 331.3 ps | 488.4 ps | 12.47 ps | yes | 0.93 ps/mV |
+
+(tdc bench at each corner on the spread design, schematic, this branch.) The control's supply moves d
+by at most 0.003 ps/mV, since the control now drives only the drivers' one-fin inputs.
