@@ -8,7 +8,9 @@ plan, also without simulation, added cases S1 to S5. After the first transistor 
 with the first version's files, logs and short runs of its blocks and loop bench at ss and ff, added
 R15 to R33. A fourth reading, of the loop as landed at every corner, ran the model's command line at
 the fitted parameters of all three corners and short transistor decks of the retiming flop, the sign
-decision and the DCO's fine carry, and added R34 to R51.
+decision and the DCO's fine carry, and added R34 to R51. A fifth reading, of the project as signed off
+in both configurations, added R52 to R63, and a reviewer with no part in those changes, who attacked
+the plan's fixes for them, added R64 to R67.
 
 The table keeps each finding, its severity, the change and the test or run that covers it. Where that
 test is not built yet, the row says so, and the matching item stands in ``signoff/pending``. Rows L1 to
@@ -449,6 +451,76 @@ stands open.
      - The reset select leaves at least 0.3 dB of peaking margin at every corner in the averaged bench.
        Select 0 (α = 0.09, damping 1.1) does so once L10 is mended; select 8 gave 1.02 dB at tt.
      - Model bench at select 0: 1.41, 1.30 and 1.38 dB at tt, ss and ff.
+   * - R52
+     - No device carried junction areas, which the specification asks of every schematic. The kit's card
+       leaves its junction section empty, so BSIM-CMG's own junction capacitances apply once areas are
+       given, and the ring nodes held 762 fins of band-switch drain each.
+     - serious
+     - Every device in the circuits carries asej, adej, psej and pdej from one per-fin geometry, stated
+       once in the junction file of the circuits with its reason from the kit's FIN and GATE rules
+       ("ASAP7: A 7-nm finFET predictive process design kit", its front-end design rules): 7 nm of
+       fin width by 34 nm of diffusion between gates a fin and side, and the two long edges as
+       perimeter. Diffusion shared between stacked devices counts once. Every configuration includes
+       the file, whose junction_scale scales the geometry.
+     - Every bench in both configurations. The dco bench's own rows at ss and 105 °C, band 0 at fine
+       768, with the geometry at its stated value, half and twice it: 8.46, 10.14 and 6.36 GHz (dco
+       bench at ss on commit 6cdda1c).
+   * - R53
+     - The TDC's fixed line can't hold τ within its 8 to 14 ps budget: its stages spread about 2.5 times
+       between the corners, so τ runs from 7.5 ps at ff to 17.4 ps at ss with junction areas, and
+       further with doubled wires, where a 6.0 GHz period spans fewer than the 8 codes that the control
+       checks for.
+     - serious
+     - A two-bit load select for the line, set by the cold start from a first period measurement and
+       held in a register, with the dither unit following it. Not built yet: the line's loads were
+       only resized for the drain junctions (0.20 fF a node), and tdc_tau and the doubled-wire model
+       rows at ss stand in ``signoff/pending``, with the select's own row.
+     - Not built yet.
+   * - R54
+     - The aperture's trim bits drove 21 to 672 fins of MOS capacitor straight from the control, and
+       d's supply sensitivity was measured at trim 0 only.
+     - serious
+     - The aperture holds its own trim drivers on the detector supply: a one-fin inverter a bit for the
+       control, an output stage of one fin per 12 fins of capacitor, and a resistor and capacitor that
+       settle each drive net on 150 ps, so a code change couples little into the chain. Each trim
+       capacitor is turned round, gate on the chain node and channel on the drive net, so its junctions
+       sit on a driven net. Bits 3 to 5 are spread over seven nodes in the same 1:2:4 shares, so the
+       carries hold at every corner (failure note on the aperture's trim junctions).
+     - tdc bench at every corner, which prints d's sensitivity to the detector and the control supply
+       on its own at trims 0, 32 and 63 (worst 1.50, 2.30 and 0.93 ps/mV on the detector supply at tt,
+       ss and ff, at most 0.003 ps/mV on the control's; tdc bench on commit 074ac94); the spur bench
+       with the new drivers.
+   * - R55 to R59, R65
+     - Sequences that restart for ever or fail at the ends of the DCO's range, LOCKED inside the rail
+       margin, an N outside 12 to 24 stored, noisy cold starts lost at ss, a control too large to route
+       in CI, and lock time without margin.
+     - serious
+     - Not built yet; they are the lean control's work, which follows the line select.
+     - Not built yet.
+   * - R60 to R63
+     - The spur bench without a supply network, no temperature ramp in lock, documents typed by hand,
+       and no top-level cell.
+     - minor to serious
+     - Not built yet; they follow the lean control.
+     - Not built yet.
+   * - R64
+     - An off band switch still loads its ring node through its open bit almost in full, so moving the
+       switch off the node does not remove the load: the landed bank ran band 0 at fine 768 at 4.85 GHz
+       at ss and 105 °C with the stated geometry.
+     - serious
+     - The bank meets a junction budget: 4.0 fF units behind 4 fins (508 fins of switch a node, 762
+       before) and no fixed capacitor. Three fins per 4.4 fF stopped the ring on band 25 at ss. The
+       plate pull-downs keep every open plate at vss (R39) (failure note on the DCO band bank under
+       junction areas).
+     - dco bench at every corner and both temperatures: range, overlap, carry rows and drift met at tt,
+       ss and ff and at ss with doubled wires, and the own row at twice the geometry, 6.36 GHz at ss
+       and 105 °C against 6.0 GHz (dco bench runs on commit 6cdda1c). The noise bench's phase noise
+       with the new bank.
+   * - R66, R67
+     - A band step in lock on the binary bank, and a first P too coarse for a one-bit select.
+     - serious, minor
+     - Not built yet: R67 comes with the line select (R53), R66 with the temperature tracking.
+     - Not built yet.
    * - L1
      - Found by the logic bench, not by the review: a DCO held at (N + 1/15) f_ref moves a 128-cycle
        count by 2.13, and the count read 514 at N = 16, inside 32N ± 2, so the orbit held until the

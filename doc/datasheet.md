@@ -19,7 +19,7 @@ also load a warm start from the registers.
 | Block | Ports, before vdd vss | Devices | Function |
 |---|---|---|---|
 | ref_buffer | in out arm_n | 12 | Even inverter chain that squares the reference; arm_n is an early tap that arms the sign decision |
-| aperture | ref_clk trim0..trim5 dither0 dither1 win ctl_clk | 58 | win is ref_clk delayed by d = d0 + trim LSB + k δ with δ half a TDC code, ctl_clk is ref_clk inverted |
+| aperture | ref_clk trim0..trim5 dither0 dither1 win ctl_clk | 96 | win is ref_clk delayed by d = d0 + trim LSB + k δ with δ half a TDC code, ctl_clk is ref_clk inverted; its own trim drivers on the detector supply, so trim0..trim5 are one-fin gate inputs |
 | tdc | win dco_tdc ref_clk arm_n q0..q51 sign | 653 with its leaves | Full-swing retiming flop, 52-stage line with sense latches, sign decision from two set latches and a latched mutual-exclusion element |
 | dco | en band0..band6 fine0..fine9 dco_out dco_tdc dco_div | 156 | Three-stage ring with binary band and fine banks on each node, its own code drivers, and a pull-down on every open band plate |
 | divider | in en ratio0 ratio1 out | 48 with its flops | TSPC prescaler by 2, 4 or 8, still while en is low |
@@ -29,7 +29,15 @@ also load a warm start from the registers.
 A set band bit adds capacitance, so a larger band code is slower. A set fine bit removes load, so a
 larger fine code is faster and the DCO gain K is positive. The DCO drives its banks from two inverters
 a bit, so your code lines see only gate inputs, and the plate of every open band unit is held at
-ground, so the DCO needs no settling time after power-up beyond the ring's own.
+ground, so the DCO needs no settling time after power-up beyond the ring's own. A band unit is 4.0 fF
+behind a 4-fin switch, which keeps the open switches' junctions within the range's budget.
+
+Every device in the schematics carries junction areas and perimeters from one per-fin geometry: 7 nm of
+fin width by 34 nm of diffusion a side, from the kit's fin and gate rules ("ASAP7: A 7-nm finFET
+predictive process design kit", its front-end design rules), with diffusion shared between stacked
+devices counted once. The kit's model card gives no junction parameters, so BSIM-CMG's own junction
+capacitances apply. The dco bench shows the range's margin against that geometry at half and twice
+its value.
 
 ## Control ports
 
