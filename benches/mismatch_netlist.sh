@@ -43,10 +43,12 @@ awk -v seed="$seed" -v sigma="$sigma" -v cells_out="$out/cells.sp" -v tdc_out="$
                 sub(/[ \t]+\$.*$/, "", line)
                 if (tolower(line) ~ /delvtrand/) fail("a device of " cell " sets delvtrand already")
                 split(line, tokens)
+                # Nine decimals, a nanovolt: at a microvolt two of the 52 latch inputs of
+                #   seed 1005 drew the same value once the aperture trim drivers shifted the draw
                 value = sigma * gauss()
-                printf "%s.%s %.6f\n", path, tolower(tokens[1]), value > table
+                printf "%s.%s %.9f\n", path, tolower(tokens[1]), value > table
                 devices++
-                line = line sprintf(" delvtrand=%.6f", value)
+                line = line sprintf(" delvtrand=%.9f", value)
             } else if (line ~ /^[Xx]/) {
                 n = split(line, tokens)
                 for (k = n; k > 1 && tokens[k] ~ /=/; k--) ;
