@@ -36,22 +36,22 @@ awk '{ if (!($3 > $2)) bad++ } END { printf "k_rises = %d\n", bad ? 0 : 1 }' dco
 
 # Margin of the range against the junction geometry: band 0 at fine 768 with the
 # geometry of circuits/junction.sp at its stated value, at half and at twice it.
-# Only the slow devices at the hot end run it, where the ring is slowest and the
-# rows judge it, so every run that a row judges prints the figures.
-if [ "${SIGNOFF_PROCESS:-}" = ss ] && awk -v t="${SIGNOFF_TEMP:?}" 'BEGIN {exit !(t > 25)}'; then
-    echo "dco: band 0 at fine 768 with the junction geometry at 1, 0.5 and 2 times" >&2
-    half=$(awk -v v="$VDD" 'BEGIN {printf "%.5f", v / 2}')
-    fill "$ROOT/benches/dco_junction.sp" dco_junction.sp HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" \
-        STEP=2.5p STOP=4n HALF="$half"
-    run_deck dco_junction.sp dco_junction.log
-    awk '$1 == "junction_scale" && $3 == "freq_hz" {f[$2] = $4}
-        END {
-            if (!(("1" in f) && ("0.5" in f) && ("2" in f))) { print "error: a junction scale gave no frequency" > "/dev/stderr"; exit 1 }
-            printf "f_three_quarter_ghz = %.4f\n", f["1"] * 1e-9
-            printf "f_three_quarter_half_junction_ghz = %.4f\n", f["0.5"] * 1e-9
-            printf "f_three_quarter_twice_junction_ghz = %.4f\n", f["2"] * 1e-9
-        }' dco_junction.log
-fi
+# Every run prints the figures, about 10 CPU seconds; the slow devices at the hot
+# end give the least, since the ring is slowest there.
+echo "dco: band 0 at fine 768 with the junction geometry at 1, 0.5 and 2 times" >&2
+half=$(awk -v v="$VDD" 'BEGIN {printf "%.5f", v / 2}')
+junction_step=2.5p
+[ "${SIGNOFF_PROCESS:-}" = ff ] && junction_step=2p
+fill "$ROOT/benches/dco_junction.sp" dco_junction.sp HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" \
+    STEP="$junction_step" STOP=4n HALF="$half"
+run_deck dco_junction.sp dco_junction.log
+awk '$1 == "junction_scale" && $3 == "freq_hz" {f[$2] = $4}
+    END {
+        if (!(("1" in f) && ("0.5" in f) && ("2" in f))) { print "error: a junction scale gave no frequency" > "/dev/stderr"; exit 1 }
+        printf "f_three_quarter_ghz = %.4f\n", f["1"] * 1e-9
+        printf "f_three_quarter_half_junction_ghz = %.4f\n", f["0.5"] * 1e-9
+        printf "f_three_quarter_twice_junction_ghz = %.4f\n", f["2"] * 1e-9
+    }' dco_junction.log
 
 # Pick the band nearest 6 GHz and the fine code for 6 GHz on it
 read -r band6 fine6 < <(awk -v target=6e9 '
