@@ -621,8 +621,10 @@ stands open.
        gate conducts weakly at mid-swing, so a 15 mV offset moves a step by up to 15 % of τ/2 (least
        step 0.84 of τ/2 with doubled loads against the 0.85 bound).
      - minor
-     - None yet. The static phase error of every sample is at most 4.9 ps against 20 ps, and both items
-       stand in ``signoff/pending``.
+     - None yet. The static phase error of every sample is at most 5.9 ps against 20 ps. With the
+       aperture's own trim drivers and the draw at nine decimals the least step with doubled loads is
+       0.869 of τ/2, within the bound, and its pending item is gone; the sign decision's item stands in
+       ``signoff/pending`` (mismatch bench in both configurations at tt on commit f6afe58).
      - Mismatch bench in both configurations.
    * - F1
      - Found by the control's flow: the routed control missed setup from tdc_q by 2,259.6 ps at the

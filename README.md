@@ -16,8 +16,10 @@ with the charge pump replaced by a TDC and a digital filter.
 The control starts the loop by itself: a band search with the divider and counter, a gain measurement,
 a calibration of the detector against the DCO period, trim centring and the handover to the PI loop,
 with lock, loss-of-lock and false-lock detection. An event-driven C++ model runs the same control,
-Verilated from the same RTL, against blocks fitted at each corner. Nothing analog is drawn, so a
-second sign-off configuration reruns every block bench with doubled wire loads in place of extraction.
+Verilated from the same RTL, against blocks fitted at each corner. Every device of the schematics
+carries junction areas and perimeters from one per-fin geometry taken from the kit's layout rules.
+Nothing analog is drawn, so a second sign-off configuration reruns every block bench with doubled wire
+loads in place of extraction.
 The control goes through the kit's stock OpenROAD flow (`make flow`) and meets setup and hold at the
 slow and fast corners, but the flow takes about 42 minutes on two cores, so it runs outside CI for now,
 and the flow and power rows stand in `signoff/pending` with their figures and reasons.
