@@ -7,9 +7,12 @@ N=24
 FREF=250e6
 REF_PERIOD=4e-9
 DITHER_SEED=7467  # the control's seed, 15'h1D2B
-# The dither code changes 1 ns after the reference source starts to fall, after
-# the window has closed at every corner (it closes at most 0.63 ns after ctl_clk).
-DITHER_AFTER_FALL=1.0e-9
+# The dither code changes 1.3 ns after the reference source starts to fall, after
+# the window has closed at every corner: with junction areas and doubled wire loads
+# it closes up to about 1 ns after ctl_clk at ss, where 1.0 ns came before the first
+# close (clean-clone CI run of commit 39b2596). The next window opens at least 1.1 ns
+# after the change.
+DITHER_AFTER_FALL=1.3e-9
 DITHER_RAMP=20e-12
 
 TSTEP=$(ring_step)

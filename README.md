@@ -48,32 +48,33 @@ rows. The datasheet's margin table gives every row again with doubled wire loads
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Lock at tt (lock_typical) | locked | locked, LOCKED from cycle 20 | loop bench, tt, transistors |
-| Lock at every corner (lock) | locked | tt locked from cycle 20, ss from cycle 17, ff from cycle 23 | loop bench, transistors |
-| Static phase error | ≤ 20 ps | 1.56 ps tt, 1.25 ps ss, 1.13 ps ff | loop bench, transistors |
-| Model agreement | ≤ 20 % | 9.8 % tt, 14.2 % ss, 4.6 % ff | loop bench, model against transistors |
-| Co-simulation lead (own row) | ≤ 1 ps | 0.86 ps tt, 0.84 ps ss, 0.85 ps ff | loop bench |
-| Lock time from cold start | ≤ 5 µs | 4.48 µs tt, 4.54 µs ss, 4.43 µs ff | model bench, model |
-| Bandwidth | 3–8 MHz | 4.80–5.60 MHz tt, 4.63–5.65 MHz ss, 4.84–5.66 MHz ff | model bench, model |
-| Peaking | ≤ 2 dB | 1.47 dB tt, 1.38 dB ss, 1.56 dB ff (each ± 0.09 dB) | model bench, model |
-| Random jitter at 6.0 GHz, estimate, worst of eight seeds | ≤ 5.0 ps (4.0 stretch) | 1.63 ps tt, 2.48 ps ss, 1.15 ps ff | model bench, model from simulated sensitivities and device noise |
-| Alignment tone, noiseless (own row) | ≤ −40 dBc | −51.8 dBc tt, −47.0 dBc ss, −53.0 dBc ff | model bench, model, every noise source off |
+| Lock at tt (lock_typical) | locked | locked, LOCKED from cycle 17 | loop bench, tt, transistors |
+| Lock at every corner (lock) | locked | tt locked from cycle 17, ss from cycle 17, ff from cycle 20 | loop bench, transistors |
+| Static phase error | ≤ 20 ps | 1.61 ps tt, 4.46 ps ss, 2.47 ps ff | loop bench, transistors |
+| Model agreement | ≤ 20 % | 7.5 % tt, 15.6 % ss, 3.3 % ff | loop bench, model against transistors |
+| Co-simulation lead (own row) | ≤ 1 ps | 0.84 ps tt, 0.90 ps ss, 0.94 ps ff | loop bench |
+| Lock time from cold start | ≤ 5 µs | 4.54 µs tt, 4.47 µs ss, 4.55 µs ff | model bench, model |
+| Bandwidth | 3–8 MHz | 4.88–5.41 MHz tt, 4.69–5.79 MHz ss, 4.72–5.52 MHz ff | model bench, model |
+| Peaking | ≤ 2 dB | 1.41 dB tt, 1.37 dB ss, 1.56 dB ff (each ± 0.09 dB) | model bench, model |
+| Random jitter at 6.0 GHz, estimate, worst of eight seeds | ≤ 5.0 ps (4.0 stretch) | 1.77 ps tt, 2.74 ps ss, 1.24 ps ff | model bench, model from simulated sensitivities and device noise |
+| Alignment tone, noiseless (own row) | ≤ −40 dBc | −56.1 dBc tt, −49.9 dBc ss, −53.5 dBc ff | model bench, model, every noise source off |
 | Calibration failure flagged | set | set at tt, ss and ff | model bench, model |
 | Logic bench (logic_bench, logic_cases) | 0 failures, ≥ 6 cases | 0 failures in 19 cases | logic bench, model with the Verilated control (`make logic-test`) |
 | Control reset (logic_reset) | 0 unknown outputs | 0 | logic tests, Icarus (`make rtl-test`) |
 | Counter 16-cycle gate (own row) | no count error | 0 at tt, ss and ff | counter bench, transistors |
-| Lowest frequency (range_low) | ≤ 3.0 GHz | 2.81 GHz (worst, ff −40 °C) | dco bench, every corner at −40 and 105 °C |
-| Highest frequency (range_high) | ≥ 6.0 GHz | 6.95 GHz (worst, ss 105 °C) | dco bench, as above |
-| Band overlap (band_overlap) | ≥ 5 % | 9.76 % (worst, tt −40 °C) | dco bench, as above |
+| Lowest frequency (range_low) | ≤ 3.0 GHz | 2.77 GHz (worst, ff −40 °C) | dco bench, every corner at −40 and 105 °C |
+| Highest frequency (range_high) | ≥ 6.0 GHz | 9.11 GHz (worst, ss 105 °C) | dco bench, as above |
+| Band 0 at fine 768, junction geometry at 1, 0.5 and 2 times its value (own rows) | ≥ 6.0 GHz | 8.46, 10.14 and 6.36 GHz (worst, ss 105 °C) | dco bench, as above |
+| Band overlap (band_overlap) | ≥ 5 % | 10.79 % (worst, tt −40 °C) | dco bench, as above |
 | Fine carry monotonic (own row) | monotonic | monotonic at every corner and temperature | dco bench, as above |
-| Fine carry kick (own row) | ≤ 1.8 ps | 0.51 ps (worst, ss 105 °C) | dco bench, as above |
-| TDC range (tdc_range) | ≥ 333.4 ps | 561 ps tt, 869 ps ss, 352 ps ff | tdc bench, transistors |
-| Window open after ctl_clk (own row) | ≥ 300 ps | 463 ps tt, 629 ps ss, 338 ps ff | tdc bench, transistors |
-| Dither step, 2δ/τ (own row) | 0.85–1.15 | 1.002 tt, 1.001 ss, 1.023 ff | tdc bench, transistors |
-| TDC range, worst of eight mismatch samples (tdc_range_mismatch) | ≥ 333.4 ps | 551.1 ps | mismatch bench, tt, transistors |
-| Static phase error, worst of eight mismatch samples (static_phase_error_mismatch) | ≤ 20 ps | 4.54 ps | mismatch bench, tt, model fitted to each sample |
-| Dither steps of every mismatch sample, 2δ/τ (own rows) | 0.85–1.15 | 0.852–1.122 | mismatch bench, tt |
-| Reference spur at 6.0 GHz (reference_spur) | ≤ −35 dBc | −76.7 dBc tt, −74.7 dBc ss, −75.8 dBc ff | spur bench, transistors |
+| Fine carry kick (own row) | ≤ 1.8 ps | 1.39 ps (worst, ss 105 °C) | dco bench, as above |
+| TDC range (tdc_range) | ≥ 333.4 ps | 563 ps tt, 858 ps ss, 362 ps ff | tdc bench, transistors |
+| Window open after ctl_clk (own row) | ≥ 300 ps | 499 ps tt, 682 ps ss, 362 ps ff | tdc bench, transistors |
+| Dither step, 2δ/τ (own row) | 0.85–1.15 | 1.001 tt, 0.985 ss, 1.029 ff | tdc bench, transistors |
+| TDC range, worst of eight mismatch samples (tdc_range_mismatch) | ≥ 333.4 ps | 560.4 ps | mismatch bench, tt, transistors |
+| Static phase error, worst of eight mismatch samples (static_phase_error_mismatch) | ≤ 20 ps | 4.18 ps | mismatch bench, tt, model fitted to each sample |
+| Dither steps of every mismatch sample, 2δ/τ (own rows) | 0.85–1.15 | 0.885–1.107 | mismatch bench, tt |
+| Reference spur at 6.0 GHz (reference_spur) | ≤ −35 dBc | −83.6 dBc tt, −79.2 dBc ss, −82.1 dBc ff | spur bench, transistors |
 | Power at 6.0 GHz (power) | ≤ 32 mW | 4.94 mW, of which the control 2.97 mW (not from simulated activity, see below) | power bench, tt, development run of 2026-12-22 at commit 10a7b48; no figure in CI, where the flow does not run (pending) |
 | Routed control, setup slack at slow and fast (flow_setup_slow, flow_setup_fast) | ≥ 0 ps | 18.1 ps slow, 373.2 ps fast | `make flow` and flow bench, development run of 2026-12-22 at commit 10a7b48; the flow runs outside CI (pending) |
 | Routed control, hold slack at slow and fast (flow_hold_slow, flow_hold_fast) | ≥ 0 ps | 58.7 ps slow, 15.9 ps fast | as above |
@@ -90,27 +91,28 @@ Block figures against the plan's first-cut budgets:
 
 | Figure | Budget | Result | Run |
 |---|---|---|---|
-| DCO band step | ≤ 4 % | 2.57 % worst (ss 105 °C) | dco bench |
-| DCO fine range, least | ≥ step + 5.5 % | 9.76 % + 1.92 % step at tt −40 °C, 10.89 % least | dco bench |
-| DCO fine LSB near 6 GHz | ≤ 2 MHz | 1.69 MHz worst (ff 105 °C) | dco bench |
-| DCO drift over 100 ns from a zero-supply start | stated | 0.07 ppm worst | dco bench |
-| DCO power near 6 GHz | ≤ 4 mW | 1.81 mW worst (ff −40 °C) | dco bench |
-| DCO phase noise at 1 MHz from 6.0 GHz, estimate | ≤ −85 dBc/Hz | −86.7 tt, −85.7 ss, −88.4 ff | noise bench inside the model bench |
-| Reference buffer, aperture and TDC jitter, estimate | ≤ 0.6 ps | 1.69 ps tt, 2.74 ps ss, 1.07 ps ff (miss) | noise bench inside the model bench |
-| Output buffer edge at the far end of the spine | ≤ 25 ps | 22.8 ps worst (ss 105 °C) | dco bench |
-| TDC τ | 8–14 ps | 11.35 ps tt, 17.48 ps ss and 7.23 ps ff (both miss) | tdc bench |
-| TDC DNL | ≤ 0.5 LSB | 0.67 LSB tt, 0.72 ss, 0.62 ff (all miss) | tdc bench |
-| TDC stop offset | ≤ 40 ps | 33.0 ps tt, 45.9 ps ss (miss), 26.4 ps ff | tdc bench |
-| d's supply sensitivity | stated | 0.87 ps/mV tt, 1.34 ss, 0.52 ff | tdc bench |
-| Sign decision balance, held at ctl_clk | within ±3 ps | −0.39 ps tt, −0.26 ps ss, −0.02 ps ff, held | tdc bench at 6.0 GHz |
-| Sign decision balance over eight mismatch samples at 15 mV sigma | offset within 3 ps | −3.19 to +0.98 ps, a spread of 4.17 ps (one sample beyond 3 ps) | mismatch bench, tt |
-| Sign decision arming point, before ref_clk | stated | 31.3 ps tt, 50.4 ps ss, 19.8 ps ff | model bench's arming sweep at 6.0 GHz, clean-clone run of commit 5e6e57b |
+| DCO band step | ≤ 4 % | 2.67 % worst (ss 105 °C) | dco bench |
+| DCO fine range, least | ≥ step + 5.5 % | 11.67 % least (ff −40 °C), against a largest step of 2.67 % | dco bench |
+| DCO fine LSB near 6 GHz | ≤ 2 MHz | 2.25 MHz worst (ss 105 °C; miss, pending dco_fine_lsb) | dco bench |
+| DCO drift over 100 ns from a zero-supply start | stated | 0.014 ppm worst | dco bench, −40 °C |
+| DCO power near 6 GHz | ≤ 4 mW | 1.84 mW worst (ff −40 °C) | dco bench |
+| DCO phase noise at 1 MHz from 6.0 GHz, estimate | ≤ −85 dBc/Hz | −85.3 tt, −83.1 ss (miss, pending dco_phase_noise), −87.6 ff | noise bench inside the model bench |
+| Reference buffer, aperture and TDC jitter, estimate | ≤ 0.6 ps | 1.65 ps tt, 2.66 ps ss, 1.03 ps ff (miss) | noise bench inside the model bench |
+| Output buffer edge at the far end of the spine | ≤ 25 ps | 23.8 ps worst (ss 105 °C) | dco bench |
+| TDC τ | 8–14 ps | 11.50 ps tt, 17.40 ps ss and 7.50 ps ff (both miss, pending tdc_tau) | tdc bench |
+| TDC DNL | ≤ 0.5 LSB | 0.67 LSB tt, 0.73 ss, 0.67 ff (all miss) | tdc bench |
+| TDC stop offset | ≤ 40 ps | 38.6 ps tt, 52.6 ps ss (miss), 29.5 ps ff | tdc bench |
+| Aperture trim: range above d0, largest step, monotonic | ≥ 380 ps, ≤ 16 ps, monotonic | 545.8 ps and 12.46 ps tt, 649.5 ps and 14.98 ps ss, 488.4 ps and 12.47 ps ff, monotonic at each | tdc bench, at the 4 ns reference period |
+| d's supply sensitivity, worst of trims 0, 32 and 63 | stated | detector supply 1.50 ps/mV tt, 2.30 ss, 0.93 ff (at trim 63); the control's supply at most 0.003 ps/mV | tdc bench, each supply on its own |
+| Sign decision balance, held at ctl_clk | within ±3 ps | −0.14 ps tt, −0.75 ps ss, −0.09 ps ff, held | tdc bench at 6.0 GHz |
+| Sign decision balance over eight mismatch samples at 15 mV sigma | offset within 3 ps | −1.53 to +3.49 ps, a spread of 5.03 ps (three samples beyond 3 ps) | mismatch bench, tt |
+| Sign decision arming point, before ref_clk | stated | 35.6 ps tt, 55.6 ps ss, 22.6 ps ff | model bench's arming sweep at 6.0 GHz |
 | Stop at 6.0 GHz | rises at the first DCO edge, falls within one DCO cycle | every cycle at tt, ss and ff | tdc bench |
 | Counter full count and 10 µs hold | no error | 0 count errors over 4,096 states at 1.7 GHz, 0 hold errors | counter bench (`make counter-full`), ss 105 °C, 2026-12-20 |
 
-![DCO band tuning at every corner, dco bench in the clean-clone CI run of commit a6e815e](doc/plots/dco_tuning.png)
+![DCO band tuning at every corner, dco bench in the clean-clone CI run of commit 39b2596](doc/plots/dco_tuning.png)
 
-![Loop phase from a 20 ps step, transistors and model, loop bench in development runs of 2026-12-22 at commit 10a7b48](doc/plots/lock_transient.png)
+![Loop phase from a 20 ps step, transistors and model, loop bench in the clean-clone CI run of commit 39b2596](doc/plots/lock_transient.png)
 
 ## The control's layout
 

@@ -178,21 +178,21 @@ width (about 19 and 4 ps at tt), and averaged over the four windows the detector
 eight steps every two codes whatever the two widths are.
 
 The model bench measures the loop with the control's own RTL and every noise source on, from the
-schematic benches' characterisation at each corner (the clean-clone CI run of 2026-12-22 at commit
-1a277c0). Each bandwidth tone's transfer is averaged over records until its standard
+schematic benches' characterisation at each corner (the clean-clone CI run of 2026-12-23 at commit
+39b2596). Each bandwidth tone's transfer is averaged over records until its standard
 error is below 0.09 dB, with 0.2 τ of sinusoidal reference phase modulation, at every N from 12 to 24
 with q* whole and half-integer.
 
 | Figure, model | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Cold-start lock time, worst of N = 12 to 24 and eight start phases | 4.48 µs | 4.54 µs | 4.43 µs | 5 µs |
-| −3 dB bandwidth over N = 12 to 24 | 4.80 to 5.60 MHz | 4.63 to 5.65 MHz | 4.84 to 5.66 MHz | 3 to 8 MHz |
-| Peaking, largest | 1.47 dB | 1.38 dB | 1.56 dB | 2 dB |
+| Cold-start lock time, worst of N = 12 to 24 and eight start phases | 4.54 µs | 4.47 µs | 4.55 µs | 5 µs |
+| −3 dB bandwidth over N = 12 to 24 | 4.88 to 5.41 MHz | 4.69 to 5.79 MHz | 4.72 to 5.52 MHz | 3 to 8 MHz |
+| Peaking, largest | 1.41 dB | 1.37 dB | 1.56 dB | 2 dB |
 | Largest standard error of a tone | 0.09 dB | 0.09 dB | 0.09 dB | |
-| Random jitter at 6.0 GHz, 10 kHz to 100 MHz, estimate, worst of eight seeds | 1.63 ps | 2.48 ps | 1.15 ps | 5.0 ps (4.0 stretch) |
-| The same, least of the eight seeds | 1.58 ps | 2.42 ps | 1.11 ps | |
-| Deterministic jitter, every noise source off | 1.33 ps | 2.04 ps | 0.77 ps | |
-| Largest output tone below 10 MHz, every noise source off | −51.8 dBc at 1.66 MHz | −47.0 dBc at 1.34 MHz | −53.0 dBc at 2.6 kHz | −40 dBc (own row) |
+| Random jitter at 6.0 GHz, 10 kHz to 100 MHz, estimate, worst of eight seeds | 1.77 ps | 2.74 ps | 1.24 ps | 5.0 ps (4.0 stretch) |
+| The same, least of the eight seeds | 1.72 ps | 2.64 ps | 1.22 ps | |
+| Deterministic jitter, every noise source off | 1.14 ps | 1.99 ps | 0.83 ps | |
+| Largest output tone below 10 MHz, every noise source off | −56.1 dBc at 3.71 MHz | −49.9 dBc at 2.64 MHz | −53.5 dBc at 1.33 MHz | −40 dBc (own row) |
 | CAL_FAIL when d can't be centred | set | set | set | set |
 
 The random jitter figures are estimates from simulated sensitivities and device noise (the noise bench's
@@ -205,7 +205,7 @@ The whole loop also runs as transistors, with the Verilated control in a co-simu
 reference cycles at N = 16 from a 20 ps start at each corner (the loop bench). The plot shows its
 phase against the model's at each corner.
 
-![Loop phase from a 20 ps step, transistors and model, loop bench in development runs of 2026-12-22 at commit 10a7b48](plots/lock_transient.png)
+![Loop phase from a 20 ps step, transistors and model, loop bench in the clean-clone CI run of commit 39b2596](plots/lock_transient.png)
 
 The phase noise plot splits the output noise at 6.0 GHz by source in the model at tt. Each curve is
 one locked run with the named sources on (parameters fitted in the development run of 2026-12-22 at
@@ -263,8 +263,8 @@ plan's 0.5 mW budget.
 The loop and spur decks feed three domains from one source, the DCO, the detector (reference buffer,
 aperture, TDC, divider and counter) and the output buffer. Both decks include the network from one file. Each domain connects through 0.5 Ω and 100 pH and
 carries 50 pF of decoupling. Your floorplan must give each domain at least this decoupling and no more
-shared impedance. The window delay d moves 0.87 ps per mV of detector supply at tt, 1.34 ps per mV at
-ss and 0.52 ps per mV at ff (tdc bench, transistors, in the clean-clone CI run of 2026-12-21 at commit a6e815e), so ripple on
+shared impedance. The window delay d moves up to 1.50 ps per mV of detector supply at tt, 2.30 ps per mV at
+ss and 0.93 ps per mV at ff, at trim 63 (tdc bench, transistors, in the clean-clone CI run of 2026-12-23 at commit 39b2596), so ripple on
 the detector domain reaches the loop as phase error.
 
 ## Reference spur
@@ -290,16 +290,17 @@ from the integration step rather than the circuit.
 
 | Figure, spur bench | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Reference spur | −76.7 dBc | −74.7 dBc | −75.8 dBc | −35 dBc |
-| Resolution, the same deck with the reference held low | −109.0 dBc | −93.9 dBc | −106.7 dBc | |
-| Spur as peak edge displacement | 7.8 fs | 9.8 fs | 8.7 fs | |
-| DCO in the run | 5.9992 GHz | 5.9997 GHz | 6.0003 GHz | |
-| Mean TDC code, and its range | 8.44 (7 to 10) | 5.81 (5 to 7) | 12.25 (11 to 13) | |
-| Window opening to the sampled DCO edge, in DCO periods | 0.48 | 0.48 | 0.46 | |
+| Reference spur | −83.6 dBc | −79.2 dBc | −82.1 dBc | −35 dBc |
+| Resolution, the same deck with the reference held low | −103.3 dBc | −100.4 dBc | −109.0 dBc | |
+| Spur as peak edge displacement | 3.5 fs | 5.8 fs | 4.2 fs | |
+| DCO in the run | 5.9993 GHz | 5.9995 GHz | 5.9993 GHz | |
+| Mean TDC code, and its range | 9.25 (8 to 10) | 6.75 (6 to 8) | 14.19 (13 to 16) | |
+| Window opening to the sampled DCO edge, in DCO periods | 0.50 | 0.49 | 0.52 | |
 | Time step | 3 ps | 5 ps | 2 ps | |
 
-The table is from the clean-clone CI run of 2026-12-21 at commit a6e815e. With doubled wire loads the
-worst spur is −74.8 dBc at ss in the same run. The step-size check and the shared domain below are
+The table is from the clean-clone CI run of 2026-12-23 at commit 39b2596, with the aperture's own trim
+drivers. With doubled wire loads the
+worst spur is @@W_SPUR@@ in the same run. The step-size check and the shared domain below are
 development runs of 2026-12-21 at commit be47235, before the dither unit was resized.
 The same tt run at a 2 ps step gave −75.1 dBc, so the integration step moves the figure by about
 1.5 dB. With the detector fed from the DCO's domain, one shared domain (`make spur-shared`, tt, the same
@@ -307,26 +308,29 @@ day and commit), the spur is −72.1 dBc with a resolution of −108.0 dBc, 4.4 
 
 ## Characterisation
 
-The figures come from the block benches on transistor-level schematics, without extraction, in the
-clean-clone CI run of 2026-12-21 at commit a6e815e. The dco bench runs each corner at −40 and
-105 °C. The detector rows are from the tdc bench, and the phase noise and detector jitter from the noise
-bench that the model bench runs, so they are estimates from simulated sensitivities and device noise.
+The figures come from the block benches on transistor-level schematics with junction areas, without
+extraction, in the clean-clone CI run of 2026-12-23 at commit 39b2596. The dco bench runs each corner
+at −40 and 105 °C. The detector rows are from the tdc bench, and the phase noise and detector jitter
+from the noise bench that the model bench runs, so they are estimates from simulated sensitivities and
+device noise.
 
 | DCO and output buffer | tt −40 °C | tt 105 °C | ss −40 °C | ss 105 °C | ff −40 °C | ff 105 °C |
 |---|---|---|---|---|---|---|
-| Range, fine at its ends | 1.90–11.03 GHz | 1.51–9.84 GHz | 1.28–7.78 GHz | 1.01–6.95 GHz | 2.81–15.39 GHz | 2.28–13.70 GHz |
-| Least band overlap | 9.76 % | 10.47 % | 9.83 % | 10.93 % | 10.28 % | 10.39 % |
-| Largest band step | 1.92 % | 2.16 % | 2.39 % | 2.57 % | 1.29 % | 1.62 % |
-| Least fine range | 10.89 % | 11.89 % | 11.33 % | 12.93 % | 10.90 % | 11.31 % |
-| Fine LSB near 6 GHz | 1.47 MHz | 1.63 MHz | 1.39 MHz | 1.48 MHz | 1.57 MHz | 1.69 MHz |
-| Fine step across the 511/512 carry | 1.20 MHz | 1.30 MHz | 1.14 MHz | 1.25 MHz | 1.22 MHz | 1.32 MHz |
-| Phase kick across the carry, worst | 0.28 ps | 0.32 ps | 0.26 ps | 0.51 ps | 0.22 ps | 0.26 ps |
-| Drift over 100 ns after a start from zero supply | 0.07 ppm | 0.04 ppm | −0.04 ppm | 0.02 ppm | 0.01 ppm | −0.05 ppm |
-| DCO power near 6 GHz | 1.23 mW | 1.13 mW | 0.81 mW | 0.73 mW | 1.81 mW | 1.68 mW |
-| Output buffer edge, far end of the spine | 13.1 ps | 15.2 ps | 19.2 ps | 22.8 ps | 8.8 ps | 9.9 ps |
-| Output buffer duty | 47.0 % | 47.5 % | 48.8 % | 49.0 % | 47.0 % | 47.7 % |
+| Range, fine at its ends | 1.89–13.26 GHz | 1.50–11.82 GHz | 1.29–10.20 GHz | 1.01–9.11 GHz | 2.77–16.95 GHz | 2.25–15.08 GHz |
+| Band 0 at fine 768, junction geometry ×1 | 12.08 GHz | 10.79 GHz | 9.47 GHz | 8.46 GHz | 15.07 GHz | 13.46 GHz |
+| The same with the geometry ×0.5 and ×2 | 14.28, 9.24 GHz | 12.75, 8.26 GHz | 11.35, 7.11 GHz | 10.14, 6.36 GHz | 17.54, 11.76 GHz | 15.67, 10.50 GHz |
+| Least band overlap | 10.79 % | 11.69 % | 11.61 % | 13.37 % | 10.89 % | 11.13 % |
+| Largest band step | 1.85 % | 2.11 % | 2.57 % | 2.67 % | 1.31 % | 1.61 % |
+| Least fine range | 12.02 % | 13.35 % | 13.29 % | 15.79 % | 11.67 % | 12.12 % |
+| Fine LSB near 6 GHz | 1.88 MHz | 2.22 MHz | 1.87 MHz | 2.25 MHz | 1.78 MHz | 2.07 MHz |
+| Fine step across the 511/512 carry | 1.36 MHz | 1.57 MHz | 1.36 MHz | 1.60 MHz | 1.34 MHz | 1.47 MHz |
+| Phase kick across the carry, worst | 0.76 ps | 0.90 ps | 0.90 ps | 1.39 ps | 0.49 ps | 0.74 ps |
+| Drift over 100 ns after a start from zero supply | 0.014 ppm | not run | −0.009 ppm | not run | 0.013 ppm | not run |
+| DCO power near 6 GHz | 1.26 mW | 1.17 mW | 0.84 mW | 0.78 mW | 1.84 mW | 1.73 mW |
+| Output buffer edge, far end of the spine | 13.6 ps | 16.0 ps | 20.1 ps | 23.8 ps | 9.4 ps | 10.7 ps |
+| Output buffer duty | 45.7 % | 46.0 % | 46.1 % | 46.2 % | 46.1 % | 46.9 % |
 
-![DCO band tuning at every corner, dco bench in the clean-clone CI run of commit a6e815e](plots/dco_tuning.png)
+![DCO band tuning at every corner, dco bench in the clean-clone CI run of commit 39b2596](plots/dco_tuning.png)
 
 The carry kick is the DCO's phase step when the fine code crosses 511/512, beyond what the two
 frequencies predict, the worse of both directions at four change times a quarter period apart. It is
@@ -334,18 +338,28 @@ under a tenth of a TDC code at every corner.
 
 | Detector | tt 25 °C | ss 105 °C | ff −40 °C |
 |---|---|---|---|
-| TDC τ | 11.35 ps | 17.48 ps | 7.23 ps |
-| TDC range, stop offset excluded | 561 ps | 869 ps | 352 ps |
-| Aperture trim LSB | 10.7 ps | 13.3 ps | 9.6 ps |
-| Window open after ctl_clk | 463 ps | 629 ps | 338 ps |
-| Dither offsets of codes 1, 2 and 3 | 5.30, 11.23, 17.06 ps | 7.92, 17.18, 26.24 ps | 3.65, 7.42, 11.11 ps |
-| 2δ/τ | 1.002 | 1.001 | 1.023 |
-| 2δ/τ with doubled wire loads | 0.983 | 0.966 | 0.998 |
-| TDC τ with doubled wire loads | 13.78 ps | 21.63 ps | 8.63 ps |
-| Sign decision balance against ref_clk | −0.39 ps | −0.26 ps | −0.02 ps |
-| Sign decision arming point, before ref_clk (model bench) | 31.3 ps | 50.4 ps | 19.8 ps |
-| DCO phase noise at 1 MHz from 6.0 GHz, estimate | −86.7 dBc/Hz | −85.7 dBc/Hz | −88.4 dBc/Hz |
-| Reference buffer, aperture and TDC jitter, estimate | 1.69 ps | 2.74 ps | 1.07 ps |
+| TDC τ | 11.50 ps | 17.40 ps | 7.50 ps |
+| TDC range, stop offset excluded | 563 ps | 858 ps | 362 ps |
+| Window delay at trim 0 (d0) | 472.6 ps | 669.1 ps | 331.3 ps |
+| Aperture trim range above d0 | 545.8 ps | 649.5 ps | 488.4 ps |
+| Aperture trim LSB, mean and largest step | 8.66, 12.46 ps | 10.31, 14.98 ps | 7.75, 12.47 ps |
+| Window open after ctl_clk | 499 ps | 682 ps | 362 ps |
+| Dither offsets of codes 1, 2 and 3 | 5.61, 11.52, 17.28 ps | 7.95, 16.39, 25.70 ps | 3.67, 7.69, 11.57 ps |
+| 2δ/τ | 1.001 | 0.985 | 1.029 |
+| 2δ/τ with doubled wire loads | @@W_STEP@@ |
+| TDC τ with doubled wire loads | @@W_TAU@@ |
+| d against the detector supply at trims 0, 32 and 63 | 0.93, 1.22, 1.50 ps/mV | 1.46, 1.87, 2.30 ps/mV | 0.56, 0.75, 0.93 ps/mV |
+| d against the control's supply, worst of the three trims | 0.0004 ps/mV | 0.0031 ps/mV | 0.0000 ps/mV |
+| Sign decision balance against ref_clk | −0.14 ps | −0.75 ps | −0.09 ps |
+| Sign decision arming point, before ref_clk (model bench) | 35.6 ps | 55.6 ps | 22.6 ps |
+| DCO phase noise at 1 MHz from 6.0 GHz, estimate | −85.3 dBc/Hz | −83.1 dBc/Hz | −87.6 dBc/Hz |
+| Reference buffer, aperture and TDC jitter, estimate | 1.65 ps | 2.66 ps | 1.03 ps |
+
+The trim sweep steps one code a 4 ns reference cycle, with the code changed 300 ps after ctl_clk as
+the control changes it. Each of d's supply sensitivities moves one supply by 10 mV either way with the
+other held, so the worst, 2.30 ps/mV at ss and trim 63 on the detector supply, is the one that the
+supply network below must hold. The control's supply reaches d only through the aperture's one-fin
+trim inputs.
 
 A DCO edge that comes earlier than the arming point reads as late. The calibration allows for it, and
 the model takes the measured point. The arming point comes from the model bench's own sweep in the
@@ -357,16 +371,18 @@ and splits the coarse bracket twice.
 Outside CI the dco, tdc and counter benches also run at four crossings of the specification's ranges:
 ss devices at −40 °C, ff devices at 105 °C and 0.665 V, and the passives against the devices (ss with
 rfac and cfac at 0.8, ff with both at 1.2). Every row is met at every crossing (`make crossings` on
-2026-12-22, the corner crossings document gives each figure). The tightest is the dither step at ff
-with the passives at 1.2, 1.123 against 1.15. At ss with the passives at 0.8 the tdc bench's rate
-deck first stopped on a time step that was too long, and it now runs at 3 ps there.
+2026-12-23 at commit 95c9018, its dco runs again at commit 6cb85e0; the corner crossings document gives
+each figure). The tightest is the dither step at ff with the passives at 1.2, 1.096 against 1.15, and
+next the range's margin with twice the junction geometry, 6.36 GHz against 6.0 GHz with the ss devices
+at 105 °C. At ss with the passives at 0.8 the tdc bench's rate deck first stopped on a time step that
+was too long, and it now runs at 3 ps there.
 
 ## Mismatch
 
 The mismatch bench draws eight fixed samples at tt, with seeds 1001 to 1008. In each sample every
 transistor of the reference buffer, the aperture with its dither units and the TDC with its 52
 latches, retiming flop and sign decision carries its own delvtrand from a Gaussian of 15 mV sigma,
-723 devices in all, whatever their size. A positive delvtrand raises the current of either device
+761 devices in all, whatever their size. A positive delvtrand raises the current of either device
 type, by 3.3 % at full drive for 15 mV. The values are written into the device lines, and every latch
 and flop of the TDC gets a cell of its own, so no two instances share a value and every deck of a
 sample holds the same devices. The bench reads every value back from ngspice and fails unless the 52
@@ -386,29 +402,26 @@ the transfer's check windows are not run.
 
 | Seed | TDC range | τ | Sign balance | Dither offsets 1, 2, 3 | Steps over τ/2 | Static phase error |
 |---|---|---|---|---|---|---|
-| 1001 | 557.9 ps | 11.35 ps | −0.98 ps | 5.43, 11.58, 17.55 ps | 0.957, 1.084, 1.051 | −2.20 ps (N = 15) |
-| 1002 | 551.1 ps | 11.20 ps | −3.19 ps | 5.52, 11.30, 17.11 ps | 0.986, 1.032, 1.037 | −4.54 ps (N = 15) |
-| 1003 | 560.9 ps | 11.37 ps | −0.22 ps | 4.84, 10.50, 15.86 ps | 0.852, 0.996, 0.942 | −1.09 ps (N = 21) |
-| 1004 | 563.6 ps | 11.43 ps | −2.55 ps | 5.62, 11.77, 18.05 ps | 0.983, 1.077, 1.099 | −3.41 ps (N = 13) |
-| 1005 | 557.4 ps | 11.26 ps | −0.56 ps | 5.82, 12.13, 18.42 ps | 1.034, 1.122, 1.117 | −1.54 ps (N = 20) |
-| 1006 | 555.4 ps | 11.22 ps | +0.12 ps | 5.32, 11.06, 16.69 ps | 0.948, 1.024, 1.004 | +0.83 ps (N = 20) |
-| 1007 | 564.9 ps | 11.46 ps | −0.01 ps | 5.25, 11.06, 16.73 ps | 0.916, 1.014, 0.989 | −0.78 ps (N = 19) |
-| 1008 | 557.4 ps | 11.32 ps | +0.98 ps | 5.67, 11.70, 17.86 ps | 1.002, 1.065, 1.087 | +1.97 ps (N = 17) |
+| 1001 | 565.1 ps | 11.56 ps | +3.49 ps | 5.82, 11.74, 17.88 ps | 1.007, 1.025, 1.061 | +4.17 ps (N = 20) |
+| 1002 | 565.4 ps | 11.54 ps | −1.53 ps | 5.32, 11.28, 17.03 ps | 0.922, 1.034, 0.996 | −2.51 ps (N = 17) |
+| 1003 | 560.6 ps | 11.46 ps | −1.05 ps | 5.07, 10.80, 16.21 ps | 0.885, 1.000, 0.945 | −1.61 ps (N = 16) |
+| 1004 | 562.1 ps | 11.50 ps | −0.98 ps | 5.84, 12.07, 18.20 ps | 1.015, 1.084, 1.066 | −1.87 ps (N = 20) |
+| 1005 | 563.9 ps | 11.45 ps | +3.45 ps | 6.12, 12.46, 18.66 ps | 1.069, 1.107, 1.083 | +4.18 ps (N = 18) |
+| 1006 | 560.4 ps | 11.43 ps | −0.81 ps | 5.27, 11.12, 16.78 ps | 0.921, 1.025, 0.989 | −1.37 ps (N = 16) |
+| 1007 | 562.4 ps | 11.39 ps | −0.38 ps | 5.45, 11.13, 16.77 ps | 0.957, 0.996, 0.990 | −1.11 ps (N = 22) |
+| 1008 | 563.1 ps | 11.51 ps | +3.10 ps | 5.79, 11.90, 17.99 ps | 1.006, 1.062, 1.059 | +3.65 ps (N = 24) |
 
-The figures are from the mismatch bench at tt in the clean-clone CI run of 2026-12-22 at commit 1a277c0,
-whose transistor figures match those of the run of 2026-12-21 at commit a6e815e.
-The least TDC range is 551.1 ps against 333.4 ps and the largest static phase error 4.54 ps against
-20 ps. Every dither step lies within 0.852 to 1.122 of τ/2, against the 0.85 to 1.15 that the bandwidth
+The figures are from the mismatch bench at tt in the clean-clone CI run of 2026-12-23 at commit
+39b2596, with junction areas and the aperture's own trim drivers.
+The least TDC range is 560.4 ps against 333.4 ps and the largest static phase error 4.18 ps against
+20 ps. Every dither step lies within 0.885 to 1.107 of τ/2, against the 0.85 to 1.15 that the bandwidth
 needs. Spaced equally, the four windows would sit at 0, δ, 2δ and 3δ with δ a third of the third
-offset, and no window departs from that by more than 0.039 code. The sign balance point spreads over
-4.17 ps, from −3.19 to +0.98 ps, so one sample in eight exceeds the 3 ps that the static phase error
+offset, and no window departs from that by more than 0.031 code. The sign balance point spreads over
+5.03 ps, from −1.53 to +3.49 ps, so three samples in eight exceed the 3 ps that the static phase error
 budget allows the sign decision's offset. The static phase error follows the balance point within
-1.5 ps, because the alignment holds the DCO edge there.
+1.0 ps, because the alignment holds the DCO edge there.
 
-With doubled wire loads the same seeds give a least range of 674.4 ps, a largest static phase error of
-4.64 ps and dither steps from 0.840 to 1.107 of τ/2, so one sample falls below the 0.85 bound (design
-review W3). Each dither unit's gate conducts weakly at mid-swing on a 0.7 V supply, so a 15 mV offset
-moves its step by up to 15 %, and resizing the unit did not narrow that spread.
+@@WIRES_MISMATCH@@
 
 ## Margins at single and double wire loads
 
