@@ -14,7 +14,7 @@ the plan's fixes for them, added R64 to R67.
 
 The table keeps each finding, its severity, the change and the test or run that covers it. Where that
 test is not built yet, the row says so, and the matching item stands in ``signoff/pending``. Rows L1 to
-L10 were not found by a review but by the logic and model benches, and rows W1 to W3 by the doubled-wire
+L10 were not found by a review but by the logic and model benches, and rows W1 to W4 by the doubled-wire
 configuration and the mismatch bench. Row F1 was found by the control's flow, and its change moves the
 plan's loop delay, so it was read again in the same way, with the model's command line at all three
 corners and the logic tests, which added F2 and F3. They stand here because each changed the plan or
@@ -626,6 +626,15 @@ stands open.
        0.869 of τ/2, within the bound, and its pending item is gone; the sign decision's item stands in
        ``signoff/pending`` (mismatch bench in both configurations at tt on commit f6afe58).
      - Mismatch bench in both configurations.
+   * - W4
+     - Found by the doubled-wire configuration in the clean-clone CI run of commit 39b2596: with
+       junction areas the window stays open longer after ctl_clk, and at ss the spur deck's dither
+       change, 1.0 ns after the reference fell, came before the first window closed, so the spur bench
+       gave no figure.
+     - minor
+     - The spur deck changes the dither 1.3 ns after the reference falls, still more than 1.1 ns
+       before the next window opens (failure note on the spur deck's dither change).
+     - Spur bench in both configurations.
    * - F1
      - Found by the control's flow: the routed control missed setup from tdc_q by 2,259.6 ps at the
        slow corner and 913.9 ps at the fast corner. It decoded and filtered q in the ctl_clk cycle that

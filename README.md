@@ -38,13 +38,13 @@ and the flow and power rows stand in `signoff/pending` with their figures and re
 
 ## Results
 
-Figures come from transistor-level schematics (no extraction) or from the model, as the run column
-says. Limits are the specification's, except the rows marked as the project's own. Every figure is from
-the clean-clone CI run of 2026-12-22 at commit 1a277c0, in its main configuration, except the power
-and flow rows, whose run column names a development run. No circuit changed since the CI run of
-2026-12-21 at commit a6e815e, and the block rows (dco, tdc, counter, spur and the mismatch bench's range
-and dither steps) read the same in both. The control's input flops moved the model, loop and logic
-rows. The datasheet's margin table gives every row again with doubled wire loads.
+Figures come from transistor-level schematics with junction areas (no extraction) or from the model,
+as the run column says. Limits are the specification's, except the rows marked as the project's own.
+Every figure is from the clean-clone CI run of 2026-12-23 at commit 8400f2a, in its main configuration,
+except the power and flow rows, whose run column names a development run. That run and the one before
+it (commit 39b2596, red on the doubled-wire spur deck at ss, see CI below) gave the same figure on
+every row but the spur, whose deck changed between them. The datasheet's margin table gives every row
+again with doubled wire loads.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -74,18 +74,17 @@ rows. The datasheet's margin table gives every row again with doubled wire loads
 | TDC range, worst of eight mismatch samples (tdc_range_mismatch) | ≥ 333.4 ps | 560.4 ps | mismatch bench, tt, transistors |
 | Static phase error, worst of eight mismatch samples (static_phase_error_mismatch) | ≤ 20 ps | 4.18 ps | mismatch bench, tt, model fitted to each sample |
 | Dither steps of every mismatch sample, 2δ/τ (own rows) | 0.85–1.15 | 0.885–1.107 | mismatch bench, tt |
-| Reference spur at 6.0 GHz (reference_spur) | ≤ −35 dBc | −83.6 dBc tt, −79.2 dBc ss, −82.1 dBc ff | spur bench, transistors |
+| Reference spur at 6.0 GHz (reference_spur) | ≤ −35 dBc | −81.6 dBc tt, −66.1 dBc ss, −81.5 dBc ff | spur bench, transistors |
 | Power at 6.0 GHz (power) | ≤ 32 mW | 4.94 mW, of which the control 2.97 mW (not from simulated activity, see below) | power bench, tt, development run of 2026-12-22 at commit 10a7b48; no figure in CI, where the flow does not run (pending) |
 | Routed control, setup slack at slow and fast (flow_setup_slow, flow_setup_fast) | ≥ 0 ps | 18.1 ps slow, 373.2 ps fast | `make flow` and flow bench, development run of 2026-12-22 at commit 10a7b48; the flow runs outside CI (pending) |
 | Routed control, hold slack at slow and fast (flow_hold_slow, flow_hold_fast) | ≥ 0 ps | 58.7 ps slow, 15.9 ps fast | as above |
 | Routed control, derate and route violations (flow_derate, flow_route) | ≥ 5 %, 0 | 5 %, 0 | as above |
 
-With doubled wire loads every row of the block benches keeps its limit, with two exceptions that stand
-in `signoff/pending` under `rinwin-wires`. One mismatch sample's dither step falls to 0.840 of τ/2
-against the own row's 0.85 (design review W3), and the model bench gives no figure at ss, where τ grows
-to 21.6 ps, so that a 6.0 GHz period spans only 7.7 codes (the pending row tdc_tau). The whole loop at tt
-with doubled loads (`make loop-wires`, outside CI) locked from cycle 17 with a static phase error of
-1.88 ps at commit 38fd680 (2026-12-22), with the control's input flops.
+With doubled wire loads every row of the block benches keeps its limit, and the model bench gives no
+figure at ss, where τ grows to 21.5 ps, so that a 6.0 GHz period spans only 7.8 codes (the pending rows
+tdc_tau and tdc_line_select: the line's load select is not built yet). The whole loop at tt with
+doubled loads (`make loop-wires`, outside CI) locked from cycle 17 with a static phase error of 1.88 ps
+at commit 38fd680 (2026-12-22), before the junction areas; it was not run again.
 
 Block figures against the plan's first-cut budgets:
 
@@ -110,9 +109,9 @@ Block figures against the plan's first-cut budgets:
 | Stop at 6.0 GHz | rises at the first DCO edge, falls within one DCO cycle | every cycle at tt, ss and ff | tdc bench |
 | Counter full count and 10 µs hold | no error | 0 count errors over 4,096 states at 1.7 GHz, 0 hold errors | counter bench (`make counter-full`), ss 105 °C, 2026-12-20 |
 
-![DCO band tuning at every corner, dco bench in the clean-clone CI run of commit 39b2596](doc/plots/dco_tuning.png)
+![DCO band tuning at every corner, dco bench in the clean-clone CI run of commit 8400f2a](doc/plots/dco_tuning.png)
 
-![Loop phase from a 20 ps step, transistors and model, loop bench in the clean-clone CI run of commit 39b2596](doc/plots/lock_transient.png)
+![Loop phase from a 20 ps step, transistors and model, loop bench in the clean-clone CI run of commit 8400f2a](doc/plots/lock_transient.png)
 
 ## The control's layout
 
@@ -248,27 +247,27 @@ model's agreement is the largest difference between the deck's and the model's D
 28 cycles, as a share of the 20 ps step. The bench also runs the model with its fine code held and
 fails if its own criterion would pass that run.
 
-| Loop run, clean-clone CI run of 2026-12-22 at commit 1a277c0 | tt | ss | ff |
+| Loop run, clean-clone CI run of 2026-12-23 at commit 8400f2a | tt | ss | ff |
 |---|---|---|---|
-| Model's settled state, N = 16 | band 42, fine 477, trim 19, q* 15.25 | band 18, fine 517, trim 0, q* 8.94 | band 86, fine 538, trim 0, q* 28.94 |
-| Warm start retuned to the deck's line | fine 476, 0.585 MHz a code | fine 518, 0.629 MHz a code | fine 534, 0.556 MHz a code |
-| Drift with the warm code held | −0.02 ps a cycle | −0.31 ps a cycle | −0.35 ps a cycle |
+| Model's settled state, N = 16 | band 49, fine 544, trim 16 | band 28, fine 519, trim 16 | band 87, fine 510, trim 0 |
+| Warm start retuned to the deck's line | fine 545, 0.670 MHz a code | fine 520, 0.819 MHz a code | fine 510, 0.600 MHz a code |
+| Drift with the warm code held | −0.14 ps a cycle | −0.30 ps a cycle | −0.27 ps a cycle |
 | Start | −19.4 ps | −19.7 ps | −19.8 ps |
-| LOCKED | cycle 20, held | cycle 17, held | cycle 23, held |
-| Mean phase, cycles 19 to 28, and stray | −1.56 ps, 0.86 ps (τ 11.34 ps) | −1.25 ps, 1.85 ps (τ 17.47 ps) | +1.13 ps, 0.66 ps (τ 7.23 ps) |
-| Model agreement | 9.8 % | 14.2 % | 4.6 % |
-| Co-simulation time-behind messages, largest lead | 4, 0.86 ps | 16, 0.84 ps | 8, 0.86 ps |
+| LOCKED | cycle 17, held | cycle 17, held | cycle 20, held |
+| Mean phase, cycles 19 to 28, and stray | −1.61 ps, 1.49 ps (τ 11.50 ps) | +4.46 ps, 2.07 ps (τ 17.40 ps) | +2.47 ps, 1.19 ps (τ 7.49 ps) |
+| Model agreement | 7.5 % | 15.6 % | 3.3 % |
+| Co-simulation time-behind messages, largest lead | 15, 0.84 ps | 18, 0.90 ps | 20, 0.94 ps |
 | Time step | 3 ps | 3 ps | 2 ps |
-| Loop bench CPU (its cpu_minutes) | 22.5 minutes | 19.9 minutes | 25.5 minutes |
-| Whole bench, beside the other benches | 11.1 minutes | 10.1 minutes | 14.7 minutes |
+| Loop bench CPU (its cpu_minutes) | 18.3 minutes | 17.4 minutes | 24.2 minutes |
+| Whole bench, beside the other benches (its bench_minutes) | 29.5 minutes | 27.0 minutes | 38.6 minutes |
 
 Every corner locks and the model follows the deck within the specification's 20 %. The free-running
 line is timed from 3.1 ns to 6.6 ns, after the ring and its supply network have settled from the ramp
 (failure note on the model and the transistor loop settling at different phases). Since the DCO grounds
 the plates of its open band bits, the deck's DCO no longer creeps after the start (the dco bench's
-drift over 100 ns is under 0.1 ppm at every corner), and the DCO's own code drivers make the deck's line
+drift over 100 ns is under 0.02 ppm at every corner), and the DCO's own code drivers make the deck's line
 match the dco sweep's to within 5 codes, against 24 to 42 before. The co-simulation ran ahead of the
-circuit by at most 0.86 ps, inside the control's 1 ps output delay, so no run is void.
+circuit by at most 0.94 ps, inside the control's 1 ps output delay, so no run is void.
 
 At ff a 3 ps or 2.5 ps step can carry a fast DCO edge so far that one Newton iterate turns NaN, and
 the kit's FinFET devices then start every retry from that iterate, so the ff deck runs at 2 ps.
@@ -301,25 +300,29 @@ main configuration's loop benches leave idle. On fewer cores they run one after 
 lower-priority benches would otherwise wait past their time limits. `make test` fails if either run
 fails. The specification aims at 30 minutes for CI, and CI misses that aim.
 
-The closing CI run of this version (`bash .ci/run` on a clean clone of commit 1a277c0 with an empty
-HOME and CI=true, 2026-12-22, this 8-core machine) took 60.5 minutes (3,630 s) and exited 0. Both
-configurations ended in SIGNOFF OPEN, with every failed item in `signoff/pending` (the power and flow
-rows, which find no flow reports in CI, and the doubled-wire rows listed there), and the main
-configuration's faults check passed 2 of 2. The unit tests passed 14 of 14 and the logic bench 19 of
-19 cases.
+The closing CI run of this version (`bash .ci/run` on a clean clone of commit 8400f2a with an empty
+HOME and CI=true, 2026-12-23, this 8-core machine) took 60.2 minutes (3,613 s) and exited 0, against
+the specification's 30-minute aim. Both configurations ended in SIGNOFF OPEN, with every failed item
+in `signoff/pending` (the power and flow rows, which find no flow reports in CI, and the seven
+doubled-wire model rows at ss), and the main configuration's faults check passed 2 of 2. The unit
+tests passed 14 of 14 and the logic bench 19 of 19 cases. The run before it, of commit 39b2596, took
+65.0 minutes beside four dco runs of the crossings and exited 2: the doubled-wire spur bench at ss
+gave no figure (failure note on the spur deck's dither change).
 
 | Bench | Main configuration, each run | Doubled wires, each run | Limit (`minutes`) |
 |---|---|---|---|
-| dco, at −40 and 105 °C | 8.9 to 13.8 minutes | 43.2 to 45.1 minutes, at the lower priority, without the drift run | 95 |
-| tdc | 3.5 to 7.7 minutes | 10.9 to 36.6 minutes | 95 |
-| counter | 2.8 to 3.7 minutes | 2.8 to 4.0 minutes | 95 |
-| model, with the noise bench inside it | 12.6 to 16.2 minutes (11.6 to 14.1 CPU minutes) | 11.5 to 13.6 minutes | 95 |
-| spur | 11.9 to 22.4 minutes (12.2 to 26.0 CPU minutes) | 9.2 to 15.9 minutes, without the idle run | 95 |
-| mismatch, tt only | 18.4 minutes (22.5 CPU minutes) | 17.6 minutes (21.5 CPU minutes) | 95 |
-| loop | 33.2, 28.2 and 41.9 minutes at tt, ss and ff (22.5, 19.9 and 25.5 CPU minutes) | not in this configuration | 95 |
-| logic | 1.8 minutes | not in this configuration | 95 |
+| dco, at −40 and 105 °C | 8.6 to 13.1 minutes | 42.4 to 44.0 minutes, at the lower priority, without the drift run | 95 |
+| tdc | 4.5 to 15.9 minutes | 15.5 to 38.5 minutes | 95 |
+| counter | 2.3 to 3.0 minutes | 2.5 to 3.7 minutes | 95 |
+| model, with the noise bench inside it | 12.8 to 14.8 minutes (12.5 to 13.4 CPU minutes) | 13.9 to 14.4 minutes at tt and ff; 4.2 minutes at ss, where it stops | 95 |
+| spur | 10.5 to 22.2 minutes (11.2 to 25.4 CPU minutes) | 9.5 to 16.8 minutes, without the idle run | 95 |
+| mismatch, tt only | 19.5 minutes (22.7 CPU minutes) | 17.7 minutes (23.9 CPU minutes) | 95 |
+| loop | 29.4, 26.7 and 36.6 minutes at tt, ss and ff (18.7, 17.6 and 21.8 CPU minutes) | not in this configuration | 95 |
+| logic | 1.9 minutes | not in this configuration | 95 |
 | power and flow | stop at once, with no flow output in CI | power stops at once | 30 and 2 |
 
+The tdc bench at ff takes the longest of its corners, because its trim sweep now runs at the 4 ns
+reference period with a 1 ps step, and its supply runs measure d at three trims on each supply.
 The times are wall times beside the other benches, from the benches' own prints where they give one
 and from the first and last files of their run folders otherwise. The doubled-wire benches wait at the
 lower priority until the main configuration's loops finish. Each limit of 95 minutes stops only a

@@ -179,7 +179,7 @@ eight steps every two codes whatever the two widths are.
 
 The model bench measures the loop with the control's own RTL and every noise source on, from the
 schematic benches' characterisation at each corner (the clean-clone CI run of 2026-12-23 at commit
-39b2596). Each bandwidth tone's transfer is averaged over records until its standard
+8400f2a). Each bandwidth tone's transfer is averaged over records until its standard
 error is below 0.09 dB, with 0.2 τ of sinusoidal reference phase modulation, at every N from 12 to 24
 with q* whole and half-integer.
 
@@ -205,7 +205,7 @@ The whole loop also runs as transistors, with the Verilated control in a co-simu
 reference cycles at N = 16 from a 20 ps start at each corner (the loop bench). The plot shows its
 phase against the model's at each corner.
 
-![Loop phase from a 20 ps step, transistors and model, loop bench in the clean-clone CI run of commit 39b2596](plots/lock_transient.png)
+![Loop phase from a 20 ps step, transistors and model, loop bench in the clean-clone CI run of commit 8400f2a](plots/lock_transient.png)
 
 The phase noise plot splits the output noise at 6.0 GHz by source in the model at tt. Each curve is
 one locked run with the named sources on (parameters fitted in the development run of 2026-12-22 at
@@ -264,7 +264,7 @@ The loop and spur decks feed three domains from one source, the DCO, the detecto
 aperture, TDC, divider and counter) and the output buffer. Both decks include the network from one file. Each domain connects through 0.5 Ω and 100 pH and
 carries 50 pF of decoupling. Your floorplan must give each domain at least this decoupling and no more
 shared impedance. The window delay d moves up to 1.50 ps per mV of detector supply at tt, 2.30 ps per mV at
-ss and 0.93 ps per mV at ff, at trim 63 (tdc bench, transistors, in the clean-clone CI run of 2026-12-23 at commit 39b2596), so ripple on
+ss and 0.93 ps per mV at ff, at trim 63 (tdc bench, transistors, in the clean-clone CI run of 2026-12-23 at commit 8400f2a), so ripple on
 the detector domain reaches the loop as phase error.
 
 ## Reference spur
@@ -290,17 +290,22 @@ from the integration step rather than the circuit.
 
 | Figure, spur bench | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Reference spur | −83.6 dBc | −79.2 dBc | −82.1 dBc | −35 dBc |
+| Reference spur | −81.6 dBc | −66.1 dBc | −81.5 dBc | −35 dBc |
 | Resolution, the same deck with the reference held low | −103.3 dBc | −100.4 dBc | −109.0 dBc | |
-| Spur as peak edge displacement | 3.5 fs | 5.8 fs | 4.2 fs | |
-| DCO in the run | 5.9993 GHz | 5.9995 GHz | 5.9993 GHz | |
+| Spur as peak edge displacement | 4.4 fs | 26.2 fs | 4.5 fs | |
+| DCO in the run | 5.9993 GHz | 5.9996 GHz | 5.9993 GHz | |
 | Mean TDC code, and its range | 9.25 (8 to 10) | 6.75 (6 to 8) | 14.19 (13 to 16) | |
-| Window opening to the sampled DCO edge, in DCO periods | 0.50 | 0.49 | 0.52 | |
+| Window opening to the sampled DCO edge, in DCO periods | 0.50 | 0.48 | 0.52 | |
+| Dither change after the window closes, and before the next opens | 631, 1330 ps | 390, 1516 ps | 826, 1149 ps | |
 | Time step | 3 ps | 5 ps | 2 ps | |
 
-The table is from the clean-clone CI run of 2026-12-23 at commit 39b2596, with the aperture's own trim
-drivers. With doubled wire loads the
-worst spur is @@W_SPUR@@ in the same run. The step-size check and the shared domain below are
+The table is from the clean-clone CI run of 2026-12-23 at commit 8400f2a, with the aperture's own trim
+drivers and the dither changed 1.3 ns after the reference falls. The run before it (commit 39b2596),
+with the change at 1.0 ns, gave −83.6, −79.2 and −81.5 dBc; at ss the change came only 90 ps after the
+window closed there, and with doubled wire loads before it (failure note on the spur deck's dither
+change), so the figure at ss depends on where in the cycle the dither moves, by 13 dB, far inside the
+limit. With doubled wire loads the
+worst spur is −68.4 dBc at ss in the same run. The step-size check and the shared domain below are
 development runs of 2026-12-21 at commit be47235, before the dither unit was resized.
 The same tt run at a 2 ps step gave −75.1 dBc, so the integration step moves the figure by about
 1.5 dB. With the detector fed from the DCO's domain, one shared domain (`make spur-shared`, tt, the same
@@ -309,7 +314,7 @@ day and commit), the spur is −72.1 dBc with a resolution of −108.0 dBc, 4.4 
 ## Characterisation
 
 The figures come from the block benches on transistor-level schematics with junction areas, without
-extraction, in the clean-clone CI run of 2026-12-23 at commit 39b2596. The dco bench runs each corner
+extraction, in the clean-clone CI run of 2026-12-23 at commit 8400f2a. The dco bench runs each corner
 at −40 and 105 °C. The detector rows are from the tdc bench, and the phase noise and detector jitter
 from the noise bench that the model bench runs, so they are estimates from simulated sensitivities and
 device noise.
@@ -330,7 +335,7 @@ device noise.
 | Output buffer edge, far end of the spine | 13.6 ps | 16.0 ps | 20.1 ps | 23.8 ps | 9.4 ps | 10.7 ps |
 | Output buffer duty | 45.7 % | 46.0 % | 46.1 % | 46.2 % | 46.1 % | 46.9 % |
 
-![DCO band tuning at every corner, dco bench in the clean-clone CI run of commit 39b2596](plots/dco_tuning.png)
+![DCO band tuning at every corner, dco bench in the clean-clone CI run of commit 8400f2a](plots/dco_tuning.png)
 
 The carry kick is the DCO's phase step when the fine code crosses 511/512, beyond what the two
 frequencies predict, the worse of both directions at four change times a quarter period apart. It is
@@ -346,8 +351,8 @@ under a tenth of a TDC code at every corner.
 | Window open after ctl_clk | 499 ps | 682 ps | 362 ps |
 | Dither offsets of codes 1, 2 and 3 | 5.61, 11.52, 17.28 ps | 7.95, 16.39, 25.70 ps | 3.67, 7.69, 11.57 ps |
 | 2δ/τ | 1.001 | 0.985 | 1.029 |
-| 2δ/τ with doubled wire loads | @@W_STEP@@ |
-| TDC τ with doubled wire loads | @@W_TAU@@ |
+| 2δ/τ with doubled wire loads | 0.982 | 0.955 | 1.007 |
+| TDC τ with doubled wire loads | 13.87 ps | 21.47 ps | 8.83 ps |
 | d against the detector supply at trims 0, 32 and 63 | 0.93, 1.22, 1.50 ps/mV | 1.46, 1.87, 2.30 ps/mV | 0.56, 0.75, 0.93 ps/mV |
 | d against the control's supply, worst of the three trims | 0.0004 ps/mV | 0.0031 ps/mV | 0.0000 ps/mV |
 | Sign decision balance against ref_clk | −0.14 ps | −0.75 ps | −0.09 ps |
@@ -412,7 +417,7 @@ the transfer's check windows are not run.
 | 1008 | 563.1 ps | 11.51 ps | +3.10 ps | 5.79, 11.90, 17.99 ps | 1.006, 1.062, 1.059 | +3.65 ps (N = 24) |
 
 The figures are from the mismatch bench at tt in the clean-clone CI run of 2026-12-23 at commit
-39b2596, with junction areas and the aperture's own trim drivers.
+8400f2a, with junction areas and the aperture's own trim drivers.
 The least TDC range is 560.4 ps against 333.4 ps and the largest static phase error 4.18 ps against
 20 ps. Every dither step lies within 0.885 to 1.107 of τ/2, against the 0.85 to 1.15 that the bandwidth
 needs. Spaced equally, the four windows would sit at 0, δ, 2δ and 3δ with δ a third of the third
@@ -421,7 +426,10 @@ offset, and no window departs from that by more than 0.031 code. The sign balanc
 budget allows the sign decision's offset. The static phase error follows the balance point within
 1.0 ps, because the alignment holds the DCO edge there.
 
-@@WIRES_MISMATCH@@
+With doubled wire loads the same seeds give a least range of 681.9 ps, a largest static phase error of
+5.83 ps and dither steps from 0.869 to 1.085 of τ/2, within the 0.85 to 1.15 bound, and the sign
+balance point spreads from −1.94 to +4.84 ps. Each dither unit's gate conducts weakly at mid-swing on
+a 0.7 V supply, so a 15 mV offset moves its step by up to 15 % (design review W3).
 
 ## Margins at single and double wire loads
 
@@ -444,23 +452,23 @@ is recorded here with its date and result, failures included.
 <!-- margin table: generated by doc/margins.py -->
 | Row | Limit | Unit | Figure, single wires | Margin | Figure, double wires | Margin | Margin change |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 3 | GHz | 2.805 (ff temp=-40) | 0.1947 | 2.799 (ff temp=-40) | 0.2014 | 0.006658 |
-| range_high | ≥ 6 | GHz | 6.952 (ss temp=105) | 0.9521 | 6.935 (ss temp=105) | 0.9354 | −0.01667 |
-| band_overlap | ≥ 5 | % | 9.763 (tt temp=-40) | 4.763 | 9.703 (tt temp=-40) | 4.703 | −0.06059 |
-| tdc_range | ≥ 333.4 | ps | 352.1 (ff) | 18.73 | 423.9 (ff) | 90.48 | 71.75 |
-| tdc_range_mismatch | ≥ 333.4 | ps | 551.1 (tt) | 217.7 | 674.4 (tt) | 341 | 123.2 |
-| static_phase_error_mismatch | ≤ 20 | ps | 4.539 (tt) | 15.46 | 4.35 (tt) | 15.65 | 0.189 |
-| reference_spur | ≤ −35 | dBc | −74.68 (ss) | 39.68 | −74.81 (ss) | 39.81 | 0.13 |
+| range_low | ≤ 3 | GHz | 2.766 (ff temp=-40) | 0.234 | 2.762 (ff temp=-40) | 0.2381 | 0.004115 |
+| range_high | ≥ 6 | GHz | 9.105 (ss temp=105) | 3.105 | 9.078 (ss temp=105) | 3.078 | −0.02731 |
+| band_overlap | ≥ 5 | % | 10.79 (tt temp=-40) | 5.792 | 10.71 (tt temp=-40) | 5.715 | −0.07762 |
+| tdc_range | ≥ 333.4 | ps | 362.4 (ff) | 28.98 | 430.6 (ff) | 97.23 | 68.25 |
+| tdc_range_mismatch | ≥ 333.4 | ps | 560.4 (tt) | 227 | 681.9 (tt) | 348.5 | 121.5 |
+| static_phase_error_mismatch | ≤ 20 | ps | 4.183 (tt) | 15.82 | 5.825 (tt) | 14.18 | −1.642 |
+| reference_spur | ≤ −35 | dBc | −66.13 (ss) | 31.13 | −68.39 (ss) | 33.39 | 2.26 |
 | lock_typical | ≥ 1 |  | 1 (tt) | 0 | not in this run |  |  |
 | lock | ≥ 1 |  | 1 (tt) | 0 | not in this run |  |  |
-| static_phase_error | ≤ 20 | ps | 1.562 (tt) | 18.44 | not in this run |  |  |
-| model_agreement | ≤ 20 | % | 14.2 (ss) | 5.8 | not in this run |  |  |
-| lock_time | ≤ 5 | us | 4.536 (ss) | 0.464 | no figure |  |  |
-| bandwidth_low | ≥ 3 | MHz | 4.635 (ss) | 1.635 | no figure |  |  |
-| bandwidth_high | ≤ 8 | MHz | 5.663 (ff) | 2.337 | no figure |  |  |
-| peaking | ≤ 2 | dB | 1.565 (ff) | 0.4351 | no figure |  |  |
-| jitter | ≤ 5 | ps | 2.484 (ss) | 2.516 | no figure |  |  |
-| jitter_stretch (stretch) | ≤ 4 | ps | 2.484 (ss) | 1.516 | no figure |  |  |
+| static_phase_error | ≤ 20 | ps | 4.457 (ss) | 15.54 | not in this run |  |  |
+| model_agreement | ≤ 20 | % | 15.6 (ss) | 4.4 | not in this run |  |  |
+| lock_time | ≤ 5 | us | 4.552 (ff) | 0.448 | no figure |  |  |
+| bandwidth_low | ≥ 3 | MHz | 4.686 (ss) | 1.686 | no figure |  |  |
+| bandwidth_high | ≤ 8 | MHz | 5.79 (ss) | 2.21 | no figure |  |  |
+| peaking | ≤ 2 | dB | 1.56 (ff) | 0.4404 | no figure |  |  |
+| jitter | ≤ 5 | ps | 2.742 (ss) | 2.258 | no figure |  |  |
+| jitter_stretch (stretch) | ≤ 4 | ps | 2.742 (ss) | 1.258 | no figure |  |  |
 | calibration_failure | ≥ 1 |  | 1 (tt) | 0 | no figure |  |  |
 | power | ≤ 32 | mW | no figure |  | no figure |  |  |
 | logic_bench | ≤ 0 |  | 0 (tt) | 0 | not in this run |  |  |
@@ -472,17 +480,20 @@ is recorded here with its date and result, failures included.
 | flow_hold_fast | ≥ 0 | ps | no figure |  | not in this run |  |  |
 | flow_derate | ≥ 5 | % | no figure |  | not in this run |  |  |
 | flow_route | ≤ 0 |  | no figure |  | not in this run |  |  |
-| cosim_lead (own) | ≤ 1 | ps | 0.8582 (tt) | 0.1418 | not in this run |  |  |
-| alignment_tone (own) | ≤ −40 | dBc | −46.96 (ss) | 6.96 | no figure |  |  |
+| cosim_lead (own) | ≤ 1 | ps | 0.9351 (ff) | 0.0649 | not in this run |  |  |
+| alignment_tone (own) | ≤ −40 | dBc | −49.88 (ss) | 9.88 | no figure |  |  |
 | fine_carry_monotonic (own) | ≥ 1 |  | 1 (tt temp=-40) | 0 | 1 (tt temp=-40) | 0 | 0 |
-| fine_carry_kick (own) | ≤ 1.8 | ps | 0.5143 (ss temp=105) | 1.286 | 0.4197 (ss temp=-40) | 1.38 | 0.0946 |
-| tdc_hold_after_ctl (own) | ≥ 300 | ps | 338.3 (ff) | 38.3 | 373.5 (ff) | 73.5 | 35.21 |
-| dither_step (own) | ≥ 0.85 and ≤ 1.15 |  | 1.023 (ff) | 0.1271 | 0.9661 (ss) | 0.1161 | −0.011 |
-| dither_step_mismatch_low (own) | ≥ 0.85 |  | 0.8522 (tt) | 0.0022 | 0.8402 (tt) | −0.0098 | −0.012 |
-| dither_step_mismatch_high (own) | ≤ 1.15 |  | 1.122 (tt) | 0.0276 | 1.107 (tt) | 0.0426 | 0.015 |
+| fine_carry_kick (own) | ≤ 1.8 | ps | 1.392 (ss temp=105) | 0.4079 | 1.297 (ss temp=105) | 0.5026 | 0.0947 |
+| f_three_quarter (own) | ≥ 6 | GHz | 8.458 (ss temp=105) | 2.458 | 8.434 (ss temp=105) | 2.434 | −0.0236 |
+| f_three_quarter_half_junction (own) | ≥ 6 | GHz | 10.14 (ss temp=105) | 4.135 | 10.1 (ss temp=105) | 4.102 | −0.0338 |
+| f_three_quarter_twice_junction (own) | ≥ 6 | GHz | 6.358 (ss temp=105) | 0.3577 | 6.344 (ss temp=105) | 0.3444 | −0.0133 |
+| tdc_hold_after_ctl (own) | ≥ 300 | ps | 362.3 (ff) | 62.29 | 396 (ff) | 95.98 | 33.69 |
+| dither_step (own) | ≥ 0.85 and ≤ 1.15 |  | 1.029 (ff) | 0.1207 | 0.9554 (ss) | 0.1054 | −0.0153 |
+| dither_step_mismatch_low (own) | ≥ 0.85 |  | 0.8853 (tt) | 0.0353 | 0.8685 (tt) | 0.0185 | −0.0168 |
+| dither_step_mismatch_high (own) | ≤ 1.15 |  | 1.107 (tt) | 0.043 | 1.085 (tt) | 0.0646 | 0.0216 |
 | counter_gate16 (own) | ≤ 0 |  | 0 (tt) | 0 | 0 (tt) | 0 | 0 |
 
-Generated by doc/margins.py from the spec/values.csv of both configurations in the clean-clone CI run of 2026-12-22 at commit 1a277c0. The figure is
+Generated by doc/margins.py from the spec/values.csv of both configurations in the clean-clone CI run of 2026-12-23 at commit 8400f2a. The figure is
 the worst over the corners (and temperatures) at which the row is judged, the margin is its distance
 from the limit (negative where the row is missed), and the change is the double-wire margin less the
 single-wire one. Rows of the whole loop, the logic and the flow are not in the doubled-wire
@@ -491,14 +502,15 @@ bench gave no value at some corner, so that the run records none for the row (th
 gives the reason).
 <!-- end of margin table -->
 
-Doubling the wire loads moves the DCO by under 0.3 % and leaves the spur, the counter and the carry
-as they were. It lengthens τ by about 20 %, which widens the TDC range at ff (352 to 424 ps) and holds
-the window open longer after ctl_clk, while the resized dither unit keeps 2δ/τ within 0.97 to 1.00.
-The model bench gave no figure at ss, so its rows have none in that configuration. There τ is 21.6 ps,
-a 6.0 GHz period spans only 7.7 codes, under the 8 codes that the model's warm start takes as the
-least P, and the window at trim 63 opens 1.34 ns after the reference, late enough that a slow band in
-the cold start puts a DCO edge in the window after the control's code change, which the model refuses
-to run past. This is the cost of the first-cut TDC's τ spread, and it stands in the pending list.
-At tt and ff the model bench printed, in the same run, lock times of 4.47 and 4.43 µs, bandwidths of
-4.35 to 5.08 and 4.32 to 5.02 MHz, peaking of 1.34 and 1.31 dB, random jitter of 1.87 and 1.26 ps
-and alignment tones of −50.8 and −51.9 dBc, each within the specification's limits.
+Doubling the wire loads moves the DCO by under 0.4 % and the spur by under 2.5 dB, and leaves the
+counter and the carry within their rows. It lengthens τ by about 20 %, which widens the TDC range at ff
+(362 to 431 ps) and holds the window open longer after ctl_clk, while the dither unit keeps 2δ/τ within
+0.955 to 1.007. The model bench gave no figure at ss, so its rows have none in that configuration.
+There τ is 21.5 ps, so a 6.0 GHz period spans only 7.8 codes, under the 8 codes that the model's warm
+start takes as the least P, and in this run the model's arming sweep could not narrow the sign
+decision's arming point below a 1.08 ps bracket against its 1 ps. The fixed line's τ spread costs
+these rows, and its mend, the line's load select, is not built yet (the pending rows tdc_tau and
+tdc_line_select). At tt and ff the model bench printed, in the same run, lock times of 4.57 and 4.42
+µs, bandwidths of 4.72 to 5.79 and 4.73 to 5.57 MHz, peaking of 1.46 and 1.46 dB, random jitter of
+2.04 and 1.35 ps and alignment tones of −50.9 and −40.07 dBc, each within the specification's limits;
+the alignment tone at ff keeps only 0.07 dB of margin.
