@@ -45,7 +45,7 @@ junction_step=2.5p
 fill "$ROOT/benches/dco_junction.sp" dco_junction.sp HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" \
     STEP="$junction_step" STOP=4n HALF="$half"
 run_deck dco_junction.sp dco_junction.log
-awk '$1 == "junction_scale" && $3 == "freq_hz" {f[$2] = $4}
+awk '$1 == "junction_scale" && $3 == "freq_hz" && $4 + 0 > 0 {f[$2] = $4}
     END {
         if (!(("1" in f) && ("0.5" in f) && ("2" in f))) { print "error: a junction scale gave no frequency" > "/dev/stderr"; exit 1 }
         printf "f_three_quarter_ghz = %.4f\n", f["1"] * 1e-9
