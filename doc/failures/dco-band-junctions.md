@@ -34,3 +34,10 @@ The dco bench on the kept bank (signoff sim at each corner on this branch, both 
 The lowest frequency at ff and −40 °C, 2.77 GHz against range_low's 3.0 GHz, keeps 8 % of margin, and
 the fine carry's phase kick rose with the smaller node to 1.39 ps at ss and 105 °C (0.51 ps before),
 against the 1.8 ps row.
+
+## The band sweep's first segment
+
+On the kept bank the dco bench's band sweep read band 61 about 10 % fast at ss and −40 °C. The ring
+starts from zero with its closed band plates at 0 V, and runs fast for about the first nanosecond while
+they charge through the smaller switches, and the sweep's first segment began at 0.3 ns. Fix: the first
+segment of every sweep group starts at 1.5 ns, once the ring has settled (commit 6cdda1c).
