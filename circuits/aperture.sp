@@ -1,12 +1,12 @@
 * Trimmed aperture delay
-.subckt aperture ref_clk trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 win ctl_clk vdd vss
+.subckt aperture ref_clk trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 load0 load1 win ctl_clk vdd vss
 
 * control clock
 Nnc ctl_clk ref_clk vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: drives the 5 fF control clock tree
 Npc ctl_clk ref_clk vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
 
 * delay chain
-Nn1 a1 ref_clk vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: half a line stage's drive, so a dither unit loads a1 like a line node
+Nn1 a1 ref_clk vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: half a line stage's drive, so a dither unit loads a1 like a line node
 Np1 a1 ref_clk vdd vdd pmos_lvt l=40n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter} $ 40 nm: a slow rise on the odd nodes holds win open past ctl_clk
 Nn2 a2 a1 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
 Np2 a2 a1 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
@@ -139,6 +139,37 @@ Cd0 d0c vss {0.41f*cfac} $ 0.41 fF: with the gate, junctions and wire, half a TD
 Cd1 d1c vss {0.41f*cfac}
 Cd2 d2c vss {0.41f*cfac}
 
+* line load select drivers
+Nl0i load0_n load0 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter} $ 1 fin: the control drives only this gate
+Nl0ip load0_n load0 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nl0b load0_p load0_n vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nl0bp load0_p load0_n vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nl1i load1_n load1 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nl1ip load1_n load1 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nl1b load1_p load1_n vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nl1bp load1_p load1_n vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+
+* dither unit line loads
+* Each unit switches the TDC line's own node loads, so delta follows tau at every select.
+Nu0s0 d0c load0_p u0s0 vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nu0s0p d0c load0_n u0s0 vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Cu0s0 u0s0 vss {0.05f*cfac}
+Nu0s1 d0c load1_p u0s1 vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nu0s1p d0c load1_n u0s1 vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Cu0s1 u0s1 vss {0.30f*cfac}
+Nu1s0 d1c load0_p u1s0 vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nu1s0p d1c load0_n u1s0 vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Cu1s0 u1s0 vss {0.05f*cfac}
+Nu1s1 d1c load1_p u1s1 vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nu1s1p d1c load1_n u1s1 vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Cu1s1 u1s1 vss {0.30f*cfac}
+Nu2s0 d2c load0_p u2s0 vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nu2s0p d2c load0_n u2s0 vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Cu2s0 u2s0 vss {0.05f*cfac}
+Nu2s1 d2c load1_p u2s1 vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Nu2s1p d2c load1_n u2s1 vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
+Cu2s1 u2s1 vss {0.30f*cfac}
+
 Cw_ctl_clk ctl_clk vss {cwire}
 Cw_win win vss {cwire}
 Cw_a1 a1 vss {cwire}
@@ -181,4 +212,14 @@ Cw_trim_drive4 trim_drive4 vss {cwire}
 Cw_trim_inv5 trim_inv5 vss {cwire}
 Cw_trim_out5 trim_out5 vss {cwire}
 Cw_trim_drive5 trim_drive5 vss {cwire}
+Cw_load0_n load0_n vss {cwire}
+Cw_load0_p load0_p vss {cwire}
+Cw_load1_n load1_n vss {cwire}
+Cw_load1_p load1_p vss {cwire}
+Cw_u0s0 u0s0 vss {cwire}
+Cw_u0s1 u0s1 vss {cwire}
+Cw_u1s0 u1s0 vss {cwire}
+Cw_u1s1 u1s1 vss {cwire}
+Cw_u2s0 u2s0 vss {cwire}
+Cw_u2s1 u2s1 vss {cwire}
 .ends aperture
