@@ -30,14 +30,14 @@ expect_ports() {
     local file=$1
     shift
     local found
-    found=$(grep -o 'VL_DATA([^)]*)' "$out/loop_harness_obj_dir/$file" | sed -E 's/VL_DATA\([0-9]*,([a-z_]+),([0-9]+),([0-9]+)\)/\1[\2:\3]/' | tr '\n' ' ')
+    found=$(grep -o 'VL_DATA([^)]*)' "$out/loop_harness_obj_dir/$file" | sed -E 's/VL_DATA\([0-9]*,([a-z0-9_]+),([0-9]+),([0-9]+)\)/\1[\2:\3]/' | tr '\n' ' ')
     if [ "${found% }" != "$*" ]; then
         echo "error: $file lists '${found% }', the loop deck expects '$*'" >&2
         exit 1
     fi
 }
 expect_ports inputs.h "din_clock[2:0] din_q[31:0] din_upper[31:0]"
-expect_ports outputs.h "dout_debug[7:0] dout_codes[30:0]"
+expect_ports outputs.h "dout_debug[7:0] line1[0:0] line0[0:0] dout_codes[30:0]"
 
 # Check that the loop deck gives the harness exactly its width
 #   d_cosim does not check the node count against the ports.

@@ -24,16 +24,20 @@
 // | dout_codes    | 27    | count_en                             |
 // | dout_codes    | 28    | count_clr                            |
 // | dout_codes    | 30:29 | dither[1:0]                          |
+// | line1         | 0     | line[1], to the TDC's load1          |
+// | line0         | 0     | line[0], to the TDC's load0          |
 
 module loop_harness (
     input  logic [2:0]  din_clock,
     input  logic [31:0] din_q,
     input  logic [31:0] din_upper,
     output logic [7:0]  dout_debug,
+    output logic        line1,
+    output logic        line0,
     output logic [30:0] dout_codes
 );
 
-    localparam int WORDS = 10;
+    localparam int WORDS = 11;
     localparam int REQUIRED_WORDS = 9;
     localparam int N_WORD = 0;
     localparam int RESET_CYCLES = 2;
@@ -54,12 +58,13 @@ module loop_harness (
     assign count    = din_upper[31:20];
 
     // Warm-start words, in file order, with an unread word marked by bit 16
-    // The tenth word, DITHER, may be left out, and the control then keeps its reset step.
+    // The tenth word, DITHER, and the eleventh, LINE, may be left out, and the control then
+    // keeps its reset step and line select. LINE can be given only after DITHER.
     localparam logic [16:0] UNREAD = 17'h1_0000;
     localparam logic [3:0]  WARM_ADDRESS [0:WORDS-1] = '{CTRL, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7,
-                                                         4'd8, 4'd9, 4'd11};
+                                                         4'd8, 4'd9, 4'd11, 4'd12};
     localparam logic [16:0] WARM_LIMIT [0:WORDS-1] = '{17'd24, 17'd127, 17'd1023, 17'hFFFF, 17'd63,
-                                                       17'd255, 17'd1023, 17'hFFFF, 17'd31, 17'd255};
+                                                       17'd255, 17'd1023, 17'hFFFF, 17'd31, 17'd255, 17'd3};
 
     logic [16:0] warm_file [0:15];
     logic [15:0] warm_words [0:WORDS-1];
@@ -113,6 +118,7 @@ module loop_harness (
     logic        div_en;
     logic [1:0]  div_ratio;
     logic [1:0]  dither;
+    logic [1:0]  line;
     logic        count_en;
     logic        count_clr;
     logic        locked;
@@ -138,6 +144,7 @@ module loop_harness (
         .fine      (fine),
         .trim      (trim),
         .dither    (dither),
+        .line      (line),
         .dco_en    (dco_en),
         .div_en    (div_en),
         .div_ratio (div_ratio),
@@ -150,6 +157,8 @@ module loop_harness (
     // in a burst of register writes a fraction of a picosecond apart.
     assign dout_codes = live ? {dither, count_clr, count_en, div_ratio, div_en, dco_en, trim,
                                   fine, band} : '0;
+    assign line1      = live && line[1];
+    assign line0      = live && line[0];
     assign dout_debug = {refused, live ? {locked, reg_rdata[14:9]} : 7'd0};
 
     // Warm start on the bench clock
@@ -243,8 +252,8 @@ module loop_harness (
     always_ff @(posedge boot_clk)
         if (boot_step == DONE && !live && !refused) begin
             live <= 1'b1;
-            $display("loop_harness: warm start at the outputs, N = %0d, band %0d, fine %0d, trim %0d",
-                     warm_words[N_WORD], band, fine, trim);
+            $display("loop_harness: warm start at the outputs, N = %0d, band %0d, fine %0d, trim %0d, line %0d",
+                     warm_words[N_WORD], band, fine, trim, line);
         end
 
     // Hand the clock over on the first falling ctl_clk, the first reference edge

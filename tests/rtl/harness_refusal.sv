@@ -7,6 +7,8 @@ module harness_refusal;
     logic        boot_clk = 1'b0;
     logic        ctl_clk = 1'b1;
     logic [7:0]  dout_debug;
+    logic        line1;
+    logic        line0;
     logic [30:0] dout_codes;
 
     loop_harness harness (
@@ -14,6 +16,8 @@ module harness_refusal;
         .din_q      (32'h0000_0fff),
         .din_upper  (32'd0),
         .dout_debug (dout_debug),
+        .line1      (line1),
+        .line0      (line0),
         .dout_codes (dout_codes)
     );
 
@@ -29,6 +33,7 @@ module harness_refusal;
         #2000 ctl_clk = 1'b1;
         $display("harness_refusal: the harness ran to the end, live %b", dout_codes[23]);
         $display("refused = %0d", dout_debug[7]);
+        $display("line = %0d", {line1, line0});
         $finish;
     end
 

@@ -15,6 +15,8 @@ module harness_test;
     logic [51:0] tdc_q = '0;
     logic [11:0] count = 12'd1234;
     logic [7:0]  dout_debug;
+    logic        line1;
+    logic        line0;
     logic [30:0] dout_codes;
     logic [15:0] warm [0:8];
     int          failures = 0;
@@ -24,6 +26,8 @@ module harness_test;
         .din_q      (tdc_q[31:0]),
         .din_upper  ({count, tdc_q[51:32]}),
         .dout_debug (dout_debug),
+        .line1      (line1),
+        .line0      (line0),
         .dout_codes (dout_codes)
     );
 
@@ -84,7 +88,7 @@ module harness_test;
         // Outputs stay at zero until the whole warm start is in
         $fdisplay(STDERR, "harness_test: loading the warm start on the bench clock");
         #1;
-        check(dout_codes == '0 && dout_debug == '0, "outputs zero before the bench clock");
+        check(dout_codes == '0 && dout_debug == '0 && !line1 && !line0, "outputs zero before the bench clock");
         changes = 0;
         fork
             boot();
@@ -96,6 +100,7 @@ module harness_test;
         check(fine == warm[2][9:0], "fine equals warm.hex");
         check(trim == warm[4][5:0], "trim equals warm.hex");
         check(dco_en == 1'b1, "dco_en set");
+        check(line1 && line0, "line select 3, the reset LINE, with no LINE word in warm.hex");
         check(dout_codes[30:24] == 7'b0000010, "divider and counter gated off, ratio 1, no dither");
         check(locked == 1'b0, "locked low before the loop runs");
         check(harness.control.state == 4'd2 && !harness.control.hold, "loop closed before the first reference edge");
