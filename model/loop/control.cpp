@@ -35,6 +35,7 @@ struct Control::Impl {
 #ifdef RINWIN_HAS_DITHER
         out.dither = top->dither;
 #endif
+        out.line = top->line;
         out.dco_en = top->dco_en;
         out.div_en = top->div_en;
         out.div_ratio = top->div_ratio;

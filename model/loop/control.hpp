@@ -23,6 +23,7 @@ struct ControlOutputs {
     int fine = 0;
     int trim = 0;
     int dither = 0;
+    int line = 0;
     bool dco_en = false;
     bool div_en = false;
     int div_ratio = 0;

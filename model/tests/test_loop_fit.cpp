@@ -215,6 +215,7 @@ int main(int argc, char** argv)
     check::expect(start.n == 16 && start.band == 4 && start.fine == 500 && start.integrator == 0x7d00, "codes read");
     check::expect(start.trim == 11 && start.period == 0x53 && start.target == 0xd4 && start.gain == 0x99, "words read");
     check::expect(start.dither == 8 && Control::reset_value(DITHER) == 8, "s left out is the control's reset half code");
+    check::expect(Control::reset_value(12) == 3, "LINE, register 12, resets to select 3");
     start.save_hex(work + "/round.hex");
     WarmStart again = WarmStart::load_hex(work + "/round.hex");
     check::expect(again.fine == start.fine && again.gain == start.gain, "round trip");
