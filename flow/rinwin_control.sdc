@@ -48,7 +48,7 @@ set_output_delay -clock ctl_clk -min 0 [get_ports {reg_rdata[*]}]
 # Codes and enables
 #   Codes must settle 2 ns after ctl_clk, ahead of the next window, which opens at least
 #   2.3 ns after it. The enables and the lock indicator get the same budget.
-set block_outputs [get_ports {band[*] fine[*] trim[*] dither[*] dco_en div_en div_ratio[*] count_en count_clr locked}]
+set block_outputs [get_ports {band[*] fine[*] trim[*] dither[*] line[*] dco_en div_en div_ratio[*] count_en count_clr locked}]
 set_output_delay -clock ctl_clk -max 2000 $block_outputs
 set_output_delay -clock ctl_clk -min 0 $block_outputs
 

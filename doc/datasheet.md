@@ -50,6 +50,7 @@ its value.
 | count | in | 12 | Counter value |
 | reg_addr, reg_wdata, reg_write, reg_rdata | in, in, in, out | 4, 16, 1, 16 | Register port in the clk domain |
 | band, fine, trim, dither | out | 7, 10, 6, 2 | DCO and aperture codes |
+| line | out | 2 | TDC line load select, line[0] to load0 and line[1] to load1 |
 | dco_en, div_en, div_ratio, count_en, count_clr | out | 1, 1, 2, 1, 1 | Block enables |
 | locked | out | 1 | Lock indicator |
 
@@ -75,8 +76,9 @@ open for at least 300 ps after ctl_clk rises, which covers the control's clock-t
 | 9 | LOOP | 1:0 alpha (0.09, 0.06, 0.12, 0.075), 3:2 damping (1.1, 0.8, 1.4, 1.0), 4 dither enable; 0x10 after reset |
 | 10 | COUNT (read) | last count |
 | 11 | DITHER | dither step s in codes, 4 fractional bits; 8 (half a code) after reset |
+| 12 | LINE | line[1:0], the TDC line load select from 0 (lightest, shortest τ) to 3 (heaviest); 3 after reset |
 
-BAND to LOOP and DITHER read their live values while the loop runs and can be written only while the
+BAND to LOOP, DITHER and LINE read their live values while the loop runs and can be written only while the
 sequencer is idle. A CTRL write that changes N clears the warm bit, so a new N always starts cold.
 
 | State | Name | Meaning |
@@ -84,7 +86,7 @@ sequencer is idle. A CTRL write that changes N clears the warm bit, so a new N a
 | 0 | IDLE | stopped, or stopped by a calibration failure (cal_fail set) |
 | 4 | BAND_SEARCH | binary search on band |
 | 5 | BAND_WALK | walk on 64-cycle counts |
-| 6 | GAIN | K from counts at fine 1/4 and 3/4 scale |
+| 6 | GAIN | K and the line select from counts at fine 1/4 and 3/4 scale |
 | 7 | FREQUENCY | one proportional fine step |
 | 8 | SWEEP | the two slip sweeps |
 | 9 | BANG_BANG | sign-driven pull onto the reference edge |
@@ -97,11 +99,16 @@ sequencer is idle. A CTRL write that changes N clears the warm bit, so a new N a
 
 A cold start needs only CTRL. Release rst_n, then write CTRL with enable set and N between 12 and 24.
 
-1. The DCO starts on band 64 with fine at mid-scale and trim 0.
+1. The DCO starts on band 64 with fine at mid-scale and trim 0, and the TDC line on its heaviest
+   load, select 3, whose range covers a 3 GHz period at every corner.
 2. A seven-step binary search on band counts DCO/4 over 32 reference cycles against 8N. A walk on
    64-cycle counts then moves the band one step at a time while the count error shrinks.
 3. K is measured from 64-cycle counts at fine 1/4 and 3/4 scale, and one fine step brings the frequency
-   within about 0.125 DCO period a reference cycle.
+   within about 0.125 DCO period a reference cycle. The DCO slips through whole periods during each
+   count, so the span of q over a count (q_max − q_min + 1) is a first P at select 3. The larger span
+   S of the two counts sets the line select that keeps τ within 8 to 14 ps: 3 when N S > 344, 2 when
+   N S > 285, 1 when N S > 249 and 0 otherwise. The select is applied before the slip sweeps, so P
+   is measured on the chosen load.
 4. Two 64-cycle slip sweeps at fine +Δ and −Δ give P, K and the residual slip, which the fine code then
    removes. A bang-bang loop on the sign decision pulls the DCO edge onto the reference edge, with a step
    of Δ/4 that doubles after 32 and after 48 cycles without a change of sign (up to Δ) and returns to
@@ -150,7 +157,7 @@ reset value of half a code unless you write it for a warm start. An N outside 12
 leaves the sequencer idle.
 
 A warm start skips steps 1 to 4. Write N with enable clear, then BAND, FINE, INTEGRATOR, TRIM, PERIOD,
-TARGET, GAIN, LOOP and DITHER, then CTRL with enable, warm and hold set, and CTRL again with hold
+TARGET, GAIN, LOOP, DITHER and LINE, then CTRL with enable, warm and hold set, and CTRL again with hold
 cleared. The gain division takes 9 cycles and needs no reference edge, so you can run these writes on the
 register port's own clock and hand clk over to ctl_clk while both are low. A warm start keeps the divider
 and counter off until its first count check, 256 cycles after LOCKED.
