@@ -112,6 +112,11 @@ if build_verilator cold_start_test "$out/cold_start_test" "$ROOT/tests/rtl/cold_
     run cold_start_test "$out/cold_start" "$out/cold_start_test"
 fi
 
+# Line select against its limits
+if build_verilator line_test "$out/line_test" "$ROOT/tests/rtl/line_test.sv" "${RTL[@]}"; then
+    run line_test "$out/line" "$out/line_test"
+fi
+
 # Harness with the warm start of the test case
 harness_extra=0
 if build_verilator harness_test "$out/harness_test" "$ROOT/tests/rtl/harness_test.sv" "$HARNESS" "${RTL[@]}" &&
@@ -120,9 +125,10 @@ if build_verilator harness_test "$out/harness_test" "$ROOT/tests/rtl/harness_tes
     cp "$WARM" "$out/harness/warm.hex"
     run harness_test "$out/harness" "$out/harness_test"
 
-    # Accept the good warm start with or without DITHER and with TARGET at its widest, refuse a
-    # late reference edge and a missing, short, long or garbled warm.hex or a TARGET past 10 bits
-    for case_name in good dither wide early missing short long garbled too_wide; do
+    # Accept the good warm start with or without DITHER and LINE and with TARGET at its widest,
+    # refuse a late reference edge and a missing, short, long or garbled warm.hex or a TARGET past
+    # 10 bits or a LINE past 2 bits
+    for case_name in good dither line wide early missing short long garbled too_wide line_wide; do
         folder=$out/harness_$case_name
         rm -rf "$folder"
         mkdir -p "$folder"
@@ -130,7 +136,9 @@ if build_verilator harness_test "$out/harness_test" "$ROOT/tests/rtl/harness_tes
             good|early) cp "$WARM" "$folder/warm.hex" ;;
             short)      head -n 8 "$WARM" > "$folder/warm.hex" ;;
             dither)     { cat "$WARM"; echo 5; } > "$folder/warm.hex" ;;
-            long)       { cat "$WARM"; echo 5; echo 0; } > "$folder/warm.hex" ;;
+            line)       { cat "$WARM"; echo 8; echo 1; } > "$folder/warm.hex" ;;
+            line_wide)  { cat "$WARM"; echo 8; echo 4; } > "$folder/warm.hex" ;;
+            long)       { cat "$WARM"; echo 5; echo 1; echo 0; } > "$folder/warm.hex" ;;
             garbled)    sed '3s/.*/fine/' "$WARM" > "$folder/warm.hex" ;;
             wide)       sed '7s/.*/3ff/' "$WARM" > "$folder/warm.hex" ;;
             too_wide)   sed '7s/.*/400/' "$WARM" > "$folder/warm.hex" ;;
@@ -141,9 +149,17 @@ if build_verilator harness_test "$out/harness_test" "$ROOT/tests/rtl/harness_tes
         (cd "$folder" && timeout 20 "$out/harness_refusal" "${plusargs[@]}" > harness.out 2>&1)
         status=$?
         refused=$(figure refused "$folder/harness.out")
-        if [ "$case_name" = good ] || [ "$case_name" = dither ] || [ "$case_name" = wide ]; then
+        if [ "$case_name" = good ] || [ "$case_name" = dither ] || [ "$case_name" = line ] ||
+           [ "$case_name" = wide ]; then
             if [ "$status" -ne 0 ] || [ "$refused" != 0 ]; then
                 echo "error: loop_harness refused the $case_name warm start (status $status)" >&2
+                harness_extra=$((harness_extra + 1))
+            fi
+            expected_line=3
+            [ "$case_name" != line ] || expected_line=1
+            line=$(figure line "$folder/harness.out")
+            if [ "$line" != "$expected_line" ]; then
+                echo "error: loop_harness drives line select '$line' for the $case_name case, not $expected_line" >&2
                 harness_extra=$((harness_extra + 1))
             fi
         elif [ "$status" -eq 124 ] || { [ "$status" -eq 0 ] && [ "$refused" != 1 ]; }; then
@@ -166,6 +182,13 @@ handover=$(figure handover_cycles "$out/filter/filter_test.out")
 [ -z "$handover" ] || echo "handover_cycles = $handover"
 report control_failures "$(figure control_failures "$out/control/control_test.out")"
 report cold_start_failures "$(figure cold_start_failures "$out/cold_start/cold_start_test.out")"
+report line_failures "$(figure line_failures "$out/line/line_test.out")"
+cases=$(figure line_cases "$out/line/line_test.out")
+if [ -n "$cases" ]; then
+    echo "line_cases = $cases"
+else
+    fail "no line_cases figure was produced"
+fi
 harness=$(figure harness_test_failures "$out/harness/harness_test.out")
 report harness_failures "${harness:+$((harness + harness_extra))}"
 
