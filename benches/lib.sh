@@ -146,7 +146,7 @@ sign_sweep() {
             }
             for (at = last + t; at + t < end; at += t) cycle(at)
         }')
-    fill "$ROOT/benches/tdc_dco_rate.sp" $name.sp HEADER="$SIGNOFF_HEADER" NETLIST="$sign_netlist" \
+    fill "$ROOT/benches/tdc_dco_rate.sp" $name.sp HEADER="$SIGNOFF_HEADER" NETLIST="$sign_netlist" LINE="$(line_nodes)" \
         ROOT="$ROOT" TDC="$sign_tdc" REF_AT="$((first_ps - 15))p" REF_HIGH="${sign_high_ps}p" \
         REF_PERIOD="${sign_period_ps}p" RING_PWL="$ring_pwl" TMAX="$tmax" END="${end_ps}p" OUT="$name.txt"
     run_deck $name.sp $name.log
@@ -210,4 +210,21 @@ sign_bracket() {
             if (!turns) { printf "%s - - %d\n", level[1] ? "high" : "low", held == n; exit }
             printf "%d %.3f %.3f %d\n", level[1] ? 1 : -1, offset[at - 1], offset[at], held == n
         }'
+}
+
+# Read the TDC line's select from a tdc_line.sh file
+#   line_select_of FILE  (prints 0 to 3, failing on anything else)
+line_select_of() {
+    local select
+    select=$(figure "$1" line_select) || return 1
+    [[ "$select" =~ ^[0-3]$ ]] || { echo "error: line select '$select' in $1 is not 0 to 3" >&2; return 1; }
+    echo "$select"
+}
+
+# Tie the TDC line's select pins to a deck's rails
+#   line_nodes [RAIL]  (prints the load0 and load1 nodes for TDC_LINE_SELECT, RAIL vdd unless given)
+line_nodes() {
+    local select=${TDC_LINE_SELECT:-}
+    [[ "$select" =~ ^[0-3]$ ]] || { echo "error: TDC_LINE_SELECT must be 0 to 3, not '$select'" >&2; return 1; }
+    echo "$( (( select & 1 )) && echo "${1:-vdd}" || echo 0) $( (( select & 2 )) && echo "${1:-vdd}" || echo 0)"
 }

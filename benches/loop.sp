@@ -14,8 +14,8 @@ Rref ref_source ref_in 100
 
 * Analog blocks
 Xref ref_in ref_clk arm_n vdd_det 0 ref_buffer
-Xaperture ref_clk trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 win ctl_clk vdd_det 0 aperture
-Xtdc win dco_tdc ref_clk arm_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
+Xaperture ref_clk trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 line0 line1 win ctl_clk vdd_det 0 aperture
+Xtdc win dco_tdc ref_clk arm_n line0 line1 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
 + q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44
 + q45 q46 q47 q48 q49 q50 q51 sign vdd_det 0 tdc
 Xdco dco_en band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4 fine5 fine6
@@ -119,7 +119,7 @@ Actl [ d_boot_clk d_ctl_clk d_sign d_q31 d_q30 d_q29 d_q28 d_q27 d_q26 d_q25 d_q
 + d_q3 d_q2 d_q1 d_q0 d_count11 d_count10 d_count9 d_count8 d_count7 d_count6 d_count5 d_count4
 + d_count3 d_count2 d_count1 d_count0 d_q51 d_q50 d_q49 d_q48 d_q47 d_q46 d_q45 d_q44 d_q43 d_q42
 + d_q41 d_q40 d_q39 d_q38 d_q37 d_q36 d_q35 d_q34 d_q33 d_q32 ]
-+ [ o_refused o_locked o_q_seen5 o_q_seen4 o_q_seen3 o_q_seen2 o_q_seen1 o_q_seen0 o_dither1 o_dither0 o_count_clr o_count_en
++ [ o_refused o_locked o_q_seen5 o_q_seen4 o_q_seen3 o_q_seen2 o_q_seen1 o_q_seen0 o_line1 o_line0 o_dither1 o_dither0 o_count_clr o_count_en
 + o_div_ratio1 o_div_ratio0 o_div_en o_dco_en o_trim5 o_trim4 o_trim3 o_trim2 o_trim1 o_trim0
 + o_fine9 o_fine8 o_fine7 o_fine6 o_fine5 o_fine4 o_fine3 o_fine2 o_fine1 o_fine0 o_band6 o_band5
 + o_band4 o_band3 o_band2 o_band1 o_band0 ]
@@ -137,6 +137,7 @@ Adac [ o_refused o_locked o_q_seen5 o_q_seen4 o_q_seen3 o_q_seen2 o_q_seen1 o_q_
 * reads as unknown until it first changes; out_undef=0 gives it its true level.
 .model dac dac_bridge(out_low=0 out_high=@VDD@ out_undef=0 t_rise=20p t_fall=20p)
 Adither [ o_dither1 o_dither0 ] [ dither1 dither0 ] dac
+Aline [ o_line1 o_line0 ] [ line1 line0 ] dac
 
 * Observers for the fine code and the sampled q
 Bfine fine_code 0 V = (

@@ -43,6 +43,11 @@ dco_job() {
 #   The arming point bounds only how early an edge can still read as early, 30 ps
 #   from the locked edge, so the fit of every sample takes the nominal one.
 rm -f ./*.status
+echo "mismatch: timing the nominal TDC line at each load select" >&2
+in_folder line bash "$ROOT/benches/tdc_line.sh" line.txt || exit 1
+TDC_LINE_SELECT=$(line_select_of line/line.txt) || exit 1
+export TDC_LINE_SELECT
+echo "mismatch: every sample runs at line select $TDC_LINE_SELECT" >&2
 start_job arming in_folder arming bash "$ROOT/benches/tdc_arming.sh" arming.txt
 start_job dco dco_job
 for seed in "${SEEDS[@]}"; do
@@ -71,7 +76,7 @@ for seed in "${SEEDS[@]}"; do
     echo "mismatch: seed $seed, fitting the model and settling it at N = 12 to 24" >&2
     "$MODEL" fit --corner "$SIGNOFF_CORNER" --fref $FREF --dco dco/dco_coarse.txt \
         --tdc $folder/transfer/transfer.txt --delays 0:$folder/balance.delays --delays 63:$folder/trim63/trim63.txt.delays \
-        --dither $folder/dither/dither.txt --arming arming/arming.txt \
+        --dither $folder/dither/dither.txt --arming arming/arming.txt --line line/line.txt \
         --out $folder/params.txt > $folder/fit.txt 2> $folder/fit.log || {
         cat $folder/fit.log >&2; echo "error: the fit of seed $seed failed" >&2; exit 1; }
     balance=$(awk '$1 == "sign_balance_ps" {print $3}' $folder/sample.txt)

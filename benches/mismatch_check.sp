@@ -11,11 +11,11 @@ cref ref_in 0 10f
 
 * detector blocks as every deck of the sample instantiates them
 xbuf ref_in ref_clk arm_n vdd 0 ref_buffer
-xap ref_clk 0 0 0 0 0 0 0 0 win ctl_clk vdd 0 aperture
+xap ref_clk 0 0 0 0 0 0 0 0 @LINE@ win ctl_clk vdd 0 aperture
 cctl ctl_clk 0 5f
 vdco dco_src 0 0
 rdco dco_src dco_tdc 100
-xtdc win dco_tdc ref_clk arm_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
+xtdc win dco_tdc ref_clk arm_n @LINE@ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
 + q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44
 + q45 q46 q47 q48 q49 q50 q51 sign vdd 0 tdc
 

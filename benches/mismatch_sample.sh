@@ -56,7 +56,7 @@ bash "$ROOT/benches/mismatch_netlist.sh" "$seed" netlist
 #   that the model takes delvtrand and does not drop it.
 echo "mismatch: seed $seed, reading the offsets back from ngspice" >&2
 awk '{ printf "print @n.%s[delvtrand]\n", $1 }' netlist/delvtrand.txt > check_prints.txt
-fill "$ROOT/benches/mismatch_check.sp" check.sp HEADER="$SIGNOFF_HEADER" NETLIST="$sample/netlist/cells.sp" \
+fill "$ROOT/benches/mismatch_check.sp" check.sp HEADER="$SIGNOFF_HEADER" NETLIST="$sample/netlist/cells.sp" LINE="$(line_nodes)" \
     TDC="$sample/netlist/tdc.sp" PRINTS="$sample/check_prints.txt" PROBE_V=0.015
 run_deck check.sp check.log
 awk -v sigma_v=0.015 'NR == FNR { drawn[$1] = $2; devices++; next }

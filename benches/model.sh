@@ -63,10 +63,15 @@ dco_stream() {
     (cd gate && run_deck gate.sp gate.log) || return 1
 }
 
-# Measure d at three trims, the TDC transfer at the middle one, the dither offsets
-# and the sign decision's arming point
+# Time the line at each select, then measure d at three trims, the TDC transfer at the middle
+# one, the dither offsets and the sign decision's arming point at the select the cold start takes
 tdc_stream() {
     local trim
+    echo "model: timing the TDC line at each load select" >&2
+    in_folder tdc_line bash "$ROOT/benches/tdc_line.sh" line.txt || return 1
+    TDC_LINE_SELECT=$(line_select_of tdc_line/line.txt) || return 1
+    export TDC_LINE_SELECT
+    echo "model: the TDC runs take line select $TDC_LINE_SELECT" >&2
     for trim in "${TRIMS[@]}"; do
         if [ "$trim" = 32 ]; then
             echo "model: measuring the TDC transfer at trim $trim" >&2
@@ -94,6 +99,8 @@ status=0
 wait "$dco_job" || status=1
 wait "$tdc_job" || status=1
 [ "$status" -eq 0 ] || { echo "error: the characterisation failed" >&2; exit 1; }
+TDC_LINE_SELECT=$(line_select_of tdc_line/line.txt) || exit 1
+export TDC_LINE_SELECT
 
 # Find the gate's setup from the nine counters
 #   Counter k sees its clock fall 40 - 10k ps before the enable; one that counted read one.
@@ -128,7 +135,7 @@ echo "model: fitting the model at $SIGNOFF_CORNER" >&2
 delays=()
 for trim in "${TRIMS[@]}"; do delays+=(--delays "$trim:tdc_trim$trim/tdc_trim$trim.txt.delays"); done
 "$MODEL" fit --corner "$SIGNOFF_CORNER" --fref $FREF --dco dco/dco_coarse.txt --dco dco_fine/dco_fine.txt \
-    --tdc tdc_trim32/tdc_trim32.txt "${delays[@]}" --dither tdc_dither/dither.txt --arming tdc_arming/arming.txt \
+    --tdc tdc_trim32/tdc_trim32.txt "${delays[@]}" --dither tdc_dither/dither.txt --arming tdc_arming/arming.txt --line tdc_line/line.txt \
     --counter gate/gate.txt "${noise_args[@]}" \
     --out params.txt > fit.txt 2> fit.log || { cat fit.log >&2; echo "error: the fit failed" >&2; exit 1; }
 cat fit.log >&2
@@ -144,6 +151,7 @@ fi
 
 # Report the detector figures the model takes
 grep -E '^(tau_ps|dither_two_steps_tau|sign_arm_ps) = ' fit.txt
+grep -E '^(tau_select[0-3]_ps|line_select) = ' tdc_line/line.txt
 
 # Start one model run in the background, waiting while MAX_JOBS run
 #   start_run NAME ARGS...  (runs/NAME.txt, runs/NAME.log and the exit status in runs/NAME.status)

@@ -237,7 +237,7 @@ awk -v trim="$trim" 'BEGIN { for (k = 0; k < 6; k++) printf ".param trim_bit%d =
 chain_step=2e-12
 [ "$CORNER" = ff ] && chain_step=1e-12
 echo "noise: reference buffer, aperture at trim $trim and TDC line, one edge" >&2
-fill "$ROOT/benches/noise_chain_circuit.sp" noise_chain_circuit.sp REF_AT=985e-12 REF_TOP=1015e-12
+fill "$ROOT/benches/noise_chain_circuit.sp" noise_chain_circuit.sp REF_AT=985e-12 REF_TOP=1015e-12 LINE="$(line_nodes)"
 
 # List the chain nodes from the cells
 #   A chain node is the drain of an Nn<k>, Nnh<k> or Nnl<k> inverter of a cell the

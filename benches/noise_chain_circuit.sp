@@ -25,9 +25,9 @@ Cdither1 dither1 0 2f
 
 * Reference buffer, aperture and TDC
 Xbuf ref_in ref_clk arm_n vdd 0 ref_buffer
-Xap ref_clk trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 win ctl_clk vdd 0 aperture
+Xap ref_clk trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 @LINE@ win ctl_clk vdd 0 aperture
 Cctl ctl_clk 0 5f
-Xtdc win dco_tdc ref_clk arm_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 sign vdd 0 tdc
+Xtdc win dco_tdc ref_clk arm_n @LINE@ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 sign vdd 0 tdc
 Csign sign 0 0.5f
 Cq0 q0 0 0.5f
 Cq1 q1 0 0.5f

@@ -84,7 +84,13 @@ unannotated=$(awk '$1 == "unannotated" {print $2}' control/sta.log)
     echo "error: OpenSTA annotated no activity from the VCD, see $SIGNOFF_DIR/control/sta.log" >&2; exit 1; }
 
 # Find the DCO code for 6.0 GHz
+# Time the TDC line while the DCO is swept
+echo "power: timing the TDC line at each load select" >&2
+in_folder line bash "$ROOT/benches/tdc_line.sh" line.txt &
+line_job=$!
 find_code
+wait "$line_job" || exit 1
+LINE_SELECT=$(line_select_of line/line.txt) || exit 1
 fine=$fine_sweep
 
 # Run the whole spur deck at that code with the dither running

@@ -32,7 +32,14 @@ BENCH=spur
 source "$ROOT/benches/spur_deck.sh"
 echo "spur: corner $SIGNOFF_CORNER, time step $TSTEP, detector on $DETECTOR_SUPPLY" >&2
 
+# Time the TDC line while the DCO is swept
+echo "spur: timing the TDC line at each load select" >&2
+in_folder line bash "$ROOT/benches/tdc_line.sh" line.txt &
+line_job=$!
 find_code
+wait "$line_job" || exit 1
+LINE_SELECT=$(line_select_of line/line.txt) || exit 1
+echo "spur: the cold start would take line select $LINE_SELECT" >&2
 
 # Time one free run: DCO frequency, source to ref_clk, window delay d, and the DCO edges
 #   free_figures FOLDER  (writes FOLDER/free.txt and FOLDER/dco_edges.txt)

@@ -19,8 +19,8 @@ Rdither1 dither1_source dither1 100
 
 * Detector on its own domain, or on the DCO's in the shared variant
 Xref ref_in ref_clk arm_n @DETECTOR_SUPPLY@ 0 ref_buffer
-Xaperture ref_clk @TRIM@ dither0 dither1 win ctl_clk @DETECTOR_SUPPLY@ 0 aperture
-Xtdc win dco_tdc ref_clk arm_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
+Xaperture ref_clk @TRIM@ dither0 dither1 @LINE@ win ctl_clk @DETECTOR_SUPPLY@ 0 aperture
+Xtdc win dco_tdc ref_clk arm_n @LINE@ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
 + q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44
 + q45 q46 q47 q48 q49 q50 q51 sign @DETECTOR_SUPPLY@ 0 tdc
 

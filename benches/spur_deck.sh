@@ -112,6 +112,7 @@ spur_deck() {
         DITHER0="$(dither_points 0 "$ref_delay" "$stop" "$held")" \
         DITHER1="$(dither_points 1 "$ref_delay" "$stop" "$held")" \
         DETECTOR_SUPPLY=$DETECTOR_SUPPLY TRIM="$(tie_bits "$trim" 6 "$DETECTOR_SUPPLY")" \
+        LINE="$(tie_bits "${LINE_SELECT:?}" 2 "$DETECTOR_SUPPLY")" \
         DCO_CODE="vdd_dco $(tie_bits "$band" 7 vdd_dco) $(tie_bits "$fine" 10 vdd_dco)" \
         VDD="$VDD" STEP="$TSTEP" STOP="$stop" DATA=spur.dat AVERAGE_FROM="$average_from" AVERAGE_TO="$average_to"
     (cd "$folder" && run_deck spur.sp spur.log)

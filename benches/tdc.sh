@@ -8,6 +8,14 @@ process=${SIGNOFF_PROCESS:-tt}
 level() { awk -v v="$vdd" -v f="$1" 'BEGIN {printf "%.5f", v * f}'; }
 half=$(level 0.5)
 
+# Time the line at each load select and take the select that the cold start would
+echo "tdc: timing the line at each load select" >&2
+bash "$ROOT/benches/tdc_line.sh" tdc_line.txt
+TDC_LINE_SELECT=$(line_select_of tdc_line.txt) || exit 1
+export TDC_LINE_SELECT
+line_pins=$(line_nodes) || exit 1
+echo "tdc: the transfer, trim, dither and sign runs take line select $TDC_LINE_SELECT" >&2
+
 # Cap the time step at 1 ps at ff
 #   With 5 ps the trapezoidal rule stops on "timestep too small" at ff and -40 C,
 #   and with 2 ps it stops at the sixth reference edge of the trim sweep, since
@@ -68,7 +76,7 @@ rref ref_src ref_in 100
 cref ref_in 0 10f
 $(trim_sources)
 xbuf ref_in ref_clk arm_n vdd 0 ref_buffer
-xap ref_clk trim0 trim1 trim2 trim3 trim4 trim5 0 0 win ctl_clk vdd 0 aperture
+xap ref_clk trim0 trim1 trim2 trim3 trim4 trim5 0 0 $line_pins win ctl_clk vdd 0 aperture
 cctl ctl_clk 0 5f
 xload win vdd 0 tdc_window_load
 .options method=trap
@@ -235,7 +243,7 @@ for run in detector_p10 detector_m10 control_p10 control_m10; do
     esac
     name=tdc_supply_$run
     sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$ROOT|" \
-        -e "s|@SUPPLY_OFFSET@|$detector|" -e "s|@CONTROL_OFFSET@|$control|" -e "s|@DITHER_STEP@|0|" -e "s|@TRIM_STEP@|1|" \
+        -e "s|@LINE@|$line_pins|" -e "s|@SUPPLY_OFFSET@|$detector|" -e "s|@CONTROL_OFFSET@|$control|" -e "s|@DITHER_STEP@|0|" -e "s|@TRIM_STEP@|1|" \
         -e "s|@TMAX@|$rate_tmax|" -e "s|@OUT@|$name.txt|" -e "s|@END@|11800p|" \
         "$ROOT/benches/tdc_aperture.sp" > $name.sp
     run_deck $name.sp $name.log
@@ -444,6 +452,7 @@ for value in "$tau" "$range" "$offset" "$dnl" "$monotonic" "$check_windows" "$ch
 done
 
 # Report
+cat tdc_line.txt
 echo "range_ps = $range"
 echo "tau_ps = $tau"
 echo "dnl_max_lsb = $dnl"

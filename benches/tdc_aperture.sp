@@ -43,7 +43,7 @@ ctrim5 trim5 0 10f
 
 * reference path into the TDC's window load
 xbuf ref_in ref_clk arm_n vdd 0 ref_buffer
-xap ref_clk trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 win ctl_clk vdd 0 aperture
+xap ref_clk trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 @LINE@ win ctl_clk vdd 0 aperture
 cctl ctl_clk 0 5f
 xload win vdd 0 tdc_window_load
 

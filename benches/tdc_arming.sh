@@ -5,6 +5,7 @@ usage="usage: tdc_arming.sh OUTFILE"
 out=$(cd "$(dirname "$1")" && pwd)/$(basename "$1")
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 source "$ROOT/benches/lib.sh"
+line_pins=$(line_nodes) || exit 2
 rm -f "$out"
 
 vdd=${SIGNOFF_VDD:?}
@@ -40,7 +41,7 @@ split_rounds=2
 # Measure the reference and ring lags at dither 0
 echo "tdc_arming: measuring the reference buffer and DCO tap lags at $corner" >&2
 sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$ROOT|" \
-    -e "s|@SUPPLY_OFFSET@|0|" -e "s|@CONTROL_OFFSET@|0|" -e "s|@DITHER_STEP@|1|" -e "s|@TRIM_STEP@|0|" -e "s|@TMAX@|$tmax|" -e "s|@OUT@|tdc_arming_lag.txt|" \
+    -e "s|@LINE@|$line_pins|" -e "s|@SUPPLY_OFFSET@|0|" -e "s|@CONTROL_OFFSET@|0|" -e "s|@DITHER_STEP@|1|" -e "s|@TRIM_STEP@|0|" -e "s|@TMAX@|$tmax|" -e "s|@OUT@|tdc_arming_lag.txt|" \
     -e "s|@END@|3000p|" \
     "$ROOT/benches/tdc_aperture.sp" > tdc_arming_lag.sp
 run_deck tdc_arming_lag.sp tdc_arming_lag.log

@@ -5,6 +5,7 @@ usage="usage: tdc_dither.sh OUTFILE"
 out=$(cd "$(dirname "$1")" && pwd)/$(basename "$1")
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 source "$ROOT/benches/lib.sh"
+line_pins=$(line_nodes) || exit 2
 rm -f "$out"
 
 vdd=${SIGNOFF_VDD:?}
@@ -17,7 +18,7 @@ tmax=$(ring_step)
 # Step the dither code through 0 to 3, one reference cycle each
 echo "tdc_dither: stepping the dither code through 0 to 3 at $corner" >&2
 sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$ROOT|" \
-    -e "s|@SUPPLY_OFFSET@|0|" -e "s|@CONTROL_OFFSET@|0|" -e "s|@DITHER_STEP@|1|" -e "s|@TRIM_STEP@|0|" -e "s|@TMAX@|$tmax|" -e "s|@OUT@|tdc_dither_wave.txt|" \
+    -e "s|@LINE@|$line_pins|" -e "s|@SUPPLY_OFFSET@|0|" -e "s|@CONTROL_OFFSET@|0|" -e "s|@DITHER_STEP@|1|" -e "s|@TRIM_STEP@|0|" -e "s|@TMAX@|$tmax|" -e "s|@OUT@|tdc_dither_wave.txt|" \
     -e "s|@END@|$((1500 + 4 * 4000 - 500))p|" \
     "$ROOT/benches/tdc_aperture.sp" > tdc_dither.sp
 run_deck tdc_dither.sp tdc_dither.log

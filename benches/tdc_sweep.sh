@@ -2,6 +2,7 @@
 # TDC transfer and block delays at one trim code
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 source "$ROOT/benches/lib.sh"
+line_pins=$(line_nodes) || exit 2
 
 usage="usage: tdc_sweep.sh OUTFILE TRIM"
 out=${1:?$usage}
@@ -69,7 +70,7 @@ EOF
 front() {
     cat <<EOF
 xbuf ref_in ref_clk arm_n vdd 0 ref_buffer
-xap ref_clk$trim_nodes 0 0 win ctl_clk vdd 0 aperture
+xap ref_clk$trim_nodes 0 0 $line_pins win ctl_clk vdd 0 aperture
 cctl ctl_clk 0 5f
 EOF
 }
@@ -84,7 +85,7 @@ detector() {
             printf " %.3fp %s %.3fp 0 %.3fp 0 %.3fp %s", r - 7.5, v, r + 7.5, r + h - 7.5, r + h + 7.5, v }')
     done
     cat <<EOF
-xtdc win dco_tdc ref_clk arm_n $qs sign vdd 0 tdc
+xtdc win dco_tdc ref_clk arm_n $line_pins $qs sign vdd 0 tdc
 csign sign 0 0.5f
 EOF
     for k in $(seq 0 51); do echo "cq$k q$k 0 0.5f"; done

@@ -135,9 +135,9 @@ Nd1n a1 dither1 d1c vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area
 Nd1p a1 dither1_n d1c vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Nd2n a1 dither1 d2c vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Nd2p a1 dither1_n d2c vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Cd0 d0c vss {0.41f*cfac} $ 0.41 fF: with the gate, junctions and wire, half a TDC code a step
-Cd1 d1c vss {0.41f*cfac}
-Cd2 d2c vss {0.41f*cfac}
+Cd0 d0c vss {0.47f*cfac} $ 0.47 fF: with the gate, junctions and wire, half a TDC code a step
+Cd1 d1c vss {0.47f*cfac}
+Cd2 d2c vss {0.47f*cfac}
 
 * line load select drivers
 Nl0i load0_n load0 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter} $ 1 fin: the control drives only this gate

@@ -45,9 +45,9 @@ module cold_start (
     localparam logic [31:0] SLIP_TARGET = 32'd13107;
 
     // Line select limits on N S
-    localparam int LINE_LIMIT_3 = 344;
-    localparam int LINE_LIMIT_2 = 285;
-    localparam int LINE_LIMIT_1 = 249;
+    localparam int LINE_LIMIT_3 = 339;
+    localparam int LINE_LIMIT_2 = 307;
+    localparam int LINE_LIMIT_1 = 264;
 
     typedef enum logic [5:0] {
         IDLE, SEARCH_COUNT, WALK_COUNT,
