@@ -79,11 +79,16 @@ read -r late_ps early_ps turns < <(bracket tdc_arming_coarse_readings.txt)
 [ -n "$early_ps" ] || exit 1
 
 # Split the bracket in four at each round
-#   The planned offsets move by the mean error of the coarse ones.
+#   The planned offsets move by the mean error of the coarse ones. The measured offsets
+#   scatter from the planned ones, so a bracket still wider than 1 ps after the planned
+#   rounds takes one more (1.08 ps after two at ss with doubled wires).
 shift_ps=$(paste <(echo $coarse_offsets | tr ' ' '\n') tdc_arming_coarse_readings.txt |
     awk '{ s += $2 - $1; n++ } END { printf "%.3f", s / n }')
 readings=tdc_arming_coarse_readings.txt
-for round in $(seq "$split_rounds"); do
+for round in $(seq $((split_rounds + 1))); do
+    if [ "$round" -gt "$split_rounds" ]; then
+        awk -v l="$late_ps" -v e="$early_ps" 'BEGIN { exit !(e - l > 1.0) }' || break
+    fi
     split_offsets=$(awk -v l="$late_ps" -v e="$early_ps" -v s="$shift_ps" -v n="$split_count" \
         'BEGIN { for (i = 1; i <= n; i++) printf "%.3f ", l + i * (e - l) / (n + 1) - s }')
     echo "tdc_arming: split $round between $late_ps and $early_ps ps" >&2
