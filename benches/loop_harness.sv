@@ -33,7 +33,7 @@ module loop_harness (
     output logic [30:0] dout_codes
 );
 
-    localparam int WORDS = 10;
+    localparam int WORDS = 11;
     localparam int REQUIRED_WORDS = 9;
     localparam int N_WORD = 0;
     localparam int RESET_CYCLES = 2;
@@ -54,12 +54,13 @@ module loop_harness (
     assign count    = din_upper[31:20];
 
     // Warm-start words, in file order, with an unread word marked by bit 16
-    // The tenth word, DITHER, may be left out, and the control then keeps its reset step.
+    // The tenth and eleventh words, DITHER and LINE, may be left out, and the control then keeps
+    // its reset step and line select.
     localparam logic [16:0] UNREAD = 17'h1_0000;
     localparam logic [3:0]  WARM_ADDRESS [0:WORDS-1] = '{CTRL, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7,
-                                                         4'd8, 4'd9, 4'd11};
+                                                         4'd8, 4'd9, 4'd11, 4'd12};
     localparam logic [16:0] WARM_LIMIT [0:WORDS-1] = '{17'd24, 17'd127, 17'd1023, 17'hFFFF, 17'd63,
-                                                       17'd255, 17'd1023, 17'hFFFF, 17'd31, 17'd255};
+                                                       17'd255, 17'd1023, 17'hFFFF, 17'd31, 17'd255, 17'd3};
 
     logic [16:0] warm_file [0:15];
     logic [15:0] warm_words [0:WORDS-1];

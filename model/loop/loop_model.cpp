@@ -27,6 +27,12 @@ LoopModel::LoopModel(const Parameters& parameters, uint64_t seed)
     : parameters_(parameters), control_(std::make_unique<Control>()), random_(seed)
 {
     parameters_.check();
+
+    // Tabulate the code edges and dither offsets at every line select
+    for (int select = 0; select < line_selects; ++select) {
+        for (int k = 0; k < codes; ++k) edge_table_[size_t(select)].push_back(parameters_.code_edge_at(select, k));
+        for (int code = 0; code < 4; ++code) dither_table_[size_t(select)][size_t(code)] = parameters_.dither_at(select, code);
+    }
     time_ps_ = -0.5e12 / parameters_.reference_hz;
     reset();
 }
@@ -116,7 +122,7 @@ void LoopModel::warm_start(const WarmStart& start)
     // Write the codes, then enable a held warm start
     std::vector<std::pair<int, int>> words = {{BAND, start.band},     {FINE, start.fine},     {INTEGRATOR, start.integrator},
                                               {TRIM, start.trim},     {PERIOD, start.period}, {TARGET, start.target},
-                                              {GAIN, start.gain},     {LOOP, start.loop}};
+                                              {GAIN, start.gain},     {LOOP, start.loop},     {LINE, start.line}};
     if (has_dither_port()) words.emplace_back(DITHER, start.dither);
     for (const auto& [address, value] : words) write_register(address, uint16_t(value));
     write_register(CTRL, control_word | 0x8);
@@ -332,15 +338,17 @@ void LoopModel::run(long cycles)
         if (std::isfinite(sign_edge)) early = sign_edge + sign_error < detector_reference + p.sign_balance_ps;
         bool sign = p.sign_polarity > 0 ? early : !early;
 
-        // Window and first DCO edge inside it
+        // Window and first DCO edge inside it, at the line select the control put out
         int trim = knobs_.trim_stuck ? 0 : applied_.trim;
-        double window = detector_reference + p.window_ps(trim) + p.dither_offset_ps[size_t(applied_.dither & 3)] +
+        int select = applied_.line & 3;
+        double window = detector_reference + p.window_ps(trim) + dither_table_[size_t(select)][size_t(applied_.dither & 3)] +
                         knobs_.window_offset_ps + window_error;
         double stop = edge_after(window);
         if (std::isfinite(stop)) {
             if (stop >= first_change || sign_edge >= first_change)
                 throw ModelError("a DCO edge in the window falls after the control's code change");
-            q = std::min(p.tdc_code(stop - window + line_error), codes);
+            const std::vector<double>& edges = edge_table_[size_t(select)];
+            q = int(std::lower_bound(edges.begin(), edges.end(), stop - window + line_error) - edges.begin());
         }
 
         // Delay the sign for a test case
@@ -356,6 +364,7 @@ void LoopModel::run(long cycles)
         row.sign = sign;
         row.sign_seen = sign_seen;
         row.trim = applied_.trim;
+        row.line = select;
 
         // Control edge, then the codes and the gates in time order
         advance_to(control_edge);

@@ -1,6 +1,7 @@
 // Rinwin event-driven loop model
 #pragma once
 
+#include <array>
 #include <cstdint>
 #include <limits>
 #include <map>
@@ -32,7 +33,13 @@ enum Register : int {
     LOOP = 9,
     COUNT = 10,
     DITHER = 11,
+    LINE = 12,
 };
+
+// Budget of the TDC line's step, which the line select holds tau within
+constexpr double tau_low_ps = 8.0;
+constexpr double tau_high_ps = 14.0;
+constexpr int line_selects = 4;
 
 // One DCO frequency measurement
 struct DcoPoint {
@@ -58,7 +65,11 @@ struct Parameters {
     double ctl_delay_ps = 2000.0;
 
     // TDC, edge k is the DCO delay after the window opening at which q reaches k + 1
+    //   The edges and the dither offsets were measured at transfer_select. tau_select_ps holds
+    //   the line deck's tau at each load select, 0 the lightest.
     std::vector<double> code_edge_ps;
+    std::array<double, line_selects> tau_select_ps{};
+    int transfer_select = -1;
     double sign_balance_ps = 0.0;
     int sign_polarity = 1;                  // 1 when sign is high for a DCO edge ahead of the balance point, else -1
     double sign_arm_ps = 30.0;
@@ -84,9 +95,13 @@ struct Parameters {
     // Derived figures
     double dco_hz(int band, double fine) const;
     double window_ps(int trim) const;
-    double tau_ps() const;
-    double dither_step_ps() const;          // mean step, (offset 3 - offset 0) / 3
-    int tdc_code(double delay_ps) const;
+    double tau_ps(int select) const;        // mean code width at a line select
+    double line_scale(int select) const;    // tau at select over tau at the transfer's select
+    double code_edge_at(int select, int k) const;
+    double dither_at(int select, int code) const;
+    double dither_step_ps() const;          // mean step at the transfer's select, (offset 3 - offset 0) / 3
+    int tdc_code(double delay_ps, int select) const;
+    int warm_line_select() const;           // select whose tau lies nearest sqrt(8 * 14) ps in ratio
 };
 
 // Steps of q* a code in TARGET
@@ -106,8 +121,9 @@ struct WarmStart {
     int gain = 0;
     int loop = Control::reset_value(LOOP);
     int dither = Control::reset_value(DITHER);
+    int line = Control::reset_value(LINE);
 
-    // Read and write the transistor loop harness's warm.hex, whose DITHER word may be left out
+    // Read and write the transistor loop harness's warm.hex, whose DITHER and LINE words may be left out
     static WarmStart load_hex(const std::string& path);
     void save_hex(const std::string& path) const;
 };
@@ -138,6 +154,7 @@ struct CycleTrace {
     int band;
     int fine;
     int trim;
+    int line;            // line select of this window
     int count;
     bool locked;
     int state;
@@ -186,7 +203,7 @@ public:
 
 private:
     struct Codes {
-        int band = 64, fine = 512, trim = 0, dither = 0, div_ratio = 1;
+        int band = 64, fine = 512, trim = 0, dither = 0, line = 3, div_ratio = 1;
         bool dco_en = false, div_en = false, count_en = false, count_clr = false, locked = false;
     };
 
@@ -218,6 +235,8 @@ private:
     int held_fine_ = -1;
     int held_band_ = -1;
     mutable std::vector<double> frequency_table_;
+    std::array<std::vector<double>, line_selects> edge_table_;
+    std::array<std::array<double, 4>, line_selects> dither_table_{};
 
     // Plant state, phase in DCO cycles
     long cycle_ = 0;

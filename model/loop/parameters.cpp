@@ -81,6 +81,8 @@ Parameters Parameters::load(const std::string& path)
     result.code_edge_ps.clear();
     std::map<int, double> edges;
     std::map<int, double> dither;
+    std::map<int, double> taus;
+    bool transfer_given = false;
     std::set<std::string> seen;
     std::string line;
     int number = 0;
@@ -119,6 +121,13 @@ Parameters Parameters::load(const std::string& path)
         } else if (match_indexed(name, "dither_offset", "_ps", index) && index.size() == 1) {
             if (index[0] < 1 || index[0] > 3) fail(where + ": dither code out of range");
             dither[index[0]] = x;
+        } else if (match_indexed(name, "tau_select", "_ps", index) && index.size() == 1) {
+            if (index[0] >= line_selects) fail(where + ": line select out of range");
+            taus[index[0]] = x;
+        } else if (name == "transfer_select") {
+            if (x != std::floor(x) || x < 0 || x >= line_selects) fail(where + ": transfer_select must be 0 to 3");
+            result.transfer_select = int(x);
+            transfer_given = true;
         } else if (name == "reference_hz") result.reference_hz = x;
         else if (name == "code_delay_ps") result.code_delay_ps = x;
         else if (name == "ctl_delay_ps") result.ctl_delay_ps = x;
@@ -153,6 +162,15 @@ Parameters Parameters::load(const std::string& path)
         if (found == dither.end()) fail(path + ": no dither_offset" + std::to_string(k) + "_ps");
         result.dither_offset_ps.push_back(found->second);
     }
+
+    // Line taus and the transfer's select, which a file fitted before the line select lacks
+    for (int select = 0; select < line_selects; ++select) {
+        auto found = taus.find(select);
+        if (found == taus.end())
+            fail(path + ": no tau_select" + std::to_string(select) + "_ps, so the file predates the line select; fit it again with --line");
+        result.tau_select_ps[size_t(select)] = found->second;
+    }
+    if (!transfer_given) fail(path + ": no transfer_select, so the file predates the line select; fit it again with --line");
     result.check();
     return result;
 }
@@ -188,6 +206,9 @@ void Parameters::save(const std::string& path) const
         std::snprintf(text, sizeof text, "tdc_edge%02zu_ps", k);
         put(text, code_edge_ps[k]);
     }
+    for (int select = 0; select < line_selects; ++select)
+        put("tau_select" + std::to_string(select) + "_ps", tau_select_ps[size_t(select)]);
+    put("transfer_select", transfer_select);
     put("sign_balance_ps", sign_balance_ps);
     put("sign_polarity", sign_polarity);
     put("sign_arm_ps", sign_arm_ps);
@@ -224,6 +245,13 @@ void Parameters::check() const
     if (dither_offset_ps.size() != 4 || dither_offset_ps[0] != 0.0) fail("the aperture needs four dither offsets, the first 0");
     for (size_t k = 1; k < dither_offset_ps.size(); ++k)
         if (!(dither_offset_ps[k] > dither_offset_ps[k - 1])) fail("the dither offsets must rise with the code");
+    if (transfer_select < 0 || transfer_select >= line_selects) fail("transfer_select must be 0 to 3");
+    for (int select = 0; select < line_selects; ++select) {
+        double tau = tau_select_ps[size_t(select)];
+        if (!(tau > 0) || !std::isfinite(tau)) fail("tau_select" + std::to_string(select) + "_ps must be positive");
+        if (select > 0 && !(tau > tau_select_ps[size_t(select) - 1]))
+            fail("the line's tau must rise with the load select, at select " + std::to_string(select));
+    }
 }
 
 bool Parameters::noise_known() const
@@ -266,10 +294,31 @@ double Parameters::window_ps(int trim) const
     return lower->second + weight * (upper->second - lower->second);
 }
 
-double Parameters::tau_ps() const
+double Parameters::line_scale(int select) const
+{
+    if (select < 0 || select >= line_selects) fail("line select " + std::to_string(select) + " out of range");
+    return tau_select_ps[size_t(select)] / tau_select_ps[size_t(transfer_select)];
+}
+
+double Parameters::tau_ps(int select) const
 {
     // Mean code width over the inner codes 2 to 50
-    return (code_edge_ps[49] - code_edge_ps[1]) / 48.0;
+    return (code_edge_ps[49] - code_edge_ps[1]) / 48.0 * line_scale(select);
+}
+
+// Code edge at a select, scaled about the first edge
+//   The first edge is the delay to the line's input, which the load select does not change.
+double Parameters::code_edge_at(int select, int k) const
+{
+    return code_edge_ps[0] + (code_edge_ps[size_t(k)] - code_edge_ps[0]) * line_scale(select);
+}
+
+// Dither offset at a select
+//   The aperture's dither unit carries the same switched load as the line, so its offsets
+//   scale with tau.
+double Parameters::dither_at(int select, int code) const
+{
+    return dither_offset_ps[size_t(code & 3)] * line_scale(select);
 }
 
 double Parameters::dither_step_ps() const
@@ -277,9 +326,20 @@ double Parameters::dither_step_ps() const
     return (dither_offset_ps[3] - dither_offset_ps[0]) / 3.0;
 }
 
-int Parameters::tdc_code(double delay_ps) const
+int Parameters::tdc_code(double delay_ps, int select) const
 {
-    return int(std::lower_bound(code_edge_ps.begin(), code_edge_ps.end(), delay_ps) - code_edge_ps.begin());
+    int code = 0;
+    while (code < int(code_edge_ps.size()) && code_edge_at(select, code) < delay_ps) ++code;
+    return code;
+}
+
+int Parameters::warm_line_select() const
+{
+    double middle = std::sqrt(tau_low_ps * tau_high_ps);
+    int best = 0;
+    for (int select = 1; select < line_selects; ++select)
+        if (std::fabs(std::log(tau_ps(select) / middle)) < std::fabs(std::log(tau_ps(best) / middle))) best = select;
+    return best;
 }
 
 } // namespace rinwin

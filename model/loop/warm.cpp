@@ -14,11 +14,11 @@ namespace {
     throw ModelError(message);
 }
 
-// Register limits, in the harness's word order, DITHER last and optional
+// Register limits, in the harness's word order, DITHER and LINE last and optional
 //   TARGET holds q* in sixteenths of a code.
-constexpr int words = 10;
+constexpr int words = 11;
 constexpr int required_words = 9;
-constexpr int limits[words] = {24, 127, 1023, 0xffff, 63, 255, 1023, 0xffff, 31, 255};
+constexpr int limits[words] = {24, 127, 1023, 0xffff, 63, 255, 1023, 0xffff, 31, 255, 3};
 
 } // namespace
 
@@ -27,18 +27,18 @@ WarmStart WarmStart::load_hex(const std::string& path)
     std::ifstream in(path);
     if (!in) fail("cannot open " + path);
     std::vector<int> values;
-    std::string line;
-    while (std::getline(in, line)) {
-        size_t first = line.find_first_not_of(" \t\r");
+    std::string text;
+    while (std::getline(in, text)) {
+        size_t first = text.find_first_not_of(" \t\r");
         if (first == std::string::npos) continue;
-        size_t last = line.find_last_not_of(" \t\r");
-        std::string word = line.substr(first, last - first + 1);
+        size_t last = text.find_last_not_of(" \t\r");
+        std::string word = text.substr(first, last - first + 1);
         if (word.size() > 4 || word.find_first_not_of("0123456789abcdefABCDEF") != std::string::npos)
             fail(path + ": not a hex word: '" + word + "'");
         values.push_back(int(std::stoul(word, nullptr, 16)));
     }
-    if (values.size() != words && values.size() != required_words)
-        fail(path + ": expected " + std::to_string(required_words) + " or " + std::to_string(words) + " words");
+    if (values.size() < size_t(required_words) || values.size() > size_t(words))
+        fail(path + ": expected " + std::to_string(required_words) + " to " + std::to_string(words) + " words");
     for (size_t i = 0; i < values.size(); ++i)
         if (values[i] > limits[i]) fail(path + ": word " + std::to_string(i) + " out of range");
     if (values[0] < 12) fail(path + ": N below 12");
@@ -52,13 +52,14 @@ WarmStart WarmStart::load_hex(const std::string& path)
     start.target = values[6];
     start.gain = values[7];
     start.loop = values[8];
-    if (values.size() == words) start.dither = values[9];
+    if (values.size() > 9) start.dither = values[9];
+    if (values.size() > 10) start.line = values[10];
     return start;
 }
 
 void WarmStart::save_hex(const std::string& path) const
 {
-    const int values[words] = {n, band, fine, integrator, trim, period, target, gain, loop, dither};
+    const int values[words] = {n, band, fine, integrator, trim, period, target, gain, loop, dither, line};
     for (int i = 0; i < words; ++i)
         if (values[i] < 0 || values[i] > limits[i]) fail("warm start word " + std::to_string(i) + " out of range");
     std::ofstream out(path);
@@ -77,6 +78,10 @@ WarmStart warm_codes(const Parameters& parameters, int n, double target_shift_co
     double target_hz = n * p.reference_hz;
     WarmStart start;
     start.n = n;
+
+    // Line select nearest the middle of the tau budget
+    start.line = p.warm_line_select();
+    double tau = p.tau_ps(start.line);
 
     // Band nearest 4N f_ref at mid-scale fine
     double best = 0;
@@ -118,12 +123,13 @@ WarmStart warm_codes(const Parameters& parameters, int n, double target_shift_co
     // Continuous code of the aligned edge
     double delay = std::fmod(-p.window_ps(start.trim), period_ps);
     if (delay < 0) delay += period_ps;
-    int code = p.tdc_code(delay);
+    int code = p.tdc_code(delay, start.line);
     if (code < 1 || code >= 52) fail("the aligned DCO edge falls outside the TDC's code edges");
-    double aligned = code + (delay - p.code_edge_ps[code - 1]) / (p.code_edge_ps[code] - p.code_edge_ps[code - 1]);
+    double below = p.code_edge_at(start.line, code - 1), above = p.code_edge_at(start.line, code);
+    double aligned = code + (delay - below) / (above - below);
 
     // The mean code sits half a code below the edge position
-    start.period = int(std::lround(4.0 * period_ps / p.tau_ps()));
+    start.period = int(std::lround(4.0 * period_ps / tau));
     start.target = int(std::lround(target_steps_per_code * (aligned - 0.5 + target_shift_codes)));
     if (start.period < 32 || start.period > 255) fail("P outside 8 to 63 codes");
     if (start.target < 0 || start.target > 1023) fail("q* outside its register");

@@ -48,7 +48,7 @@ std::string fit_arguments(const std::map<std::string, std::string>& replace = {}
     std::map<std::string, std::string> files = {
         {"dco", "fit_dco.txt"},         {"tdc", "fit_transfer.txt"},   {"trim0", "fit_trim0.delays"},
         {"trim63", "fit_trim63.delays"}, {"counter", "fit_counter.txt"}, {"noise", "fit_noise.txt"},
-        {"dither", "fit_dither.txt"},    {"arming", "fit_arming.txt"}};
+        {"dither", "fit_dither.txt"},    {"arming", "fit_arming.txt"},   {"line", "fit_line.txt"}};
     for (const auto& [key, file] : replace) files[key] = file;
     std::string arguments = "fit --corner test";
     for (const auto& [key, file] : files) {
@@ -143,6 +143,11 @@ int main(int argc, char** argv)
     check::near(fitted.figures["dither_two_steps_tau"], 2 * 6.1667 / 12.0, 1e-4, "2 delta / tau");
     check::near(fitted.figures["sign_arm_ps"], 31.5, 1e-9, "arming point from the arming run");
     check::near(fitted.figures["noise_known"], 1.0, 0, "noise figures taken");
+    check::near(fitted.figures["transfer_select"], 3.0, 0, "transfer's line select");
+    check::near(fitted.figures["tau_select3_ps"], 12.0, 1e-6, "tau at the transfer's select is the transfer's");
+    check::near(fitted.figures["tau_select0_ps"], 12.0 * 5.5 / 12.0, 1e-4, "tau at select 0 scaled by 5.5 over 12");
+    check::near(fitted.figures["tau_select1_ps"], 8.0, 1e-4, "tau at select 1 scaled by 8 over 12");
+    check::near(fitted.figures["warm_line_select"], 2.0, 0, "warm start's select, 10 ps nearest 10.58 ps");
 
     Parameters parameters = Parameters::load(work + "/params.txt");
     check::near(parameters.dco_hz(0, 512), 4.0e9, 1.0, "DCO point kept");
@@ -158,6 +163,10 @@ int main(int argc, char** argv)
     check::expect(parameters.sign_arm_ps == 31.5, "arming point exactly");
     check::expect(parameters.sign_balance_ps == 0.0, "no balance point in the delays gives 0 ps");
     check::expect(parameters.sign_polarity == 1, "and polarity 1");
+    check::expect(parameters.tau_select_ps[0] == 5.5 && parameters.tau_select_ps[1] == 8.0 &&
+                      parameters.tau_select_ps[2] == 10.0 && parameters.tau_select_ps[3] == 12.0,
+                  "line taus exactly");
+    check::expect(parameters.transfer_select == 3, "transfer select written");
 
     // The balance point and polarity ride with the trim-0 delays, the balance in seconds
     Result balanced = run(fit_arguments({{"trim0", "fit_trim0_balance.delays"}}));
@@ -204,10 +213,21 @@ int main(int argc, char** argv)
     check::expect(run(fit_arguments({{"arming", "fit_arming_garbled.txt"}})).status != 0, "garbled arming file fails");
     check::expect(run(fit_arguments({{"arming", "fit_arming_missing.txt"}})).status != 0,
                   "arming file without the arming point fails");
+    check::expect(run(fit_arguments({{"line", ""}})).status != 0, "fit without the line run fails");
+    check::expect(run(fit_arguments({{"line", "no_such_file.txt"}})).status != 0, "missing line file fails");
+    check::expect(run(fit_arguments({{"line", "fit_line_garbled.txt"}})).status != 0, "garbled line file fails");
+    check::expect(run(fit_arguments({{"line", "fit_line_missing.txt"}})).status != 0, "line file without select 2 fails");
+    check::expect(run(fit_arguments({{"line", "fit_line_no_select.txt"}})).status != 0,
+                  "line file without the transfer's select fails");
+    check::expect(run(fit_arguments({{"line", "fit_line_select_four.txt"}})).status != 0, "line select 4 fails");
+    check::expect(run(fit_arguments({{"line", "fit_line_select_half.txt"}})).status != 0, "line select 1.5 fails");
+    check::expect(run(fit_arguments({{"line", "fit_line_falling.txt"}})).status != 0, "tau falling with the select fails");
     struct stat left;
     std::remove((work + "/params.txt").c_str());
     run(fit_arguments({{"dither", "fit_dither_no_step.txt"}}));
     check::expect(stat((work + "/params.txt").c_str(), &left) != 0, "a refused fit writes no parameters");
+    run(fit_arguments({{"line", "fit_line_missing.txt"}}));
+    check::expect(stat((work + "/params.txt").c_str(), &left) != 0, "a fit refused for its line file writes no parameters");
 
     // Warm-start files
     check::section("warm start files");
@@ -215,9 +235,18 @@ int main(int argc, char** argv)
     check::expect(start.n == 16 && start.band == 4 && start.fine == 500 && start.integrator == 0x7d00, "codes read");
     check::expect(start.trim == 11 && start.period == 0x53 && start.target == 0xd4 && start.gain == 0x99, "words read");
     check::expect(start.dither == 8 && Control::reset_value(DITHER) == 8, "s left out is the control's reset half code");
+    check::expect(start.line == 3 && Control::reset_value(LINE) == 3, "LINE left out is the control's reset select 3");
     start.save_hex(work + "/round.hex");
     WarmStart again = WarmStart::load_hex(work + "/round.hex");
     check::expect(again.fine == start.fine && again.gain == start.gain, "round trip");
+    WarmStart lined = start;
+    lined.line = 1;
+    lined.save_hex(work + "/lined.hex");
+    check::expect(WarmStart::load_hex(work + "/lined.hex").line == 1, "LINE of 1 read back");
+    lined.line = 4;
+    check::model_fails([&] { lined.save_hex(work + "/line_four.hex"); }, "LINE of 4 refused");
+    check::model_fails([&] { WarmStart::load_hex(cases + "/warm_line_four.hex"); }, "LINE of 4 in a file refused");
+    check::model_fails([&] { WarmStart::load_hex(cases + "/warm_long.hex"); }, "twelve words refused");
 
     // TARGET holds q* in sixteenths of a code, up to 1023
     WarmStart wide = start;
@@ -263,7 +292,7 @@ int main(int argc, char** argv)
     check::expect(averaged.figures["tone_se_max_db_noiseless"] < 0.09, "every tone within its standard error");
     check::expect(averaged.figures["bandwidth_cases"] == 2, "q* whole and half-integer");
     check::expect(averaged.figures["loop_select"] == 0, "the control's reset select");
-    check::near(averaged.figures["modulation_ps"], 0.2 * 12.0, 1e-3, "modulation of 0.2 tau");
+    check::near(averaged.figures["modulation_ps"], 0.2 * 9.8, 1e-3, "modulation of 0.2 tau at the warm start's select 2");
     Result damped = run("bandwidth" + params + quick + " --loop-select 8");
     check::expect(damped.status == 0 && damped.figures["loop_select"] == 8, "select 8 written");
     check::expect(damped.figures["peaking_max_db_noiseless"] != averaged.figures["peaking_max_db_noiseless"],
@@ -345,6 +374,15 @@ int main(int argc, char** argv)
                   "lock time between 1 and 20 us");
     check::expect(locked.figures["lock_time_worst_n"] == 15 || locked.figures["lock_time_worst_n"] == 16,
                   "worst case names its N");
+    check::expect(locked.figures.count("line_select_min") && locked.figures.count("line_select_max") &&
+                      locked.figures["line_select_min"] <= locked.figures["line_select_max"],
+                  "line selects at lock printed");
+    const double taus[] = {6.6, 8.5, 9.8, 12.0};
+    for (const char* end : {"min", "max"}) {
+        int select = int(locked.figures[std::string("line_select_") + end]);
+        check::near(locked.figures[std::string("tau_selected_") + end + "_ps"], taus[select & 3], 1e-4,
+                    std::string("tau_selected_") + end + "_ps is tau at line_select_" + end);
+    }
     Result failed = run("calfail" + params);
     check::expect(failed.status == 0 && failed.figures["calibration_failure_flagged"] == 1,
                   "calibration failure flagged");
@@ -377,7 +415,8 @@ int main(int argc, char** argv)
     check::expect(cold_settled.n == 16 && cold_settled.loop == int(settle.figures["loop"]) && (cold_settled.loop & 0x10),
                   "warm start written with the dither enable set");
     check::expect(cold_settled.fine == int(settle.figures["fine"]) && cold_settled.gain == int(settle.figures["gain"]) &&
-                      cold_settled.target == int(settle.figures["target"]),
+                      cold_settled.target == int(settle.figures["target"]) &&
+                      cold_settled.line == int(settle.figures["line"]),
                   "file and figures agree");
     check::expect(std::fabs(settle.figures["settled_phase_max_ps"]) < 12.0, "settled phase within one code");
     check::expect(settle.figures.count("settled_phase_mean_ps") && settle.figures["mean_cycles"] == 1024,
@@ -421,8 +460,8 @@ int main(int argc, char** argv)
     check::expect(traced.status == 0 && traced.figures["locked_cycle"] == untraced.figures["locked_cycle"] &&
                       traced.figures["settled_phase_mean_ps"] == untraced.figures["settled_phase_mean_ps"],
                   "settle with a trace runs and prints what it prints without one");
-    check::expect(trace.columns.size() == 13 && trace.columns[1] == "state" && trace.columns[11] == "locked" &&
-                      trace.columns[12] == "dco_hz",
+    check::expect(trace.columns.size() == 14 && trace.columns[1] == "state" && trace.columns[11] == "locked" &&
+                      trace.columns[12] == "dco_hz" && trace.columns[13] == "line",
                   "trace header names its columns");
     long traced_locked = long(traced.figures["locked_cycle"]);
     check::expect(long(trace.rows.size()) == traced_locked + 300, "one row a cycle, to LOCKED and 300 cycles on");
@@ -466,8 +505,15 @@ int main(int argc, char** argv)
     check::expect(warm.fine == 504 && warm.integrator == 504 * 64, "fine and integrator at the exact code");
     check::expect(warm.gain == 164, "K in sixteen fractional bits of a period a cycle a code");
     check::expect(warm.band == 4 && warm.trim == 11 && warm.period == 0x53 && warm.target == 0xd4 && warm.loop == 0 &&
-                      warm.dither == start.dither,
+                      warm.dither == start.dither && warm.line == start.line,
                   "other words kept");
+    check::near(retuned.figures["line"], 3.0, 0, "the warm start's line select printed");
+    check::near(retuned.figures["tau_ps"], 12.0, 1e-4, "tau at the warm start's select 3");
+    Result lined_retune = run("retune" + params + " --hex " + cases + "/warm_line.hex --deck " + cases +
+                              "/retune_deck.txt --out " + work + "/retuned_line.hex");
+    check::expect(lined_retune.status == 0 && WarmStart::load_hex(work + "/retuned_line.hex").line == 1,
+                  "retune keeps a LINE word of 1");
+    check::near(lined_retune.figures["tau_ps"], 8.5, 1e-4, "and prints tau at select 1");
     Result reversed = retune("retune_deck_reversed.txt");
     check::near(reversed.figures["fine_exact"], 504.0, 0.01, "codes in falling order give the same code");
     check::expect(int(reversed.figures["gain"]) == 164, "and the same K");

@@ -27,15 +27,15 @@ int main(int argc, char** argv)
 
     // Code table with odd codes 10 ps and even codes 14 ps wide, from 20 ps
     check::section("code table");
-    check::expect(parameters.tdc_code(-5.0) == 0, "before the first edge reads 0");
-    check::expect(parameters.tdc_code(19.9) == 0, "just before 20 ps reads 0");
-    check::expect(parameters.tdc_code(20.1) == 1, "just after 20 ps reads 1");
-    check::expect(parameters.tdc_code(29.9) == 1, "code 1 is 10 ps wide");
-    check::expect(parameters.tdc_code(30.1) == 2, "code 2 starts at 30 ps");
-    check::expect(parameters.tdc_code(43.9) == 2, "code 2 is 14 ps wide");
-    check::expect(parameters.tdc_code(44.1) == 3, "code 3 starts at 44 ps");
-    check::expect(parameters.tdc_code(5000.0) == 52, "far past the line reads 52");
-    check::near(parameters.tau_ps(), 12.0, 1e-9, "mean code width");
+    check::expect(parameters.tdc_code(-5.0, 3) == 0, "before the first edge reads 0");
+    check::expect(parameters.tdc_code(19.9, 3) == 0, "just before 20 ps reads 0");
+    check::expect(parameters.tdc_code(20.1, 3) == 1, "just after 20 ps reads 1");
+    check::expect(parameters.tdc_code(29.9, 3) == 1, "code 1 is 10 ps wide");
+    check::expect(parameters.tdc_code(30.1, 3) == 2, "code 2 starts at 30 ps");
+    check::expect(parameters.tdc_code(43.9, 3) == 2, "code 2 is 14 ps wide");
+    check::expect(parameters.tdc_code(44.1, 3) == 3, "code 3 starts at 44 ps");
+    check::expect(parameters.tdc_code(5000.0, 3) == 52, "far past the line reads 52");
+    check::near(parameters.tau_ps(3), 12.0, 1e-9, "mean code width at the transfer's select");
     check::near(parameters.window_ps(0), 450.0, 1e-9, "d at trim 0");
     check::near(parameters.window_ps(21), 450.0 + 21 * 8.0, 1e-9, "d at trim 21, interpolated");
 

@@ -204,6 +204,21 @@ int fit(const Options& options)
     if (step < least(steps) - slack || step > greatest(steps) + slack)
         fail(dither_path + ": dither_step_ps lies outside the three measured steps");
 
+    // Line's tau at each load select, and the select of the transfer and dither runs
+    std::string line_path = options.get("line");
+    auto line = read_figures(line_path);
+    for (int select = 0; select < line_selects; ++select)
+        p.tau_select_ps[size_t(select)] = figure(line, "tau_select" + std::to_string(select) + "_ps", line_path);
+    double transfer_select = figure(line, "line_select", line_path);
+    if (transfer_select != std::floor(transfer_select) || transfer_select < 0 || transfer_select >= line_selects)
+        fail(line_path + ": line_select must be 0 to 3");
+    p.transfer_select = int(transfer_select);
+    for (int select = 0; select < line_selects; ++select) {
+        double tau = p.tau_select_ps[size_t(select)];
+        if (!(tau > 0) || (select > 0 && !(tau > p.tau_select_ps[size_t(select) - 1])))
+            fail(line_path + ": the line's tau must be positive and rise with the load select");
+    }
+
     // Sign decision's arming point, ahead of ref_clk
     std::string arming_path = options.get("arming");
     p.sign_arm_ps = figure(read_figures(arming_path), "sign_arm_ps", arming_path);
@@ -255,13 +270,18 @@ int fit(const Options& options)
 
     // Report the fitted figures
     double lsb = (p.window_ps(63) - p.window_ps(0)) / 63.0;
-    print("tau_ps", p.tau_ps());
+    print("tau_ps", p.tau_ps(p.transfer_select));
+    print("transfer_select", p.transfer_select, "%.0f");
+    for (int select = 0; select < line_selects; ++select)
+        print("tau_select" + std::to_string(select) + "_ps", p.tau_ps(select));
+    print("tau_line_ratio", p.tau_ps(p.transfer_select) / p.tau_select_ps[size_t(p.transfer_select)]);
+    print("warm_line_select", p.warm_line_select(), "%.0f");
     print("window_trim0_ps", p.window_ps(0));
     print("window_lsb_ps", lsb);
     print("ctl_delay_ps", p.ctl_delay_ps);
     for (int k = 1; k < 4; ++k) print("dither_offset" + std::to_string(k) + "_ps", p.dither_offset_ps[k]);
     print("dither_step_ps", step);
-    print("dither_two_steps_tau", 2.0 * step / p.tau_ps());
+    print("dither_two_steps_tau", 2.0 * step / p.tau_ps(p.transfer_select));
     print("sign_arm_ps", p.sign_arm_ps);
     print("sign_balance_ps", p.sign_balance_ps);
     print("sign_polarity", p.sign_polarity, "%.0f");
@@ -310,6 +330,7 @@ WarmStart read_warm_start(LoopModel& model, int n)
     settled.gain = model.read_register(GAIN);
     settled.loop = model.read_register(LOOP) & 0x1f;
     if (LoopModel::has_dither_port()) settled.dither = model.read_register(DITHER) & 0xff;
+    settled.line = model.read_register(LINE) & 0x3;
     return settled;
 }
 
@@ -338,6 +359,7 @@ int step(const Options& options)
     print("band", start.band, "%.0f");
     print("fine_start", start.fine, "%.0f");
     print("trim", start.trim, "%.0f");
+    print("line", start.line, "%.0f");
     print("locked_cycle", locked_cycle, "%.0f");
     print("locked_end", model.trace().back().locked ? 1 : 0, "%.0f");
     char name[64];
@@ -406,11 +428,11 @@ void write_cold_trace(const std::string& path, const std::vector<CycleTrace>& ro
 {
     FILE* file = std::fopen(path.c_str(), "w");
     if (!file) fail("cannot write " + path);
-    std::fprintf(file, "# cycle state phase_ps q k sign sign_seen band fine trim count locked dco_hz\n");
+    std::fprintf(file, "# cycle state phase_ps q k sign sign_seen band fine trim count locked dco_hz line\n");
     for (const auto& row : rows)
-        std::fprintf(file, "%ld %d %.3f %d %d %d %d %d %d %d %d %d %.6e\n", row.cycle, row.state, row.phase_ps, row.q,
+        std::fprintf(file, "%ld %d %.3f %d %d %d %d %d %d %d %d %d %.6e %d\n", row.cycle, row.state, row.phase_ps, row.q,
                      row.k, row.sign ? 1 : 0, row.sign_seen ? 1 : 0, row.band, row.fine, row.trim, row.count,
-                     row.locked ? 1 : 0, row.dco_hz);
+                     row.locked ? 1 : 0, row.dco_hz, row.line);
     if (std::fclose(file) != 0) fail("cannot finish " + path);
 }
 
@@ -423,6 +445,7 @@ int cold(const Options& options)
     int phases = options.integer("phases", 8);
     std::vector<double> times;
     std::vector<std::pair<int, int>> cases;
+    std::vector<int> lines;
     int select = -1;
     for (int n = low; n <= high; ++n) {
         for (int phase = 0; phase < phases; ++phase) {
@@ -438,16 +461,28 @@ int cold(const Options& options)
                 fail("N = " + std::to_string(n) + ", start phase " + std::to_string(phase) + " did not lock in " +
                      std::to_string(limit) + " cycles (STATUS " + std::to_string(status) + ")");
             }
+            // Take the line select that the control chose, as LINE reads and as the plant ran it
+            int line = model.read_register(LINE) & 0x3;
+            if (model.trace().back().line != line)
+                fail("N = " + std::to_string(n) + ", start phase " + std::to_string(phase) + ": LINE reads " +
+                     std::to_string(line) + " but the line ran at select " + std::to_string(model.trace().back().line));
             times.push_back(locked / p.reference_hz * 1e6);
             cases.emplace_back(n, phase);
-            std::fprintf(stderr, "cold: N = %d, phase %d/%d, locked after %ld cycles (%.3f us)\n", n, phase, phases,
-                         locked, times.back());
+            lines.push_back(line);
+            std::fprintf(stderr, "cold: N = %d, phase %d/%d, locked after %ld cycles (%.3f us), line select %d, tau %.2f ps\n",
+                         n, phase, phases, locked, times.back(), line, p.tau_ps(line));
         }
     }
     size_t worst = index_of_greatest(times);
     print("lock_time_us", times[worst]);
     print("lock_time_worst_n", cases[worst].first, "%.0f");
     print("lock_time_worst_phase", cases[worst].second, "%.0f");
+    std::vector<double> taus;
+    for (int line : lines) taus.push_back(p.tau_ps(line));
+    print("line_select_min", *std::min_element(lines.begin(), lines.end()), "%.0f");
+    print("line_select_max", *std::max_element(lines.begin(), lines.end()), "%.0f");
+    print("tau_selected_min_ps", least(taus));
+    print("tau_selected_max_ps", greatest(taus));
     print("loop_select", select, "%.0f");
     return 0;
 }
@@ -511,6 +546,7 @@ int settle(const Options& options)
     print("gain", settled.gain, "%.0f");
     print("loop", settled.loop, "%.0f");
     print("dither", settled.dither, "%.0f");
+    print("line", settled.line, "%.0f");
     print("settled_phase_ps", model.trace().back().phase_ps, "%.3f");
     print("settled_phase_max_ps", last_phase, "%.3f");
     print("settled_phase_mean_ps", mean_phase, "%.3f");
@@ -574,7 +610,8 @@ int retune(const Options& options)
     print("settled_gain", start.gain, "%.0f");
     print("deck_gain_hz_per_code", slope, "%.6e");
     print("deck_freq_at_fine_hz", p.dco_hz(start.band, retuned.fine), "%.6e");
-    print("tau_ps", p.tau_ps());
+    print("line", start.line, "%.0f");
+    print("tau_ps", p.tau_ps(start.line));
     return 0;
 }
 
@@ -634,11 +671,12 @@ int bandwidth(const Options& options)
     int low = options.integer("n-low", 12), high = options.integer("n-high", 24);
     int record = options.integer("record", 8192);
     int settle = options.integer("settle", 600);
-    double amplitude = options.number("amplitude-ps", 0.2 * p.tau_ps());
+    double tau = p.tau_ps(p.warm_line_select());
+    double amplitude = options.number("amplitude-ps", 0.2 * tau);
     double se_limit = options.number("se-db", 0.09);
     int min_records = options.integer("min-records", 16);
     int max_records = options.integer("max-records", 4000);
-    if (amplitude <= 0 || amplitude >= p.tau_ps() / 2.0) fail("the modulation must lie between 0 and tau/2");
+    if (amplitude <= 0 || amplitude >= tau / 2.0) fail("the modulation must lie between 0 and tau/2");
     if (record < 256 || settle < 0) fail("--record must be at least 256 and --settle not negative");
     if (!(se_limit > 0) || min_records < 2 || max_records < min_records)
         fail("--se-db must be positive and 2 <= --min-records <= --max-records");
@@ -673,7 +711,7 @@ int bandwidth(const Options& options)
             double natural = double(start.target) / target_steps_per_code;
             double chosen = half ? std::floor(natural) + 0.5 : std::round(natural);
             Parameters shifted = p;
-            shifted.sign_balance_ps += (chosen - natural) * p.tau_ps();
+            shifted.sign_balance_ps += (chosen - natural) * p.tau_ps(start.line);
             start.target = int(std::lround(target_steps_per_code * chosen));
             LoopModel model(shifted, uint64_t(2000 + n * 2 + half));
             select = loop_select(model, options);
@@ -960,8 +998,8 @@ int main(int argc, char** argv)
         std::clock_t started = std::clock();
         int status;
         if (command == "fit")
-            status = fit(parse(argc, argv, 2, {"corner", "fref", "dco", "delays", "tdc", "dither", "arming", "noise",
-                                               "counter", "code-delay-ps", "out"}));
+            status = fit(parse(argc, argv, 2, {"corner", "fref", "dco", "delays", "tdc", "dither", "line", "arming",
+                                               "noise", "counter", "code-delay-ps", "out"}));
         else if (command == "step")
             status = step(parse(argc, argv, 2, {"params", "hex", "deck", "n", "start-ps", "cycles", "noise", "seed",
                                                 "hold-fine", "out"}));

@@ -166,7 +166,7 @@ void judge_lock(Verdict& verdict, LoopModel& model, int n, long from, long limit
         return;
     }
     Settled settled = settle(model, n);
-    double tau = model.parameters().tau_ps();
+    double tau = model.parameters().tau_ps(model.read_register(LINE) & 0x3);
     std::string figures =
         format("%s: locked after %ld cycles (%.2f us), %+.2f DCO cycles over %ld, phase %+.2f ps (%+.2f code)",
                label.c_str(), cycles, cycles / ref_hz(model) * 1e6, settled.cycles_off, SETTLE_CYCLES,
@@ -632,7 +632,8 @@ Verdict held_fine()
         const Parameters& p = corner(name);
         for (bool hold : {true, false}) {
             LoopModel model(p, 30);
-            model.warm_start(warm_codes(p, 16));
+            WarmStart start = warm_codes(p, 16);
+            model.warm_start(start);
 
             // Start on the side towards which the held code drifts
             double start_ps = model.dco_hz() > 16 * p.reference_hz ? 20.0 : -20.0;
@@ -640,7 +641,7 @@ Verdict held_fine()
             model.knobs().hold_fine = hold;
             model.run(28);
             std::string detail;
-            bool judged = locked_28(model.trace(), p.tau_ps(), start_ps, detail);
+            bool judged = locked_28(model.trace(), p.tau_ps(start.line), start_ps, detail);
             progress(format("  %s, fine %s, start %+.0f ps: %s, %s", name, hold ? "held" : "free", start_ps,
                             judged ? "locked" : "not locked", detail.c_str()));
             if (hold) verdict.expect(!judged, format("%s: the held fine code was judged locked (%s)", name, detail.c_str()));
@@ -698,7 +699,7 @@ HalfInteger half_integer(const Parameters& p, int n, int codes_up)
     double natural = double(result.start.target) / target_steps_per_code;
     result.target = std::floor(natural) + 0.5 + codes_up;
     result.start.target = int(std::lround(target_steps_per_code * result.target));
-    result.parameters.sign_balance_ps += (result.target - natural) * p.tau_ps();
+    result.parameters.sign_balance_ps += (result.target - natural) * p.tau_ps(result.start.line);
     return result;
 }
 
@@ -951,10 +952,55 @@ Verdict integral_path()
         progress(format("  residual %+.2f: phase %+.2f -> %+.2f ps, integrator moved %+.1f codes (expected %+.1f)",
                         residual, before, after, moved, expected));
         verdict.expect(held, format("residual %+.2f: LOCKED fell", residual));
-        verdict.expect(std::fabs(after - before) <= p.tau_ps() / 2,
+        verdict.expect(std::fabs(after - before) <= p.tau_ps(p.warm_line_select()) / 2,
                        format("residual %+.2f: phase moved %+.2f ps", residual, after - before));
         verdict.expect(std::fabs(moved - expected) <= 0.25 * std::fabs(expected),
                        format("residual %+.2f: integrator moved %+.1f codes, expected %+.1f", residual, moved, expected));
+    }
+    return verdict;
+}
+
+// Line select at both ends of tau (R53, R67)
+//   The slow line's tau at select 3 is 24 ps, about what doubled wires give at ss, and the fast
+//   line's is 8.9 ps, as at ff. The K estimate runs at select 3, and every cold start must lock
+//   with LINE at the one select that holds tau within 8 to 14 ps.
+Verdict line_select_extremes()
+{
+    Verdict verdict;
+    struct Setting {
+        const char* name;
+        int expected;
+    };
+    for (const Setting& setting : {Setting{"ss_slow_line", 0}, Setting{"ff", 3}}) {
+        const Parameters& p = corner(setting.name);
+        for (int n : {12, 16, 20, 24})
+            for (int phase = 0; phase < 2; ++phase) {
+                std::string label = format("%s N = %d, start phase %d/2", setting.name, n, phase);
+                LoopModel model(p, uint64_t(1200 + 4 * n + phase));
+                model.set_start_phase(phase * 1e12 / (n * p.reference_hz) / 2);
+                cold_start(model, n);
+                judge_lock(verdict, model, n, 0, LOCK_LIMIT, label);
+
+                // Check the select of the K estimate's windows and the one chosen
+                bool estimated = false, estimated_at_3 = true;
+                for (const auto& row : model.trace())
+                    if (row.state == GAIN_ESTIMATE) {
+                        estimated = true;
+                        estimated_at_3 = estimated_at_3 && row.line == 3;
+                    }
+                int line = model.read_register(LINE) & 0x3;
+                double tau = p.tau_ps(line);
+                progress(format("  %s: LINE %d, tau %.2f ps", label.c_str(), line, tau));
+                verdict.expect(estimated, label + ": no K estimate seen");
+                verdict.expect(estimated_at_3, label + ": a K estimate window ran at a select other than 3");
+                verdict.expect(line == setting.expected,
+                               format("%s: LINE %d, expected %d", label.c_str(), line, setting.expected));
+                verdict.expect(tau >= tau_low_ps && tau <= tau_high_ps,
+                               format("%s: tau %.2f ps at LINE %d, outside 8 to 14 ps", label.c_str(), tau, line));
+                verdict.expect(model.trace().back().line == line,
+                               format("%s: the line ran at select %d, LINE reads %d", label.c_str(),
+                                      model.trace().back().line, line));
+            }
     }
     return verdict;
 }
@@ -978,10 +1024,13 @@ int main(int argc, char** argv)
 
     // Load every corner's parameters
     try {
-        for (const char* name : {"tt", "ss", "ff", "ss_fitted"}) {
+        for (const char* name : {"tt", "ss", "ff", "ss_fitted", "ss_slow_line"}) {
             corners[name] = Parameters::load(folder + "/" + name + ".txt");
-            progress(format("parameters %s: tau %.2f ps, dither step %.2f ps", name, corners[name].tau_ps(),
-                            corners[name].dither_step_ps()));
+            const Parameters& p = corners[name];
+            progress(format("parameters %s: tau %.2f, %.2f, %.2f and %.2f ps at line selects 0 to 3, dither step %.2f ps at "
+                            "select %d",
+                            name, p.tau_ps(0), p.tau_ps(1), p.tau_ps(2), p.tau_ps(3), p.dither_step_ps(),
+                            p.transfer_select));
         }
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic: error: %s\n", error.what());
@@ -1009,6 +1058,7 @@ int main(int argc, char** argv)
         {17, "arming_point", arming_point},
         {18, "alignment_slope", alignment_slope},
         {19, "bang_bang_pull", bang_bang_pull},
+        {20, "line_select", line_select_extremes},
     };
 
     int failures = 0, finished = 0;

@@ -120,9 +120,10 @@ if build_verilator harness_test "$out/harness_test" "$ROOT/tests/rtl/harness_tes
     cp "$WARM" "$out/harness/warm.hex"
     run harness_test "$out/harness" "$out/harness_test"
 
-    # Accept the good warm start with or without DITHER and with TARGET at its widest, refuse a
-    # late reference edge and a missing, short, long or garbled warm.hex or a TARGET past 10 bits
-    for case_name in good dither wide early missing short long garbled too_wide; do
+    # Accept the good warm start with or without DITHER and LINE and with TARGET at its widest,
+    # refuse a late reference edge, a missing, short, long or garbled warm.hex, a TARGET past
+    # 10 bits and a LINE past 2 bits
+    for case_name in good dither line wide early missing short long garbled too_wide line_wide; do
         folder=$out/harness_$case_name
         rm -rf "$folder"
         mkdir -p "$folder"
@@ -130,7 +131,9 @@ if build_verilator harness_test "$out/harness_test" "$ROOT/tests/rtl/harness_tes
             good|early) cp "$WARM" "$folder/warm.hex" ;;
             short)      head -n 8 "$WARM" > "$folder/warm.hex" ;;
             dither)     { cat "$WARM"; echo 5; } > "$folder/warm.hex" ;;
-            long)       { cat "$WARM"; echo 5; echo 0; } > "$folder/warm.hex" ;;
+            line)       { cat "$WARM"; echo 5; echo 1; } > "$folder/warm.hex" ;;
+            long)       { cat "$WARM"; echo 5; echo 1; echo 0; } > "$folder/warm.hex" ;;
+            line_wide)  { cat "$WARM"; echo 5; echo 4; } > "$folder/warm.hex" ;;
             garbled)    sed '3s/.*/fine/' "$WARM" > "$folder/warm.hex" ;;
             wide)       sed '7s/.*/3ff/' "$WARM" > "$folder/warm.hex" ;;
             too_wide)   sed '7s/.*/400/' "$WARM" > "$folder/warm.hex" ;;
@@ -141,7 +144,7 @@ if build_verilator harness_test "$out/harness_test" "$ROOT/tests/rtl/harness_tes
         (cd "$folder" && timeout 20 "$out/harness_refusal" "${plusargs[@]}" > harness.out 2>&1)
         status=$?
         refused=$(figure refused "$folder/harness.out")
-        if [ "$case_name" = good ] || [ "$case_name" = dither ] || [ "$case_name" = wide ]; then
+        if [ "$case_name" = good ] || [ "$case_name" = dither ] || [ "$case_name" = line ] || [ "$case_name" = wide ]; then
             if [ "$status" -ne 0 ] || [ "$refused" != 0 ]; then
                 echo "error: loop_harness refused the $case_name warm start (status $status)" >&2
                 harness_extra=$((harness_extra + 1))

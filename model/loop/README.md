@@ -10,21 +10,46 @@ microseconds of CPU.
 |---|---|
 | DCO | period interpolated linearly over band between sampled bands, and over fine through the sampled codes (a parabola through three, straight lines through more) |
 | DCO noise | white and flicker frequency noise, drawn once a reference cycle, flicker from eleven first-order sections from 1 kHz to 100 MHz |
-| Aperture | d(trim) interpolated between the measured trims, plus k·δ for dither code k |
-| TDC | q counts the measured code edges below the delay from the window opening to the next DCO edge, so odd and even code widths are kept; 52 at most |
+| Aperture | d(trim) interpolated between the measured trims, plus the measured offset of dither code k, scaled with the line select |
+| TDC | q counts the code edges below the delay from the window opening to the next DCO edge, so odd and even code widths are kept; 52 at most |
+| Line select | the select that the control's `line` output held before the window, which scales the code edges and the dither offsets |
 | Sign | the first DCO edge after the arming point, 30 ps before ref_clk, against ref_clk plus the balance point, put out high for an earlier edge at polarity 1 and low at polarity −1 |
 | Detector noise | Gaussian timing error on ref_clk, on the window opening and on the TDC line and sign |
 | Divider and counter | falling edges of DCO/4 counted exactly inside the gate, which opens and closes a gate delay after the control's edge |
 
 Every draw comes from one seeded generator, so a run repeats exactly for its seed.
 
+### Line select
+
+The TDC line has a two-bit load select, from 0 (lightest load, shortest τ) to 3. The code edges and
+the dither offsets are measured at one select t, and the line deck gives τ_s at every select s. At
+select s, code edge k and dither offset k become
+
+    edge_k(s) = edge_0 + (edge_k − edge_0) · τ_s / τ_t
+    offset_k(s) = offset_k · τ_s / τ_t
+
+The first edge is the delay to the line's input, which the load does not change. The dither offsets
+scale because the aperture's dither unit carries the same switched load as the line. The model's τ
+at a select is the transfer's mean code width over codes 2 to 50 times τ_s / τ_t.
+
+The control picks the select during its cold start and holds it in LINE (register 12, reset value
+3). A warm start from `warm_codes` loads the select whose τ lies nearest the middle of the 8 to
+14 ps budget, √(8 · 14) = 10.58 ps, taken as the smallest ratio either way, and computes PERIOD
+from that select's τ.
+
 ## Parameters
 
 `rinwin-model fit` writes the parameter file as `name = value` lines, with every time in ps. Indexed
 names carry their codes: `dco_BBB_FFFF_hz` for band B at fine F, `window_trimTT_ps` for d at trim T,
-`tdc_edgeKK_ps` for the delay at which q reaches K + 1, and `dither_offsetK_ps` for the window delay
-that dither code K adds. A figure that the characterisation did not give (the noise figures when the
-noise bench has not run) is left out, and the runs that need it refuse to start.
+`tdc_edgeKK_ps` for the delay at which q reaches K + 1, `dither_offsetK_ps` for the window delay
+that dither code K adds, and `tau_selectS_ps` for τ of the line at select S. `transfer_select` is the
+select at which the edges and the dither offsets were measured. A figure that the characterisation
+did not give (the noise figures when the noise bench has not run) is left out, and the runs that need
+it refuse to start.
+
+Every run needs the line figures, so a file without all four `tau_selectS_ps` rows and
+`transfer_select`, as a fit from before the line select writes it, is refused with a request to fit
+again. τ must rise with the select.
 
 `sign_polarity` is 1 when the sign is high for a DCO edge ahead of the balance point, as the control
 expects, and −1 for a reversed decision. A file without it gives 1. At −1 the bang-bang pull and the
@@ -42,12 +67,16 @@ without writing parameters.
 | `--delays TRIM:FILE`, repeatable | the .delays file of tdc_sweep.sh at that trim | d(trim), and the ctl_clk delay and the sign decision's balance point and polarity from the first (a `sign_balance` row in seconds and a `sign_polarity` row of 1 or −1, which must come together; 0 ps at polarity 1 when neither is there) |
 | `--dither FILE` | `dither_offset1_ps` to `dither_offset3_ps` and `dither_step_ps` from tdc_dither.sh | the three offsets; the step must lie among the three measured steps |
 | `--arming FILE` | `sign_arm_ps` from tdc_arming.sh, the arming point in ps before ref_clk | the arming point |
+| `--line FILE` | `tau_select0_ps` to `tau_select3_ps` from a line deck, and `line_select`, the select of the `--tdc` and `--dither` runs | τ at each select and the transfer's select; `line_select` must be 0 to 3 and τ must rise with the select |
 | `--counter FILE` | `gate_setup_ps` | the gate delay |
 | `--noise FILE` | the noise bench's figures | DCO and detector noise |
 
 Besides the parameter file, the fit prints `dither_two_steps_tau` (2δ/τ, with δ the file's
 `dither_step_ps`), which must lie within 0.85 to 1.15 for the four windows to span one even and one odd
-code, and `sign_arm_ps`, `sign_balance_ps` and `sign_polarity`.
+code, and `sign_arm_ps`, `sign_balance_ps` and `sign_polarity`. The ratio does not change with the
+select, since δ and τ scale together. It also prints the model's τ at each select as
+`tau_selectS_ps`, `transfer_select`, `tau_line_ratio` (the transfer's own τ over the line deck's at
+the same select, which should lie near 1) and `warm_line_select`.
 
 ## Using the model from C++
 
@@ -67,7 +96,7 @@ for (const auto& cycle : model.trace()) std::printf("%.3f\n", cycle.phase_ps);
 | `write_register(address, value)` | queues a write, taken on the next control clock edge, one an edge |
 | `read_register(address)` | reads the register port without a clock edge |
 | `clock_control(edges)` | clocks the control with the plant held, as the transistor harness does before the reference starts |
-| `reset()`, `warm_start(start)` | reset as the harness does, and load a warm start with its gain division |
+| `reset()`, `warm_start(start)` | reset as the harness does, and load a warm start, LINE included, with its gain division |
 | `set_start_phase(ps)` | places the DCO edge this far after the next ref_clk edge |
 | `run(cycles)`, `trace()` | runs reference cycles and returns one `CycleTrace` a cycle |
 | `set_modulation(ps, hz)` | sinusoidal phase modulation of the reference |
@@ -85,14 +114,27 @@ non-zero on any error. Every run takes fixed seeds, so it repeats exactly.
 
 | Command | Prints |
 |---|---|
-| `fit` | the parameter file, and tau_ps, window_lsb_ps, dither_two_steps_tau, sign_arm_ps, sign_polarity and the other fitted figures |
-| `step` | a warm start at N = 16 (or from `--hex`) with the edge `--start-ps` off: phase_cycleNN_ps every cycle; `--deck` takes the band's line from the loop deck's own fine and frequency rows, and `--out` writes the end state as a warm.hex |
-| `cold` | lock_time_us, the worst cold start over N = 12 to 24 and eight start phases; `--trace` writes every cycle of a start that fails |
+| `fit` | the parameter file, and tau_ps (at the transfer's select), window_lsb_ps, dither_two_steps_tau, sign_arm_ps, sign_polarity and the other fitted figures |
+| `step` | a warm start at N = 16 (or from `--hex`) with the edge `--start-ps` off: phase_cycleNN_ps every cycle and the start's `line`; `--deck` takes the band's line from the loop deck's own fine and frequency rows, and `--out` writes the end state as a warm.hex |
+| `retune` | the warm start of `--hex` with its fine code, integrator and K taken from the loop deck's line (`--deck`), and tau_ps at the start's line select |
+| `cold` | lock_time_us, the worst cold start over N = 12 to 24 and eight start phases, and the line selects at lock; `--trace` writes every cycle of a start that fails |
 | `settle` | a noiseless cold start at `--n` run to LOCKED and then `--after` cycles (4,400), written with `--out` as a warm start: the settled registers, settled_phase_max_ps and settled_phase_mean_ps, the mean phase of the DCO edge against ref_clk over the last `--mean-cycles` (1,024); `--trace` writes every cycle from the CTRL write, in the columns of `cold --trace` |
 | `bandwidth` | the −3 dB bandwidth and peaking over every N with q* whole and half-integer, each with its standard error |
 | `jitter` | random jitter at 6.0 GHz from 10 kHz to 100 MHz over eight seeds, an estimate from simulated sensitivities and device noise, and the same run's noiseless residual and tone |
 | `calfail` | calibration_failure_flagged, 1 only if the sequencer stops with CAL_FAIL set when d can't be centred |
 | `merge` | the figures of several runs of one command, given as `--in FILE` each, combined as one run would print them |
+
+The warm.hex of `step`, `settle` and `retune` holds N, BAND, FINE, INTEGRATOR, TRIM, PERIOD, TARGET,
+GAIN, LOOP, DITHER and LINE, one hex word a line, as the transistor loop harness reads it. DITHER and
+LINE may be left out, and the control then keeps its reset value.
+
+`cold` takes the select that LINE holds at each lock, which must match the select the plant ran in
+that cycle, and prints these figures over every start.
+
+| Figure | Meaning |
+|---|---|
+| line_select_min, line_select_max | least and greatest select at lock |
+| tau_selected_min_ps, tau_selected_max_ps | least and greatest τ of the selects at lock, which the design holds within 8 to 14 ps |
 
 `cold`, `calfail`, `bandwidth` and `jitter` run with the loop select that LOOP holds after reset, read
 from the control. `--loop-select S` writes select S (0 to 15) before the run instead, so you can compare
@@ -102,7 +144,7 @@ a candidate reset select without rebuilding the control. Every run prints the se
 
 ### Bandwidth
 
-The reference phase is modulated by a sine of 0.2 τ peak (`--amplitude-ps`), within the dithered
+The reference phase is modulated by a sine of 0.2 τ peak (`--amplitude-ps`), with τ at the warm start's line select, within the dithered
 detector's linear range, at tones from 0.3 MHz upwards. Each record holds `--record` cycles (8,192) and
 a whole number of modulation periods, after `--settle` cycles (600) at the new tone. The complex
 transfer of every record is averaged, and records are added until the standard error of the mean's
