@@ -42,6 +42,7 @@ module power_activity;
     logic [9:0]  fine;
     logic [5:0]  trim;
     logic [1:0]  dither;
+    logic [1:0]  line;
     logic        dco_en;
     logic        div_en;
     logic [1:0]  div_ratio;

@@ -14,6 +14,7 @@ module cold_start (
     output logic        count_start,
     output logic [7:0]  count_cycles,
     output logic [6:0]  band,
+    output logic [1:0]  line,
     output logic [9:0]  fine,
     output logic [5:0]  trim,
     output logic [7:0]  period,
@@ -42,6 +43,11 @@ module cold_start (
     localparam int CROSSING_MARGIN = 6;
     localparam int SIGN_RUN_LIMIT = 8;
     localparam logic [31:0] SLIP_TARGET = 32'd13107;
+
+    // TDC line select from N times the span of q at select 3
+    localparam int LINE_LIMIT_3 = 344;
+    localparam int LINE_LIMIT_2 = 285;
+    localparam int LINE_LIMIT_1 = 249;
 
     typedef enum logic [5:0] {
         IDLE, SEARCH_COUNT, WALK_COUNT,
@@ -98,6 +104,17 @@ module cold_start (
     assign walk_done = moves == 3'(WALK_MOVES) || count_error == 12'd0 ||
                        (count_value < target_64 && band == 7'd0) ||
                        (count_value > target_64 && band == 7'd127);
+
+    // Load the line by the period in codes that the gain counts saw at select 3
+    // tau at select 3 is about 4000 / (N S) ps, so a large N S means a short tau and a heavier load.
+    logic [6:0]  line_span;
+    logic [11:0] line_product;
+    logic [1:0]  line_select;
+
+    assign line_product = 12'(n) * 12'(line_span);
+    assign line_select  = line_product > 12'(LINE_LIMIT_3) ? 2'd3 :
+                          line_product > 12'(LINE_LIMIT_2) ? 2'd2 :
+                          line_product > 12'(LINE_LIMIT_1) ? 2'd1 : 2'd0;
 
     // Frequency and sweep codes
     logic [9:0]  fine_start;
@@ -372,6 +389,7 @@ module cold_start (
             done <= 1'b0;
             fail <= 1'b0;
             band <= 7'd64;
+            line <= 2'd3;
             fine <= 10'd512;
             trim <= 6'd0;
             period <= 8'd0;
@@ -390,6 +408,7 @@ module cold_start (
             moves <= '0;
             count_low <= '0;
             count_high <= '0;
+            line_span <= '0;
             fine_start <= '0;
             delta <= '0;
             fine_plus <= '0;
@@ -456,12 +475,13 @@ module cold_start (
                 busy <= 1'b0;
                 sweeping <= 1'b0;
             end else if (start) begin
-                // Start on band 64, fine mid-scale, trim 0
+                // Start on band 64, fine mid-scale, trim 0, the heaviest line load
                 phase <= SEARCH_COUNT;
                 step <= STEP_BAND_SEARCH;
                 busy <= 1'b1;
                 sweeping <= 1'b0;
                 band <= 7'd64;
+                line <= 2'd3;
                 fine <= 10'd512;
                 trim <= 6'd0;
                 bit_index <= 3'd6;
@@ -495,6 +515,11 @@ module cold_start (
                     WALK_COUNT:
                         if (count_done) begin
                             count_start <= 1'b1;
+
+                            // Clear the span of q for the first gain count
+                            q_min <= 6'd63;
+                            q_max <= 6'd0;
+
                             if (count_error < best_error) begin
                                 best_count <= count_value;
                                 best_error <= count_error;
@@ -516,20 +541,39 @@ module cold_start (
                         end
 
                     // Estimate K from counts at fine 1/4 and 3/4 scale
-                    // K in GAIN units is eight times the count difference over 512 codes.
-                    GAIN_LOW:
+                    // K in GAIN units is eight times the count difference over 512 codes. The span
+                    // of q is taken over each count on its own, and the larger one is kept.
+                    GAIN_LOW: begin
+                        if (q < q_min)
+                            q_min <= q;
+                        if (q > q_max)
+                            q_max <= q;
                         if (count_done) begin
                             count_low <= count_value;
+                            line_span <= span_both;
+                            q_min <= 6'd63;
+                            q_max <= 6'd0;
                             fine <= 10'd768;
                             phase <= GAIN_HIGH;
                             count_start <= 1'b1;
                         end
-                    GAIN_HIGH:
+                    end
+                    GAIN_HIGH: begin
+                        if (q < q_min)
+                            q_min <= q;
+                        if (q > q_max)
+                            q_max <= q;
                         if (count_done) begin
                             count_high <= count_value;
+                            if (span_both > line_span)
+                                line_span <= span_both;
                             phase <= GAIN_DECIDE;
                         end
-                    GAIN_DECIDE:
+                    end
+
+                    // Set the line select ahead of the sweeps, which measure P at it
+                    GAIN_DECIDE: begin
+                        line <= line_select;
                         if (count_high <= count_low) begin
                             fail <= 1'b1;
                             busy <= 1'b0;
@@ -542,6 +586,7 @@ module cold_start (
                             divide_start <= 1'b1;
                             phase <= STEP_DIVIDE;
                         end
+                    end
 
                     // Take one proportional step from the mid-scale count
                     STEP_DIVIDE:

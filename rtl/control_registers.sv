@@ -16,6 +16,7 @@ module control_registers (
     input  logic        cal_fail,
     input  logic        cal_load,
     input  logic [6:0]  cal_band,
+    input  logic [1:0]  cal_line,
     input  logic [5:0]  cal_trim,
     input  logic [7:0]  cal_period,
     input  logic [7:0]  cal_target,
@@ -34,6 +35,7 @@ module control_registers (
     output logic        fine_write,
     output logic        integrator_write,
     output logic [6:0]  band,
+    output logic [1:0]  line,
     output logic [5:0]  trim,
     output logic [7:0]  period,
     output logic [9:0]  target,
@@ -55,11 +57,14 @@ module control_registers (
     localparam logic [3:0] LOOP       = 4'd9;
     localparam logic [3:0] COUNT      = 4'd10;
     localparam logic [3:0] DITHER     = 4'd11;
+    localparam logic [3:0] LINE       = 4'd12;
 
-    // Reset values of the loop selects and the dither step
-    // The loop select is the bandwidth and damping pair that the warm starts also take.
+    // Reset values of the loop selects, the dither step and the line select
+    // The loop select is the bandwidth and damping pair that the warm starts also take. The
+    // heaviest line load is the one whose range covers a 3 GHz period at every corner.
     localparam logic [3:0] LOOP_SELECT_RESET = 4'd0;
     localparam logic [7:0] DITHER_RESET      = 8'd8;
+    localparam logic [1:0] LINE_RESET        = 2'd3;
 
     logic        warm;
     logic        lol;
@@ -103,6 +108,7 @@ module control_registers (
             n <= 5'd0;
             n_error <= 1'b0;
             band <= 7'd64;
+            line <= LINE_RESET;
             trim <= 6'd0;
             period <= 8'd0;
             target <= 10'd0;
@@ -127,6 +133,7 @@ module control_registers (
                     GAIN:    gain <= reg_wdata;
                     LOOP:    {dither_enable, loop_select} <= reg_wdata[4:0];
                     DITHER:  dither_step <= reg_wdata[7:0];
+                    LINE:    line <= reg_wdata[1:0];
                     default: ;
                 endcase
             end
@@ -134,6 +141,7 @@ module control_registers (
             // Take the calibration's codes at handover, q* widened from quarters to sixteenths
             if (cal_load) begin
                 band <= cal_band;
+                line <= cal_line;
                 trim <= cal_trim;
                 period <= cal_period;
                 target <= {cal_target, 2'b00};
@@ -182,6 +190,7 @@ module control_registers (
             LOOP:       reg_rdata = {11'd0, dither_enable, loop_select};
             COUNT:      reg_rdata = {4'd0, count_sample};
             DITHER:     reg_rdata = {8'd0, dither_step};
+            LINE:       reg_rdata = {14'd0, line};
             default:    reg_rdata = 16'd0;
         endcase
     end

@@ -14,6 +14,7 @@ module rinwin_control (
     output logic [9:0]  fine,
     output logic [5:0]  trim,
     output logic [1:0]  dither,
+    output logic [1:0]  line,
     output logic        dco_en,
     output logic        div_en,
     output logic [1:0]  div_ratio,
@@ -82,6 +83,7 @@ module rinwin_control (
     logic        fine_write;
     logic        integrator_write;
     logic [6:0]  register_band;
+    logic [1:0]  register_line;
     logic [5:0]  register_trim;
     logic [7:0]  period;
     logic [9:0]  target;
@@ -103,6 +105,7 @@ module rinwin_control (
     logic        cold_fail;
     logic [3:0]  cold_step;
     logic [6:0]  cold_band;
+    logic [1:0]  cold_line;
     logic [9:0]  cold_fine;
     logic [5:0]  cold_trim;
     logic [7:0]  cold_period;
@@ -126,6 +129,7 @@ module rinwin_control (
         .cal_fail         (cal_fail),
         .cal_load         (cold_done),
         .cal_band         (cold_band),
+        .cal_line         (cold_line),
         .cal_trim         (cold_trim),
         .cal_period       (cold_period),
         .cal_target       (cold_target),
@@ -144,6 +148,7 @@ module rinwin_control (
         .fine_write       (fine_write),
         .integrator_write (integrator_write),
         .band             (register_band),
+        .line             (register_line),
         .trim             (register_trim),
         .period           (period),
         .target           (target),
@@ -247,6 +252,7 @@ module rinwin_control (
         .count_start  (cold_count_start),
         .count_cycles (cold_count_cycles),
         .band         (cold_band),
+        .line         (cold_line),
         .fine         (cold_fine),
         .trim         (cold_trim),
         .period       (cold_period),
@@ -287,6 +293,7 @@ module rinwin_control (
 
     // Drive the codes from the calibration until its handover
     assign band = cold_busy || cold_done ? cold_band : register_band;
+    assign line = cold_busy || cold_done ? cold_line : register_line;
     assign trim = cold_busy || cold_done ? cold_trim : register_trim;
     assign fine = cold_busy || cold_done ? cold_fine : filter_fine;
 

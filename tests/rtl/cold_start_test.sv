@@ -18,8 +18,22 @@ module cold_start_test;
     localparam logic [3:0] GAIN = 4'd8;
     localparam logic [3:0] DITHER = 4'd11;
 
+    localparam logic [3:0] LINE = 4'd12;
+
     localparam int LOCK = 3;
     localparam int BAND_SEARCH = 4;
+    localparam int GAIN_STATE = 6;
+    localparam int FREQUENCY_STATE = 7;
+    localparam int SWEEP_STATE = 8;
+
+    // State changes of the first case, and the lengths of the states that choose the line select
+    localparam int FIRST_STATES [0:8] = '{5, 6, 7, 8, 9, 10, 1, 2, 3};
+    localparam int FIRST_CYCLES [0:8] = '{245, 446, 581, 601, 845, 856, 894, 903, 1034};
+    localparam int GAIN_CYCLES = 135;
+    localparam int FREQUENCY_CYCLES = 20;
+
+    // tau at each line select over tau at select 3
+    localparam real LINE_SCALE [0:3] = '{0.65, 0.8, 0.9, 1.0};
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -34,6 +48,7 @@ module cold_start_test;
     logic [9:0]  fine;
     logic [5:0]  trim;
     logic [1:0]  dither;
+    logic [1:0]  line;
     logic        dco_en;
     logic        div_en;
     logic [1:0]  div_ratio;
@@ -58,8 +73,9 @@ module cold_start_test;
 
     // Plant: DCO, aperture, TDC, sign decision and counter
     real tau;
+    logic line_loaded = 1'b0;
     real trim_step;
-    real dither_delay;
+    real dither_codes;
     real aperture_offset;
     real stop_offset;
     real arm_lead;
@@ -105,6 +121,11 @@ module cold_start_test;
         return base_frequency / (1.0 + band_step * band_code) * (1.0 + fine_range * fine_code / 1023.0);
     endfunction
 
+    // Line delay a code at the select in use
+    function automatic real tau_now();
+        return line_loaded ? tau * LINE_SCALE[line] : tau;
+    endfunction
+
     // Time of the first DCO rising edge after t, counted from the last clock edge
     function automatic real next_edge(input real t);
         real cycles;
@@ -123,9 +144,9 @@ module cold_start_test;
         logic [51:0] thermometer;
 
         reference = REFERENCE_PERIOD / 2.0;
-        window = reference + aperture_offset + trim * trim_step + dither * dither_delay + jitter * gaussian();
+        window = reference + aperture_offset + trim * trim_step + dither * dither_codes * tau_now() + jitter * gaussian();
         edge_time = next_edge(window);
-        codes = $floor((edge_time - window + stop_offset) / tau);
+        codes = $floor((edge_time - window + stop_offset) / tau_now());
         q_now = codes < 0.0 ? 0 : (codes > 52.0 ? 52 : int'(codes));
         thermometer = '0;
         for (int i = 0; i < q_now; i++)
@@ -175,12 +196,20 @@ module cold_start_test;
 
     // Run one cold start and judge it
     //   fail_expected: the calibration must stop with CAL_FAIL
+    //   line_expected: the line select that the cold start must choose, with tau_ps at select 3
+    //   and the line's tau following the select; -1 keeps tau_ps at every select
     task automatic run_case(input string name, input int n, input real tau_ps, input real dither_share,
                             input real start_phase, input logic fail_expected,
                             input real base = 7.2e-3, input real trim_lsb = 9.0, input real offset = 150.0,
                             input logic stuck = 1'b0, input int fail_state = 0, input real bands = 0.02,
-                            input int late = 0);
+                            input int late = 0, input int line_expected = -1);
         logic [15:0] word;
+        logic [15:0] line_word;
+        int          changes;
+        int          gain_start;
+        int          frequency_start;
+        int          sweep_start;
+        int          line_errors;
         int          lock_cycles;
         int          state;
         real         period_codes;
@@ -195,6 +224,7 @@ module cold_start_test;
         case_number++;
         $fdisplay(STDERR, "cold_start_test: case %s, N = %0d, tau %0.1f ps", name, n, tau_ps);
         tau = tau_ps;
+        line_loaded = line_expected >= 0;
         trim_step = trim_lsb;
         base_frequency = base;
         band_step = bands;
@@ -204,7 +234,7 @@ module cold_start_test;
         sweep_dither = 0;
         other_dither = 0;
         fine_minus_low = 1023;
-        dither_delay = dither_share * tau_ps;
+        dither_codes = dither_share;
         aperture_offset = offset;
         stop_offset = 20.0;
         arm_lead = 60.0;
@@ -225,16 +255,40 @@ module cold_start_test;
         lock_cycles = 0;
         state = BAND_SEARCH;
         last_state = BAND_SEARCH;
+        changes = 0;
+        gain_start = 0;
+        frequency_start = 0;
+        sweep_start = 0;
+        line_errors = 0;
         while (!locked && lock_cycles < 3000 && !(state == 0 && lock_cycles > 4)) begin
             cycle(1'b0, STATUS, 16'd0);
             lock_cycles++;
-            if (int'(dut.state) != state)
-                $fdisplay(STDERR, "cold_start_test: state %0d from cycle %0d", int'(dut.state), lock_cycles);
+            if (int'(dut.state) != state) begin
+                $fdisplay(STDERR, "cold_start_test: state %0d from cycle %0d, line select %0d", int'(dut.state),
+                          lock_cycles, line);
+                if (case_number == 1)
+                    check(changes < 9 && int'(dut.state) == FIRST_STATES[changes] && lock_cycles == FIRST_CYCLES[changes],
+                          $sformatf("state change %0d unmoved (state %0d at cycle %0d)", changes, int'(dut.state),
+                                    lock_cycles));
+                changes++;
+            end
             state = int'(dut.state);
             if (state != 0)
                 last_state = state;
+            if (state == GAIN_STATE && gain_start == 0)
+                gain_start = lock_cycles;
+            if (state == FREQUENCY_STATE && frequency_start == 0)
+                frequency_start = lock_cycles;
+            if (state == SWEEP_STATE && sweep_start == 0)
+                sweep_start = lock_cycles;
             if (state == 8 && fine < fine_minus_low)
                 fine_minus_low = fine;
+
+            // Hold select 3 until the gain counts end, then the chosen select
+            if (line_expected >= 0 && state >= BAND_SEARCH && state <= GAIN_STATE && line != 2'd3)
+                line_errors++;
+            if (line_expected >= 0 && (state == 0 || state > GAIN_STATE || state < BAND_SEARCH) && line != 2'(line_expected))
+                line_errors++;
         end
         check(sweep_dither == 0, $sformatf("no dither during the slip sweeps (%0d cycles)", sweep_dither));
         read_register(STATUS, word);
@@ -248,6 +302,21 @@ module cold_start_test;
 
         // Judge the lock time and the calibration
         $display("lock_cycles_%0d = %0d", case_number, lock_cycles);
+        check(frequency_start - gain_start == GAIN_CYCLES && sweep_start - frequency_start == FREQUENCY_CYCLES,
+              $sformatf("GAIN %0d cycles and FREQUENCY %0d cycles, as without the line select",
+                        frequency_start - gain_start, sweep_start - frequency_start));
+        if (line_expected >= 0) begin
+            read_register(LINE, line_word);
+            $fdisplay(STDERR, "cold_start_test: N S = %0d, line select %0d", int'(dut.calibration.line_product), line);
+            check(line_errors == 0, $sformatf("select 3 through the gain counts, then %0d (%0d cycles off)",
+                                              line_expected, line_errors));
+            check(line == 2'(line_expected) && line_word == 16'(line_expected),
+                  $sformatf("line %0d and LINE %0d after the handover", line, line_word));
+            if (line_expected == 3)
+                check(int'(dut.calibration.line_product) > dut.calibration.LINE_LIMIT_3, "N S above LINE_LIMIT_3");
+            if (line_expected == 0)
+                check(int'(dut.calibration.line_product) <= dut.calibration.LINE_LIMIT_1, "N S at most LINE_LIMIT_1");
+        end
         $fdisplay(STDERR, "cold_start_test: band %0d, fine %0d, trim %0d, lowest sweep code %0d", band, fine,
                   trim, fine_minus_low);
         check(other_dither > 0, "dither on outside the sweeps");
@@ -255,7 +324,7 @@ module cold_start_test;
                                                             lock_cycles));
         check(word[1] == 1'b0 && word[2] == 1'b0, "no CAL_FAIL and no LOL");
         lock_frequency = frequency * 1.0e3;
-        period_codes = 1.0 / frequency / tau;
+        period_codes = 1.0 / frequency / tau_now();
         gain_true = dco_frequency(band, 1023) - dco_frequency(band, 0);
         gain_true = gain_true / 1023.0 * REFERENCE_PERIOD * 65536.0;
         read_register(PERIOD, word);
@@ -281,11 +350,11 @@ module cold_start_test;
                 break;
         end
         $display("edge_offset_ps_%0d = %0d", case_number, int'(offset_sum / 64.0));
-        check(offset_sum / 64.0 > -tau && offset_sum / 64.0 < tau, $sformatf("DCO edge within a code of the reference (%0.1f ps)",
+        check(offset_sum / 64.0 > -tau_now() && offset_sum / 64.0 < tau_now(), $sformatf("DCO edge within a code of the reference (%0.1f ps)",
                                                                               offset_sum / 64.0));
         check(locked, "LOCKED held through 4400 cycles");
         $display("late_edge_offset_ps_%0d = %0d", case_number, int'(late_offset_sum / 64.0));
-        check(late_offset_sum / 64.0 > -tau && late_offset_sum / 64.0 < tau,
+        check(late_offset_sum / 64.0 > -tau_now() && late_offset_sum / 64.0 < tau_now(),
               $sformatf("DCO edge within a code of the reference after 17 alignment windows (%0.1f ps)",
                         late_offset_sum / 64.0));
         check(dut.control_sequencer.check_passed, "periodic count check passed");
@@ -325,6 +394,10 @@ module cold_start_test;
         wrapped_passes = 0;
         run_case("q* at the wrap of q", 12, 17.5, 0.5, 0.7, 1'b0, 7.2e-3, 9.0, 4.0);
         check(wrapped_passes >= 1, $sformatf("crossing check passed on a wrapped first measurement (%0d)", wrapped_passes));
+        run_case("select 3 at N = 24, tau 7 ps", 24, 7.0, 0.5, 0.1, 1'b0, 7.2e-3, 9.0, 150.0, 1'b0, 0, 0.02, 0, 3);
+        run_case("select 2 at N = 16, tau 13 ps", 16, 13.0, 0.5, 0.3, 1'b0, 7.2e-3, 9.0, 150.0, 1'b0, 0, 0.02, 0, 2);
+        run_case("select 1 at N = 16, tau 15.5 ps", 16, 15.5, 0.5, 0.6, 1'b0, 7.2e-3, 9.0, 150.0, 1'b0, 0, 0.02, 0, 1);
+        run_case("select 0 at N = 12, tau 17.5 ps", 12, 17.5, 0.5, 0.7, 1'b0, 7.2e-3, 9.0, 150.0, 1'b0, 0, 0.02, 0, 0);
 
         $fdisplay(STDERR, "cold_start_test: %0d failures", failures);
         $display("cold_start_failures = %0d", failures);

@@ -19,6 +19,7 @@ module control_test;
     localparam logic [3:0] LOOP = 4'd9;
     localparam logic [3:0] COUNT = 4'd10;
     localparam logic [3:0] DITHER = 4'd11;
+    localparam logic [3:0] LINE = 4'd12;
 
     localparam int IDLE = 0;
     localparam int ACQUIRE = 2;
@@ -38,6 +39,7 @@ module control_test;
     logic [9:0]  fine;
     logic [5:0]  trim;
     logic [1:0]  dither;
+    logic [1:0]  line;
     logic        dco_en;
     logic        div_en;
     logic [1:0]  div_ratio;
@@ -198,7 +200,9 @@ module control_test;
         check(word == 16'h0010, $sformatf("LOOP %h, dither enable on bit 4", word));
         read_register(DITHER, word);
         check(word == 16'd8, $sformatf("DITHER %h, half a code", word));
-        for (int address = 12; address < 16; address++) begin
+        read_register(LINE, word);
+        check(word == 16'd3 && line == 2'd3, $sformatf("LINE %h and line %0d, the heaviest load", word, line));
+        for (int address = 13; address < 16; address++) begin
             read_register(4'(address), word);
             check(word == 16'd0, $sformatf("unused address %0d reads %h", address, word));
         end
@@ -233,10 +237,41 @@ module control_test;
         write_register(DITHER, 16'hFFFF);
         read_register(DITHER, word);
         check(word == 16'h00FF, $sformatf("DITHER %h", word));
+        write_register(LINE, 16'hFFFC);
+        read_register(LINE, word);
+        check(word == 16'h0000 && line == 2'd0, $sformatf("LINE %h, line %0d", word, line));
+        write_register(LINE, 16'hFFFE);
+        read_register(LINE, word);
+        check(word == 16'h0002 && line == 2'd2, $sformatf("LINE %h, line %0d", word, line));
         count = 12'hA5C;
         cycles(1);
         read_register(COUNT, word);
         check(word == 16'h0A5C, $sformatf("COUNT %h", word));
+
+        // Take LINE into a warm start and refuse writes to it while the sequencer runs
+        reset_control("LINE through a warm start");
+        write_register(LINE, 16'd1);
+        warm_start(5'd16, 16'h0010);
+        cycles(40);
+        check(locked, "warm start locked at N = 16");
+        read_register(LINE, word);
+        check(word == 16'd1 && line == 2'd1, $sformatf("warm start keeps the written select (LINE %0d, line %0d)",
+                                                      word, line));
+        write_register(LINE, 16'd2);
+        read_register(LINE, word);
+        check(word == 16'd1 && line == 2'd1, $sformatf("write refused while locked (LINE %0d, line %0d)", word, line));
+        write_register(CTRL, {7'd0, 5'd16, 4'b0011});
+        cycles(2);
+        check(state_now() == BAND_SEARCH && line == 2'd3, $sformatf("cold start drives select 3 (line %0d)", line));
+        write_register(LINE, 16'd0);
+        read_register(LINE, word);
+        check(word == 16'd1 && line == 2'd3, $sformatf("write refused during a cold start (LINE %0d, line %0d)",
+                                                      word, line));
+        write_register(CTRL, {7'd0, 5'd16, 4'b0000});
+        cycles(2);
+        read_register(LINE, word);
+        check(state_now() == IDLE && word == 16'd1 && line == 2'd1,
+              $sformatf("line shows LINE again once stopped (LINE %0d, line %0d)", word, line));
 
         // A write that changes N clears warm, one that keeps N does not
         reset_control("N write clears warm");

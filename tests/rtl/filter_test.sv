@@ -40,6 +40,7 @@ module filter_test;
     logic        div_en;
     logic [1:0]  div_ratio;
     logic [1:0]  dither;
+    logic [1:0]  line;
     logic        count_en;
     logic        count_clr;
     logic        locked;

@@ -22,6 +22,7 @@ module reset_test;
     logic        div_en;
     logic [1:0]  div_ratio;
     logic [1:0]  dither;
+    logic [1:0]  line;
     logic        count_en;
     logic        count_clr;
     logic        locked;
@@ -44,6 +45,7 @@ module reset_test;
         found += $isunknown(count_clr);
         found += $isunknown(locked);
         found += $isunknown(dither);
+        found += $isunknown(line);
         for (int address = 0; address < 16; address++) begin
             reg_addr = 4'(address);
             #0.1;

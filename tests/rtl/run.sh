@@ -112,6 +112,11 @@ if build_verilator cold_start_test "$out/cold_start_test" "$ROOT/tests/rtl/cold_
     run cold_start_test "$out/cold_start" "$out/cold_start_test"
 fi
 
+# Line select against its limits
+if build_verilator line_test "$out/line_test" "$ROOT/tests/rtl/line_test.sv" "${RTL[@]}"; then
+    run line_test "$out/line" "$out/line_test"
+fi
+
 # Harness with the warm start of the test case
 harness_extra=0
 if build_verilator harness_test "$out/harness_test" "$ROOT/tests/rtl/harness_test.sv" "$HARNESS" "${RTL[@]}" &&
@@ -166,6 +171,13 @@ handover=$(figure handover_cycles "$out/filter/filter_test.out")
 [ -z "$handover" ] || echo "handover_cycles = $handover"
 report control_failures "$(figure control_failures "$out/control/control_test.out")"
 report cold_start_failures "$(figure cold_start_failures "$out/cold_start/cold_start_test.out")"
+report line_failures "$(figure line_failures "$out/line/line_test.out")"
+cases=$(figure line_cases "$out/line/line_test.out")
+if [ -n "$cases" ]; then
+    echo "line_cases = $cases"
+else
+    fail "no line_cases figure was produced"
+fi
 harness=$(figure harness_test_failures "$out/harness/harness_test.out")
 report harness_failures "${harness:+$((harness + harness_extra))}"
 
