@@ -114,6 +114,7 @@ module loop_harness (
     logic        div_en;
     logic [1:0]  div_ratio;
     logic [1:0]  dither;
+    logic [1:0]  line;
     logic        count_en;
     logic        count_clr;
     logic        locked;
@@ -139,6 +140,7 @@ module loop_harness (
         .fine      (fine),
         .trim      (trim),
         .dither    (dither),
+        .line      (line),
         .dco_en    (dco_en),
         .div_en    (div_en),
         .div_ratio (div_ratio),
@@ -146,6 +148,8 @@ module loop_harness (
         .count_clr (count_clr),
         .locked    (locked)
     );
+
+    // The line select stays inside the harness, because the loop deck's TDC line has a fixed load.
 
     // Present the whole warm start as one change. d_cosim lost an output change
     // in a burst of register writes a fraction of a picosecond apart.
