@@ -44,7 +44,7 @@ module cold_start (
     localparam int SIGN_RUN_LIMIT = 8;
     localparam logic [31:0] SLIP_TARGET = 32'd13107;
 
-    // TDC line select from N times the span of q at select 3
+    // Line select limits on N S
     localparam int LINE_LIMIT_3 = 344;
     localparam int LINE_LIMIT_2 = 285;
     localparam int LINE_LIMIT_1 = 249;
@@ -105,8 +105,9 @@ module cold_start (
                        (count_value < target_64 && band == 7'd0) ||
                        (count_value > target_64 && band == 7'd127);
 
-    // Load the line by the period in codes that the gain counts saw at select 3
-    // tau at select 3 is about 4000 / (N S) ps, so a large N S means a short tau and a heavier load.
+    // Choose the line select from N times the larger span of q in the gain counts
+    // The span S is P in codes at select 3, where tau is about 4000 / (N S) ps. A large N S
+    // means a short tau, which needs a heavier load.
     logic [6:0]  line_span;
     logic [11:0] line_product;
     logic [1:0]  line_select;

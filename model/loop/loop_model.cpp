@@ -83,6 +83,7 @@ void LoopModel::clock_edge(int q, bool sign)
     outputs_.fine = out.fine;
     outputs_.trim = out.trim;
     outputs_.dither = out.dither;
+    outputs_.line = out.line;
     outputs_.dco_en = out.dco_en;
     outputs_.div_en = out.div_en;
     outputs_.div_ratio = out.div_ratio;
