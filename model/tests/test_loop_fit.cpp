@@ -383,6 +383,16 @@ int main(int argc, char** argv)
         check::near(locked.figures[std::string("tau_selected_") + end + "_ps"], taus[select & 3], 1e-4,
                     std::string("tau_selected_") + end + "_ps is tau at line_select_" + end);
     }
+    // Starts that choose selects 2 and 3, the lower select first and then last
+    std::string boundary = " --params " + cases + "/params_line_boundary.txt --noise off --phases 2";
+    for (const char* range : {" --n-low 14 --n-high 14", " --n-low 15 --n-high 16"}) {
+        Result mixed = run("cold" + boundary + range);
+        check::expect(mixed.status == 0, std::string("cold starts on the boundary run,") + range);
+        check::expect(mixed.figures["line_select_min"] == 2 && mixed.figures["line_select_max"] == 3,
+                      std::string("selects 2 and 3 both reported,") + range);
+        check::near(mixed.figures["tau_selected_min_ps"], 10.7 * 11.6 / 13.1, 1e-3, std::string("least tau at select 2,") + range);
+        check::near(mixed.figures["tau_selected_max_ps"], 11.6, 1e-3, std::string("greatest tau at select 3,") + range);
+    }
     Result failed = run("calfail" + params);
     check::expect(failed.status == 0 && failed.figures["calibration_failure_flagged"] == 1,
                   "calibration failure flagged");
