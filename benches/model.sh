@@ -102,19 +102,19 @@ wait "$tdc_job" || status=1
 TDC_LINE_SELECT=$(line_select_of tdc_line/line.txt) || exit 1
 export TDC_LINE_SELECT
 
-# Find the gate's setup from the nine counters
-#   Counter k sees its clock fall 40 - 10k ps before the enable; one that counted read one.
+# Find the gate's setup from the seventeen counters
+#   Counter k sees its clock fall 80 - 10k ps before the enable; one that counted read one.
 gate_setup=$(awk -v half="$(awk -v v="$SIGNOFF_VDD" 'BEGIN {print v / 2}')" '
-    $1 ~ /^bit[0-8]$/ && $2 == "=" {bit[substr($1, 4) + 0] = ($3 > half); found++}
+    $1 ~ /^bit([0-9]|1[0-6])$/ && $2 == "=" {bit[substr($1, 4) + 0] = ($3 > half); found++}
     END {
-        if (found != 9) {print "error: " found " of 9 gate measures" > "/dev/stderr"; exit 1}
+        if (found != 17) {print "error: " found " of 17 gate measures" > "/dev/stderr"; exit 1}
         first = -1
-        for (k = 0; k < 9; k++) {
+        for (k = 0; k < 17; k++) {
             if (bit[k] && first < 0) first = k
             if (first >= 0 && !bit[k]) {print "error: the gate counts out of order" > "/dev/stderr"; exit 1}
         }
-        if (first <= 0) {print "error: the gate threshold lies outside -40 to 40 ps" > "/dev/stderr"; exit 1}
-        printf "%.1f\n", -40 + 10 * first - 5
+        if (first <= 0) {print "error: the gate threshold lies outside -80 to 80 ps" > "/dev/stderr"; exit 1}
+        printf "%.1f\n", -80 + 10 * first - 5
     }' gate/gate.log) || exit 1
 echo "gate_setup_ps = $gate_setup" > gate/gate.txt
 echo "model: counter gate setup $gate_setup ps" >&2

@@ -329,7 +329,7 @@ ring_pwl=$(awk -v t="$ring_period_ps" -v v="$vdd" -v n="$sweep_cycles" -v lone="
         cycle(lone + 2600)
     }')
 
-sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$ROOT|" -e "s|@TDC@|$ROOT/circuits/tdc.sp|" \
+sed -e "s|@LINE@|$line_pins|" -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$ROOT|" -e "s|@TDC@|$ROOT/circuits/tdc.sp|" \
     -e "s|@REF_AT@|1485p|" -e "s|@REF_HIGH@|$((rate_period_ps / 2 - 30))p|" -e "s|@REF_PERIOD@|${rate_period_ps}p|" \
     -e "s|@RING_PWL@|$ring_pwl|" \
     -e "s|@TMAX@|$rate_tmax|" -e "s|@END@|${rate_end_ps}p|" -e "s|@OUT@|tdc_rate.txt|" \
