@@ -471,11 +471,20 @@ stands open.
        further with doubled wires, where a 6.0 GHz period spans fewer than the 8 codes that the control
        checks for.
      - serious
-     - A two-bit load select for the line, set by the cold start from a first period measurement and
-       held in a register, with the dither unit following it. Not built yet: the line's loads were
-       only resized for the drain junctions (0.20 fF a node), and tdc_tau and the doubled-wire model
-       rows at ss stand in ``signoff/pending``, with the select's own row.
-     - Not built yet.
+     - The line's stages have two fins, and every node carries two switched capacitors (0.05 fF and
+       0.30 fF, each behind a one-fin transmission gate), so select 0 to 3 (load0, load1) slows the
+       line by about 1.3, 1.5 and 1.8 to 2.1 times. The cold start sets the select from the larger
+       span of q in its two K-estimate counts, taken at select 3, against three limits on N times that
+       span, and register LINE (12) holds it for a warm start and read-back. The aperture's dither
+       units switch the same loads, so δ follows τ. One-fin stages could not hold select 0 under 14 ps
+       at ss with doubled wires (failure note on the TDC line select).
+     - The tdc bench times the line at each select at every corner in both configurations and at the
+       crossings, and holds τ within 8 to 14 ps at every select that the cold start can take for a
+       first P within −12 % and +19 % (rows tdc_tau_low and tdc_tau_high). The model bench runs the
+       select that the Verilated control takes in each cold start (rows model_tau_low and
+       model_tau_high), and the doubled-wire model bench at ss gives every model figure. Logic-bench
+       case line_select (a slow line takes select 0, a fast one select 3) and the rtl tests'
+       line_test (858 cases of the rule).
    * - R54
      - The aperture's trim bits drove 21 to 672 fins of MOS capacitor straight from the control, and
        d's supply sensitivity was measured at trim 0 only.
@@ -516,11 +525,21 @@ stands open.
        ss and ff and at ss with doubled wires, and the own row at twice the geometry, 6.36 GHz at ss
        and 105 °C against 6.0 GHz (dco bench runs on commit 6cdda1c). The noise bench's phase noise
        with the new bank.
-   * - R66, R67
-     - A band step in lock on the binary bank, and a first P too coarse for a one-bit select.
-     - serious, minor
-     - Not built yet: R67 comes with the line select (R53), R66 with the temperature tracking.
+   * - R66
+     - A band step in lock on the binary bank.
+     - serious
+     - Not built yet: it comes with the temperature tracking.
      - Not built yet.
+   * - R67
+     - A first P from q's span in the K-estimate counts is too coarse for a one-bit select: it errs by
+       +19 % to −12 % at ss.
+     - minor
+     - The select has two bits, and the limits on N times the larger span of the two counts leave
+       every select that the cold start can take for such a first P within 8 to 14 ps. The choice is
+       made in the gain step, so it costs no cycles.
+     - tdc bench rows tdc_tau_low and tdc_tau_high, which take the span from −12 % to +19 % at every
+       corner; model bench rows model_tau_low and model_tau_high; logic-bench case line_select at both
+       ends of τ.
    * - L1
      - Found by the logic bench, not by the review: a DCO held at (N + 1/15) f_ref moves a 128-cycle
        count by 2.13, and the count read 514 at N = 16, inside 32N ± 2, so the orbit held until the

@@ -19,8 +19,8 @@ also load a warm start from the registers.
 | Block | Ports, before vdd vss | Devices | Function |
 |---|---|---|---|
 | ref_buffer | in out arm_n | 12 | Even inverter chain that squares the reference; arm_n is an early tap that arms the sign decision |
-| aperture | ref_clk trim0..trim5 dither0 dither1 win ctl_clk | 96 | win is ref_clk delayed by d = d0 + trim LSB + k δ with δ half a TDC code, ctl_clk is ref_clk inverted; its own trim drivers on the detector supply, so trim0..trim5 are one-fin gate inputs |
-| tdc | win dco_tdc ref_clk arm_n q0..q51 sign | 653 with its leaves | Full-swing retiming flop, 52-stage line with sense latches, sign decision from two set latches and a latched mutual-exclusion element |
+| aperture | ref_clk trim0..trim5 dither0 dither1 load0 load1 win ctl_clk | 116 | win is ref_clk delayed by d = d0 + trim LSB + k δ with δ half a TDC code, ctl_clk is ref_clk inverted; its own trim and load-select drivers on the detector supply, so trim0..trim5 and load0, load1 are one-fin gate inputs, and each dither unit switches the line's own select loads |
+| tdc | win dco_tdc ref_clk arm_n load0 load1 q0..q51 sign | 873 with its leaves | Full-swing retiming flop, 52-stage two-fin line with a two-bit switched load on every node and sense latches, sign decision from two set latches and a latched mutual-exclusion element |
 | dco | en band0..band6 fine0..fine9 dco_out dco_tdc dco_div | 156 | Three-stage ring with binary band and fine banks on each node, its own code drivers, and a pull-down on every open band plate |
 | divider | in en ratio0 ratio1 out | 48 with its flops | TSPC prescaler by 2, 4 or 8, still while en is low |
 | counter | clk en clr q0..q11 | 213 with its flops | 12-bit counter, TSPC for three bits and static above |
@@ -106,8 +106,8 @@ A cold start needs only CTRL. Release rst_n, then write CTRL with enable set and
 3. K is measured from 64-cycle counts at fine 1/4 and 3/4 scale, and one fine step brings the frequency
    within about 0.125 DCO period a reference cycle. The DCO slips through whole periods during each
    count, so the span of q over a count (q_max − q_min + 1) is a first P at select 3. The larger span
-   S of the two counts sets the line select that keeps τ within 8 to 14 ps: 3 when N S > 344, 2 when
-   N S > 285, 1 when N S > 249 and 0 otherwise. The select is applied before the slip sweeps, so P
+   S of the two counts sets the line select that keeps τ within 8 to 14 ps: 3 when N S > 339, 2 when
+   N S > 307, 1 when N S > 264 and 0 otherwise. The select is applied before the slip sweeps, so P
    is measured on the chosen load.
 4. Two 64-cycle slip sweeps at fine +Δ and −Δ give P, K and the residual slip, which the fine code then
    removes. A bang-bang loop on the sign decision pulls the DCO edge onto the reference edge, with a step
