@@ -15,7 +15,9 @@ with the charge pump replaced by a TDC and a digital filter.
 
 The control starts the loop by itself: a band search with the divider and counter, a gain measurement,
 a calibration of the detector against the DCO period, trim centring and the handover to the PI loop,
-with lock, loss-of-lock and false-lock detection. An event-driven C++ model runs the same control,
+with lock, loss-of-lock and false-lock detection. The cold start also sets the TDC line's two-bit load
+select (line[1:0], register LINE), which the aperture's dither units follow, so the TDC step stays
+within 8 to 14 ps at every corner and wire load. An event-driven C++ model runs the same control,
 Verilated from the same RTL, against blocks fitted at each corner. Every device of the schematics
 carries junction areas and perimeters from one per-fin geometry taken from the kit's layout rules.
 Nothing analog is drawn, so a second sign-off configuration reruns every block bench with doubled wire
@@ -26,10 +28,10 @@ and the flow and power rows stand in `signoff/pending` with their figures and re
 
 ```
  ref_in ─► ref_buffer ─ref_clk─┬─► aperture ─win────────────► tdc ─q[51:0], sign─┐
-              │ arm_n          │   ▲ trim[5:0], dither[1:0] ▲ ▲ ▲                 ▼
+              │ arm_n          │   ▲ trim, dither, line     ▲ ▲ ▲                 ▼
               └────────────────┼───┼─────────────────────────┘ │ └─ dco_tdc  rinwin_control
                                └───┼──────────── ctl_clk ───────┘             PI filter, cold start,
-                                   └─ trim, dither ◄─────────────────────── calibration, dither,
+                                   └─ trim, dither, line[1:0] ◄──────────── calibration, dither,
                  ┌───────────────────── band[6:0], fine[9:0], dco_en ◄───── lock detection, registers
                  ▼                                                                           ▲
                 dco ─dco_div─► divider ─► counter ─count[11:0] (gated on for counts) ────────┘
