@@ -127,17 +127,17 @@ Nt16b5 trim_drive5 a16 trim_drive5 vdd pmos_lvt l=20n nfin=96 asej={96*fin_area}
 * tau across the corners and the wire load, since each unit's own net carries a whole {cwire}.
 Nd0i dither0_n dither0 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
 Nd0ip dither0_n dither0 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
-Nd0n a1 dither0 d0c vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: passes the larger unit capacitor within the edge
-Nd0p a1 dither0_n d0c vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd0n a1 dither0 d0c vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: the unit's select loads sit behind this gate and their own, and 2 fins left the first step 12 % short of the others
+Nd0p a1 dither0_n d0c vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
 Nd1i dither1_n dither1 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
 Nd1ip dither1_n dither1 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter}
-Nd1n a1 dither1 d1c vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ bit 1 is two copies of bit 0, so the steps match
-Nd1p a1 dither1_n d1c vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd2n a1 dither1 d2c vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd2p a1 dither1_n d2c vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Cd0 d0c vss {0.47f*cfac} $ 0.47 fF: with the gate, junctions and wire, half a TDC code a step
-Cd1 d1c vss {0.47f*cfac}
-Cd2 d2c vss {0.47f*cfac}
+Nd1n a1 dither1 d1c vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ bit 1 is two copies of bit 0, so the steps match
+Nd1p a1 dither1_n d1c vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Nd2n a1 dither1 d2c vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Nd2p a1 dither1_n d2c vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Cd0 d0c vss {0.19f*cfac} $ 0.19 fF: with the gates, junctions and wire, half a TDC code a step
+Cd1 d1c vss {0.19f*cfac}
+Cd2 d2c vss {0.19f*cfac}
 
 * line load select drivers
 Nl0i load0_n load0 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} adej={fin_area} psej={fin_perimeter} pdej={fin_perimeter} $ 1 fin: the control drives only this gate
