@@ -19,10 +19,17 @@ module alignment (
     localparam int DEAD_BAND = 64;
     localparam int AGREEING_WINDOWS = 4;
 
+    // Reverse the last move only after twice as many windows
+    // A converged noiseless loop at ff with the heavier line select (tau 9 ps) still stepped q*
+    // down and back up a sixteenth every 37,000 cycles or so, a square wave of 0.6 ps that read
+    // -39.7 dBc at 2.7 kHz. Drift in one direction is tracked at the same rate as before.
+    localparam int REVERSING_WINDOWS = 8;
+
     localparam logic [8:0] UPPER = 9'(SIGN_WINDOW / 2 + DEAD_BAND);
     localparam logic [8:0] LOWER = 9'(SIGN_WINDOW / 2 - DEAD_BAND);
-    localparam int RUN_BITS = $clog2(AGREEING_WINDOWS + 1);
+    localparam int RUN_BITS = $clog2(REVERSING_WINDOWS + 1);
     localparam logic [RUN_BITS-1:0] LAST_OF_RUN = RUN_BITS'(AGREEING_WINDOWS - 1);
+    localparam logic [RUN_BITS-1:0] LAST_OF_REVERSAL = RUN_BITS'(REVERSING_WINDOWS - 1);
 
     // Count the early decisions over 256 cycles
     logic [7:0] sign_cycles;
@@ -38,6 +45,13 @@ module alignment (
     // Count the windows in a row on each side of the dead band
     logic [RUN_BITS-1:0] early_windows;
     logic [RUN_BITS-1:0] late_windows;
+    logic                moved_up;
+    logic                moved_down;
+    logic                move_up;
+    logic                move_down;
+
+    assign move_up   = early_side && early_windows == (moved_down ? LAST_OF_REVERSAL : LAST_OF_RUN);
+    assign move_down = late_side && late_windows == (moved_up ? LAST_OF_REVERSAL : LAST_OF_RUN);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -45,6 +59,8 @@ module alignment (
             early_count <= '0;
             early_windows <= '0;
             late_windows <= '0;
+            moved_up <= 1'b0;
+            moved_down <= 1'b0;
             target_up <= 1'b0;
             target_down <= 1'b0;
         end else begin
@@ -55,14 +71,24 @@ module alignment (
                 early_count <= '0;
                 early_windows <= '0;
                 late_windows <= '0;
+                moved_up <= 1'b0;
+                moved_down <= 1'b0;
             end else begin
                 sign_cycles <= sign_cycles + 8'd1;
                 if (sign_cycles == 8'(SIGN_WINDOW - 1)) begin
                     // Move q* up when the DCO edge is mostly early, so the loop delays it
-                    target_up <= early_side && early_windows == LAST_OF_RUN;
-                    target_down <= late_side && late_windows == LAST_OF_RUN;
-                    early_windows <= early_side && early_windows != LAST_OF_RUN ? early_windows + 1'b1 : '0;
-                    late_windows <= late_side && late_windows != LAST_OF_RUN ? late_windows + 1'b1 : '0;
+                    target_up <= move_up;
+                    target_down <= move_down;
+                    early_windows <= early_side && !move_up ? early_windows + 1'b1 : '0;
+                    late_windows <= late_side && !move_down ? late_windows + 1'b1 : '0;
+                    if (move_up) begin
+                        moved_up <= 1'b1;
+                        moved_down <= 1'b0;
+                    end
+                    if (move_down) begin
+                        moved_up <= 1'b0;
+                        moved_down <= 1'b1;
+                    end
                     early_count <= '0;
                 end else begin
                     early_count <= window_count;

@@ -350,7 +350,7 @@ module control_test;
         check(!locked && word[2] == 1'b1,
               "lock lost on the edge that judges the fourth sample with q + k s - q* beyond P/4");
 
-        // Move q* a sixteenth only after four windows past the dead band on one side
+        // Move q* a sixteenth only after four windows past the dead band on one side, and back only after eight
         reset_control("background alignment");
         count = 12'd512;
         warm_start(5'd16, 16'h0000);
@@ -381,7 +381,16 @@ module control_test;
         tdc_sign = 1'b0;
         cycles(4 * 256);
         read_register(TARGET, word);
-        check(word == 16'd176, $sformatf("TARGET %0d after four late windows", word));
+        check(word == 16'd177, $sformatf("TARGET %0d after four late windows, which can't yet reverse the last move", word));
+        cycles(3 * 256);
+        read_register(TARGET, word);
+        check(word == 16'd177, $sformatf("TARGET %0d after seven late windows", word));
+        cycles(256);
+        read_register(TARGET, word);
+        check(word == 16'd176, $sformatf("TARGET %0d after eight late windows", word));
+        cycles(4 * 256);
+        read_register(TARGET, word);
+        check(word == 16'd175, $sformatf("TARGET %0d after four more late windows, in the direction of the last move", word));
         check(locked, "lock held through the alignment");
         tdc_sign = 1'b0;
 
