@@ -151,8 +151,9 @@ counter run for 128 cycles, and a count outside 32N ± 1 is a false lock. While 
 and restarts the band search. An acquisition time-out of 512 cycles does the same. While locked, the
 control counts the early sign decisions in each window of 256 cycles and moves q* by a sixteenth of a
 code towards the sign decision's balance point only after four windows in a row with a count more than
-64 above 128, or four with a count more than 64 below it. A converged loop then moves q* about once in
-10,000 windows. The dither step s is a design value, which the loop never changes, so DITHER keeps its
+64 above 128, or four with a count more than 64 below it. A move back against the last one waits for
+eight such windows, so a converged loop does not hunt between two values of q*, while drift in one
+direction is still tracked at a sixteenth of a code every four windows. The dither step s is a design value, which the loop never changes, so DITHER keeps its
 reset value of half a code unless you write it for a warm start. An N outside 12 to 24 sets n_error and
 leaves the sequencer idle.
 
