@@ -11,6 +11,7 @@ about 0.6 ps.
 Fix: the alignment reverses its last move only after eight windows in a row past the dead band on
 the other side, against four for a move in the same direction, so drift in one direction is still
 tracked at a sixteenth every four windows. The same noiseless run stepped q* from 194 to 192 while
-it converged and then held it, and read −45.3 dBc. The control test checks that four and seven late
+it converged and then held it, and read −45.3 dBc. The model bench at ff on commit 6b30d91, with the
+four-fin dither gates as well, reads −53.6 dBc. The control test checks that four and seven late
 windows after an upward move leave TARGET alone, that eight move it down, and that four more move it
 down again.
