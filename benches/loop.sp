@@ -152,6 +152,7 @@ Bq q_code 0 V = (1*v(q_seen0)+2*v(q_seen1)+4*v(q_seen2)+8*v(q_seen3)+16*v(q_seen
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata @DATA@ v(ref_clk) v(dco_tdc) v(locked) v(refused) v(fine_code) v(q_code) v(ctl_clk) v(dither0) v(dither1)
 let last = time[length(time) - 1]
 if last >= @STOP@ * 0.999999
