@@ -55,13 +55,13 @@ again with doubled wire loads.
 | Static phase error | ≤ 20 ps | 1.61 ps tt, 4.46 ps ss, 2.47 ps ff | loop bench, transistors |
 | Model agreement | ≤ 20 % | 7.5 % tt, 15.6 % ss, 3.3 % ff | loop bench, model against transistors |
 | Co-simulation lead (own row) | ≤ 1 ps | 0.84 ps tt, 0.90 ps ss, 0.94 ps ff | loop bench |
-| Lock time from cold start | ≤ 5 µs | 4.54 µs tt, 4.47 µs ss, 4.55 µs ff | model bench, model |
-| Bandwidth | 3–8 MHz | 4.88–5.41 MHz tt, 4.69–5.79 MHz ss, 4.72–5.52 MHz ff | model bench, model |
-| Peaking | ≤ 2 dB | 1.41 dB tt, 1.37 dB ss, 1.56 dB ff (each ± 0.09 dB) | model bench, model |
-| Random jitter at 6.0 GHz, estimate, worst of eight seeds | ≤ 5.0 ps (4.0 stretch) | 1.77 ps tt, 2.74 ps ss, 1.24 ps ff | model bench, model from simulated sensitivities and device noise |
-| Alignment tone, noiseless (own row) | ≤ −40 dBc | −56.1 dBc tt, −49.9 dBc ss, −53.5 dBc ff | model bench, model, every noise source off |
+| Lock time from cold start | ≤ 5 µs | 4.57 µs tt, 4.37 µs ss, 4.55 µs ff | model bench, model |
+| Bandwidth | 3–8 MHz | 4.84–5.63 MHz tt, 4.84–5.35 MHz ss, 4.53–5.79 MHz ff | model bench, model |
+| Peaking | ≤ 2 dB | 1.52 dB tt, 1.39 dB ss, 1.52 dB ff (each ± 0.09 dB) | model bench, model |
+| Random jitter at 6.0 GHz, estimate, worst of eight seeds | ≤ 5.0 ps (4.0 stretch) | 1.78 ps tt, 2.02 ps ss, 1.27 ps ff | model bench, model from simulated sensitivities and device noise |
+| Alignment tone, noiseless (own row) | ≤ −40 dBc | −49.5 dBc tt, −47.9 dBc ss, −53.6 dBc ff | model bench, model, every noise source off |
 | Calibration failure flagged | set | set at tt, ss and ff | model bench, model |
-| Logic bench (logic_bench, logic_cases) | 0 failures, ≥ 6 cases | 0 failures in 19 cases | logic bench, model with the Verilated control (`make logic-test`) |
+| Logic bench (logic_bench, logic_cases) | 0 failures, ≥ 6 cases | 0 failures in 20 cases | logic bench, model with the Verilated control (`make logic-test`) |
 | Control reset (logic_reset) | 0 unknown outputs | 0 | logic tests, Icarus (`make rtl-test`) |
 | Counter 16-cycle gate (own row) | no count error | 0 at tt, ss and ff | counter bench, transistors |
 | Lowest frequency (range_low) | ≤ 3.0 GHz | 2.77 GHz (worst, ff −40 °C) | dco bench, every corner at −40 and 105 °C |
@@ -70,13 +70,15 @@ again with doubled wire loads.
 | Band overlap (band_overlap) | ≥ 5 % | 10.79 % (worst, tt −40 °C) | dco bench, as above |
 | Fine carry monotonic (own row) | monotonic | monotonic at every corner and temperature | dco bench, as above |
 | Fine carry kick (own row) | ≤ 1.8 ps | 1.39 ps (worst, ss 105 °C) | dco bench, as above |
-| TDC range (tdc_range) | ≥ 333.4 ps | 563 ps tt, 858 ps ss, 362 ps ff | tdc bench, transistors |
-| Window open after ctl_clk (own row) | ≥ 300 ps | 499 ps tt, 682 ps ss, 362 ps ff | tdc bench, transistors |
-| Dither step, 2δ/τ (own row) | 0.85–1.15 | 1.001 tt, 0.985 ss, 1.029 ff | tdc bench, transistors |
-| TDC range, worst of eight mismatch samples (tdc_range_mismatch) | ≥ 333.4 ps | 560.4 ps | mismatch bench, tt, transistors |
-| Static phase error, worst of eight mismatch samples (static_phase_error_mismatch) | ≤ 20 ps | 4.18 ps | mismatch bench, tt, model fitted to each sample |
-| Dither steps of every mismatch sample, 2δ/τ (own rows) | 0.85–1.15 | 0.885–1.107 | mismatch bench, tt |
-| Reference spur at 6.0 GHz (reference_spur) | ≤ −35 dBc | −81.6 dBc tt, −66.1 dBc ss, −81.5 dBc ff | spur bench, transistors |
+| TDC range (tdc_range) | ≥ 333.4 ps | 462 ps tt, 488 ps ss, 441 ps ff | tdc bench, transistors |
+| TDC step at every line select the cold start can take (own rows tdc_tau_low, tdc_tau_high) | 8–14 ps | 9.38–13.23 ps tt, 10.13 ps ss, 8.94 ps ff | tdc bench, transistors, first P within −12 % and +19 % |
+| TDC step at the select the control took in each model cold start (own rows model_tau_low, model_tau_high) | 8–14 ps | 9.53–13.43 ps tt, 10.27 ps ss, 8.96 ps ff | model bench, Verilated control |
+| Window open after ctl_clk (own row) | ≥ 300 ps | 514 ps tt, 705 ps ss, 372 ps ff | tdc bench, transistors |
+| Dither step, 2δ/τ (own row) | 0.85–1.15 | 1.004 tt, 0.965 ss, 1.042 ff | tdc bench, transistors |
+| TDC range, worst of eight mismatch samples (tdc_range_mismatch) | ≥ 333.4 ps | 457.6 ps | mismatch bench, tt, transistors |
+| Static phase error, worst of eight mismatch samples (static_phase_error_mismatch) | ≤ 20 ps | 4.43 ps | mismatch bench, tt, model fitted to each sample |
+| Dither steps of every mismatch sample, 2δ/τ (own rows) | 0.85–1.15 | 0.870–1.130 | mismatch bench, tt |
+| Reference spur at 6.0 GHz (reference_spur) | ≤ −35 dBc | −81.4 dBc tt, −66.3 dBc ss, −81.5 dBc ff | spur bench, transistors |
 | Power at 6.0 GHz (power) | ≤ 32 mW | 4.94 mW, of which the control 2.97 mW (not from simulated activity, see below) | power bench, tt, development run of 2026-12-22 at commit 10a7b48; no figure in CI, where the flow does not run (pending) |
 | Routed control, setup slack at slow and fast (flow_setup_slow, flow_setup_fast) | ≥ 0 ps | 18.1 ps slow, 373.2 ps fast | `make flow` and flow bench, development run of 2026-12-22 at commit 10a7b48; the flow runs outside CI (pending) |
 | Routed control, hold slack at slow and fast (flow_hold_slow, flow_hold_fast) | ≥ 0 ps | 58.7 ps slow, 15.9 ps fast | as above |
@@ -98,16 +100,16 @@ Block figures against the plan's first-cut budgets:
 | DCO drift over 100 ns from a zero-supply start | stated | 0.014 ppm worst | dco bench, −40 °C |
 | DCO power near 6 GHz | ≤ 4 mW | 1.84 mW worst (ff −40 °C) | dco bench |
 | DCO phase noise at 1 MHz from 6.0 GHz, estimate | ≤ −85 dBc/Hz | −85.3 tt, −83.1 ss (miss, pending dco_phase_noise), −87.6 ff | noise bench inside the model bench |
-| Reference buffer, aperture and TDC jitter, estimate | ≤ 0.6 ps | 1.65 ps tt, 2.66 ps ss, 1.03 ps ff (miss) | noise bench inside the model bench |
+| Reference buffer, aperture and TDC jitter, estimate | ≤ 0.6 ps | 1.68 ps tt, 2.36 ps ss, 1.34 ps ff (miss) | noise bench inside the model bench |
 | Output buffer edge at the far end of the spine | ≤ 25 ps | 23.8 ps worst (ss 105 °C) | dco bench |
-| TDC τ | 8–14 ps | 11.50 ps tt, 17.40 ps ss and 7.50 ps ff (both miss, pending tdc_tau) | tdc bench |
-| TDC DNL | ≤ 0.5 LSB | 0.67 LSB tt, 0.73 ss, 0.67 ff (all miss) | tdc bench |
-| TDC stop offset | ≤ 40 ps | 38.6 ps tt, 52.6 ps ss (miss), 29.5 ps ff | tdc bench |
-| Aperture trim: range above d0, largest step, monotonic | ≥ 380 ps, ≤ 16 ps, monotonic | 545.8 ps and 12.46 ps tt, 649.5 ps and 14.98 ps ss, 488.4 ps and 12.47 ps ff, monotonic at each | tdc bench, at the 4 ns reference period |
+| TDC τ at the line select the cold start takes | 8–14 ps | 9.53 ps tt (select 1), 10.27 ps ss (select 0), 8.97 ps ff (select 3) | tdc bench, transfer |
+| TDC DNL | ≤ 0.5 LSB | 0.69 LSB tt, 0.63 ss, 0.67 ff (all miss) | tdc bench |
+| TDC stop offset | ≤ 40 ps | 36.6 ps tt, 49.2 ps ss (miss), 28.4 ps ff | tdc bench |
+| Aperture trim: range above d0, largest step, monotonic | ≥ 380 ps, ≤ 16 ps, monotonic | 545.8 ps and 12.37 ps tt, 649.5 ps and 14.96 ps ss, 488.4 ps and 12.46 ps ff, monotonic at each | tdc bench, at the 4 ns reference period |
 | d's supply sensitivity, worst of trims 0, 32 and 63 | stated | detector supply 1.50 ps/mV tt, 2.30 ss, 0.93 ff (at trim 63); the control's supply at most 0.003 ps/mV | tdc bench, each supply on its own |
-| Sign decision balance, held at ctl_clk | within ±3 ps | −0.14 ps tt, −0.75 ps ss, −0.09 ps ff, held | tdc bench at 6.0 GHz |
-| Sign decision balance over eight mismatch samples at 15 mV sigma | offset within 3 ps | −1.53 to +3.49 ps, a spread of 5.03 ps (three samples beyond 3 ps) | mismatch bench, tt |
-| Sign decision arming point, before ref_clk | stated | 35.6 ps tt, 55.6 ps ss, 22.6 ps ff | model bench's arming sweep at 6.0 GHz |
+| Sign decision balance, held at ctl_clk | within ±3 ps | −0.15 ps tt, −0.74 ps ss, −0.09 ps ff, held | tdc bench at 6.0 GHz |
+| Sign decision balance over eight mismatch samples at 15 mV sigma | offset within 3 ps | −1.51 to +3.84 ps, a spread of 5.35 ps (one sample beyond 3 ps) | mismatch bench, tt |
+| Sign decision arming point, before ref_clk | stated | 35.6 ps tt, 56.6 ps ss, 22.6 ps ff | model bench's arming sweep at 6.0 GHz |
 | Stop at 6.0 GHz | rises at the first DCO edge, falls within one DCO cycle | every cycle at tt, ss and ff | tdc bench |
 | Counter full count and 10 µs hold | no error | 0 count errors over 4,096 states at 1.7 GHz, 0 hold errors | counter bench (`make counter-full`), ss 105 °C, 2026-12-20 |
 

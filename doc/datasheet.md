@@ -351,22 +351,33 @@ under a tenth of a TDC code at every corner.
 
 | Detector | tt 25 °C | ss 105 °C | ff −40 °C |
 |---|---|---|---|
-| TDC τ | 11.50 ps | 17.40 ps | 7.50 ps |
-| TDC range, stop offset excluded | 563 ps | 858 ps | 362 ps |
-| Window delay at trim 0 (d0) | 472.6 ps | 669.1 ps | 331.3 ps |
+| TDC line select that the cold start takes from an exact P | 1 | 0 | 3 |
+| TDC τ at selects 0, 1, 2 and 3 (line deck) | 7.18, 9.38, 10.65, 13.23 ps | 10.13, 13.55, 15.70, 19.75 ps | 5.11, 6.57, 7.29, 8.94 ps |
+| TDC τ at that select (transfer) | 9.53 ps | 10.27 ps | 8.97 ps |
+| TDC range, stop offset excluded | 462 ps | 488 ps | 441 ps |
+| Window delay at trim 0 (d0) | 471.2 ps | 667.5 ps | 330.6 ps |
 | Aperture trim range above d0 | 545.8 ps | 649.5 ps | 488.4 ps |
-| Aperture trim LSB, mean and largest step | 8.66, 12.46 ps | 10.31, 14.98 ps | 7.75, 12.47 ps |
-| Window open after ctl_clk | 499 ps | 682 ps | 362 ps |
-| Dither offsets of codes 1, 2 and 3 | 5.61, 11.52, 17.28 ps | 7.95, 16.39, 25.70 ps | 3.67, 7.69, 11.57 ps |
-| 2δ/τ | 1.001 | 0.985 | 1.029 |
+| Aperture trim LSB, mean and largest step | 8.66, 12.37 ps | 10.31, 14.96 ps | 7.75, 12.46 ps |
+| Window open after ctl_clk | 514 ps | 705 ps | 372 ps |
+| Dither offsets of codes 1, 2 and 3 | 4.53, 9.50, 14.35 ps | 4.84, 9.83, 14.87 ps | 4.33, 9.20, 14.02 ps |
+| 2δ/τ | 1.004 | 0.965 | 1.042 |
 | 2δ/τ with doubled wire loads | 0.982 | 0.955 | 1.007 |
 | TDC τ with doubled wire loads | 13.87 ps | 21.47 ps | 8.83 ps |
-| d against the detector supply at trims 0, 32 and 63 | 0.93, 1.22, 1.50 ps/mV | 1.46, 1.87, 2.30 ps/mV | 0.56, 0.75, 0.93 ps/mV |
-| d against the control's supply, worst of the three trims | 0.0004 ps/mV | 0.0031 ps/mV | 0.0000 ps/mV |
-| Sign decision balance against ref_clk | −0.14 ps | −0.75 ps | −0.09 ps |
-| Sign decision arming point, before ref_clk (model bench) | 35.6 ps | 55.6 ps | 22.6 ps |
+| d against the detector supply at trims 0, 32 and 63 | 0.93, 1.23, 1.50 ps/mV | 1.46, 1.87, 2.30 ps/mV | 0.56, 0.75, 0.93 ps/mV |
+| d against the control's supply, worst of the three trims | 0.0004 ps/mV | 0.0037 ps/mV | 0.0000 ps/mV |
+| Sign decision balance against ref_clk | −0.15 ps | −0.74 ps | −0.09 ps |
+| Sign decision arming point, before ref_clk (model bench) | 35.6 ps | 56.6 ps | 22.6 ps |
 | DCO phase noise at 1 MHz from 6.0 GHz, estimate | −85.3 dBc/Hz | −83.1 dBc/Hz | −87.6 dBc/Hz |
-| Reference buffer, aperture and TDC jitter, estimate | 1.65 ps | 2.66 ps | 1.03 ps |
+| Reference buffer, aperture and TDC jitter, estimate | 1.68 ps | 2.36 ps | 1.34 ps |
+
+The TDC line's two-fin stages each carry two switched capacitors, 0.05 fF on load0 and 0.30 fF on
+load1, each with its own net's wire behind a one-fin transmission gate, so select 0 is the line's own
+load and selects 1 to 3 slow it by about 1.3, 1.5 and 1.8 to 2.1 times. The cold start takes the
+select from a first P that can err by −12 % to +19 %, and every select it can take over that span
+holds τ within 8 to 14 ps at every corner, with doubled wire loads and at the crossings (tdc bench
+rows tdc_tau_low and tdc_tau_high). The least margin is at tt with doubled wires, where select 0 can
+be taken at 8.35 ps. The aperture's dither units switch the same loads, so δ stays half a code at
+every select.
 
 The trim sweep steps one code a 4 ns reference cycle, with the code changed 300 ps after ctl_clk as
 the control changes it. Each of d's supply sensitivities moves one supply by 10 mV either way with the
@@ -376,8 +387,8 @@ trim inputs.
 
 A DCO edge that comes earlier than the arming point reads as late. The calibration allows for it, and
 the model takes the measured point. The arming point comes from the model bench's own sweep in the
-clean-clone run of commit 5e6e57b (2026-12-22), which steps the DCO's phase in 1.6 ns reference cycles
-and splits the coarse bracket twice.
+clean-clone CI run of commit 3514217, which steps the DCO's phase in 1.6 ns reference cycles
+and splits the coarse bracket twice, or three times when it is still wider than 1 ps.
 
 ## Corner crossings
 
