@@ -42,19 +42,19 @@ and the flow and power rows stand in `signoff/pending` with their figures and re
 
 Figures come from transistor-level schematics with junction areas (no extraction) or from the model,
 as the run column says. Limits are the specification's, except the rows marked as the project's own.
-Every figure is from the clean-clone CI run of 2026-12-23 at commit 8400f2a, in its main configuration,
-except the power and flow rows, whose run column names a development run. That run and the one before
-it (commit 39b2596, red on the doubled-wire spur deck at ss, see CI below) gave the same figure on
-every row but the spur, whose deck changed between them. The datasheet's margin table gives every row
+Every figure is from the clean-clone CI run of 2026-12-23 at commit 3514217, in its main configuration,
+except the power and flow rows, whose run column names a development run. The run before it, of commit
+4f366e0, stopped at the ss loop (see CI below) and gave the same figure on every other bench that it
+finished, so every bench but the loop repeats exactly. The datasheet's margin table gives every row
 again with doubled wire loads.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | Lock at tt (lock_typical) | locked | locked, LOCKED from cycle 17 | loop bench, tt, transistors |
-| Lock at every corner (lock) | locked | tt locked from cycle 17, ss from cycle 17, ff from cycle 20 | loop bench, transistors |
-| Static phase error | ≤ 20 ps | 1.61 ps tt, 4.46 ps ss, 2.47 ps ff | loop bench, transistors |
-| Model agreement | ≤ 20 % | 7.5 % tt, 15.6 % ss, 3.3 % ff | loop bench, model against transistors |
-| Co-simulation lead (own row) | ≤ 1 ps | 0.84 ps tt, 0.90 ps ss, 0.94 ps ff | loop bench |
+| Lock at every corner (lock) | locked | tt locked from cycle 17, ss from cycle 17, ff from cycle 22 | loop bench, transistors |
+| Static phase error | ≤ 20 ps | 1.47 ps tt, 2.54 ps ss, 3.25 ps ff | loop bench, transistors |
+| Model agreement | ≤ 20 % | 10.7 % tt, 19.3 % ss, 2.8 % ff | loop bench, model against transistors |
+| Co-simulation lead (own row) | ≤ 1 ps | 0.83 ps tt, 0.96 ps ss, 0.82 ps ff | loop bench |
 | Lock time from cold start | ≤ 5 µs | 4.57 µs tt, 4.37 µs ss, 4.55 µs ff | model bench, model |
 | Bandwidth | 3–8 MHz | 4.84–5.63 MHz tt, 4.84–5.35 MHz ss, 4.53–5.79 MHz ff | model bench, model |
 | Peaking | ≤ 2 dB | 1.52 dB tt, 1.39 dB ss, 1.52 dB ff (each ± 0.09 dB) | model bench, model |
@@ -84,11 +84,12 @@ again with doubled wire loads.
 | Routed control, hold slack at slow and fast (flow_hold_slow, flow_hold_fast) | ≥ 0 ps | 58.7 ps slow, 15.9 ps fast | as above |
 | Routed control, derate and route violations (flow_derate, flow_route) | ≥ 5 %, 0 | 5 %, 0 | as above |
 
-With doubled wire loads every row of the block benches keeps its limit, and the model bench gives no
-figure at ss, where τ grows to 21.5 ps, so that a 6.0 GHz period spans only 7.8 codes (the pending rows
-tdc_tau and tdc_line_select: the line's load select is not built yet). The whole loop at tt with
-doubled loads (`make loop-wires`, outside CI) locked from cycle 17 with a static phase error of 1.88 ps
-at commit 38fd680 (2026-12-22), before the junction areas; it was not run again.
+With doubled wire loads every row keeps its limit (the datasheet's margin table), and the model bench
+gives every figure at ss, where the cold start takes line select 0 at τ = 12.3 ps. The closest is the
+line step at tt, where the cold start can take select 0 at 8.37 ps against 8 ps. The whole loop at tt
+with doubled loads (`make loop-wires`, outside CI) locked from cycle 17 with a static phase error of
+1.88 ps at commit 38fd680 (2026-12-22), before the junction areas and the line select; it was not run
+again.
 
 Block figures against the plan's first-cut budgets:
 
@@ -116,6 +117,8 @@ Block figures against the plan's first-cut budgets:
 ![DCO band tuning at every corner, dco bench in the clean-clone CI run of commit 8400f2a](doc/plots/dco_tuning.png)
 
 ![Loop phase from a 20 ps step, transistors and model, loop bench in the clean-clone CI run of commit 8400f2a](doc/plots/lock_transient.png)
+
+The plots come from the clean-clone CI run of commit 8400f2a, before the line select, and were not drawn again.
 
 ## The control's layout
 
@@ -251,27 +254,27 @@ model's agreement is the largest difference between the deck's and the model's D
 28 cycles, as a share of the 20 ps step. The bench also runs the model with its fine code held and
 fails if its own criterion would pass that run.
 
-| Loop run, clean-clone CI run of 2026-12-23 at commit 8400f2a | tt | ss | ff |
+| Loop run, clean-clone CI run of 2026-12-23 at commit 3514217 | tt | ss | ff |
 |---|---|---|---|
-| Model's settled state, N = 16 | band 49, fine 544, trim 16 | band 28, fine 519, trim 16 | band 87, fine 510, trim 0 |
-| Warm start retuned to the deck's line | fine 545, 0.670 MHz a code | fine 520, 0.819 MHz a code | fine 510, 0.600 MHz a code |
-| Drift with the warm code held | −0.14 ps a cycle | −0.30 ps a cycle | −0.27 ps a cycle |
-| Start | −19.4 ps | −19.7 ps | −19.8 ps |
-| LOCKED | cycle 17, held | cycle 17, held | cycle 20, held |
-| Mean phase, cycles 19 to 28, and stray | −1.61 ps, 1.49 ps (τ 11.50 ps) | +4.46 ps, 2.07 ps (τ 17.40 ps) | +2.47 ps, 1.19 ps (τ 7.49 ps) |
-| Model agreement | 7.5 % | 15.6 % | 3.3 % |
-| Co-simulation time-behind messages, largest lead | 15, 0.84 ps | 18, 0.90 ps | 20, 0.94 ps |
+| Model's settled state, N = 16 | band 49, fine 544, trim 17 | band 28, fine 518, trim 0 | band 87, fine 510, trim 0 |
+| Warm start retuned to the deck's line | fine 545, 0.667 MHz a code | fine 520, 0.818 MHz a code | fine 509, 0.599 MHz a code |
+| Drift with the warm code held | −0.09 ps a cycle | −0.40 ps a cycle | +0.36 ps a cycle |
+| Start | −19.4 ps | −19.7 ps | 20.1 ps |
+| LOCKED | cycle 17, held | cycle 17, held | cycle 22, held |
+| Mean phase, cycles 19 to 28, and stray | −1.47 ps, 0.43 ps (τ 9.53 ps) | −2.54 ps, 0.67 ps (τ 10.27 ps) | +3.25 ps, 0.59 ps (τ 8.96 ps) |
+| Model agreement | 10.7 % | 19.3 % | 2.8 % |
+| Co-simulation time-behind messages, largest lead | 15, 0.83 ps | 7, 0.96 ps | 23, 0.82 ps |
 | Time step | 3 ps | 3 ps | 2 ps |
-| Loop bench CPU (its cpu_minutes) | 18.3 minutes | 17.4 minutes | 24.2 minutes |
-| Whole bench, beside the other benches (its bench_minutes) | 29.5 minutes | 27.0 minutes | 38.6 minutes |
+| Loop bench CPU (its cpu_minutes) | 24.7 minutes | 23.6 minutes | 28.6 minutes |
+| Whole bench, beside the other benches (its bench_minutes) | 39.2 minutes | 36.8 minutes | 49.0 minutes |
 
-Every corner locks and the model follows the deck within the specification's 20 %. The free-running
+Every corner locks and the model follows the deck within the specification's 20 %, at ss by only 0.7 points. The free-running
 line is timed from 3.1 ns to 6.6 ns, after the ring and its supply network have settled from the ramp
 (failure note on the model and the transistor loop settling at different phases). Since the DCO grounds
 the plates of its open band bits, the deck's DCO no longer creeps after the start (the dco bench's
 drift over 100 ns is under 0.02 ppm at every corner), and the DCO's own code drivers make the deck's line
 match the dco sweep's to within 5 codes, against 24 to 42 before. The co-simulation ran ahead of the
-circuit by at most 0.94 ps, inside the control's 1 ps output delay, so no run is void.
+circuit by at most 0.96 ps, inside the control's 1 ps output delay, so no run is void.
 
 At ff a 3 ps or 2.5 ps step can carry a fast DCO edge so far that one Newton iterate turns NaN, and
 the kit's FinFET devices then start every retry from that iterate, so the ff deck runs at 2 ps.
@@ -304,25 +307,24 @@ main configuration's loop benches leave idle. On fewer cores they run one after 
 lower-priority benches would otherwise wait past their time limits. `make test` fails if either run
 fails. The specification aims at 30 minutes for CI, and CI misses that aim.
 
-The closing CI run of this version (`bash .ci/run` on a clean clone of commit 8400f2a with an empty
-HOME and CI=true, 2026-12-23, this 8-core machine) took 60.2 minutes (3,613 s) and exited 0, against
-the specification's 30-minute aim. Both configurations ended in SIGNOFF OPEN, with every failed item
-in `signoff/pending` (the power and flow rows, which find no flow reports in CI, and the seven
-doubled-wire model rows at ss), and the main configuration's faults check passed 2 of 2. The unit
-tests passed 14 of 14 and the logic bench 19 of 19 cases. The run before it, of commit 39b2596, took
-65.0 minutes beside four dco runs of the crossings and exited 2: the doubled-wire spur bench at ss
-gave no figure (failure note on the spur deck's dither change).
+The closing CI run of this version (`bash .ci/run` on a clean clone of commit 3514217 with an empty
+HOME and CI=true, 2026-12-23, this 8-core machine) took 74.0 minutes (4,441 s) and exited 0,
+against the specification's 30-minute aim. Both configurations ended in SIGNOFF OPEN, with every failed item in `signoff/pending` (the power and flow rows, which find no flow reports in CI, and the doubled-wire power row), and the main configuration's faults check passed 2 of 2. The unit tests passed 15 of 15 and the logic
+bench 20 of 20 cases. The run before it, of commit 4f366e0, was stopped after 74 minutes, once its
+transistor loop at ss had failed on its own data file (failure note on the loop deck's data
+precision). The TDC's switched loads make every deck that holds the TDC slower: the loop bench takes
+24 to 29 CPU minutes a corner against 18 to 24, and CI took 74.0 minutes against 60.2 for the run of commit 8400f2a.
 
 | Bench | Main configuration, each run | Doubled wires, each run | Limit (`minutes`) |
 |---|---|---|---|
-| dco, at −40 and 105 °C | 8.6 to 13.1 minutes | 42.4 to 44.0 minutes, at the lower priority, without the drift run | 95 |
-| tdc | 4.5 to 15.9 minutes | 15.5 to 38.5 minutes | 95 |
-| counter | 2.3 to 3.0 minutes | 2.5 to 3.7 minutes | 95 |
-| model, with the noise bench inside it | 12.8 to 14.8 minutes (12.5 to 13.4 CPU minutes) | 13.9 to 14.4 minutes at tt and ff; 4.2 minutes at ss, where it stops | 95 |
-| spur | 10.5 to 22.2 minutes (11.2 to 25.4 CPU minutes) | 9.5 to 16.8 minutes, without the idle run | 95 |
-| mismatch, tt only | 19.5 minutes (22.7 CPU minutes) | 17.7 minutes (23.9 CPU minutes) | 95 |
-| loop | 29.4, 26.7 and 36.6 minutes at tt, ss and ff (18.7, 17.6 and 21.8 CPU minutes) | not in this configuration | 95 |
-| logic | 1.9 minutes | not in this configuration | 95 |
+| dco | 8.2 to 12.2 minutes | 50.1 to 52.4 minutes | 95 |
+| tdc | 6.6 to 23.6 minutes | 20.4 to 49.4 minutes | 95 |
+| counter | 2.2 to 3.4 minutes | 2.4 to 3.3 minutes | 95 |
+| model | 14.8 to 17.5 minutes (15.4 to 17.8 CPU minutes) | 17.4 to 19.3 minutes (15.1 to 17.3 CPU minutes) | 95 |
+| spur | 14.4 to 28.8 minutes (15.5 to 33.1 CPU minutes) | 12.5 to 23.1 minutes (9.0 to 18.9 CPU minutes) | 95 |
+| mismatch | 26.9 minutes (29.9 CPU minutes) | 22.1 minutes (30.6 CPU minutes) | 95 |
+| loop | 48.5 to 61.2 minutes (23.6 to 28.6 CPU minutes) | not in this configuration | 95 |
+| logic | 1.8 minutes | not in this configuration | 95 |
 | power and flow | stop at once, with no flow output in CI | power stops at once | 30 and 2 |
 
 The tdc bench at ff takes the longest of its corners, because its trim sweep now runs at the 4 ns

@@ -361,8 +361,8 @@ under a tenth of a TDC code at every corner.
 | Window open after ctl_clk | 514 ps | 705 ps | 372 ps |
 | Dither offsets of codes 1, 2 and 3 | 4.53, 9.50, 14.35 ps | 4.84, 9.83, 14.87 ps | 4.33, 9.20, 14.02 ps |
 | 2δ/τ | 1.004 | 0.965 | 1.042 |
-| 2δ/τ with doubled wire loads | 0.982 | 0.955 | 1.007 |
-| TDC τ with doubled wire loads | 13.87 ps | 21.47 ps | 8.83 ps |
+| 2δ/τ with doubled wire loads | 0.982 | 0.963 | 1.024 |
+| TDC τ with doubled wire loads, at the select the cold start takes | 8.54 ps (select 0) | 12.29 ps (select 0) | 10.69 ps (select 3) |
 | d against the detector supply at trims 0, 32 and 63 | 0.93, 1.23, 1.50 ps/mV | 1.46, 1.87, 2.30 ps/mV | 0.56, 0.75, 0.93 ps/mV |
 | d against the control's supply, worst of the three trims | 0.0004 ps/mV | 0.0037 ps/mV | 0.0000 ps/mV |
 | Sign decision balance against ref_clk | −0.15 ps | −0.74 ps | −0.09 ps |
@@ -376,7 +376,7 @@ load and selects 1 to 3 slow it by about 1.3, 1.5 and 1.8 to 2.1 times. The cold
 select from a first P that can err by −12 % to +19 %, and every select it can take over that span
 holds τ within 8 to 14 ps at every corner, with doubled wire loads and at the crossings (tdc bench
 rows tdc_tau_low and tdc_tau_high). The least margin is at tt with doubled wires, where select 0 can
-be taken at 8.35 ps. The aperture's dither units switch the same loads, so δ stays half a code at
+be taken at 8.37 ps. The aperture's dither units switch the same loads, so δ stays half a code at
 every select.
 
 The trim sweep steps one code a 4 ns reference cycle, with the code changed 300 ps after ctl_clk as
@@ -474,24 +474,24 @@ is recorded here with its date and result, failures included.
 | range_low | ≤ 3 | GHz | 2.766 (ff temp=-40) | 0.234 | 2.762 (ff temp=-40) | 0.2381 | 0.004115 |
 | range_high | ≥ 6 | GHz | 9.105 (ss temp=105) | 3.105 | 9.078 (ss temp=105) | 3.078 | −0.02731 |
 | band_overlap | ≥ 5 | % | 10.79 (tt temp=-40) | 5.792 | 10.71 (tt temp=-40) | 5.715 | −0.07762 |
-| tdc_range | ≥ 333.4 | ps | 362.4 (ff) | 28.98 | 430.6 (ff) | 97.23 | 68.25 |
-| tdc_range_mismatch | ≥ 333.4 | ps | 560.4 (tt) | 227 | 681.9 (tt) | 348.5 | 121.5 |
-| static_phase_error_mismatch | ≤ 20 | ps | 4.183 (tt) | 15.82 | 5.825 (tt) | 14.18 | −1.642 |
-| reference_spur | ≤ −35 | dBc | −66.13 (ss) | 31.13 | −68.39 (ss) | 33.39 | 2.26 |
+| tdc_range | ≥ 333.4 | ps | 440.6 (ff) | 107.2 | 408.6 (tt) | 75.23 | −32 |
+| tdc_range_mismatch | ≥ 333.4 | ps | 457.6 (tt) | 124.2 | 404.6 (tt) | 71.23 | −53 |
+| static_phase_error_mismatch | ≤ 20 | ps | 4.431 (tt) | 15.57 | 6.536 (tt) | 13.46 | −2.105 |
+| reference_spur | ≤ −35 | dBc | −66.34 (ss) | 31.34 | −68.83 (ss) | 33.83 | 2.49 |
 | lock_typical | ≥ 1 |  | 1 (tt) | 0 | not in this run |  |  |
 | lock | ≥ 1 |  | 1 (tt) | 0 | not in this run |  |  |
-| static_phase_error | ≤ 20 | ps | 4.457 (ss) | 15.54 | not in this run |  |  |
-| model_agreement | ≤ 20 | % | 15.6 (ss) | 4.4 | not in this run |  |  |
-| lock_time | ≤ 5 | us | 4.552 (ff) | 0.448 | no figure |  |  |
-| bandwidth_low | ≥ 3 | MHz | 4.686 (ss) | 1.686 | no figure |  |  |
-| bandwidth_high | ≤ 8 | MHz | 5.79 (ss) | 2.21 | no figure |  |  |
-| peaking | ≤ 2 | dB | 1.56 (ff) | 0.4404 | no figure |  |  |
-| jitter | ≤ 5 | ps | 2.742 (ss) | 2.258 | no figure |  |  |
-| jitter_stretch (stretch) | ≤ 4 | ps | 2.742 (ss) | 1.258 | no figure |  |  |
-| calibration_failure | ≥ 1 |  | 1 (tt) | 0 | no figure |  |  |
+| static_phase_error | ≤ 20 | ps | 3.246 (ff) | 16.75 | not in this run |  |  |
+| model_agreement | ≤ 20 | % | 19.3 (ss) | 0.7 | not in this run |  |  |
+| lock_time | ≤ 5 | us | 4.568 (tt) | 0.432 | 4.584 (ss) | 0.416 | −0.016 |
+| bandwidth_low | ≥ 3 | MHz | 4.528 (ff) | 1.528 | 4.467 (tt) | 1.467 | −0.0611 |
+| bandwidth_high | ≤ 8 | MHz | 5.792 (ff) | 2.208 | 5.898 (ff) | 2.102 | −0.1058 |
+| peaking | ≤ 2 | dB | 1.521 (ff) | 0.4788 | 1.472 (ff) | 0.5283 | 0.0495 |
+| jitter | ≤ 5 | ps | 2.022 (ss) | 2.978 | 2.104 (ss) | 2.896 | −0.0823 |
+| jitter_stretch (stretch) | ≤ 4 | ps | 2.022 (ss) | 1.978 | 2.104 (ss) | 1.896 | −0.0823 |
+| calibration_failure | ≥ 1 |  | 1 (tt) | 0 | 1 (tt) | 0 | 0 |
 | power | ≤ 32 | mW | no figure |  | no figure |  |  |
 | logic_bench | ≤ 0 |  | 0 (tt) | 0 | not in this run |  |  |
-| logic_cases | ≥ 6 |  | 19 (tt) | 13 | not in this run |  |  |
+| logic_cases | ≥ 6 |  | 20 (tt) | 14 | not in this run |  |  |
 | logic_reset | ≤ 0 |  | 0 (tt) | 0 | not in this run |  |  |
 | flow_setup_slow | ≥ 0 | ps | no figure |  | not in this run |  |  |
 | flow_hold_slow | ≥ 0 | ps | no figure |  | not in this run |  |  |
@@ -499,20 +499,24 @@ is recorded here with its date and result, failures included.
 | flow_hold_fast | ≥ 0 | ps | no figure |  | not in this run |  |  |
 | flow_derate | ≥ 5 | % | no figure |  | not in this run |  |  |
 | flow_route | ≤ 0 |  | no figure |  | not in this run |  |  |
-| cosim_lead (own) | ≤ 1 | ps | 0.9351 (ff) | 0.0649 | not in this run |  |  |
-| alignment_tone (own) | ≤ −40 | dBc | −49.88 (ss) | 9.88 | no figure |  |  |
+| cosim_lead (own) | ≤ 1 | ps | 0.9641 (ss) | 0.0359 | not in this run |  |  |
+| model_tau_low (own) | ≥ 8 | ps | 8.963 (ff) | 0.9635 | 8.542 (tt) | 0.5417 | −0.4218 |
+| model_tau_high (own) | ≤ 14 | ps | 13.43 (tt) | 0.5671 | 12.29 (ss) | 1.713 | 1.146 |
+| alignment_tone (own) | ≤ −40 | dBc | −47.92 (ss) | 7.92 | −50.38 (ss) | 10.38 | 2.46 |
 | fine_carry_monotonic (own) | ≥ 1 |  | 1 (tt temp=-40) | 0 | 1 (tt temp=-40) | 0 | 0 |
 | fine_carry_kick (own) | ≤ 1.8 | ps | 1.392 (ss temp=105) | 0.4079 | 1.297 (ss temp=105) | 0.5026 | 0.0947 |
 | f_three_quarter (own) | ≥ 6 | GHz | 8.458 (ss temp=105) | 2.458 | 8.434 (ss temp=105) | 2.434 | −0.0236 |
 | f_three_quarter_half_junction (own) | ≥ 6 | GHz | 10.14 (ss temp=105) | 4.135 | 10.1 (ss temp=105) | 4.102 | −0.0338 |
 | f_three_quarter_twice_junction (own) | ≥ 6 | GHz | 6.358 (ss temp=105) | 0.3577 | 6.344 (ss temp=105) | 0.3444 | −0.0133 |
-| tdc_hold_after_ctl (own) | ≥ 300 | ps | 362.3 (ff) | 62.29 | 396 (ff) | 95.98 | 33.69 |
-| dither_step (own) | ≥ 0.85 and ≤ 1.15 |  | 1.029 (ff) | 0.1207 | 0.9554 (ss) | 0.1054 | −0.0153 |
-| dither_step_mismatch_low (own) | ≥ 0.85 |  | 0.8853 (tt) | 0.0353 | 0.8685 (tt) | 0.0185 | −0.0168 |
-| dither_step_mismatch_high (own) | ≤ 1.15 |  | 1.107 (tt) | 0.043 | 1.085 (tt) | 0.0646 | 0.0216 |
+| tdc_tau_low (own) | ≥ 8 | ps | 8.938 (ff) | 0.9381 | 8.37 (tt) | 0.3699 | −0.5682 |
+| tdc_tau_high (own) | ≤ 14 | ps | 13.23 (tt) | 0.7741 | 12.18 (ss) | 1.823 | 1.049 |
+| tdc_hold_after_ctl (own) | ≥ 300 | ps | 371.6 (ff) | 71.56 | 405.2 (ff) | 105.2 | 33.68 |
+| dither_step (own) | ≥ 0.85 and ≤ 1.15 |  | 1.042 (ff) | 0.108 | 0.9632 (ss) | 0.1132 | 0.0052 |
+| dither_step_mismatch_low (own) | ≥ 0.85 |  | 0.8702 (tt) | 0.0202 | 0.8936 (tt) | 0.0436 | 0.0234 |
+| dither_step_mismatch_high (own) | ≤ 1.15 |  | 1.13 (tt) | 0.0196 | 1.074 (tt) | 0.0758 | 0.0562 |
 | counter_gate16 (own) | ≤ 0 |  | 0 (tt) | 0 | 0 (tt) | 0 | 0 |
 
-Generated by doc/margins.py from the spec/values.csv of both configurations in the clean-clone CI run of 2026-12-23 at commit 8400f2a. The figure is
+Generated by doc/margins.py from the spec/values.csv of both configurations in the clean-clone CI run of 2026-12-23 at commit 3514217. The figure is
 the worst over the corners (and temperatures) at which the row is judged, the margin is its distance
 from the limit (negative where the row is missed), and the change is the double-wire margin less the
 single-wire one. Rows of the whole loop, the logic and the flow are not in the doubled-wire
@@ -521,15 +525,9 @@ bench gave no value at some corner, so that the run records none for the row (th
 gives the reason).
 <!-- end of margin table -->
 
-Doubling the wire loads moves the DCO by under 0.4 % and the spur by under 2.5 dB, and leaves the
-counter and the carry within their rows. It lengthens τ by about 20 %, which widens the TDC range at ff
-(362 to 431 ps) and holds the window open longer after ctl_clk, while the dither unit keeps 2δ/τ within
-0.955 to 1.007. The model bench gave no figure at ss, so its rows have none in that configuration.
-There τ is 21.5 ps, so a 6.0 GHz period spans only 7.8 codes, under the 8 codes that the model's warm
-start takes as the least P, and in this run the model's arming sweep could not narrow the sign
-decision's arming point below a 1.08 ps bracket against its 1 ps. The fixed line's τ spread costs
-these rows, and its mend, the line's load select, is not built yet (the pending rows tdc_tau and
-tdc_line_select). At tt and ff the model bench printed, in the same run, lock times of 4.57 and 4.42
-µs, bandwidths of 4.72 to 5.79 and 4.73 to 5.57 MHz, peaking of 1.46 and 1.46 dB, random jitter of
-2.04 and 1.35 ps and alignment tones of −50.9 and −40.07 dBc, each within the specification's limits;
-the alignment tone at ff keeps only 0.07 dB of margin.
+Doubling the wire loads moves the DCO by under 0.4 % and leaves the counter and the carry within
+their rows. It lengthens the line, so the cold start takes select 0 at tt and ss and select 3 at ff,
+where τ at the select it takes is 8.54, 12.29 and 10.69 ps, and the dither unit keeps 2δ/τ within
+0.963 to 1.024. Every select that the cold start can take holds τ at 8.37 ps or more (tt). The model
+bench gives every figure in this configuration: lock times of 4.55, 4.58 and 4.50 µs at tt, ss and
+ff, random jitter of 1.75, 2.10 and 1.52 ps and alignment tones of −53.2, −50.4 and −55.4 dBc.
