@@ -24,6 +24,7 @@ module cold_start (
     output logic        busy,
     output logic        done,
     output logic        fail,
+    output logic        idle,
     output logic [3:0]  step
 );
 
@@ -53,7 +54,7 @@ module cold_start (
         IDLE, SEARCH_COUNT, WALK_COUNT,
         GAIN_LOW, GAIN_HIGH, GAIN_DECIDE, STEP_DIVIDE, DELTA_DIVIDE,
         PLUS_SETTLE, PLUS_SWEEP, MINUS_SETTLE, MINUS_SWEEP, MINUS_REPLAY,
-        RATE_PLUS, RATE_MINUS, PERIOD_DIVIDE, GAIN_DIVIDE, CORRECT_DIVIDE,
+        RATE_PLUS, RATE_MINUS, RATE_PRODUCT, PERIOD_DIVIDE, PERIOD_PRODUCT, GAIN_DIVIDE, CORRECT_DIVIDE,
         BANG_WAIT, MEASURE_SETTLE, MEASURE, MEASURE_DECIDE, CROSSING_CHECK, SHIFT_DIVIDE,
         TRIM_DIVIDE, TRIM_APPLY, FINISH
     } phase_t;
@@ -75,6 +76,29 @@ module cold_start (
         .divisor  (divisor),
         .quotient (quotient),
         .done     (divide_done)
+    );
+
+    // Shared sequential multiplier
+    logic        multiply_start;
+    logic        multiply_accumulate;
+    logic [19:0] multiplicand;
+    logic [9:0]  multiplier;
+    logic [31:0] product;
+    logic        multiply_done;
+
+    shift_multiplier #(
+        .MULTIPLICAND_WIDTH (20),
+        .MULTIPLIER_WIDTH   (10),
+        .PRODUCT_WIDTH      (32)
+    ) multiplier_unit (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .start        (multiply_start),
+        .accumulate   (multiply_accumulate),
+        .multiplicand (multiplicand),
+        .multiplier   (multiplier),
+        .product      (product),
+        .done         (multiply_done)
     );
 
     // Count targets
@@ -227,6 +251,39 @@ module cold_start (
     assign signed_rate_minus = slip_sum_minus < 0 ? -$signed({2'b00, rate_minus}) : $signed({2'b00, rate_minus});
     assign signed_difference = signed_rate_minus - signed_rate_plus;
 
+    // Feed the multiplier as each quotient arrives
+    // The wrap products run beside the rate divisions and add up in place. The period product
+    // forms the gain's divisor, and the correction's product runs beside the gain division.
+    logic [9:0] fine_difference;
+    assign fine_difference = fine_plus - fine_minus;
+
+    always_comb begin
+        multiply_start = 1'b0;
+        multiply_accumulate = 1'b0;
+        multiplicand = quotient;
+        multiplier = 10'(wraps_plus);
+        case (phase)
+            RATE_PLUS:
+                multiply_start = divide_done;
+            RATE_MINUS: begin
+                multiply_start = divide_done;
+                multiply_accumulate = 1'b1;
+                multiplier = 10'(wraps_minus);
+            end
+            PERIOD_DIVIDE: begin
+                multiply_start = divide_done;
+                multiplicand = 20'(fine_difference);
+                multiplier = 10'(quotient[7:0]);
+            end
+            PERIOD_PRODUCT: begin
+                multiply_start = multiply_done;
+                multiplicand = rate_plus;
+                multiplier = fine_difference;
+            end
+            default: ;
+        endcase
+    end
+
     // Target measurement
     logic [5:0]  sign_cycles;
     logic        sign_previous;
@@ -342,13 +399,27 @@ module cold_start (
         past_target = distance;
     endfunction
 
+    // Judge one crossing a cycle on one shared unit, the +delta sweep's first
+    logic               crossing_second;
+    logic               side_crossed;
+    logic               side_falling;
+    logic [5:0]         side_crossing;
+    logic [19:0]        side_rate;
+    logic signed [12:0] side_distance;
+    logic signed [12:0] plus_distance;
+    logic               plus_alone;
+
+    assign side_crossed  = crossing_second ? minus_crossed : plus_crossed;
+    assign side_falling  = crossing_second ? minus_falling : plus_falling;
+    assign side_crossing = crossing_second ? minus_crossing : plus_crossing;
+    assign side_rate     = crossing_second ? rate_minus : rate_plus;
+    assign side_distance = side_crossed ? past_target(side_crossing, side_falling, crossing_target, period) : '0;
+
     // Pass the two crossings when together they lie within the two sweeps' slips past q*
     // Their sum cancels the offset of the bang-bang q* from the sign's own crossing, which
     // grows with P. The limit allows a quarter of the slips more for the uneven TDC codes. A
     // sign that lags q by L cycles adds L times both slips. A sweep that slips too little to
     // cross is left out, and the one left is allowed P/16 more for the offset.
-    logic signed [12:0] plus_distance;
-    logic signed [12:0] minus_distance;
     logic signed [13:0] crossing_sum;
     logic [11:0]        slips;
     logic [7:0]         allowance;
@@ -356,9 +427,7 @@ module cold_start (
     logic               sum_fits;
     logic               crossings_fit;
 
-    assign plus_distance  = plus_crossed ? past_target(plus_crossing, plus_falling, crossing_target, period) : '0;
-    assign minus_distance = minus_crossed ? past_target(minus_crossing, minus_falling, crossing_target, period) : '0;
-    assign crossing_sum   = 14'(plus_distance) + 14'(minus_distance);
+    assign crossing_sum   = 14'(plus_distance) + 14'(side_distance);
     assign slips          = (plus_crossed ? 12'(rate_plus >> 6) : 12'd0) + (minus_crossed ? 12'(rate_minus >> 6) : 12'd0);
     assign allowance      = plus_crossed && minus_crossed ? 8'(CROSSING_MARGIN) : 8'(CROSSING_MARGIN) + (period >> 4);
     assign crossing_limit = $signed({2'b00, slips}) + $signed({4'b0000, slips[11:2]}) + $signed({6'd0, allowance});
@@ -377,9 +446,12 @@ module cold_start (
         alone_fits = !crossed || (14'(distance) >= -margin && 14'(distance) <= limit);
     endfunction
 
-    assign crossings_fit = (plus_crossed || minus_crossed) && sum_fits &&
-                           alone_fits(plus_crossed, plus_distance, rate_plus, period) &&
-                           alone_fits(minus_crossed, minus_distance, rate_minus, period);
+    logic side_alone;
+    assign side_alone    = alone_fits(side_crossed, side_distance, side_rate, period);
+    assign crossings_fit = (plus_crossed || minus_crossed) && sum_fits && plus_alone && side_alone;
+
+    // Let the clock stop only while nothing is in flight
+    assign idle = phase == IDLE && !busy && !done && !fail && !count_start && !divide_start && !sweeping;
 
     // Step the sequence
     always_ff @(posedge clk or negedge rst_n) begin
@@ -460,6 +532,9 @@ module cold_start (
             minus_early_seen <= 1'b0;
             minus_late_seen <= 1'b0;
             crossing_checked <= 1'b0;
+            crossing_second <= 1'b0;
+            plus_distance <= '0;
+            plus_alone <= 1'b0;
             unwrapped_sum <= '0;
             unwrapped <= '0;
             unwrapped_min <= '0;
@@ -489,6 +564,7 @@ module cold_start (
                 trim_final <= 1'b0;
                 previous_valid <= 1'b0;
                 crossing_checked <= 1'b0;
+                crossing_second <= 1'b0;
                 rewaited <= 1'b0;
                 count_start <= 1'b1;
                 count_cycles <= 8'd32;
@@ -746,8 +822,13 @@ module cold_start (
                     RATE_MINUS:
                         if (divide_done) begin
                             rate_minus <= quotient;
-                            dividend <= (32'(wrap_sum_plus) + 32'(wrap_sum_minus)) * 32'd256 +
-                                        32'(wraps_plus) * 32'(rate_plus) + 32'(wraps_minus) * 32'(quotient);
+                            phase <= RATE_PRODUCT;
+                        end
+
+                    // Add the wrap steps to the wrap counts times the slip rates
+                    RATE_PRODUCT:
+                        if (multiply_done) begin
+                            dividend <= (32'(wrap_sum_plus) + 32'(wrap_sum_minus)) * 32'd256 + product;
                             divisor <= 24'(wraps_plus + wraps_minus) << 6;
                             divide_start <= 1'b1;
                             phase <= PERIOD_DIVIDE;
@@ -766,10 +847,14 @@ module cold_start (
                                 period <= quotient[7:0];
                                 rate_difference <= signed_difference[20:0];
                                 dividend <= 32'(signed_difference) << 10;
-                                divisor <= 24'(quotient[7:0]) * 24'(fine_plus - fine_minus);
-                                divide_start <= 1'b1;
-                                phase <= GAIN_DIVIDE;
+                                phase <= PERIOD_PRODUCT;
                             end
+                        end
+                    PERIOD_PRODUCT:
+                        if (multiply_done) begin
+                            divisor <= product[23:0];
+                            divide_start <= 1'b1;
+                            phase <= GAIN_DIVIDE;
                         end
 
                     // K from the two slip rates over the fine codes actually applied
@@ -781,7 +866,7 @@ module cold_start (
                                 phase <= IDLE;
                             end else begin
                                 gain <= quotient > 20'hFFFF ? 16'hFFFF : quotient[15:0];
-                                dividend <= 32'(rate_plus) * 32'(fine_plus - fine_minus) << 1;
+                                dividend <= product << 1;
                                 divisor <= 24'(rate_difference);
                                 divide_start <= 1'b1;
                                 phase <= CORRECT_DIVIDE;
@@ -883,7 +968,11 @@ module cold_start (
                     // Check once, at trim 0, that the sign and q come from the same cycle
                     // A sign that lags q moves each sweep's crossing a slip a cycle further past q*.
                     CROSSING_CHECK:
-                        if (!target_valid || !crossings_fit) begin
+                        if (!crossing_second) begin
+                            plus_distance <= side_distance;
+                            plus_alone <= side_alone;
+                            crossing_second <= 1'b1;
+                        end else if (!target_valid || !crossings_fit) begin
                             fail <= 1'b1;
                             busy <= 1'b0;
                             phase <= IDLE;

@@ -66,15 +66,36 @@ module loop_filter (
 
     // Divide the gains by P times K once per handover
     // The quotients are Kp and Ki in fine codes per quarter code of error, with 16 fractional bits.
+    // P times K is formed first, and the two divisions then run side by side.
     logic [23:0] scale_divisor;
+    logic        product_done;
+    logic        divide_start;
     logic        proportional_done;
     logic        integral_done;
-    assign scale_divisor = period * gain;
+
+    shift_multiplier #(
+        .MULTIPLICAND_WIDTH (16),
+        .MULTIPLIER_WIDTH   (8),
+        .PRODUCT_WIDTH      (24)
+    ) scale_multiplier (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .start        (scale_start),
+        .accumulate   (1'b0),
+        .multiplicand (gain),
+        .multiplier   (period),
+        .product      (scale_divisor),
+        .done         (product_done)
+    );
+
+    // Restart the dividers with the multiplier as well
+    // A division left running by an earlier scale would otherwise end inside this one.
+    assign divide_start = scale_start || product_done;
 
     gain_divider proportional_divider (
         .clk      (clk),
         .rst_n    (rst_n),
-        .start    (scale_start),
+        .start    (divide_start),
         .dividend ({alpha, 16'd0}),
         .divisor  (scale_divisor),
         .quotient (proportional_gain),
@@ -84,7 +105,7 @@ module loop_filter (
     gain_divider integral_divider (
         .clk      (clk),
         .rst_n    (rst_n),
-        .start    (scale_start),
+        .start    (divide_start),
         .dividend ({7'd0, rho, 8'd0}),
         .divisor  (scale_divisor),
         .quotient (integral_gain),

@@ -28,9 +28,9 @@ module cold_start_test;
 
     // State changes of the first case, and the lengths of the states that choose the line select
     localparam int FIRST_STATES [0:8] = '{5, 6, 7, 8, 9, 10, 1, 2, 3};
-    localparam int FIRST_CYCLES [0:8] = '{245, 446, 581, 601, 845, 856, 894, 903, 1034};
+    localparam int FIRST_CYCLES [0:8] = '{245, 446, 581, 605, 865, 886, 925, 940, 1071};
     localparam int GAIN_CYCLES = 135;
-    localparam int FREQUENCY_CYCLES = 20;
+    localparam int FREQUENCY_CYCLES = 24;
 
     // tau at each line select over tau at select 3
     localparam real LINE_SCALE [0:3] = '{0.65, 0.8, 0.9, 1.0};
