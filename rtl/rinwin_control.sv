@@ -103,6 +103,7 @@ module rinwin_control (
     logic        cold_busy;
     logic        cold_done;
     logic        cold_fail;
+    logic        cold_idle;
     logic [3:0]  cold_step;
     logic [6:0]  cold_band;
     logic [1:0]  cold_line;
@@ -237,9 +238,23 @@ module rinwin_control (
         .check_stop    (check_stop)
     );
 
+    // Stop the calibration's clock while it idles in lock
+    // Every start and stop passes the gate, and the gate closes only once the cold start has
+    // no pulse or count in flight, so the frozen state is its plain idle state.
+    logic cold_clock;
+    logic cold_clock_enable;
+
+    assign cold_clock_enable = !locked || !cold_idle || start_cold || stop_cold;
+
+    clock_gate calibration_gate (
+        .clk       (clk),
+        .enable    (cold_clock_enable),
+        .gated_clk (cold_clock)
+    );
+
     // Band search and calibration
     cold_start calibration (
-        .clk          (clk),
+        .clk          (cold_clock),
         .rst_n        (reset_n),
         .start        (start_cold),
         .stop         (stop_cold),
@@ -262,6 +277,7 @@ module rinwin_control (
         .busy         (cold_busy),
         .done         (cold_done),
         .fail         (cold_fail),
+        .idle         (cold_idle),
         .step         (cold_step)
     );
 
