@@ -15,74 +15,63 @@ module gain_divider (
     localparam int CYCLES = KEPT_BITS / STEPS_PER_CYCLE;
 
     logic [24:0] remainder;
-    logic [19:0] numerator;
-    logic [19:0] partial;
-    logic [23:0] denominator;
+    logic [19:0] bits;
     logic [3:0]  cycles_left;
     logic        oversized;
 
     // Retire two quotient bits a cycle
-    function automatic logic [64:0] divide_steps(input logic [24:0] rem_in, input logic [19:0] num_in,
-                                                 input logic [19:0] part_in, input logic [23:0] den);
+    // The dividend's low bits shift out of the top of bits as the quotient shifts in below.
+    function automatic logic [44:0] divide_steps(input logic [24:0] rem_in, input logic [19:0] bits_in,
+                                                 input logic [23:0] den);
         logic [24:0] rem;
-        logic [19:0] num;
-        logic [19:0] part;
+        logic [19:0] shifted;
         rem = rem_in;
-        num = num_in;
-        part = part_in;
+        shifted = bits_in;
         for (int i = 0; i < STEPS_PER_CYCLE; i++) begin
-            rem = {rem[23:0], num[19]};
-            num = {num[18:0], 1'b0};
+            rem = {rem[23:0], shifted[19]};
             if (rem >= {1'b0, den}) begin
                 rem = rem - {1'b0, den};
-                part = {part[18:0], 1'b1};
+                shifted = {shifted[18:0], 1'b1};
             end else begin
-                part = {part[18:0], 1'b0};
+                shifted = {shifted[18:0], 1'b0};
             end
         end
-        divide_steps = {rem, num, part};
+        divide_steps = {rem, shifted};
     endfunction
 
     logic [24:0] remainder_next;
-    logic [19:0] numerator_next;
-    logic [19:0] partial_next;
+    logic [19:0] bits_next;
 
-    assign {remainder_next, numerator_next, partial_next} =
-        divide_steps(remainder, numerator, partial, denominator);
+    assign {remainder_next, bits_next} = divide_steps(remainder, bits, divisor);
 
     // Step the long division over the kept quotient bits
     // The quotient overflows 20 bits exactly when the dividend's top 12 bits reach the divisor,
-    // which also covers a zero divisor. Otherwise those bits are the first remainder.
+    // which also covers a zero divisor. Otherwise those bits are the first remainder. The
+    // dividend and divisor must hold until done, and the quotient holds from done to the next
+    // start.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             remainder <= '0;
-            numerator <= '0;
-            partial <= '0;
-            denominator <= '0;
+            bits <= '0;
             cycles_left <= '0;
             oversized <= 1'b0;
-            quotient <= '0;
             done <= 1'b0;
         end else begin
             done <= 1'b0;
             if (start) begin
                 remainder <= 25'(dividend[31:20]);
-                numerator <= dividend[19:0];
-                partial <= '0;
-                denominator <= divisor;
+                bits <= dividend[19:0];
                 oversized <= {12'd0, dividend[31:20]} >= divisor;
                 cycles_left <= 4'(CYCLES);
             end else if (cycles_left != 0) begin
                 remainder <= remainder_next;
-                numerator <= numerator_next;
-                partial <= partial_next;
+                bits <= bits_next;
                 cycles_left <= cycles_left - 4'd1;
-                if (cycles_left == 4'd1) begin
-                    done <= 1'b1;
-                    quotient <= oversized ? '1 : partial_next;
-                end
+                done <= cycles_left == 4'd1;
             end
         end
     end
+
+    assign quotient = oversized ? '1 : bits;
 
 endmodule
