@@ -323,6 +323,9 @@ module cold_start_test;
         check(locked && lock_cycles <= LOCK_LIMIT, $sformatf("LOCKED within %0d cycles (%0d)", LOCK_LIMIT,
                                                             lock_cycles));
         check(word[1] == 1'b0 && word[2] == 1'b0, "no CAL_FAIL and no LOL");
+
+        // Check that the calibration's clock stops once LOCKED is set
+        check(!dut.cold_clock_enable, "calibration clock gated off in lock");
         lock_frequency = frequency * 1.0e3;
         period_codes = 1.0 / frequency / tau_now();
         gain_true = dco_frequency(band, 1023) - dco_frequency(band, 0);
