@@ -42,6 +42,7 @@ module cold_start (
     localparam int TRIM_TRIAL = 8;
     localparam int CROSSING_MARGIN = 6;
     localparam int SIGN_RUN_LIMIT = 8;
+    localparam int RAIL_MARGIN = 16;
     localparam logic [31:0] SLIP_TARGET = 32'd13107;
 
     // Line select limits on N S
@@ -126,10 +127,18 @@ module cold_start (
     logic [9:0]  bang_base;
     logic [15:0] gain_estimate;
 
-    // Bang-bang step of delta / 8, at least one code
+    // Bang-bang step of delta / 8, at least one code, with a drift term of at most an eighth of it
     // A code acts 1.5 cycles after its window, which widens the bang-bang swing, and delta / 4
-    // carried the edge past the arming point at ff, 19.8 ps ahead of the reference.
-    assign bang_base = delta >> 3 == 10'd0 ? 10'd1 : delta >> 3;
+    // carried the edge past the arming point at ff, 19.8 ps ahead of the reference. The drift
+    // term integrates the sign a code a cycle, so it tracks the drift that noise leaves after the
+    // correction. Its bound keeps the step within 9 delta / 64, and a bound of a quarter of the
+    // step lost 2 of 128 starts at ff with 1.2 ps a cycle of drift to the arming point.
+    logic signed [6:0] bang_drift;
+    logic signed [6:0] drift_now;
+    logic signed [6:0] drift_limit;
+
+    assign bang_base   = delta >> 3 == 10'd0 ? 10'd1 : delta >> 3;
+    assign drift_limit = $signed({1'b0, 6'(bang_base >> 3)});
 
     // Clamp a signed code to the fine range
     function automatic logic [9:0] clamp_fine(input logic signed [12:0] code);
@@ -151,6 +160,14 @@ module cold_start (
     assign delta_next         = quotient > 20'd511 ? 10'd511 : (quotient == 20'd0 ? 10'd1 : quotient[9:0]);
     assign correction_rounded = (quotient + 20'd1) >> 1;
     assign correction         = correction_rounded > 20'd2047 ? 11'd2047 : correction_rounded[10:0];
+
+    // Take the frequency step towards 16N from the mid-scale count
+    logic [9:0] fine_stepped;
+    logic       end_band;
+
+    assign fine_stepped = best_count > target_64 ? clamp_fine(13'sd512 - $signed({3'b000, step_size}))
+                                                 : clamp_fine(13'sd512 + $signed({3'b000, step_size}));
+    assign end_band     = band == 7'd0 || band == 7'd127;
 
     // Move each sweep's second half delta / 16 further from fine_start
     // A sweep that slips a whole fraction of a period a cycle (1/5 of it at ff, N = 15) puts
@@ -242,6 +259,9 @@ module cold_start (
     logic        previous_valid;
     logic [9:0]  trim_shift;
     logic        trim_final;
+
+    // Start the drift term afresh with each pull, though not when a lost edge resumes it
+    assign drift_now = phase == BANG_WAIT && sign_cycles == 6'd0 && !rewaited ? 7'sd0 : bang_drift;
 
     // Judge the mean of q without k s against the middle half of the observed span
     // q* carries k s, so it lies 1.5 s above the middle of the codes that the four windows
@@ -415,6 +435,7 @@ module cold_start (
             fine_plus <= '0;
             fine_minus <= '0;
             fine_corrected <= '0;
+            bang_drift <= '0;
             split <= '0;
             gain_estimate <= '0;
             for (int i = 0; i < SWEEP_SAMPLES; i++)
@@ -590,12 +611,15 @@ module cold_start (
                     end
 
                     // Take one proportional step from the mid-scale count
+                    // An end band whose step reaches a rail can't reach the target, and its sweeps
+                    // would alias and pass, so the calibration stops here.
                     STEP_DIVIDE:
-                        if (divide_done) begin
-                            if (best_count > target_64)
-                                fine_start <= clamp_fine(13'sd512 - $signed({3'b000, step_size}));
-                            else
-                                fine_start <= clamp_fine(13'sd512 + $signed({3'b000, step_size}));
+                        if (divide_done && end_band && (fine_stepped == 10'd0 || fine_stepped == 10'd1023)) begin
+                            fail <= 1'b1;
+                            busy <= 1'b0;
+                            phase <= IDLE;
+                        end else if (divide_done) begin
+                            fine_start <= fine_stepped;
                             dividend <= SLIP_TARGET;
                             divisor <= 24'(gain_estimate);
                             divide_start <= 1'b1;
@@ -813,7 +837,15 @@ module cold_start (
                     BANG_WAIT: begin
                         sign_cycles <= sign_cycles + 6'd1;
                         sign_previous <= sign;
-                        if (sign_cycles != 6'd0 && sign != sign_previous) begin
+
+                        // Stop on a corrected code inside the rail margin of an end band
+                        // Lock can't rise there, so each restart would find the same band and code.
+                        if (sign_cycles == 6'd0 && end_band &&
+                            (fine_corrected < 10'(RAIL_MARGIN) || fine_corrected > 10'(1023 - RAIL_MARGIN))) begin
+                            fail <= 1'b1;
+                            busy <= 1'b0;
+                            phase <= IDLE;
+                        end else if (sign_cycles != 6'd0 && sign != sign_previous) begin
                             sign_run <= '0;
                             step <= STEP_TARGET;
                             phase <= MEASURE_SETTLE;
@@ -956,9 +988,21 @@ module cold_start (
                 // A set sign means the DCO edge came before the reference edge, so fine steps down.
                 if (phase == BANG_WAIT || phase == MEASURE_SETTLE || phase == MEASURE ||
                     phase == MEASURE_DECIDE || phase == CROSSING_CHECK || phase == TRIM_APPLY || phase == SHIFT_DIVIDE ||
-                    phase == TRIM_DIVIDE)
-                    fine <= sign ? clamp_fine($signed({3'b000, fine_corrected}) - $signed({3'b000, bang_base}))
-                                 : clamp_fine($signed({3'b000, fine_corrected}) + $signed({3'b000, bang_base}));
+                    phase == TRIM_DIVIDE) begin
+                    fine <= sign ? clamp_fine($signed({3'b000, fine_corrected}) + 13'(drift_now) - $signed({3'b000, bang_base}))
+                                 : clamp_fine($signed({3'b000, fine_corrected}) + 13'(drift_now) + $signed({3'b000, bang_base}));
+
+                    // Integrate the sign into the drift term, within its bound
+                    // While the pull waits, a late sign leaves the term alone, because a faster
+                    // approach from the late side would carry the edge past the reference and on
+                    // to the arming point before the sign could turn it.
+                    if (sign)
+                        bang_drift <= drift_now > -drift_limit ? drift_now - 7'sd1 : -drift_limit;
+                    else if (phase != BANG_WAIT)
+                        bang_drift <= drift_now < drift_limit ? drift_now + 7'sd1 : drift_limit;
+                    else
+                        bang_drift <= drift_now;
+                end
             end
         end
     end

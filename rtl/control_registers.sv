@@ -91,8 +91,9 @@ module control_registers (
     // A read-modify-write of CTRL carries the old warm bit along with the new N.
 
     // Restart on a restart bit, a new N or a rising enable
-    assign start_request = ctrl_write && new_enable && (new_restart || new_n != n || !enable);
-    assign stop_request  = ctrl_write && !new_enable;
+    // A write with N outside 12 to 24 only sets n_error, so a running loop keeps running.
+    assign start_request = ctrl_write && n_valid && new_enable && (new_restart || new_n != n || !enable);
+    assign stop_request  = ctrl_write && n_valid && !new_enable;
 
     // Accept code writes only while the sequencer is idle
     assign code_write       = reg_write && idle;
@@ -118,11 +119,13 @@ module control_registers (
             dither_step <= DITHER_RESET;
         end else begin
             if (ctrl_write) begin
-                enable <= new_enable;
-                warm <= start_warm;
-                hold <= reg_wdata[3];
-                n <= new_n;
                 n_error <= !n_valid;
+                if (n_valid) begin
+                    enable <= new_enable;
+                    warm <= start_warm;
+                    hold <= reg_wdata[3];
+                    n <= new_n;
+                end
             end
             if (code_write) begin
                 case (reg_addr)

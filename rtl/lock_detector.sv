@@ -37,8 +37,10 @@ module lock_detector (
     assign near_rail = fine < 10'(RAIL_MARGIN) || fine > 10'(1023 - RAIL_MARGIN);
 
     // Decode the events for this edge
-    // Hold a full good count until a cold start's handover count has passed
-    assign lock_found = acquiring && !hold && inside_window && good_count == 6'(LOCK_CYCLES - 1) && lock_allowed;
+    // Hold a full good count until a cold start's handover count has passed. Lock is refused
+    // with fine inside the rail margin, where loss of lock would clear it on the next edge.
+    assign lock_found = acquiring && !hold && inside_window && !near_rail &&
+                        good_count == 6'(LOCK_CYCLES - 1) && lock_allowed;
     assign lock_lost  = locked && (near_rail || (outside_quarter && bad_count == 3'(LOSS_CYCLES - 1)));
     assign timed_out  = acquiring && !hold && !lock_found &&
                         acquire_count == 10'(TIMEOUT_CYCLES - 1);
@@ -50,7 +52,7 @@ module lock_detector (
             bad_count <= '0;
             acquire_count <= '0;
         end else begin
-            if (acquiring && !hold && inside_window && !lock_found) begin
+            if (acquiring && !hold && inside_window && !near_rail && !lock_found) begin
                 if (good_count != 6'(LOCK_CYCLES - 1))
                     good_count <= good_count + 6'd1;
             end else begin

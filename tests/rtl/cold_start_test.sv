@@ -28,7 +28,7 @@ module cold_start_test;
 
     // State changes of the first case, and the lengths of the states that choose the line select
     localparam int FIRST_STATES [0:8] = '{5, 6, 7, 8, 9, 10, 1, 2, 3};
-    localparam int FIRST_CYCLES [0:8] = '{245, 446, 581, 601, 845, 856, 894, 903, 1034};
+    localparam int FIRST_CYCLES [0:8] = '{245, 446, 581, 601, 845, 856, 894, 903, 977};
     localparam int GAIN_CYCLES = 135;
     localparam int FREQUENCY_CYCLES = 20;
 

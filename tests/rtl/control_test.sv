@@ -291,6 +291,30 @@ module control_test;
         read_register(CTRL, word);
         check(word == {7'd0, 5'd17, 4'b0001}, $sformatf("CTRL after the new N (%h)", word));
 
+        // Refuse N outside 12 to 24 while locked, leaving the loop running
+        reset_control("N out of range while locked");
+        warm_start(5'd16, 16'h0010);
+        cycles(40);
+        check(locked, "warm start locked at N = 16");
+        write_register(CTRL, {7'd0, 5'd25, 4'b0101});
+        cycles(8);
+        read_register(STATUS, word);
+        check(locked && state_now() == LOCK && word[3] == 1'b1 && word[2] == 1'b0,
+              $sformatf("N = 25 sets n_error alone (STATUS %h, state %0d)", word, state_now()));
+        read_register(CTRL, word);
+        check(word == {7'd0, 5'd16, 4'b0101}, $sformatf("CTRL keeps N = 16 (%h)", word));
+        write_register(CTRL, {7'd0, 5'd31, 4'b0000});
+        cycles(8);
+        check(locked && state_now() == LOCK, "a disable with N = 31 is refused as well");
+        write_register(CTRL, {7'd0, 5'd16, 4'b0111});
+        cycles(1);
+        read_register(STATUS, word);
+        check(state_now() != BAND_SEARCH && word[3] == 1'b0,
+              $sformatf("a warm restart at N = 16 stays warm and clears n_error (STATUS %h, state %0d)", word,
+                        state_now()));
+        cycles(40);
+        check(locked, "the warm restart locks again");
+
         // Follow the LFSR and check that k times s returns to q
         reset_control("dither sequence");
         write_register(DITHER, 16'd5);

@@ -290,6 +290,7 @@ module filter_test;
 
     logic [15:0] word;
     int          fine_before;
+    logic        rail_locked;
     int          handover;
     int          restart_cycles;
     int          fine_live;
@@ -401,10 +402,15 @@ module filter_test;
         write_register(STATUS, 16'h0004);
         check(status_word[2] == 1'b0, "lol cleared by writing one");
 
-        // Fine near a rail drops lock as soon as it is set
+        // Fine inside the rail margin never raises LOCKED, and the acquisition times out
         start_case("fine near the top rail", 8'd91, 10'd180, 16'd524, 4'h0, 1.0, 0.0, 1012, 1012.0, 5'd16, 1'b1);
-        idle_cycles(60);
-        check(locked == 1'b0 && status_word[2] == 1'b1 && state_now == BAND_SEARCH, "rail loss of lock");
+        rail_locked = 1'b0;
+        for (int i = 0; i < 600 && state_now != BAND_SEARCH; i++) begin
+            idle_cycles(1);
+            rail_locked = rail_locked || locked;
+        end
+        check(!rail_locked && status_word[2] == 1'b1 && state_now == BAND_SEARCH,
+              $sformatf("no LOCKED inside the rail margin, then a time-out (fine %0d)", fine));
 
         // No lock within 512 cycles of handover times out
         start_case("acquisition time-out", 8'd91, 10'd180, 16'd524, 4'h0, 1.0, 0.0, 900, 1500.0, 5'd16, 1'b1);
