@@ -443,23 +443,35 @@ int cold(const Options& options)
     int limit = options.integer("max-cycles", 5000);
     int low = options.integer("n-low", 12), high = options.integer("n-high", 24);
     int phases = options.integer("phases", 8);
+    int first_seed = options.integer("seed", 1000);
+    bool count_failures = options.flag("count-failures", false);
+    if (phases < 1) fail("--phases must be at least 1");
+
+    // Give every N its own seeds, the first 16 as the eight-phase runs always took them
+    int seed_stride = std::max(16, phases);
     std::vector<double> times;
     std::vector<std::pair<int, int>> cases;
     std::vector<int> lines;
-    int select = -1;
+    int select = -1, starts = 0, failed = 0;
     for (int n = low; n <= high; ++n) {
         for (int phase = 0; phase < phases; ++phase) {
-            LoopModel model(p, uint64_t(1000 + n * 16 + phase));
+            LoopModel model(p, uint64_t(first_seed + n * seed_stride + phase));
             select = write_loop_select(model, options);
             model.set_noise(options.flag("noise", p.noise_known()));
             model.set_start_phase(phase * 1e12 / (n * p.reference_hz) / phases);
             cold_start(model, n);
+            ++starts;
             long locked = run_to_lock(model, limit);
             if (locked < 0) {
                 int status = model.read_register(STATUS);
                 if (options.has("trace")) write_cold_trace(options.get("trace"), model.trace());
-                fail("N = " + std::to_string(n) + ", start phase " + std::to_string(phase) + " did not lock in " +
-                     std::to_string(limit) + " cycles (STATUS " + std::to_string(status) + ")");
+                std::string what = "N = " + std::to_string(n) + ", start phase " + std::to_string(phase) + ", seed " +
+                                   std::to_string(first_seed + n * seed_stride + phase) + " did not lock in " +
+                                   std::to_string(limit) + " cycles (STATUS " + std::to_string(status) + ")";
+                if (!count_failures) fail(what);
+                std::fprintf(stderr, "cold: failed start: %s\n", what.c_str());
+                ++failed;
+                continue;
             }
             // Take the line select that the control chose, as LINE reads and as the plant ran it
             int line = model.read_register(LINE) & 0x3;
@@ -473,6 +485,9 @@ int cold(const Options& options)
                          n, phase, phases, locked, times.back(), line, p.tau_ps(line));
         }
     }
+    print("cold_starts", starts, "%.0f");
+    print("cold_starts_failed", failed, "%.0f");
+    if (times.empty()) fail("no cold start locked");
     size_t worst = index_of_greatest(times);
     print("lock_time_us", times[worst]);
     print("lock_time_worst_n", cases[worst].first, "%.0f");
@@ -1010,7 +1025,7 @@ int main(int argc, char** argv)
             status = retune(parse(argc, argv, 2, {"params", "hex", "deck", "n", "out"}));
         else if (command == "cold")
             status = cold(parse(argc, argv, 2, {"params", "max-cycles", "n-low", "n-high", "phases", "noise", "trace",
-                                                "loop-select"}));
+                                                "loop-select", "seed", "count-failures"}));
         else if (command == "calfail")
             status = calfail(parse(argc, argv, 2, {"params", "n", "max-cycles", "noise", "loop-select"}));
         else if (command == "bandwidth")

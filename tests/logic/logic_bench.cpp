@@ -328,6 +328,8 @@ Verdict false_lock()
 }
 
 // Subharmonic orbit, step 7 (R1)
+//   The handover count runs from the -s0/K correction (R65), so an orbit that begins at the
+//   handover is caught by the acquisition time-out, which must restart the start without LOCKED.
 Verdict subharmonic()
 {
     Verdict verdict;
@@ -352,9 +354,9 @@ Verdict subharmonic()
         model.run(1);
         double held = model.dco_hz() / p.reference_hz;
 
-        // Expect a restart by the handover count check, well before the 512-cycle time-out
+        // Expect a restart by the 512-cycle acquisition time-out at the latest
         bool locked = false, restarted = false;
-        while (model.cycle() - handover < 400) {
+        while (model.cycle() - handover < 560) {
             const CycleTrace& row = step(model);
             locked = locked || row.locked;
             if (row.state != SCALE && row.state != ACQUIRE) {
@@ -365,9 +367,9 @@ Verdict subharmonic()
         int count = model.read_register(COUNT);
         progress(format("  M = %2d: DCO at %.4f f_ref, COUNT %d against %d +- 1, %s", m, held, count, 32 * n,
                         restarted ? "restarted" : "no restart"));
-        bool caught = restarted && !locked && std::abs(count - 32 * n) > 1;
+        bool caught = restarted && !locked;
         verdict.expect(caught, format("M = %d not caught (COUNT %d%s%s)", m, count, locked ? ", LOCKED rose" : "",
-                                      restarted ? "" : ", no restart within 400 cycles"));
+                                      restarted ? "" : ", no restart within 560 cycles"));
 
         // Release the DCO and expect the restart to end locked at N
         if (caught) {
@@ -464,11 +466,49 @@ Verdict invalid_n()
         model.run(4);
         check(model, n, "from reset");
     }
+
+    // Write N outside the range in lock and expect the loop to keep running (R57)
     for (int n : {11, 25}) {
+        std::string label = format("while locked, N = %d", n);
         LoopModel model(p, 14);
         warm_lock(model, 16);
         model.run(32);
-        check(model, n, "while locked");
+        int control = model.read_register(CTRL);
+        model.write_register(CTRL, uint16_t((n & 0x1f) << 4 | 0x1));
+        model.clear_trace();
+        model.run(256);
+        bool held = true;
+        for (const auto& row : model.trace()) held = held && row.locked;
+        int flags = status(model);
+        Settled settled = settle(model, 16);
+        progress(format("  %s: STATUS 0x%04x, CTRL 0x%04x, %+.2f DCO cycles over %ld", label.c_str(), flags,
+                        model.read_register(CTRL), settled.cycles_off, SETTLE_CYCLES));
+        verdict.expect(flags & N_ERROR_BIT, label + ": n_error not set");
+        verdict.expect(!(flags & LOL_BIT), label + ": LOL set");
+        verdict.expect(((flags >> 4) & 0xf) == LOCK, format("%s: state %d, not LOCK", label.c_str(), (flags >> 4) & 0xf));
+        verdict.expect(held && settled.held, label + ": LOCKED fell");
+        verdict.expect(std::fabs(settled.cycles_off) < 0.5, label + ": the loop left 16 f_ref");
+        verdict.expect(model.read_register(CTRL) == control,
+                       format("%s: CTRL reads 0x%04x, was 0x%04x", label.c_str(), model.read_register(CTRL), control));
+
+        // Expect a later warm restart at N = 16 to stay warm
+        model.write_register(CTRL, uint16_t(16 << 4 | 0x7));
+        bool cold = false;
+        long rose = -1;
+        long from = model.cycle();
+        while (model.cycle() - from < 200) {
+            const CycleTrace& row = step(model);
+            cold = cold || row.state >= BAND_SEARCH;
+            if (model.cycle() - from > 2 && row.locked) {
+                rose = model.cycle() - from;
+                break;
+            }
+        }
+        progress(format("  %s: warm restart at N = 16 %s, locked after %ld cycles", label.c_str(),
+                        cold ? "ran cold" : "stayed warm", rose));
+        verdict.expect(!cold, label + ": the warm restart at N = 16 ran a cold start");
+        verdict.expect(rose > 0, label + ": the warm restart at N = 16 did not lock in 200 cycles");
+        verdict.expect(!(status(model) & N_ERROR_BIT), label + ": n_error not cleared by the valid write");
     }
     return verdict;
 }
@@ -1005,6 +1045,160 @@ Verdict line_select_extremes()
     return verdict;
 }
 
+// Scale the DCO so that one code runs at a given frequency
+Parameters scaled_dco(const Parameters& base, int band, int fine, double hz)
+{
+    Parameters p = base;
+    double factor = hz / p.dco_hz(band, fine);
+    for (auto& point : p.dco) point.hz *= factor;
+    return p;
+}
+
+// Follow a start that must end in CAL_FAIL with the sequencer stopped and no LOCKED
+//   Restarts are counted as entries to the band search after the first.
+void judge_stop(Verdict& verdict, const Parameters& p, int n, uint64_t seed, long limit, const std::string& label)
+{
+    LoopModel model(p, seed);
+    cold_start(model, n);
+    int searches = 1, previous = BAND_SEARCH, still = 0;
+    long pulses = 0, stopped = -1;
+    bool was_locked = false;
+    while (model.cycle() < limit) {
+        const CycleTrace& row = step(model);
+        pulses += row.locked && !was_locked;
+        was_locked = row.locked;
+        if (row.state == BAND_SEARCH && previous != BAND_SEARCH) ++searches;
+        still = row.state == IDLE ? still + 1 : 0;
+        if (still == 1) stopped = model.cycle();
+        previous = row.state;
+        if (still >= 256) break;
+    }
+    int flags = status(model);
+    progress(format("  %s: STATUS 0x%04x, %d band searches, %ld LOCKED pulses, stopped at cycle %ld", label.c_str(),
+                    flags, searches, pulses, stopped));
+    verdict.expect(flags & CAL_FAIL_BIT, format("%s: CAL_FAIL not set in %ld cycles", label.c_str(), model.cycle()));
+    verdict.expect(still >= 256, format("%s: the sequencer did not stop (state %d)", label.c_str(), (flags >> 4) & 0xf));
+    verdict.expect(pulses == 0, format("%s: LOCKED rose %ld times", label.c_str(), pulses));
+    verdict.expect(searches <= 2, format("%s: %d band searches", label.c_str(), searches));
+}
+
+// Target beyond the DCO's reach (R55)
+//   The fastest code runs at 5.83 GHz for N = 24, and the slowest at 3.53 GHz for N = 12.
+Verdict out_of_reach()
+{
+    Verdict verdict;
+    const Parameters& p = corner("tt");
+    Parameters fast = scaled_dco(p, 0, 1023, 5.83e9);
+    Parameters slow = scaled_dco(p, 127, 0, 3.53e9);
+    progress(format("  fastest code %.3f GHz for N = 24, slowest code %.3f GHz for N = 12", fast.dco_hz(0, 1023) / 1e9,
+                    slow.dco_hz(127, 0) / 1e9));
+    judge_stop(verdict, fast, 24, 55, 20000, "N = 24, fastest code below 24 f_ref");
+    judge_stop(verdict, slow, 12, 56, 20000, "N = 12, slowest code above 12 f_ref");
+    return verdict;
+}
+
+// Calibrated fine code inside the rail margin on an end band (R56)
+Verdict rail_margin()
+{
+    Verdict verdict;
+    Parameters p = scaled_dco(corner("tt"), 127, 12, 3.0e9);
+    progress(format("  band 127 spans %.3f to %.3f GHz, 3.0 GHz at fine 12", p.dco_hz(127, 0) / 1e9,
+                    p.dco_hz(127, 1023) / 1e9));
+    judge_stop(verdict, p, 12, 57, 20000, "N = 12, 3.0 GHz on band 127 at fine 12");
+    return verdict;
+}
+
+// False lock caught by the count that starts with the -s0/K correction (R65)
+//   From the correction on the DCO runs a whole period a cycle off N, which the TDC can't see,
+//   so the calibration and the loop run as if at N. The count must end the start before
+//   LOCKED, within its 128 cycles and a few more, and the release must relock at N.
+Verdict early_count_check()
+{
+    Verdict verdict;
+    const Parameters& p = corner("tt");
+    for (int n : {12, 16, 24}) {
+        for (int offset : {-1, 1}) {
+            std::string label = format("N = %d, DCO at N %+d from the correction", n, offset);
+            LoopModel model(p, uint64_t(650 + 2 * n + offset));
+            cold_start(model, n);
+            long corrected = run_to_state(model, BANG_BANG, LOCK_LIMIT);
+            if (corrected < 0) throw Refused(label + ": no bang-bang pull within the lock limit");
+            model.knobs().residual = offset;
+            bool locked = false, restarted = false;
+            int previous = BANG_BANG;
+            while (model.cycle() - corrected < 400) {
+                const CycleTrace& row = step(model);
+                locked = locked || row.locked;
+                if (row.state == BAND_SEARCH && previous != BAND_SEARCH) {
+                    restarted = true;
+                    break;
+                }
+                previous = row.state;
+            }
+            long after = model.cycle() - corrected;
+            int count = model.read_register(COUNT);
+            progress(format("  %s: COUNT %d against %d +- 1, %s %ld cycles after the correction", label.c_str(), count,
+                            32 * n, restarted ? "restarted" : "no restart", after));
+            verdict.expect(!locked, label + ": LOCKED rose");
+            verdict.expect(restarted && after <= 140,
+                           format("%s: no restart within 140 cycles of the correction", label.c_str()));
+            verdict.expect(std::abs(count - 32 * n) > 1, format("%s: COUNT %d passes", label.c_str(), count));
+            if (restarted && !locked) {
+                model.knobs() = Knobs{};
+                judge_lock(verdict, model, n, model.cycle(), LOCK_LIMIT, label + ", relock");
+                verdict.expect(!(status(model) & CAL_FAIL_BIT), label + ": CAL_FAIL set");
+            }
+        }
+    }
+    return verdict;
+}
+
+// Drift left after the correction, in the bang-bang pull (R58)
+//   Noise leaves the edge drifting 0.5 to 0.9 ps a cycle as the pull begins. The drift is
+//   added here as a fixed offset from the correction on, both ways, at ss N = 22 and at ff
+//   N = 12 to 15, where the arming point lies closest to the reference edge.
+Verdict bang_bang_drift()
+{
+    Verdict verdict;
+    struct Setting {
+        const char* name;
+        int n_low;
+        int n_high;
+    };
+    for (const Setting& setting : {Setting{"ss", 22, 22}, Setting{"ff", 12, 15}}) {
+        const Parameters& p = corner(setting.name);
+        for (double drift_ps : {-1.2, -0.9, -0.5, 0.5, 0.9, 1.2}) {
+            int failed = 0, starts = 0;
+            for (int n = setting.n_low; n <= setting.n_high; ++n) {
+                double period_ps = 1e12 / (n * p.reference_hz);
+                for (int phase = 0; phase < 32; ++phase) {
+                    std::string label = format("%s N = %d, drift %+.1f ps a cycle, start phase %d/32", setting.name,
+                                               n, drift_ps, phase);
+                    Verdict one;
+                    LoopModel model(p, uint64_t(3000 + 64 * n + phase));
+                    model.set_start_phase(phase * period_ps / 32);
+                    cold_start(model, n);
+                    ++starts;
+                    if (run_to_state(model, BANG_BANG, LOCK_LIMIT) < 0) {
+                        one.expect(false, label + ": the sequencer never reached the bang-bang pull");
+                    } else {
+                        model.knobs().residual = -drift_ps / period_ps;
+                        judge_lock(one, model, n, 0, LOCK_LIMIT, label);
+                        one.expect(!(status(model) & CAL_FAIL_BIT), label + ": CAL_FAIL set");
+                    }
+                    if (!one.passed) {
+                        ++failed;
+                        verdict.expect(false, one.reason);
+                    }
+                }
+            }
+            progress(format("  %s, drift %+.1f ps a cycle: %d of %d cold starts did not lock", setting.name, drift_ps,
+                            failed, starts));
+        }
+    }
+    return verdict;
+}
+
 struct Case {
     int number;
     std::string name;
@@ -1059,6 +1253,10 @@ int main(int argc, char** argv)
         {18, "alignment_slope", alignment_slope},
         {19, "bang_bang_pull", bang_bang_pull},
         {20, "line_select", line_select_extremes},
+        {21, "out_of_reach", out_of_reach},
+        {22, "rail_margin", rail_margin},
+        {23, "early_count_check", early_count_check},
+        {24, "bang_bang_drift", bang_bang_drift},
     };
 
     int failures = 0, finished = 0;
