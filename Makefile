@@ -9,7 +9,7 @@ WIRES_CONFIG := signoff/rinwin-wires.toml
 JOBS ?= $(shell nproc)
 CROSSINGS_JOBS ?= 2
 
-.PHONY: all build meas rtl unit-test rtl-test logic-test test signoff model loop loop-full loop-wires spur spur-shared counter-full crossings crossings-limits wires-limits table lock flow plots-layout clean
+.PHONY: all build meas rtl unit-test rtl-test logic-test test signoff model cold-starts loop loop-full loop-wires spur spur-shared counter-full crossings crossings-limits wires-limits table lock flow plots-layout clean
 
 # Run the main job: every bench at one corner, then the table
 #   The benches run side by side, each into a folder of its own. A bench that misses a row
@@ -61,6 +61,40 @@ logic-test:
 model: build
 	mkdir -p $(BUILD)/runs
 	signoff sim $(SIGNOFF_CONFIG) model --corner $(CORNER) --out $(BUILD)/runs/model | tee $(BUILD)/runs/model.$(CORNER).txt
+
+# Count the noisy cold starts that fail at each corner, every N from 32 start phases and four seed sets
+#   Each corner takes the fit of its own model bench run (make model CORNER=...), which lands in
+#   build/runs/model/spec/model/CORNER/params.txt. A corner without a fit, or a fit without the
+#   noise bench's figures, stops the target.
+COLD_CORNERS ?= tt ss ff
+COLD_SEEDS := 1000 2000 3000 4000
+COLD_FITS ?= $(BUILD)/runs/model/spec/model
+
+cold-starts: meas
+	@missing=""; for corner in $(COLD_CORNERS); do \
+	    [ -f $(COLD_FITS)/$$corner/params.txt ] || missing="$$missing $(COLD_FITS)/$$corner/params.txt"; \
+	done; \
+	if [ -n "$$missing" ]; then echo "make: no model bench fit in:$$missing (run make model CORNER=... first)" >&2; exit 1; fi; \
+	mkdir -p $(BUILD)/cold-starts; summary=""; \
+	for corner in $(COLD_CORNERS); do \
+	    starts=0; failed=0; \
+	    for seed in $(COLD_SEEDS); do \
+	        out=$(BUILD)/cold-starts/$$corner.seed$$seed; \
+	        echo "make: cold starts at $$corner, seed set $$seed" >&2; \
+	        if ! $(BUILD)/bin/rinwin-model cold --params $(COLD_FITS)/$$corner/params.txt --phases 32 --seed $$seed \
+	                --noise on --count-failures on > $$out.txt 2> $$out.log; then \
+	            tail -n 1 $$out.log >&2; echo "make: the cold run at $$corner, seed set $$seed failed, see $$out.log" >&2; exit 1; \
+	        fi; \
+	        grep 'failed start' $$out.log | sed "s/^cold: /make: $$corner: /" >&2 || true; \
+	        set -- $$(awk '$$1 == "cold_starts" {s = $$3} $$1 == "cold_starts_failed" {f = $$3} END {print s + 0, f + 0}' $$out.txt); \
+	        [ "$$1" -gt 0 ] || { echo "make: the cold run at $$corner, seed set $$seed printed no starts" >&2; exit 1; }; \
+	        starts=$$((starts + $$1)); failed=$$((failed + $$2)); \
+	    done; \
+	    summary="$$summary$$corner $$failed $$starts\n"; \
+	done; \
+	printf "$$summary" | while read corner failed starts; do \
+	    echo "cold_starts_failed_$$corner = $$failed"; echo "cold_starts_$$corner = $$starts"; \
+	done
 
 # Run the 28-cycle transistor loop at one corner, as CI does at each
 loop: build

@@ -183,7 +183,8 @@ for seed in "${JITTER_SEEDS[@]}"; do
 done
 start_run jitter_noiseless jitter --n $JITTER_N --seed "${JITTER_SEEDS[0]}" --seeds 0 "${select_args[@]}"
 jitter_runs+=(jitter_noiseless)
-start_run cold cold "${select_args[@]}"
+# Run the cold starts at every N from 32 start phases, where eight missed a wrap past the arming point
+start_run cold cold --phases 32 "${select_args[@]}"
 start_run calfail calfail "${select_args[@]}"
 wait
 
