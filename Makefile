@@ -63,25 +63,33 @@ model: build
 	signoff sim $(SIGNOFF_CONFIG) model --corner $(CORNER) --out $(BUILD)/runs/model | tee $(BUILD)/runs/model.$(CORNER).txt
 
 # Count the noisy cold starts that fail at each corner, every N from 32 start phases and four seed sets
-#   Each corner takes the fit of its own model bench run (make model CORNER=...), which lands in
-#   build/runs/model/spec/model/CORNER/params.txt. A corner without a fit, or a fit without the
+#   Each corner takes the fit of its own model bench run (make model CORNER=...). A model bench run
+#   replaces build/runs/model, so this target first keeps the fit it finds there in
+#   build/cold-starts/fits, one file a corner. A corner without a kept fit, or a fit without the
 #   noise bench's figures, stops the target.
 COLD_CORNERS ?= tt ss ff
 COLD_SEEDS := 1000 2000 3000 4000
-COLD_FITS ?= $(BUILD)/runs/model/spec/model
+COLD_FITS ?= $(BUILD)/cold-starts/fits
 
 cold-starts: meas
-	@missing=""; for corner in $(COLD_CORNERS); do \
-	    [ -f $(COLD_FITS)/$$corner/params.txt ] || missing="$$missing $(COLD_FITS)/$$corner/params.txt"; \
+	@mkdir -p $(COLD_FITS); \
+	for fit in $(BUILD)/runs/model/spec/model/*/params.txt; do \
+	    [ -f "$$fit" ] || continue; \
+	    corner=$$(basename $$(dirname $$fit)); \
+	    echo "make: keeping the model bench fit at $$corner from $$fit" >&2; \
+	    cp $$fit $(COLD_FITS)/$$corner.txt; \
 	done; \
-	if [ -n "$$missing" ]; then echo "make: no model bench fit in:$$missing (run make model CORNER=... first)" >&2; exit 1; fi; \
-	mkdir -p $(BUILD)/cold-starts; summary=""; \
+	missing=""; for corner in $(COLD_CORNERS); do \
+	    [ -f $(COLD_FITS)/$$corner.txt ] || missing="$$missing $$corner"; \
+	done; \
+	if [ -n "$$missing" ]; then echo "make: no model bench fit kept for:$$missing (run make model CORNER=... and then this target)" >&2; exit 1; fi; \
+	summary=""; \
 	for corner in $(COLD_CORNERS); do \
 	    starts=0; failed=0; \
 	    for seed in $(COLD_SEEDS); do \
 	        out=$(BUILD)/cold-starts/$$corner.seed$$seed; \
 	        echo "make: cold starts at $$corner, seed set $$seed" >&2; \
-	        if ! $(BUILD)/bin/rinwin-model cold --params $(COLD_FITS)/$$corner/params.txt --phases 32 --seed $$seed \
+	        if ! $(BUILD)/bin/rinwin-model cold --params $(COLD_FITS)/$$corner.txt --phases 32 --seed $$seed \
 	                --noise on --count-failures on > $$out.txt 2> $$out.log; then \
 	            tail -n 1 $$out.log >&2; echo "make: the cold run at $$corner, seed set $$seed failed, see $$out.log" >&2; exit 1; \
 	        fi; \

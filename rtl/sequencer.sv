@@ -109,8 +109,7 @@ module sequencer (
             if (check_start) begin
                 check_running <= 1'b1;
                 check_issued <= 1'b1;
-            end
-            else if (count_done && check_running) begin
+            end else if (count_done && check_running) begin
                 check_running <= 1'b0;
                 check_passed <= check_good;
                 check_timer <= 13'(CHECK_INTERVAL);

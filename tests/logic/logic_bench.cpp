@@ -1111,7 +1111,8 @@ Verdict rail_margin()
 // False lock caught by the count that starts with the -s0/K correction (R65)
 //   From the correction on the DCO runs a whole period a cycle off N, which the TDC can't see,
 //   so the calibration and the loop run as if at N. The count must end the start before
-//   LOCKED, within its 128 cycles and a few more, and the release must relock at N.
+//   LOCKED, within its 128 cycles and a few more, and the release must relock at N. A DCO that
+//   is off at every correction must stop with CAL_FAIL at the second count.
 Verdict early_count_check()
 {
     Verdict verdict;
@@ -1149,6 +1150,33 @@ Verdict early_count_check()
                 verdict.expect(!(status(model) & CAL_FAIL_BIT), label + ": CAL_FAIL set");
             }
         }
+    }
+
+    // Put the DCO a period a cycle off at every correction and expect CAL_FAIL at the second count (R55)
+    for (int offset : {-1, 1}) {
+        std::string label = format("N = 16, DCO at N %+d from every correction", offset);
+        LoopModel model(p, uint64_t(690 + offset));
+        cold_start(model, 16);
+        int previous = BAND_SEARCH, searches = 1, still = 0;
+        bool locked = false;
+        while (model.cycle() < 4 * LOCK_LIMIT && still < 256) {
+            const CycleTrace& row = step(model);
+            locked = locked || row.locked;
+            if (row.state == BANG_BANG && previous != BANG_BANG) model.knobs().residual = offset;
+            if (row.state == BAND_SEARCH && previous != BAND_SEARCH) {
+                model.knobs().residual = 0.0;
+                ++searches;
+            }
+            still = row.state == IDLE ? still + 1 : 0;
+            previous = row.state;
+        }
+        int flags = status(model);
+        progress(format("  %s: STATUS 0x%04x after %ld cycles, %d band searches", label.c_str(), flags, model.cycle(),
+                        searches));
+        verdict.expect(!locked, label + ": LOCKED rose");
+        verdict.expect(flags & CAL_FAIL_BIT, label + ": CAL_FAIL not set");
+        verdict.expect(still >= 256, label + ": the sequencer did not stop");
+        verdict.expect(searches == 2, format("%s: %d band searches, not 2", label.c_str(), searches));
     }
     return verdict;
 }
