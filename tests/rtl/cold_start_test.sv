@@ -28,7 +28,7 @@ module cold_start_test;
 
     // State changes of the first case, and the lengths of the states that choose the line select
     localparam int FIRST_STATES [0:8] = '{5, 6, 7, 8, 9, 10, 1, 2, 3};
-    localparam int FIRST_CYCLES [0:8] = '{245, 446, 581, 605, 865, 886, 925, 940, 1071};
+    localparam int FIRST_CYCLES [0:8] = '{245, 446, 581, 605, 865, 886, 925, 940, 997};
     localparam int GAIN_CYCLES = 135;
     localparam int FREQUENCY_CYCLES = 24;
 
@@ -395,7 +395,7 @@ module cold_start_test;
         run_case("sign two cycles late at N = 12", 12, 17.5, 0.5, 0.7, 1'b1, 7.2e-3, 9.0, 150.0, 1'b0, 10, 0.02, 2);
         run_case("sign two cycles late at N = 24", 24, 7.0, 0.5, 0.1, 1'b1, 7.2e-3, 9.0, 150.0, 1'b0, 10, 0.02, 2);
         wrapped_passes = 0;
-        run_case("q* at the wrap of q", 12, 17.5, 0.5, 0.7, 1'b0, 7.2e-3, 9.0, 4.0);
+        run_case("q* at the wrap of q", 12, 17.5, 0.5, 0.7, 1'b0, 7.2e-3, 9.0, 3.0);
         check(wrapped_passes >= 1, $sformatf("crossing check passed on a wrapped first measurement (%0d)", wrapped_passes));
         run_case("select 3 at N = 24, tau 7 ps", 24, 7.0, 0.5, 0.1, 1'b0, 7.2e-3, 9.0, 150.0, 1'b0, 0, 0.02, 0, 3);
         run_case("select 2 at N = 16, tau 13 ps", 16, 13.0, 0.5, 0.3, 1'b0, 7.2e-3, 9.0, 150.0, 1'b0, 0, 0.02, 0, 2);
