@@ -112,7 +112,7 @@ table:
 #   The run folder is made afresh whenever the RTL or the flow files change. FLOW_CORES sets
 #   the flow's threads.
 FLOW_CORES ?= 2
-FLOW_SOURCES := $(wildcard rtl/*.sv) flow/config.mk flow/rinwin_control.sdc flow/signoff_timing.tcl flow/cts_repair.tcl flow/run.sh
+FLOW_SOURCES := $(wildcard rtl/*.sv) flow/config.mk flow/rinwin_control.sdc flow/signoff_timing.tcl flow/run.sh
 
 flow: $(BUILD)/flow/flow.done
 

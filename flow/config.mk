@@ -37,16 +37,3 @@ export PLACE_DENSITY    = 0.65
 # Repair hold with a margin beyond the derate
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 0
-
-# Repair the worst 5 % of failing setup endpoints after the tree
-#   With every endpoint the repair after the clock tree ran for over 20 minutes on two cores.
-export TNS_END_PERCENT = 5
-
-# Repair once, after the tree, with a bounded setup repair
-#   The stock repair after the tree and again after global routing each ran for over
-#   15 minutes on the control's 2.3 ns setup miss from tdc_q. The hold margin covers the
-#   change from placement to routed parasitics.
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(CURDIR)/cts_repair.tcl
-export CTS_REPAIR_ITERATIONS  = 100
-export SKIP_INCREMENTAL_REPAIR = 1

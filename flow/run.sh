@@ -13,7 +13,7 @@ echo "flow: preparing $out" >&2
 rm -rf "$out"
 mkdir -p "$out/src"
 cp "$ROOT"/rtl/*.sv "$out/src/"
-cp "$ROOT"/flow/config.mk "$ROOT"/flow/rinwin_control.sdc "$ROOT"/flow/signoff_timing.tcl "$ROOT"/flow/cts_repair.tcl "$out/"
+cp "$ROOT"/flow/config.mk "$ROOT"/flow/rinwin_control.sdc "$ROOT"/flow/signoff_timing.tcl "$out/"
 cd "$out"
 
 # Record the run's commit and date for the layout plot
