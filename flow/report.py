@@ -48,6 +48,21 @@ def corner_slacks(reports, corner):
     return setup, hold
 
 
+# Read the cell counts and the slew, capacitance and fanout checks of one corner
+def corner_checks(reports, corner):
+    path = reports / f"signoff_{corner}.rpt"
+    text = read(path)
+    checks = {
+        "cells": one_number(text, r"^logic cells (\d+)$", path),
+        "flops": one_number(text, r"^flops (\d+)$", path),
+        "slew": one_number(text, r"^max slew violations (\d+)$", path),
+        "capacitance": one_number(text, r"^max capacitance violations (\d+)$", path),
+        "fanout": one_number(text, r"^max fanout violations (\d+)$", path),
+        "fanout_limit": one_number(text, r"^max fanout limit (\S+)$", path),
+    }
+    return {name: int(value) if name != "fanout_limit" else value for name, value in checks.items()}
+
+
 # Read the derate that the timing session held
 def derate(reports, corner):
     path = reports / f"signoff_{corner}.sdc"
@@ -82,6 +97,10 @@ def main():
     fast_setup, fast_hold = corner_slacks(reports, "fast")
     applied = min(derate(reports, "slow"), derate(reports, "fast"))
     violations = route_violations(logs)
+    slow = corner_checks(reports, "slow")
+    fast = corner_checks(reports, "fast")
+    if (slow["cells"], slow["flops"]) != (fast["cells"], fast["flops"]):
+        fail("the slow and fast sign-off timing counted different cells or flops")
 
     print(f"setup_slack_slow_ps = {slow_setup:.2f}")
     print(f"hold_slack_slow_ps = {slow_hold:.2f}")
@@ -89,6 +108,16 @@ def main():
     print(f"hold_slack_fast_ps = {fast_hold:.2f}")
     print(f"derate_pct = {applied:.2f}")
     print(f"route_violations = {violations}")
+    print(f"slew_violations = {max(slow['slew'], fast['slew'])}")
+    print(f"capacitance_violations = {max(slow['capacitance'], fast['capacitance'])}")
+
+    # Leave the fanout figure out when no limit is in force, so that its row fails
+    if max(slow["fanout_limit"], fast["fanout_limit"]) >= 1e29:
+        print("error: no fanout limit is in force, so the fanout violations are not counted", file=sys.stderr)
+    else:
+        print(f"fanout_violations = {max(slow['fanout'], fast['fanout'])}")
+    print(f"cells = {slow['cells']}")
+    print(f"flops = {slow['flops']}")
 
 
 main()

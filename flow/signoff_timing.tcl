@@ -50,6 +50,16 @@ foreach line [split $annotation "\n"] {
 # Record the constraints as applied, the derate among them
 write_sdc $::env(REPORTS_DIR)/signoff_$corner.sdc
 
+# Count the logic cells and flops
+#   Tap, fill and antenna cells carry no logic, so they don't count.
+set cells 0
+foreach instance [[ord::get_db_block] getInsts] {
+    if {[[$instance getMaster] getType] ni {CORE_WELLTAP CORE_SPACER CORE_ANTENNACELL}} {
+        incr cells
+    }
+}
+set flops [llength [all_registers -cells -edge_triggered]]
+
 # Report the worst paths and slacks
 set stream [open $report w]
 puts $stream "corner $corner"
@@ -57,6 +67,8 @@ foreach lib $::env([string toupper $corner]_LIB_FILES) {
     puts $stream "liberty [file tail $lib]"
 }
 puts $stream "unannotated loaded drivers [llength $loaded_unannotated] [join $loaded_unannotated]"
+puts $stream "logic cells $cells"
+puts $stream "flops $flops"
 close $stream
 foreach command {
     report_parasitic_annotation
@@ -66,9 +78,20 @@ foreach command {
     {report_worst_slack -max -digits 2}
     {report_worst_slack -min -digits 2}
     {report_tns -digits 2}
+    {report_check_types -max_slew -max_capacitance -max_fanout -violators}
 } {
     sta::redirect_file_append_begin $report
     {*}$command
     sta::redirect_file_end
 }
+
+# Count the slew, capacitance and fanout violations
+#   The counts need updated timing, so they follow the reports. With no fanout limit in force
+#   the fanout count checks nothing, so the limit goes into the report beside it.
+set stream [open $report a]
+puts $stream "max slew violations [sta::max_slew_violation_count]"
+puts $stream "max capacitance violations [sta::max_capacitance_violation_count]"
+puts $stream "max fanout limit [sta::max_fanout_check_limit]"
+puts $stream "max fanout violations [sta::max_fanout_violation_count]"
+close $stream
 puts "signoff_timing: wrote $report"
