@@ -26,11 +26,15 @@ echo "power: corner $SIGNOFF_CORNER, time step $TSTEP, $CYCLES reference cycles 
 
 # Check the control's netlist and wires before any run
 #   CONTROL_SPEF=none runs on pin loads alone, for a netlist that was never routed.
-for tool in verilator sta; do
+for tool in iverilog vvp sta; do
     command -v "$tool" > /dev/null || { echo "error: $tool is not installed" >&2; exit 2; }
 done
 [ -f "$CONTROL_NETLIST" ] || { echo "error: no control netlist at $CONTROL_NETLIST" >&2; exit 1; }
 [ "$CONTROL_SPEF" = none ] || [ -f "$CONTROL_SPEF" ] || { echo "error: no control parasitics at $CONTROL_SPEF" >&2; exit 1; }
+cell_models=("$FLOW_HOME"/platforms/asap7/verilog/stdcell/asap7sc7p5t_*.v "$FLOW_HOME"/platforms/asap7/verilog/stdcell/empty.v)
+for model in "${cell_models[@]}"; do
+    [ -f "$model" ] || { echo "error: no cell model at $model" >&2; exit 1; }
+done
 
 # Pick the kit's Liberty at this corner's process for every threshold the netlist uses
 #   The ASAP7 libraries hold one voltage and temperature each, 0.7 V and 25 C at TT.
@@ -42,6 +46,7 @@ case "$SIGNOFF_PROCESS" in
 esac
 thresholds=$(grep -o -E '_ASAP7_75t_(R|L|SL)\b' "$CONTROL_NETLIST" | sort -u | sed 's/.*_//') || true
 [ -n "$thresholds" ] || { echo "error: $CONTROL_NETLIST holds no ASAP7 cell" >&2; exit 1; }
+[ "$thresholds" = R ] || { echo "error: $CONTROL_NETLIST uses thresholds other than RVT, which the kit's cell models lack" >&2; exit 1; }
 liberty=()
 for threshold in $thresholds; do
     for group in AO OA SIMPLE INVBUF SEQ; do
@@ -52,36 +57,52 @@ for threshold in $thresholds; do
     done
 done
 
-# Run the control locked at N = 24 for one count check period, in Verilator
-#   A check starts 4,096 cycles after the last one ended and runs the divider for a clear
-#   cycle, 128 counting cycles and a settle cycle, so the divider runs 130 and the counter
-#   128 of every 4,226 cycles. The run counts all three, and the duty below takes them.
+# Build the netlist beside the RTL in Icarus, zero delay
+#   The netlist's module is renamed in a run-time copy, so that the testbench holds both and
+#   compares their outputs every cycle.
 mkdir -p control
-echo "power: building the control's activity run" >&2
-verilator --binary --timing --trace -j 1 -Wno-fatal -Wno-lint -Wno-style --top-module power_activity \
-    -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
-    -Mdir control/obj -o power_activity "$ROOT/benches/power_activity.sv" "$ROOT"/rtl/*.sv \
-    > control/build.log 2>&1 || { echo "error: the activity run did not build, see $SIGNOFF_DIR/control/build.log" >&2; exit 1; }
-control/obj/power_activity +vcd=control/activity.vcd > control/activity.txt 2> control/activity.log || {
-    echo "error: the activity run failed, see $SIGNOFF_DIR/control/activity.log" >&2; exit 1; }
-[ -s control/activity.vcd ] || { echo "error: the activity run wrote no VCD" >&2; exit 1; }
+echo "power: building the gate-level activity run on $CONTROL_NETLIST" >&2
+sed -E 's/^module rinwin_control\b/module rinwin_control_gates/' "$CONTROL_NETLIST" > control/gates.v
+grep -q '^module rinwin_control_gates\b' control/gates.v || { echo "error: no module rinwin_control in $CONTROL_NETLIST" >&2; exit 1; }
+iverilog -g2012 -s power_activity -o control/power_activity.vvp "$ROOT/benches/power_activity.sv" "$ROOT"/rtl/*.sv \
+    control/gates.v "${cell_models[@]}" > control/build.log 2>&1 || {
+    echo "error: the activity run did not build, see $SIGNOFF_DIR/control/build.log" >&2; exit 1; }
 
-# Take the control's power from OpenSTA on its netlist at that activity
-echo "power: OpenSTA on $CONTROL_NETLIST with ${liberty[*]##*/}" >&2
-POWER_LIBERTY="${liberty[*]}" POWER_NETLIST=$CONTROL_NETLIST POWER_SPEF=$CONTROL_SPEF \
-    POWER_VCD=control/activity.vcd POWER_SCOPE=power_activity/control POWER_REPORT=control/power.json \
-    sta -no_init -no_splash -exit "$ROOT/flow/power.tcl" > control/sta.log 2>&1 || {
-    echo "error: OpenSTA failed, see $SIGNOFF_DIR/control/sta.log" >&2; exit 1; }
-python3 - control/power.json > control/power.txt <<'PARSE' || { echo "error: no power in control/power.json" >&2; exit 1; }
+# Run the cold start and the lock records side by side
+#   Each run compares the netlist with the RTL and dumps the ports of every cell for OpenSTA.
+echo "power: simulating the netlist over a cold start and one count check period in lock" >&2
+for record in cold lock; do
+    vvp -n control/power_activity.vvp +vcd=control/$record.vcd +record=$record > control/$record.txt 2> control/$record.log &
+    eval "${record}_job=$!"
+done
+for record in cold lock; do
+    job=${record}_job
+    wait "${!job}" && [ -s control/$record.vcd ] || {
+        echo "error: the $record activity run failed, see $SIGNOFF_DIR/control/$record.log" >&2; exit 1; }
+    grep -q '^compared_cycles = ' control/$record.txt || { echo "error: the $record activity run ended early" >&2; exit 1; }
+done
+
+# Take the control's power from OpenSTA at each record's activity
+#   Every pin of the netlist must take its activity from the VCD. The VCDs are removed once
+#   read, since the lock record is several hundred megabytes.
+for record in cold lock; do
+    echo "power: OpenSTA on the $record record with ${liberty[*]##*/}" >&2
+    POWER_LIBERTY="${liberty[*]}" POWER_NETLIST=$CONTROL_NETLIST POWER_SPEF=$CONTROL_SPEF \
+        POWER_VCD=control/$record.vcd POWER_SCOPE=power_activity/gates POWER_REPORT=control/$record.json \
+        sta -no_init -no_splash -exit "$ROOT/flow/power.tcl" > control/$record.sta.log 2>&1 || {
+        echo "error: OpenSTA failed, see $SIGNOFF_DIR/control/$record.sta.log" >&2; exit 1; }
+    python3 - control/$record.json > control/$record.power.txt <<'PARSE' || { echo "error: no power in control/$record.json" >&2; exit 1; }
 import json, sys
 total = json.load(open(sys.argv[1]))["Total"]
 for part in ("internal", "switching", "leakage", "total"):
     print(f"{part}_w = {float(total[part]):.6e}")
 PARSE
-annotated=$(awk '$1 == "vcd" {print $2}' control/sta.log)
-unannotated=$(awk '$1 == "unannotated" {print $2}' control/sta.log)
-[ -n "$annotated" ] && [ "$annotated" -gt 0 ] && [ -n "$unannotated" ] || {
-    echo "error: OpenSTA annotated no activity from the VCD, see $SIGNOFF_DIR/control/sta.log" >&2; exit 1; }
+    annotated=$(awk '$1 == "vcd" {print $2}' control/$record.sta.log)
+    unannotated=$(awk '$1 == "unannotated" {print $2}' control/$record.sta.log)
+    [ -n "$annotated" ] && [ "$annotated" -gt 0 ] && [ "$unannotated" = 0 ] || {
+        echo "error: OpenSTA took ${annotated:-no} pins from the $record VCD and left ${unannotated:-an unknown number} without, see $SIGNOFF_DIR/control/$record.sta.log" >&2; exit 1; }
+    rm -f control/$record.vcd
+done
 
 # Find the DCO code for 6.0 GHz
 # Time the TDC line while the DCO is swept
@@ -145,13 +166,16 @@ divider_gated_a=$(figure counter.log divider_gated_a)
 counter_gated_a=$(figure counter.log counter_gated_a)
 divider_running_a=$(figure counter.log divider_running_a)
 counter_running_a=$(figure counter.log counter_running_a)
-period=$(figure control/activity.txt check_period_cycles)
-divider_cycles=$(figure control/activity.txt divider_cycles)
-counter_cycles=$(figure control/activity.txt counter_cycles)
-control_w=$(figure control/power.txt total_w)
-control_internal_w=$(figure control/power.txt internal_w)
-control_switching_w=$(figure control/power.txt switching_w)
-control_leakage_w=$(figure control/power.txt leakage_w)
+period=$(figure control/lock.txt check_period_cycles)
+divider_cycles=$(figure control/lock.txt divider_cycles)
+counter_cycles=$(figure control/lock.txt counter_cycles)
+lock_cycles=$(figure control/lock.txt lock_cycles)
+compared_cycles=$(figure control/lock.txt compared_cycles)
+control_w=$(figure control/lock.power.txt total_w)
+control_internal_w=$(figure control/lock.power.txt internal_w)
+control_switching_w=$(figure control/lock.power.txt switching_w)
+control_leakage_w=$(figure control/lock.power.txt leakage_w)
+control_cold_w=$(figure control/cold.power.txt total_w)
 
 # Report the figures
 #   The detector domain holds the gated prescaler of the spur deck as well, whose power
@@ -163,6 +187,7 @@ awk -v vdd="$VDD" -v cycles="$CYCLES" -v dco_hz="$dco_hz" -v target="$TARGET_HZ"
     -v period="$period" -v divider_cycles="$divider_cycles" -v counter_cycles="$counter_cycles" \
     -v control="$control_w" -v control_internal="$control_internal_w" \
     -v control_switching="$control_switching_w" -v control_leakage="$control_leakage_w" \
+    -v control_cold="$control_cold_w" -v lock_cycles="$lock_cycles" -v compared="$compared_cycles" \
     -v annotated="$annotated" -v unannotated="$unannotated" \
     -v spef="$([ "$CONTROL_SPEF" = none ] && echo 0 || echo 1)" \
     -v band="$band" -v fine="$fine" -v count="$count" -v tstep="$TSTEP" \
@@ -190,6 +215,7 @@ awk -v vdd="$VDD" -v cycles="$CYCLES" -v dco_hz="$dco_hz" -v target="$TARGET_HZ"
         printf "detector_mw = %.4f\n", detector * 1e3
         printf "divider_counter_mw = %.5f\n", (divider_share + counter_share) * 1e3
         printf "control_mw = %.4f\n", control * 1e3
+        printf "control_cold_start_mw = %.4f\n", control_cold * 1e3
         printf "divider_running_mw = %.4f\n", divider_on * 1e3
         printf "counter_running_mw = %.4f\n", counter_on * 1e3
         printf "divider_gated_uw = %.4f\n", divider_off * 1e6
@@ -200,6 +226,8 @@ awk -v vdd="$VDD" -v cycles="$CYCLES" -v dco_hz="$dco_hz" -v target="$TARGET_HZ"
         printf "control_internal_mw = %.4f\n", control_internal * 1e3
         printf "control_switching_mw = %.4f\n", control_switching * 1e3
         printf "control_leakage_mw = %.5f\n", control_leakage * 1e3
+        printf "control_lock_cycles = %d\n", lock_cycles
+        printf "control_compared_cycles = %d\n", compared
         printf "control_vcd_pins = %d\n", annotated
         printf "control_unannotated_pins = %d\n", unannotated
         printf "control_parasitics = %d\n", spef
