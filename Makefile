@@ -110,7 +110,8 @@ table:
 
 # Take the control through the stock OpenROAD flow and time it at each corner
 #   The run folder is made afresh whenever the RTL or the flow files change. FLOW_CORES sets
-#   the flow's threads.
+#   the flow's threads. The flow and power benches make this target under flock on
+#   build/flow.lock, so that in CI the flow runs once and the second bench waits for it.
 FLOW_CORES ?= 2
 FLOW_SOURCES := $(wildcard rtl/*.sv) flow/config.mk flow/rinwin_control.sdc flow/signoff_timing.tcl flow/run.sh
 
