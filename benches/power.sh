@@ -70,6 +70,9 @@ iverilog -g2012 -s power_activity -o control/power_activity.vvp "$ROOT/benches/p
 
 # Run the cold start and the lock records side by side
 #   Each run compares the netlist with the RTL and dumps the ports of every cell for OpenSTA.
+#   A count check starts 4,096 cycles after the last one ended and runs the divider for a clear
+#   cycle, 128 counting cycles and a settle cycle, so the lock record spans 4,226 cycles with the
+#   divider on in 130 and the counter in 128. The duty below takes these counts from the run.
 echo "power: simulating the netlist over a cold start and one count check period in lock" >&2
 for record in cold lock; do
     vvp -n control/power_activity.vvp +vcd=control/$record.vcd +record=$record > control/$record.txt 2> control/$record.log &
