@@ -499,13 +499,67 @@ stands open.
        on its own at trims 0, 32 and 63 (worst 1.50, 2.30 and 0.93 ps/mV on the detector supply at tt,
        ss and ff, at most 0.003 ps/mV on the control's; tdc bench on commit 074ac94); the spur bench
        with the new drivers.
-   * - R55 to R59, R65
-     - Sequences that restart for ever or fail at the ends of the DCO's range, LOCKED inside the rail
-       margin, an N outside 12 to 24 stored, noisy cold starts lost at ss, a control too large to route
-       in CI, and lock time without margin.
+   * - R55
+     - A target beyond the DCO's reach restarts the band search for ever with CAL_FAIL and LOL low.
      - serious
-     - Not built yet; they are the lean control's work, which follows the line select.
-     - Not built yet.
+     - An end band whose fine code reaches a rail in the frequency step sets CAL_FAIL, and a second
+       failed handover count check with no LOCKED between sets CAL_FAIL and stops the sequencer. Some
+       reachable targets near a rail are refused as well, because the proportional step overshoots to
+       the rail (fine 13 to 24 on band 127 of the tt DCO scaled to 3.0 GHz).
+     - Logic-bench case out_of_reach at both ends of the range (before the change N = 24 restarted 22
+       times in 20,000 cycles; now both ends stop with CAL_FAIL at cycle 459), and case
+       early_count_check with the DCO off at every correction (CAL_FAIL after exactly two band
+       searches).
+   * - R56
+     - LOCKED pulses for one cycle every 900 cycles with fine inside the rail margin on an end band.
+     - serious
+     - LOCKED can't rise, and the 16-cycle lock count does not advance, while fine is within 16 codes of
+       a rail. A corrected fine code inside the margin on an end band sets CAL_FAIL.
+     - Logic-bench case rail_margin at band 127, fine 12 (21 LOCKED pulses before, now CAL_FAIL with no
+       LOCKED), and the filter test's case near the top rail. No logic case reaches the check on the
+       corrected code itself, because every set-up inside the margin stops earlier, at the frequency
+       step.
+   * - R57
+     - An N outside 12 to 24 is stored and stops a running loop.
+     - minor
+     - A write with N outside 12 to 24 sets n_error and changes nothing else. It passes on no start or
+       stop request.
+     - Logic-bench case invalid_n (N = 11 and 25 written in lock, then a warm restart at N = 16 that
+       stays warm) and the control test's case of N = 25 in lock.
+   * - R58
+     - Noisy cold starts at ss lost to the drift left after the correction.
+     - serious
+     - The bang-bang code carries a drift term that integrates the sign one code a cycle, bounded at an
+       eighth of the δ/8 step, and a late sign leaves it alone while the pull still waits (failure
+       note on drift in the bang-bang pull). The model bench's cold starts run every N from 32 start
+       phases, and ``make cold-starts`` runs four seed sets at every corner and prints the count of
+       failed starts.
+     - ``make cold-starts`` on the fits of the sequences' branch: 0 of 1,664 failed at ss and 0 of 1,664
+       at ff, but the old control also failed none on the same fits, so the review's 14 failures did not
+       show and the fix is not shown to remove them; tt was not run. Logic-bench case bang_bang_drift
+       (fixed drift from the correction, −1.2 to +1.2 ps a cycle, no failure). The item stands in
+       ``signoff/pending`` as bang_bang_drift.
+   * - R59
+     - The control is too large to route in CI.
+     - serious
+     - The one-shot products run on one shift-and-add multiplier in the cold start and one in the
+       filter, two bits a cycle, overlapped with the divisions where they can be. The crossing check
+       judges one sweep a cycle on one shared unit. The dividers retire two bits a cycle over the 20
+       kept quotient bits and saturate from the dividend's top bits. The cold start with its sweep store
+       runs on a clock gated off while it idles with LOCKED set (the kit's ICGx1 in synthesis). The
+       flow takes the kit's stock repair settings, and its bench prints slew and capacitance violations,
+       the largest fanout and the routed cell and flop counts. These changes add 25 to 31 cycles to a
+       cold start and 6 to a warm handover.
+     - FLOWROW
+   * - R65
+     - Lock time without margin once the lean control adds cycles.
+     - serious
+     - The 128-cycle handover count check starts when the −s0/K correction is applied and runs beside the
+       bang-bang pull, q* and re-centring. LOCKED still waits for it to pass.
+     - Model bench lock time: 4.32 µs at tt on the merged control (development run), and 3.98 µs at ss
+       and 4.04 µs at ff with the sequences alone, against 4.44 and 4.50 µs before on the same fits.
+       Logic-bench case early_count_check: a DCO a period a cycle off from the correction restarts 131
+       cycles after it with no LOCKED at N = 12, 16 and 24, or is refused by the calibration first.
    * - R60 to R63
      - The spur bench without a supply network, no temperature ramp in lock, documents typed by hand,
        and no top-level cell.

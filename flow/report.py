@@ -59,6 +59,7 @@ def corner_checks(reports, corner):
         "capacitance": one_number(text, r"^max capacitance violations (\d+)$", path),
         "fanout": one_number(text, r"^max fanout violations (\d+)$", path),
         "fanout_limit": one_number(text, r"^max fanout limit (\S+)$", path),
+        "largest_fanout": one_number(text, r"^largest fanout (\d+)\b", path),
     }
     return {name: int(value) if name != "fanout_limit" else value for name, value in checks.items()}
 
@@ -111,12 +112,15 @@ def main():
     print(f"slew_violations = {max(slow['slew'], fast['slew'])}")
     print(f"capacitance_violations = {max(slow['capacitance'], fast['capacitance'])}")
 
-    # Say when the fanout count had no limit to check
+    # Leave the fanout count out when no limit is in force
     #   Neither the kit's Liberty nor the constraints set one, and a limit set in the timing
-    #   session crashes OpenROAD 26Q2 in its fanout check.
+    #   session crashes OpenROAD 26Q2 in its fanout check, so a count of 0 would check nothing
+    #   and the row stays unmeasured. The largest fanout of a signal net is printed instead.
+    print(f"largest_fanout = {max(slow['largest_fanout'], fast['largest_fanout'])}")
     if max(slow["fanout_limit"], fast["fanout_limit"]) >= 1e29:
-        print("flow: no fanout limit is in force, so the fanout count checks nothing", file=sys.stderr)
-    print(f"fanout_violations = {max(slow['fanout'], fast['fanout'])}")
+        print("flow: no fanout limit is in force, so fanout_violations is not measured", file=sys.stderr)
+    else:
+        print(f"fanout_violations = {max(slow['fanout'], fast['fanout'])}")
     print(f"cells = {slow['cells']}")
     print(f"flops = {slow['flops']}")
 

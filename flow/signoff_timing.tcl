@@ -60,6 +60,26 @@ foreach instance [[ord::get_db_block] getInsts] {
 }
 set flops [llength [all_registers -cells -edge_triggered]]
 
+# Find the largest fanout of a signal net
+#   No fanout limit is in force, so the largest fanout is reported in its place.
+set largest_fanout 0
+set largest_net ""
+foreach net [[ord::get_db_block] getNets] {
+    if {[$net getSigType] ne "SIGNAL"} {
+        continue
+    }
+    set loads 0
+    foreach iterm [$net getITerms] {
+        if {[$iterm isInputSignal]} {
+            incr loads
+        }
+    }
+    if {$loads > $largest_fanout} {
+        set largest_fanout $loads
+        set largest_net [$net getName]
+    }
+}
+
 # Report the worst paths and slacks
 set stream [open $report w]
 puts $stream "corner $corner"
@@ -69,6 +89,7 @@ foreach lib $::env([string toupper $corner]_LIB_FILES) {
 puts $stream "unannotated loaded drivers [llength $loaded_unannotated] [join $loaded_unannotated]"
 puts $stream "logic cells $cells"
 puts $stream "flops $flops"
+puts $stream "largest fanout $largest_fanout $largest_net"
 close $stream
 foreach command {
     report_parasitic_annotation
