@@ -154,7 +154,7 @@ table:
 #   The run folder is made afresh whenever the RTL or the flow files change. FLOW_CORES sets
 #   the flow's threads. The flow and power benches make this target under flock on
 #   build/flow.lock, so that in CI the flow runs once and the second bench waits for it.
-FLOW_CORES ?= 2
+FLOW_CORES ?= 4
 FLOW_SOURCES := $(wildcard rtl/*.sv) flow/config.mk flow/rinwin_control.sdc flow/signoff_timing.tcl flow/run.sh
 
 flow: $(BUILD)/flow/flow.done

@@ -550,7 +550,14 @@ stands open.
        flow takes the kit's stock repair settings, and its bench prints slew and capacitance violations,
        the largest fanout and the routed cell and flop counts. These changes add 25 to 31 cycles to a
        cold start and 6 to a warm handover.
-     - FLOWROW
+     - Flow bench in CI. In the development flow of the merged control (25.6 minutes and 75 CPU minutes on
+       four threads, against 42 minutes on two cores before) the routed control has 19,418 cells and
+       1,623 flops, against 23,170 and 1,656. Setup slack 21.35 ps at slow and 417.46 ps at fast, hold
+       slack 55.74 and 19.05 ps, no route, slew or capacitance violation. The power bench's gate-level
+       run gives the control 0.488 mW in lock against the plan's 0.5 mW (1.12 mW over the cold start).
+       Model bench lock time (R65). The flop count stays above the review's estimate of 1,230, because
+       the cold start keeps its sweep store and measurement registers, which the clock gate stops in
+       lock.
    * - R65
      - Lock time without margin once the lean control adds cycles.
      - serious

@@ -22,9 +22,10 @@ Verilated from the same RTL, against blocks fitted at each corner. Every device 
 carries junction areas and perimeters from one per-fin geometry taken from the kit's layout rules.
 Nothing analog is drawn, so a second sign-off configuration reruns every block bench with doubled wire
 loads in place of extraction.
-The control goes through the kit's stock OpenROAD flow (`make flow`) and meets setup and hold at the
-slow and fast corners, but the flow takes about 42 minutes on two cores, so it runs outside CI for now,
-and the flow and power rows stand in `signoff/pending` with their figures and reasons.
+The control goes through the kit's stock OpenROAD flow (`make flow`) in CI and meets setup and hold at
+the slow and fast corners. Its power comes from a gate-level run of the routed netlist over a cold start
+and lock. The calibration's one-shot arithmetic runs in sequence on shared adders, and the cold start
+runs on a gated clock that stops once the loop is locked.
 
 ```
  ref_in ─► ref_buffer ─ref_clk─┬─► aperture ─win────────────► tdc ─q[51:0], sign─┐
@@ -61,7 +62,7 @@ again with doubled wire loads.
 | Random jitter at 6.0 GHz, estimate, worst of eight seeds | ≤ 5.0 ps (4.0 stretch) | 1.78 ps tt, 2.02 ps ss, 1.27 ps ff | model bench, model from simulated sensitivities and device noise |
 | Alignment tone, noiseless (own row) | ≤ −40 dBc | −49.5 dBc tt, −47.9 dBc ss, −53.6 dBc ff | model bench, model, every noise source off |
 | Calibration failure flagged | set | set at tt, ss and ff | model bench, model |
-| Logic bench (logic_bench, logic_cases) | 0 failures, ≥ 6 cases | 0 failures in 20 cases | logic bench, model with the Verilated control (`make logic-test`) |
+| Logic bench (logic_bench, logic_cases) | 0 failures, ≥ 6 cases | 0 failures in 24 cases | logic bench, model with the Verilated control (`make logic-test`) |
 | Control reset (logic_reset) | 0 unknown outputs | 0 | logic tests, Icarus (`make rtl-test`) |
 | Counter 16-cycle gate (own row) | no count error | 0 at tt, ss and ff | counter bench, transistors |
 | Lowest frequency (range_low) | ≤ 3.0 GHz | 2.77 GHz (worst, ff −40 °C) | dco bench, every corner at −40 and 105 °C |
@@ -79,10 +80,13 @@ again with doubled wire loads.
 | Static phase error, worst of eight mismatch samples (static_phase_error_mismatch) | ≤ 20 ps | 4.43 ps | mismatch bench, tt, model fitted to each sample |
 | Dither steps of every mismatch sample, 2δ/τ (own rows) | 0.85–1.15 | 0.870–1.130 | mismatch bench, tt |
 | Reference spur at 6.0 GHz (reference_spur) | ≤ −35 dBc | −81.4 dBc tt, −66.3 dBc ss, −81.5 dBc ff | spur bench, transistors |
-| Power at 6.0 GHz (power) | ≤ 32 mW | 4.94 mW, of which the control 2.97 mW (not from simulated activity, see below) | power bench, tt, development run of 2026-12-22 at commit 10a7b48; no figure in CI, where the flow does not run (pending) |
-| Routed control, setup slack at slow and fast (flow_setup_slow, flow_setup_fast) | ≥ 0 ps | 18.1 ps slow, 373.2 ps fast | `make flow` and flow bench, development run of 2026-12-22 at commit 10a7b48; the flow runs outside CI (pending) |
-| Routed control, hold slack at slow and fast (flow_hold_slow, flow_hold_fast) | ≥ 0 ps | 58.7 ps slow, 15.9 ps fast | as above |
+| Power at 6.0 GHz (power) | ≤ 32 mW | 2.58 mW, of which the control 0.488 mW | power bench, tt, gate-level activity of the routed control, development run of commit 262bdaa |
+| Control power in lock (own row control_power) | ≤ 0.5 mW | 0.488 mW | as above |
+| Routed control, setup slack at slow and fast (flow_setup_slow, flow_setup_fast) | ≥ 0 ps | 21.35 ps slow, 417.46 ps fast | `make flow` and flow bench, development run of commit 262bdaa |
+| Routed control, hold slack at slow and fast (flow_hold_slow, flow_hold_fast) | ≥ 0 ps | 55.74 ps slow, 19.05 ps fast | as above |
 | Routed control, derate and route violations (flow_derate, flow_route) | ≥ 5 %, 0 | 5 %, 0 | as above |
+| Routed control, slew and capacitance violations (own rows flow_slew, flow_capacitance) | 0 | 0, 0 | as above |
+| Routed control, fanout violations (own row flow_fanout) | 0 | not measured: no fanout limit is in force (pending, largest fanout 77) | as above |
 
 With doubled wire loads every row keeps its limit (the datasheet's margin table), and the model bench
 gives every figure at ss, where the cold start takes line select 0 at τ = 12.3 ps. The closest is the
@@ -131,22 +135,22 @@ sign 1447 ps before ctl_clk (ss), and both hold 338.3 ps after it (ff).
 The control takes tdc_q and tdc_sign into flops with no logic ahead of them and decodes and filters
 them on the next edge, so a code acts 1.5 reference cycles after its window. The first routed control
 decoded and filtered q in the cycle that sampled it and missed setup by 2.26 ns at slow, and the
-failure note on the control's TDC input timing gives the change and what it cost the loop. The routed
-control of commit 10a7b48 has 23,170 cells on an 85 µm square and routes with no violation. Its worst
-setup slack is 18.1 ps at slow and 373.2 ps at fast, from reg_addr to reg_rdata through the read
-multiplexer at slow and from tdc_q into its flops at fast, and its worst hold slack is 58.7 ps at slow
-and 15.9 ps at fast. The flow took 42 minutes on two cores, most of them in detailed routing, so it
-runs as `make flow` outside CI, and in CI the flow and power benches find no reports and their rows
-stand in `signoff/pending`. The figures in this section come from the development run named below the
-plot and from the flow bench on its reports.
+failure note on the control's TDC input timing gives the change and what it cost the loop.
 
-The control's 2.97 mW in the power bench (development run of 2026-12-22 at commit 10a7b48) is not from
-simulated activity: the VCD of the RTL matches only the 136 port pins of the routed netlist, so
-OpenSTA propagates its default activity through the other 83,091 pins. On the routed netlist of commit
-29dac81, before the input flops, the bench gave the control 18.81 mW, and with every flop annotated
-from the same VCD, in a trial outside the bench, 6.3 mW, of which the clock tree and the flops took
-0.8 mW. Either figure misses the plan's budget of 0.5 mW. Of the control's 1,656 flops, 1,141 are in
-the cold start, which is idle once the loop is locked.
+The calibration's one-shot products run on one shift-and-add multiplier in the cold start and one in
+the filter, two bits a cycle, and the crossing check judges one sweep a cycle on one shared unit. The
+dividers retire two quotient bits a cycle over the 20 bits that are kept. The cold start, with its
+64-sample sweep store, runs on a clock gated by the kit's ICGx1 cell, which stops it while it idles
+with LOCKED set. The flow runs with the kit's stock repair settings. In the development flow of commit
+262bdaa on 2026-12-23 (`make flow` with four threads, 25.6 minutes and 75 CPU minutes, 15 of the
+minutes in detailed routing) the routed control has 19,418 cells and 1,623 flops, against 23,170 cells
+and 1,656 flops before, and routes with no violation. Its worst setup slack is 21.35 ps at slow and
+417.46 ps at fast, and its worst hold slack is 55.74 ps at slow and 19.05 ps at fast, with no slew or
+capacitance violation. No fanout limit is in force, because neither the kit's Liberty nor the SDC sets
+one and a limit set in the timing session crashes OpenROAD 26Q2, so the flow bench prints the largest
+fanout of a signal net (77) in place of a count, and the fanout row stands in `signoff/pending`. In CI
+the flow bench and the power bench make the flow under one lock, so it runs once, beside the other
+benches.
 
 ![Routing layers of the control (M2 blue, M3 green, M4 orange, M5 red, M6 purple), make flow at commit 10a7b48, 2026-12-22](doc/plots/control_layout.png)
 
@@ -169,7 +173,8 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 | `make loop-wires` | the 28-cycle transistor loop at tt with doubled wire loads, outside CI |
 | `make counter-full` | the full 12-bit count and 10 µs hold at ss, outside CI |
 | `make crossings` | the dco, tdc and counter benches at the four corner crossings, outside CI (results in `doc/crossings.md`) |
-| `make flow` | the control through the OpenROAD flow and its sign-off timing into `build/flow` (`FLOW_CORES=2` by default), outside CI |
+| `make flow` | the control through the OpenROAD flow and its sign-off timing into `build/flow` (`FLOW_CORES=4` by default), as CI's flow and power benches make it |
+| `make cold-starts` | noisy model cold starts at every N from 32 start phases over four seed sets at every corner, on the fits that `make model` kept for each corner, and the count of failed starts |
 | `make plots-layout` | the layout plot from the last `make flow`, with `PYTHON_EXE` set to a Python that has the klayout module |
 
 `make` on a fresh clone of commit b85e974 (2026-12-21, an empty HOME, this 8-core machine), before the
@@ -285,17 +290,26 @@ The power bench runs at tt at 6.0 GHz (N = 24). The DCO, the output buffer into 
 the detector (reference buffer, aperture and TDC) run as transistors in the spur bench's deck with its
 three supply domains, and each domain's power is read from the current of its supply inductor over
 four reference cycles. The divider and counter run in their own deck, and their power is scaled to
-the count check's duty of 130 divider cycles in every 4,226, with their leakage for the rest. The
-control's power comes from OpenSTA on the routed netlist and its parasitics at the activity of a
-Verilator run of the control locked at N = 24 over one count check period.
+the count check's duty of 130 divider cycles in every 4,226, with their leakage for the rest.
 
-On the routed netlist and its parasitics (`signoff sim` of the power bench at tt on the flow run of
-commit 10a7b48, 2026-12-22) the total was 4.94 mW against the specification's 32 mW: DCO 1.146 mW,
-output buffer 0.795 mW, detector 0.030 mW, divider and counter 0.0005 mW and control 2.97 mW. The
-control's figure is not from simulated activity, because the RTL's VCD reaches only the routed
-netlist's ports (see The control's layout above). The doubled-wire configuration was not run on this
-netlist. In CI the bench finds no
-routed netlist, because the flow runs outside CI, so the power row is pending.
+The control's power comes from a gate-level run of the routed netlist. Icarus runs the netlist with the
+kit's cell models and the RTL side by side from one testbench with a behavioural plant, through a cold
+start at N = 24 and then one count check period in lock, and stops at the first cycle where their
+outputs differ. OpenSTA reads each record's VCD of every net with the routed parasitics, and the bench
+fails unless every pin takes its activity from the VCD.
+
+| Block | Power at tt, 6.0 GHz |
+|---|---|
+| DCO | 1.181 mW |
+| Output buffer | 0.870 mW |
+| Detector | 0.037 mW |
+| Divider and counter | 0.0006 mW |
+| Control, in lock | 0.488 mW (plan's budget 0.5 mW) |
+| Total | 2.577 mW (specification's limit 32 mW) |
+
+Over the cold start the control draws 1.124 mW. The figures come from `signoff sim` of the power bench
+at tt on the development flow of commit 262bdaa (2026-12-23), where the netlist and the RTL agreed over
+9,254 compared cycles and 65,955 pins took their activity from the VCD.
 
 ## CI
 
