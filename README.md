@@ -359,7 +359,7 @@ that row's bench at every corner of the row, so each fault is aimed at the cheap
 |---|---|---|---|---|
 | `sign_grants_swapped.patch` | the sign output and its load inverter take each other's grant, so the decision is reversed | static_phase_error_mismatch: 32.8 ps against 20 ps. Every sample measures polarity −1, and the model's calibration settles at the arming point | mismatch bench, tt | 27.4 minutes |
 | `counter_bit6_phase.patch` | bit 6 of the counter is clocked by q5 in place of q5b | counter_gate16: 169 counted against 105 at tt, ss and ff | counter bench, three corners | 8.1 minutes |
-| `handover_false_lock.patch` | the sequencer does not restart on a false lock found in ACQUIRE | logic_bench: the subharmonic case sees no restart within 400 cycles at any M from 2 to 15 | logic bench, once | 3.2 minutes |
+| `handover_false_lock.patch` | the sequencer leaves out the false lock that the handover count check finds when it restarts the cold start | logic_bench: the early_count_check case sees no restart within 140 cycles of the correction | logic bench, once | 3.2 minutes (before the change of case) |
 
 No layout is drawn on ASAP7, so the plan's fourth fault, one in a layout, does not apply.
 The sign fault runs only with `--release`, because its rerun of the mismatch bench comes after the

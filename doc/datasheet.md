@@ -108,11 +108,14 @@ A cold start needs only CTRL. Release rst_n, then write CTRL with enable set and
    count, so the span of q over a count (q_max − q_min + 1) is a first P at select 3. The larger span
    S of the two counts sets the line select that keeps τ within 8 to 14 ps: 3 when N S > 339, 2 when
    N S > 307, 1 when N S > 264 and 0 otherwise. The select is applied before the slip sweeps, so P
-   is measured on the chosen load.
+   is measured on the chosen load. On band 0 or 127, a frequency step that takes fine to a rail
+   stops with CAL_FAIL, because the target lies beyond the DCO's reach.
 4. Two 64-cycle slip sweeps at fine +Δ and −Δ give P, K and the residual slip, which the fine code then
-   removes. A bang-bang loop on the sign decision pulls the DCO edge onto the reference edge, with a step
-   of Δ/4 that doubles after 32 and after 48 cycles without a change of sign (up to Δ) and returns to
-   Δ/4 once the sign changes; no change in 63 cycles stops with CAL_FAIL. q is then averaged over 32
+   removes. A bang-bang loop on the sign decision pulls the DCO edge onto the reference edge with a step
+   of Δ/8 and a drift term that integrates the sign one code a cycle, bounded at an eighth of the step,
+   so the swing can't reach the sign's arming point. While the pull still waits for its first change of
+   sign, a late sign leaves the drift term alone. No change of sign in 63 cycles stops with CAL_FAIL.
+   A corrected fine code within 16 codes of a rail on band 0 or 127 also stops with CAL_FAIL. q is then averaged over 32
    cycles to give q*, each sample unwrapped modulo P against the first one. If the sign holds for
    eight cycles in a row during this first average, the edge was lost at the sign's arming point and
    the wait runs once more. If the mean of q is not in the middle half of the span of q, trim moves the
@@ -120,22 +123,34 @@ A cold start needs only CTRL. Release rst_n, then write CTRL with enable set and
    within a lone crossing's window and their sum within the two slips, which catches a sign that lags
    q. The second half of each sweep runs Δ/16 further from its start code, so that a slip near a
    simple fraction of a period still carries the edge through the sign's early window.
-5. The PI loop closes with its integrator preset and its gains divided by P and K, and a 128-cycle
-   count check runs at once.
-6. LOCKED rises after 16 consecutive cycles with |q + k s − q*| ≤ 2 codes, each judged on the edge
-   after the one that samples it, and only after the count check has passed.
+5. The 128-cycle count check starts when the fine code takes the correction, and runs beside the
+   bang-bang pull, q* and the re-centring, which move the phase by less than a period. The PI loop
+   then closes with its integrator preset and its gains divided by P and K.
+6. LOCKED rises after 16 consecutive cycles with |q + k s − q*| ≤ 2 codes and fine outside the
+   16-code rail margin, each judged on the edge after the one that samples it, and only after the
+   count check has passed. A failed count check before LOCKED restarts the band search, and a second
+   one with no LOCKED between stops with CAL_FAIL.
 
-A cold start at N = 24 in the model at tt without noise takes these reference cycles from the CTRL
-write (the cold-start plot, with parameters fitted in the development run of 2026-12-22 at commit
-10a7b48 and rinwin-model at the same commit):
+A cold start at N = 24 in the model at tt takes these reference cycles from the CTRL write, from the
+model's per-state trace (`rinwin-model settle --trace` on the fit of the development model bench run
+at tt of commit f9a2fcd, 2026-12-23, with the model's noise):
 
-| Phase | States | Cycles |
+| State | Cycles | From cycle |
 |---|---|---|
-| Band search and walk | BAND_SEARCH, BAND_WALK | 379 |
-| Gain and frequency step | GAIN, FREQUENCY | 155 |
-| Calibration | SWEEP, BANG_BANG, TARGET | 292 |
-| Handover | SCALE, ACQUIRE | 140 |
-| LOCKED rises | | cycle 967 (3.87 µs) |
+| BAND_SEARCH | 245 | 0 |
+| BAND_WALK | 201 | 245 |
+| GAIN | 135 | 446 |
+| FREQUENCY | 24 | 581 |
+| SWEEP, with the arithmetic after it | 259 | 605 |
+| BANG_BANG | 25 | 864 |
+| TARGET | 74 | 889 |
+| SCALE | 14 | 963 |
+| ACQUIRE | 19 | 977 |
+| LOCKED rises | | 996 (3.98 µs) |
+
+The count check runs from cycle 864 to about 995, beside BANG_BANG, TARGET and SCALE, so LOCKED
+waits for it by only a few cycles. The cold-start plot below is from an earlier run and was not drawn
+again.
 
 The band search takes 7 counts of 32 cycles and the walk one count of 64 cycles a step, the gain two
 64-cycle counts, and each slip sweep 64 cycles, so most of the spread between N and start phases lies
@@ -155,11 +170,11 @@ code towards the sign decision's balance point only after four windows in a row 
 eight such windows, so a converged loop does not hunt between two values of q*, while drift in one
 direction is still tracked at a sixteenth of a code every four windows. The dither step s is a design value, which the loop never changes, so DITHER keeps its
 reset value of half a code unless you write it for a warm start. An N outside 12 to 24 sets n_error and
-leaves the sequencer idle.
+changes nothing else: N reads back unchanged, and a running loop keeps running.
 
 A warm start skips steps 1 to 4. Write N with enable clear, then BAND, FINE, INTEGRATOR, TRIM, PERIOD,
 TARGET, GAIN, LOOP, DITHER and LINE, then CTRL with enable, warm and hold set, and CTRL again with hold
-cleared. The gain division takes 9 cycles and needs no reference edge, so you can run these writes on the
+cleared. The gain division takes 15 cycles and needs no reference edge, so you can run these writes on the
 register port's own clock and hand clk over to ctl_clk while both are low. A warm start keeps the divider
 and counter off until its first count check, 256 cycles after LOCKED.
 
@@ -239,9 +254,11 @@ times are against ctl_clk at the control's clk pin.
 
 The q settling figure places the latest window at trim 63 and dither code 3, with the first DCO edge
 one 2.9 GHz period after it. The control meets it because tdc_q and tdc_sign reach nothing but a rank
-of flops. The routed control of commit 10a7b48 meets setup with 18.1 ps of slack at the slow corner and
-373.2 ps at the fast corner, and hold with 58.7 and 15.9 ps (`make flow`, development run of
-2026-12-22). The worst setup path runs from reg_addr to reg_rdata, through the read multiplexer, in the
+of flops. The routed control of commit 262bdaa meets setup with 21.35 ps of slack at the slow corner and
+417.46 ps at the fast corner, and hold with 55.74 and 19.05 ps, with no slew or capacitance violation
+(`make flow`, development run of 2026-12-23, with the kit's stock repair settings). It has 19,418
+cells and 1,623 flops. The cold start's 1,148 flops run on a clock that the kit's ICGx1 cell stops
+while the cold start idles with LOCKED set. The worst setup path runs from reg_addr to reg_rdata, through the read multiplexer, in the
 800 ps that the register port's 40 % budgets on either side leave.
 
 ![Routed control, make flow at commit 10a7b48, 2026-12-22](plots/control_layout.png)
@@ -250,21 +267,18 @@ of flops. The routed control of commit 10a7b48 meets setup with 18.1 ps of slack
 
 | Part at tt, 6.0 GHz (N = 24) | Power |
 |---|---|
-| DCO | 1.146 mW |
-| Output buffer into the clock spine | 0.795 mW |
-| Reference buffer, aperture and TDC | 0.030 mW |
-| Divider and counter at the count check's duty | 0.0005 mW |
-| Control, OpenSTA at simulated activity | 1.29 mW |
-| Total | 3.26 mW (limit 32 mW) |
+| DCO | 1.181 mW |
+| Output buffer into the clock spine | 0.870 mW |
+| Reference buffer, aperture and TDC | 0.037 mW |
+| Divider and counter at the count check's duty | 0.0006 mW |
+| Control in lock, gate-level activity of the routed netlist | 0.488 mW (plan's budget 0.5 mW) |
+| Total | 2.58 mW (limit 32 mW) |
 
-The figures are from the power bench in a development run of 2026-12-22 at commit ba79e43, with the
-control's synthesised netlist and pin loads only. The divider and counter run for 130 of every 4,226
-reference cycles. On the routed netlist with its wires (the flow run of commit 10a7b48) the bench gave
-4.94 mW, of which the control took 2.97 mW, but there the RTL's activity reaches only the netlist's
-ports and OpenSTA's default activity drives every inner pin. On an earlier routed netlist (commit
-29dac81), with each flop annotated from the RTL's activity, the control read 6.3 mW in a trial outside
-the bench, of which its flops and their clock tree took 0.8 mW. Either way the control exceeds the
-plan's 0.5 mW budget.
+The figures are from the power bench at tt on the development flow of commit 262bdaa (2026-12-23).
+The divider and counter run for 130 of every 4,226 reference cycles. The control's activity comes from
+an Icarus run of the routed netlist with the kit's cell models beside the RTL, which agreed on every
+output in every compared cycle, and OpenSTA reads its VCD of every net with the routed parasitics. Over
+a cold start the control draws 1.124 mW, and in lock, with the cold start's clock gated off, 0.488 mW.
 
 ## Supply network
 
