@@ -563,8 +563,9 @@ stands open.
      - serious
      - The 128-cycle handover count check starts when the −s0/K correction is applied and runs beside the
        bang-bang pull, q* and re-centring. LOCKED still waits for it to pass.
-     - Model bench lock time: 4.32 µs at tt on the merged control (development run), and 3.98 µs at ss
-       and 4.04 µs at ff with the sequences alone, against 4.44 and 4.50 µs before on the same fits.
+     - Model bench lock time over every N from 32 start phases: 4.32 µs at tt, 4.04 µs at ss and 4.20 µs
+       at ff (clean-clone CI run of commit acd74a2), against 4.57, 4.37 and 4.55 µs from eight phases
+       before the lean control.
        Logic-bench case early_count_check: a DCO a period a cycle off from the correction restarts 131
        cycles after it with no LOCKED at N = 12, 16 and 24, or is refused by the calibration first.
    * - R60 to R63

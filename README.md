@@ -43,23 +43,22 @@ runs on a gated clock that stops once the loop is locked.
 
 Figures come from transistor-level schematics with junction areas (no extraction) or from the model,
 as the run column says. Limits are the specification's, except the rows marked as the project's own.
-Every figure is from the clean-clone CI run of 2026-12-23 at commit 3514217, in its main configuration,
-except the power and flow rows, whose run column names a development run. The run before it, of commit
-4f366e0, stopped at the ss loop (see CI below) and gave the same figure on every other bench that it
-finished, so every bench but the loop repeats exactly. The datasheet's margin table gives every row
-again with doubled wire loads.
+Every figure is from the clean-clone CI run of 2026-12-23 at commit acd74a2, in its main configuration
+(see CI below). The dco, tdc, counter and spur benches gave the same figures as in the run of commit
+3514217, because no circuit changed. The datasheet's margin table gives every row again with doubled wire loads, from the
+run of commit 3514217.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Lock at tt (lock_typical) | locked | locked, LOCKED from cycle 17 | loop bench, tt, transistors |
-| Lock at every corner (lock) | locked | tt locked from cycle 17, ss from cycle 17, ff from cycle 22 | loop bench, transistors |
-| Static phase error | ≤ 20 ps | 1.47 ps tt, 2.54 ps ss, 3.25 ps ff | loop bench, transistors |
-| Model agreement | ≤ 20 % | 10.7 % tt, 19.3 % ss, 2.8 % ff | loop bench, model against transistors |
-| Co-simulation lead (own row) | ≤ 1 ps | 0.83 ps tt, 0.96 ps ss, 0.82 ps ff | loop bench |
-| Lock time from cold start | ≤ 5 µs | 4.57 µs tt, 4.37 µs ss, 4.55 µs ff | model bench, model |
-| Bandwidth | 3–8 MHz | 4.84–5.63 MHz tt, 4.84–5.35 MHz ss, 4.53–5.79 MHz ff | model bench, model |
-| Peaking | ≤ 2 dB | 1.52 dB tt, 1.39 dB ss, 1.52 dB ff (each ± 0.09 dB) | model bench, model |
-| Random jitter at 6.0 GHz, estimate, worst of eight seeds | ≤ 5.0 ps (4.0 stretch) | 1.78 ps tt, 2.02 ps ss, 1.27 ps ff | model bench, model from simulated sensitivities and device noise |
+| Lock at tt (lock_typical) | locked | locked, LOCKED from cycle 20 | loop bench, tt, transistors |
+| Lock at every corner (lock) | locked | tt locked from cycle 20, ss from cycle 17, ff from cycle 20 | loop bench, transistors |
+| Static phase error | ≤ 20 ps | 0.76 ps tt, 1.80 ps ss, 1.15 ps ff | loop bench, transistors |
+| Model agreement | ≤ 20 % | 8.1 % tt, 20.6 % ss (miss, pending), 5.9 % ff | loop bench, model against transistors |
+| Co-simulation lead (own row) | ≤ 1 ps | 0.83 ps tt, 0.94 ps ss, 0.94 ps ff | loop bench |
+| Lock time from cold start, every N from 32 start phases | ≤ 5 µs | 4.32 µs tt, 4.04 µs ss, 4.20 µs ff | model bench, model |
+| Bandwidth | 3–8 MHz | 4.70–5.54 MHz tt, 4.77–5.41 MHz ss, 4.53–5.69 MHz ff | model bench, model |
+| Peaking | ≤ 2 dB | 1.49 dB tt, 1.43 dB ss, 1.43 dB ff (each ± 0.09 dB) | model bench, model |
+| Random jitter at 6.0 GHz, estimate, worst of eight seeds | ≤ 5.0 ps (4.0 stretch) | 1.77 ps tt, 2.04 ps ss, 1.26 ps ff | model bench, model from simulated sensitivities and device noise |
 | Alignment tone, noiseless (own row) | ≤ −40 dBc | −49.5 dBc tt, −47.9 dBc ss, −53.6 dBc ff | model bench, model, every noise source off |
 | Calibration failure flagged | set | set at tt, ss and ff | model bench, model |
 | Logic bench (logic_bench, logic_cases) | 0 failures, ≥ 6 cases | 0 failures in 24 cases | logic bench, model with the Verilated control (`make logic-test`) |
@@ -77,12 +76,12 @@ again with doubled wire loads.
 | Window open after ctl_clk (own row) | ≥ 300 ps | 514 ps tt, 705 ps ss, 372 ps ff | tdc bench, transistors |
 | Dither step, 2δ/τ (own row) | 0.85–1.15 | 1.004 tt, 0.965 ss, 1.042 ff | tdc bench, transistors |
 | TDC range, worst of eight mismatch samples (tdc_range_mismatch) | ≥ 333.4 ps | 457.6 ps | mismatch bench, tt, transistors |
-| Static phase error, worst of eight mismatch samples (static_phase_error_mismatch) | ≤ 20 ps | 4.43 ps | mismatch bench, tt, model fitted to each sample |
+| Static phase error, worst of eight mismatch samples (static_phase_error_mismatch) | ≤ 20 ps | 4.37 ps | mismatch bench, tt, model fitted to each sample |
 | Dither steps of every mismatch sample, 2δ/τ (own rows) | 0.85–1.15 | 0.870–1.130 | mismatch bench, tt |
 | Reference spur at 6.0 GHz (reference_spur) | ≤ −35 dBc | −81.4 dBc tt, −66.3 dBc ss, −81.5 dBc ff | spur bench, transistors |
-| Power at 6.0 GHz (power) | ≤ 32 mW | 2.58 mW, of which the control 0.488 mW | power bench, tt, gate-level activity of the routed control, development run of commit 262bdaa |
+| Power at 6.0 GHz (power) | ≤ 32 mW | 2.58 mW, of which the control 0.488 mW | power bench, tt, gate-level activity of the routed control, CI run of commit acd74a2 (the same figures as the development run of commit 262bdaa) |
 | Control power in lock (own row control_power) | ≤ 0.5 mW | 0.488 mW | as above |
-| Routed control, setup slack at slow and fast (flow_setup_slow, flow_setup_fast) | ≥ 0 ps | 21.35 ps slow, 417.46 ps fast | `make flow` and flow bench, development run of commit 262bdaa |
+| Routed control, setup slack at slow and fast (flow_setup_slow, flow_setup_fast) | ≥ 0 ps | 21.35 ps slow, 417.46 ps fast | `make flow` and flow bench, CI run of commit acd74a2 (the same figures as the development run of commit 262bdaa) |
 | Routed control, hold slack at slow and fast (flow_hold_slow, flow_hold_fast) | ≥ 0 ps | 55.74 ps slow, 19.05 ps fast | as above |
 | Routed control, derate and route violations (flow_derate, flow_route) | ≥ 5 %, 0 | 5 %, 0 | as above |
 | Routed control, slew and capacitance violations (own rows flow_slew, flow_capacitance) | 0 | 0, 0 | as above |
@@ -321,25 +320,29 @@ main configuration's loop benches leave idle. On fewer cores they run one after 
 lower-priority benches would otherwise wait past their time limits. `make test` fails if either run
 fails. The specification aims at 30 minutes for CI, and CI misses that aim.
 
-The closing CI run of this version (`bash .ci/run` on a clean clone of commit 3514217 with an empty
-HOME and CI=true, 2026-12-23, this 8-core machine) took 74.0 minutes (4,441 s) and exited 0,
-against the specification's 30-minute aim. Both configurations ended in SIGNOFF OPEN, with every failed item in `signoff/pending` (the power and flow rows, which find no flow reports in CI, and the doubled-wire power row), and the main configuration's faults check passed 2 of 2. The unit tests passed 15 of 15 and the logic
-bench 20 of 20 cases. The run before it, of commit 4f366e0, was stopped after 74 minutes, once its
-transistor loop at ss had failed on its own data file (failure note on the loop deck's data
-precision). The TDC's switched loads make every deck that holds the TDC slower: the loop bench takes
-24 to 29 CPU minutes a corner against 18 to 24, and CI took 74.0 minutes against 60.2 for the run of commit 8400f2a.
+The closing CI run of this version (`bash .ci/run` on a clean clone of commit acd74a2 with an empty
+HOME and CI=true, 2026-12-23, this 8-core machine) took 95.6 minutes (5,735 s), against 74.0 minutes
+for the run of commit 3514217, and exited 2. The doubled-wire configuration ended in SIGNOFF PASS. The
+main configuration ended in SIGNOFF FAIL on one row outside `signoff/pending`, model_agreement at ss
+(20.6 % against 20 %), which now stands in the pending list with its figure, so the same runs give
+SIGNOFF OPEN. Its faults check passed 2 of 2, the unit tests 15 of 15 and the logic bench 24 of 24
+cases. The control's flow runs inside the power bench that first takes the flow's lock, and it adds
+about 70 CPU minutes. Signoff started it about 35 minutes into the run, once a place was free, and the
+flow bench waited for it. The release runs (`signoff run signoff/rinwin.toml --release` and the same
+for rinwin-wires) were not made for this version, so no release verdict is given.
 
 | Bench | Main configuration, each run | Doubled wires, each run | Limit (`minutes`) |
 |---|---|---|---|
-| dco | 8.2 to 12.2 minutes | 50.1 to 52.4 minutes | 95 |
-| tdc | 6.6 to 23.6 minutes | 20.4 to 49.4 minutes | 95 |
-| counter | 2.2 to 3.4 minutes | 2.4 to 3.3 minutes | 95 |
-| model | 14.8 to 17.5 minutes (15.4 to 17.8 CPU minutes) | 17.4 to 19.3 minutes (15.1 to 17.3 CPU minutes) | 95 |
-| spur | 14.4 to 28.8 minutes (15.5 to 33.1 CPU minutes) | 12.5 to 23.1 minutes (9.0 to 18.9 CPU minutes) | 95 |
-| mismatch | 26.9 minutes (29.9 CPU minutes) | 22.1 minutes (30.6 CPU minutes) | 95 |
-| loop | 48.5 to 61.2 minutes (23.6 to 28.6 CPU minutes) | not in this configuration | 95 |
-| logic | 1.8 minutes | not in this configuration | 95 |
-| power and flow | stop at once, with no flow output in CI | power stops at once | 30 and 2 |
+| dco | 8 to 14 minutes | 67 to 69 minutes | 95 |
+| tdc | 7 to 27 minutes | 25 to 66 minutes | 95 |
+| counter | 2 to 4 minutes | 2 to 3 minutes | 95 |
+| model | 18.0 to 22.0 minutes (17.7 to 20.5 CPU minutes) | 20.5 to 23.2 minutes (18.0 to 20.4 CPU minutes) | 95 |
+| spur | 16.7 to 33.6 minutes (18.3 to 39.1 CPU minutes) | 15.8 to 27.1 minutes (11.0 to 22.0 CPU minutes) | 95 |
+| mismatch | 31.4 minutes (35.2 CPU minutes) | 26.7 minutes (36.2 CPU minutes) | 95 |
+| loop | 44.0 to 59.1 minutes (29.5 to 36.2 CPU minutes) | not in this configuration | 95 |
+| logic | 2 minutes | not in this configuration | 95 |
+| power | 34 minutes with the flow (76.7 CPU minutes with it, 5.6 minutes of its own) | 7.0 minutes (7.3 CPU minutes) | 130 |
+| flow | 21 minutes, most of them waiting on the lock | not in this configuration | 100 |
 
 The tdc bench at ff takes the longest of its corners, because its trim sweep now runs at the 4 ns
 reference period with a 1 ps step, and its supply runs measure d at three trims on each supply.
