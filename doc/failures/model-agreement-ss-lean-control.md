@@ -15,8 +15,8 @@ acd74a2, tt gave 8.1 % and ff 5.9 %.
 ## Cause
 
 Not found. The loop deck starts from the model's settled state. The new cold start (its drift term,
-its earlier count check and its added cycles) settles the model at another band, fine code and trim,
-so the deck starts from another point. The control's arithmetic in lock is the same, bit for bit. The
+its earlier count check and its added cycles) changes the model's trajectory to that state, and the
+settled state of the earlier run was not compared with this one. The control's arithmetic in lock is the same, bit for bit. The
 difference at ss grows towards the end of the 28 cycles, and no run has yet separated the start
 point from the model's own error there.
 
