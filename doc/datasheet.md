@@ -26,6 +26,10 @@ also load a warm start from the registers.
 | counter | clk en clr q0..q11 | 213 with its flops | 12-bit counter, TSPC for three bits and static above |
 | output_buffer | in out | 8 | Tapered inverter chain into the clock spine |
 
+The output buffer is sized for a 1 mm clock spine of 200 fF and 50 Ω, which the benches model as a pi
+of 100 fF, 50 Ω and 100 fF, with the resistor and both capacitors 20 % higher at ss and 20 % lower at
+ff. The output buffer's power, far-end edge and duty in this datasheet are at that load.
+
 A set band bit adds capacitance, so a larger band code is slower. A set fine bit removes load, so a
 larger fine code is faster and the DCO gain K is positive. The DCO drives its banks from two inverters
 a bit, so your code lines see only gate inputs, and the plate of every open band unit is held at
